@@ -1,0 +1,127 @@
+* pll_fdcp: quadrant frequency comparator with a fixed-charge pump into VINT
+
+* static master-slave flop, Q = D after the rising CK edge
+.subckt pll_fdcp_dff VDD VSS D CK CKB Q QB
+* master, open while CK is low
+Nmtn D CKB m VSS nmos_lvt l=20n nfin=1 ; 1 fin: 38 uA on at tt, ample for a 4 ns period
+Nmtp D CK m VDD pmos_lvt l=20n nfin=1 ; 1 fin: pairs with the nMOS half
+Nmip mb m VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: minimum
+Nmin mb m VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum
+Nmfp1 mp1 mb VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: keeper, clocked so it never fights the input
+Nmfp2 m CKB mp1 VDD pmos_lvt l=20n nfin=1 ; 1 fin: keeper clock
+Nmfn2 m CK mn1 VSS nmos_lvt l=20n nfin=1 ; 1 fin: keeper clock
+Nmfn1 mn1 mb VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: keeper
+
+* slave, open while CK is high
+Nstn mb CK QB VSS nmos_lvt l=20n nfin=1 ; 1 fin: as the master gate
+Nstp mb CKB QB VDD pmos_lvt l=20n nfin=1 ; 1 fin: as the master gate
+Nsip Q QB VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: SI settles 38 ps after REF at tt into 1 fF, clock buffer included
+Nsin Q QB VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: as the pMOS
+Nsfp1 sp1 Q VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: keeper
+Nsfp2 QB CK sp1 VDD pmos_lvt l=20n nfin=1 ; 1 fin: keeper clock
+Nsfn2 QB CKB sn1 VSS nmos_lvt l=20n nfin=1 ; 1 fin: keeper clock
+Nsfn1 sn1 Q VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: keeper
+
+Cw_m m VSS {cwire}
+Cw_mb mb VSS {cwire}
+Cw_mp1 mp1 VSS {cwire}
+Cw_mn1 mn1 VSS {cwire}
+Cw_sp1 sp1 VSS {cwire}
+Cw_sn1 sn1 VSS {cwire}
+.ends pll_fdcp_dff
+
+.subckt pll_fdcp VDD VSS REF CKI CKQ EN IB VINT SI SQ
+
+* clock buffer
+Nckbp ckb REF VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins: REF sees one gate pair, this stage and the next drive all five flops
+Nckbn ckb REF VSS VSS nmos_lvt l=20n nfin=2 ; 2 fins: as the pMOS
+Nckp ck ckb VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins: as the first stage
+Nckn ck ckb VSS VSS nmos_lvt l=20n nfin=2 ; 2 fins: as the first stage
+
+* samplers and the previous samples
+Xsi VDD VSS CKI ck ckb SI sib pll_fdcp_dff
+Xsq VDD VSS CKQ ck ckb SQ sqb pll_fdcp_dff
+Xsip VDD VSS SI ck ckb sip sipb pll_fdcp_dff
+
+* slip decision
+Nsl1p slowb SI VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: only one input falls at a time
+Nsl2p slowb sipb VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: as above
+Nsl3p slowb SQ VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: as above
+Nsl4p slowb sqp VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: as above
+Nsl1n slowb SI sl1 VSS nmos_lvt l=20n nfin=2 ; 2 fins: four in series, the UP switch gate falls 18 ps after SI at tt
+Nsl2n sl1 sipb sl2 VSS nmos_lvt l=20n nfin=2 ; 2 fins: as above
+Nsl3n sl2 SQ sl3 VSS nmos_lvt l=20n nfin=2 ; 2 fins: as above
+Nsl4n sl3 sqp VSS VSS nmos_lvt l=20n nfin=2 ; 2 fins: as above
+Nfa1p fastb sib VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: as the UP gate
+Nfa2p fastb sip VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: as the UP gate
+Nfa3p fastb SQ VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: as the UP gate
+Nfa4p fastb sqp VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: as the UP gate
+Nfa1n fastb sib fa1 VSS nmos_lvt l=20n nfin=2 ; 2 fins: as the UP gate
+Nfa2n fa1 sip fa2 VSS nmos_lvt l=20n nfin=2 ; 2 fins: as the UP gate
+Nfa3n fa2 SQ fa3 VSS nmos_lvt l=20n nfin=2 ; 2 fins: as the UP gate
+Nfa4n fa3 sqp VSS VSS nmos_lvt l=20n nfin=2 ; 2 fins: as the UP gate
+Ndnp dn fastb VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins: the DN switch gate rises 36 ps after REF at tt
+Ndnn dn fastb VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum
+
+* blanking and enable
+* A pulse clears the SQ history for the next sample and, through the busy flop,
+* for the one after it, so two decisions are skipped after every pulse. EN acts
+* through the same history, so a pulse under way always finishes its REF period.
+Ndc1p dec slowb VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: minimum
+Ndc2p dec fastb VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: minimum
+Ndc1n dec slowb dc1 VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum
+Ndc2n dc1 fastb VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum
+Xbusy VDD VSS dec ck ckb busy busyb pll_fdcp_dff
+Nenp enb EN VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: minimum
+Nenn enb EN VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum
+Nhs1p hs1 sqb VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins: four in series, settles well inside the 4 ns period
+Nhs2p hs2 enb hs1 VDD pmos_lvt l=20n nfin=2 ; 2 fins: as above
+Nhs3p hs3 dec hs2 VDD pmos_lvt l=20n nfin=2 ; 2 fins: as above
+Nhs4p hnext busy hs3 VDD pmos_lvt l=20n nfin=2 ; 2 fins: as above
+Nhs1n hnext sqb VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum
+Nhs2n hnext enb VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum
+Nhs3n hnext dec VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum
+Nhs4n hnext busy VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum
+Xsqp VDD VSS hnext ck ckb sqp sqpb pll_fdcp_dff
+
+* pump bias
+Nbias IB IB VDD VDD pmos_lvt l=20n nfin=4 ; 4 fins: 2.5 uA a fin, gm/ID 16 at tt, so the sources stay saturated at 0.15 V
+Nbcopy bn IB VDD VDD pmos_lvt l=20n nfin=4 ; 4 fins: copies 10 uA into the nMOS diode
+Nbdiode bn bn VSS VSS nmos_lvt l=20n nfin=4 ; 4 fins: 2.5 uA a fin, gm/ID 20 at tt
+
+* pump
+Nupsrc upd IB VDD VDD pmos_lvt l=20n nfin=4 nf=12 ; 48 fins: 114 uA at VINT = 0.35 V tt, 0.45 pC in one REF period (one finger more than DN for its lower VSD)
+Nupsw VINT slowb upd VDD pmos_rvt l=20n nfin=4 nf=6 ; 24 fins rvt: 0.11 V drop at 114 uA tt, a fifth of the lvt leakage into VINT at 105 C
+Ndnsw VINT dn dnd VSS nmos_rvt l=20n nfin=4 nf=6 ; 24 fins rvt: as the UP switch
+Ndnsrc dnd bn VSS VSS nmos_lvt l=20n nfin=4 nf=11 ; 44 fins: 11 x the diode, 114 uA at VINT = 0.35 V tt
+
+Cw_ckb ckb VSS {cwire}
+Cw_ck ck VSS {cwire}
+Cw_sib sib VSS {cwire}
+Cw_sqb sqb VSS {cwire}
+Cw_sip sip VSS {cwire}
+Cw_sipb sipb VSS {cwire}
+Cw_slowb slowb VSS {cwire}
+Cw_sl1 sl1 VSS {cwire}
+Cw_sl2 sl2 VSS {cwire}
+Cw_sl3 sl3 VSS {cwire}
+Cw_fastb fastb VSS {cwire}
+Cw_fa1 fa1 VSS {cwire}
+Cw_fa2 fa2 VSS {cwire}
+Cw_fa3 fa3 VSS {cwire}
+Cw_dn dn VSS {cwire}
+Cw_dec dec VSS {cwire}
+Cw_dc1 dc1 VSS {cwire}
+Cw_busy busy VSS {cwire}
+Cw_busyb busyb VSS {cwire}
+Cw_enb enb VSS {cwire}
+Cw_hs1 hs1 VSS {cwire}
+Cw_hs2 hs2 VSS {cwire}
+Cw_hs3 hs3 VSS {cwire}
+Cw_hnext hnext VSS {cwire}
+Cw_sqp sqp VSS {cwire}
+Cw_sqpb sqpb VSS {cwire}
+Cw_bn bn VSS {cwire}
+Cw_upd upd VSS {cwire}
+Cw_dnd dnd VSS {cwire}
+.ends pll_fdcp

@@ -1,0 +1,22 @@
+* supply and reference
+Vdd VDD 0 {vdd}
+Vref_source ref_source 0 PULSE(0 {vdd} {tref0} 20p 20p {2n-20p} 4n)
+Rref_source ref_source REF 200
+
+* pll and its output load
+xpll VDD 0 REF PDN RING_EN DIV_RSTN PD_EN FD_EN PRESET B0 B1 B2 B3 T0 T1 T2 T3 T4 S0 S1
++ CKI CKQ SI SQ CLKOUT pll_core
+Cload CLKOUT 0 20f
+
+* preset control voltage
+.ic v(xpll.VCTRL)={vpre} v(xpll.VINT)={vpre}
+
+.tran 1p 170n 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+option noinit
+run
+wrdata loop.txt v(REF) v(CKI) v(CKQ) v(CLKOUT) v(xpll.VINT) v(xpll.VCTRL) i(Vdd)
+.endc

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by reviewers who had no part in it and who
+worked concrete cases by hand and in small behavioural phase models. Ten findings (DR-1 to
+DR-10) came out of that round, and a second reading of the plan added four cases (R2-1 to
+R2-4). Each row gives the failing case, how bad it is, the fix, and the test or run that
+covers it. A run that comes with a later part says so; it is not built yet and is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - During acquisition the quadrature detector averages +Icp/4 over a slip whatever the sign
+       of the error, so from a ring 7 % fast the loop never locks. An FD pulse through R kicks
+       VCTRL past the window and reads as a reverse slip.
+     - blocks cold lock
+     - PD_EN low holds both detector flops in reset and the pump off during acquisition. The FD
+       pump drives VINT, between R and C, and its slip detector is blanked for two reference
+       cycles after a pulse.
+     - ``pll_qpdcp`` and ``pll_fdcp`` are built this way. The model's acquisition sweep and the
+       fdcp bench on a known beat come with the model and the detector bench (not built yet).
+   * - DR-2
+     - The sampled quadrant reads the sign of the frequency error only for 0.5 < rho < 1.5, so
+       the first band-search step at ss or ff reads the wrong way.
+     - blocks cold lock
+     - Band search and lock detect use a 6-bit Gray count of CK_i sampled on REF. The quadrant
+       only drives the FD pump.
+     - ``pll_count`` is built. The logic bench at rho 0.45 to 3.2 comes with the logic bench
+       (not built yet).
+   * - DR-3
+     - A binary search keeps a band up to a full step from the target, and 10 % overlap leaves
+       part of the ring speeds out of reach.
+     - blocks cold lock
+     - The search ends on the bracketing band nearer the target, and each band reaches 0.6 of
+       its step plus 2 % on both sides of VMID.
+     - Ring bench and band search (not built yet).
+   * - DR-4
+     - At VMID the end bands at ss and ff read exactly like an unreachable target, so a
+       CAL_FAIL rule inside the search is wrong one way or the other.
+     - blocks cold lock
+     - The search only picks a band. CAL_FAIL comes from an acquisition time-out at band 0 or
+       15, or from a count pinned beyond the end band.
+     - Logic bench and model cold lock (not built yet). ``pll_ctrl`` holds CAL_FAIL low for now.
+   * - DR-5
+     - A 9 MHz crossover puts the closed-loop -3 dB point at 13.5 to 17.5 MHz, over the
+       14 MHz limit, and Icp x R moves with R and temperature.
+     - blocks bandwidth_high
+     - Crossover near 6 MHz from the ring's measured gain. The weak-inversion bias makes
+       Icp x R track n VT ln K, whose PTAT rise offsets the fall of Kvco/f.
+     - The filter is sized from the ring's gain at tt (see the datasheet notes in ``doc/``).
+       The bandwidth rows come with the model (not built yet).
+   * - DR-6
+     - With the dividers held or a dead ring every sample has SQ = 0, so LOCKED stays high.
+     - wrong status
+     - A cycle counts only with SQ = 0 and exactly one divided edge since the last REF edge.
+       LOCKED clears on DIV_RSTN or RING_EN low and on a band or MSEL change.
+     - ``pll_lockdet`` is built this way, and ``tests/logic/lockdet_tb.sv`` holds CK_i low and
+       runs CK_i at twice the reference.
+   * - DR-7
+     - At relock the REF edge that releases the dividers also sets the UP flop, giving a 5 ns
+       first UP pulse.
+     - degrades relock
+     - PD_EN low holds the flops in reset. PD_EN rises one reference cycle after the dividers
+       are released.
+     - ``pll_ctrl`` orders the enables this way. The detector restart transient comes with the
+       detector bench (not built yet).
+   * - DR-8
+     - A systematic lock point of 40 ps made correct corrections count as wrong, and a seed
+       at 35 ps could never be within 20 ps of zero.
+     - blocks lock_sign, relock
+     - The rows count from the run's settled lock point. DN uses a flop identical to UP's,
+       cleared by the same CK_q edge.
+     - ``pll_measure`` counts wrong signs from the settled lock point, and its test takes a trace
+       settling at 35 ps as locked.
+   * - DR-9
+     - The static phase error budget booked 20 ps for 3 % mismatch (30 ps) and left the skew
+       doublet out of the spur budget.
+     - degrades static phase error, spur
+     - 2 % worst mismatch of 20 seeds, 5 ps systematic and 10 ps of skew. Current sources
+       near gm/ID = 5 with large area.
+     - Detector-and-pump bench with its mismatch run (not built yet).
+   * - DR-10
+     - The whole-loop deck with the kit's extracted flops would take 20 to 33 min a corner.
+     - degrades the CI aim
+     - Our own flops in every block of the loop. The whole-loop CPU time is measured at each
+       corner, and the two-run form serves where it passes 30 min.
+     - The loop bench prints its CPU time as ``cpu_s``.

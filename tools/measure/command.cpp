@@ -1,0 +1,120 @@
+#include "measure/command.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+
+#include "measure/loop.hpp"
+#include "measure/wave.hpp"
+
+namespace measure {
+
+namespace {
+
+const char* usage =
+    "usage: pll_measure loop --wave FILE --ref VEC --cki VEC --out VEC --vint VEC --vctrl VEC\n"
+    "                        --supply VEC --vdd VOLTS --n N --c FARADS --c1 FARADS\n"
+    "                        [--tref SECONDS] [--offsets FILE]\n";
+
+struct Usage : Error {
+    using Error::Error;
+};
+
+double number(const std::map<std::string, std::string>& options, const std::string& key) {
+    const std::string& text = options.at(key);
+    char* end = nullptr;
+    errno = 0;
+    const double value = std::strtod(text.c_str(), &end);
+    if (end == text.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+        throw Usage("--" + key + " takes a number, not '" + text + "'");
+    return value;
+}
+
+int integer(const std::map<std::string, std::string>& options, const std::string& key) {
+    const std::string& text = options.at(key);
+    char* end = nullptr;
+    errno = 0;
+    const long value = std::strtol(text.c_str(), &end, 10);
+    if (end == text.c_str() || *end != '\0' || errno == ERANGE || value <= 0 || value > 1000000)
+        throw Usage("--" + key + " takes a positive integer, not '" + text + "'");
+    return static_cast<int>(value);
+}
+
+void print(std::ostream& out, const char* name, double value, int decimals) {
+    char line[96];
+    std::snprintf(line, sizeof line, "%s = %.*f\n", name, decimals, value);
+    out << line;
+}
+
+int run_loop(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+    const std::vector<std::string> required = {"wave",   "ref", "cki", "out", "vint", "vctrl",
+                                               "supply", "vdd", "n",   "c",   "c1"};
+    const std::vector<std::string> optional = {"tref", "offsets"};
+
+    // options
+    std::map<std::string, std::string> options;
+    for (std::size_t i = 1; i < args.size(); i += 2) {
+        const std::string& flag = args[i];
+        if (flag.size() < 3 || flag.compare(0, 2, "--") != 0) throw Usage("unexpected argument '" + flag + "'");
+        const std::string key = flag.substr(2);
+        bool known = false;
+        for (const auto& name : required) known = known || name == key;
+        for (const auto& name : optional) known = known || name == key;
+        if (!known) throw Usage("unknown option " + flag);
+        if (i + 1 >= args.size()) throw Usage(flag + " needs a value");
+        if (!options.emplace(key, args[i + 1]).second) throw Usage(flag + " given twice");
+    }
+    for (const auto& key : required)
+        if (!options.count(key)) throw Usage("missing --" + key);
+
+    LoopSettings settings;
+    settings.vdd = number(options, "vdd");
+    settings.n = integer(options, "n");
+    settings.c = number(options, "c");
+    settings.c1 = number(options, "c1");
+    if (options.count("tref")) settings.tref = number(options, "tref");
+
+    // traces
+    const Wave wave = read_wave(options.at("wave"));
+    const LoopTraces traces{wave.time(),
+                            wave.vector(options.at("ref")),
+                            wave.vector(options.at("cki")),
+                            wave.vector(options.at("out")),
+                            wave.vector(options.at("vint")),
+                            wave.vector(options.at("vctrl")),
+                            wave.vector(options.at("supply"))};
+
+    const LoopFigures figures = measure_loop(traces, settings);
+    for (const auto& note : figures.notes) err << "pll_measure: " << note << "\n";
+    if (options.count("offsets")) write_offsets(options.at("offsets"), figures.offsets);
+
+    print(out, "start_err_ps", figures.start_err_ps, 3);
+    print(out, "lock_err_ps", figures.lock_err_ps, 3);
+    print(out, "drift_ps", figures.drift_ps, 3);
+    print(out, "lock_point_ps", figures.lock_point_ps, 3);
+    print(out, "count_err", figures.count_err, 0);
+    print(out, "wrong_sign", figures.wrong_sign, 0);
+    print(out, "power_mw", figures.power_mw, 4);
+    print(out, "cycles", figures.cycles, 0);
+    return 0;
+}
+
+}  // namespace
+
+int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+    try {
+        if (args.empty()) throw Usage("no command given");
+        if (args.front() != "loop") throw Usage("unknown command '" + args.front() + "'");
+        return run_loop(args, out, err);
+    } catch (const Usage& error) {
+        err << "pll_measure: " << error.what() << "\n" << usage;
+        return 2;
+    } catch (const std::exception& error) {
+        err << "pll_measure: error: " << error.what() << "\n";
+        return 1;
+    }
+}
+
+}  // namespace measure

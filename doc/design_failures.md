@@ -1,0 +1,99 @@
+# Design failures
+
+Each entry is a failure met while the blocks and benches were built, with its cause and the fix.
+Open ones are listed in `signoff/pending` as well.
+
+## Detector and pumps
+
+**Pump bias held at zero current (pll_qpdcp).** VCP was first taken from a leg on NB, but NB
+needs VCP to conduct, so the bias rested at zero. VCP now comes from VCN, which hangs from the
+IB sink, so every bias line starts from the bias current.
+
+**UP/DN ratio off across the control window (pll_qpdcp, open).** Sources at gm/ID 5 need about
+0.2 V to saturate, and the window VMID +- 0.125 V at 0.665 V leaves at most 0.21 V for source and
+cascode, so the sources sit in triode. Idn/Iup is 0.92 to 1.04 over the window at tt and 0.79 at
+the bottom of the window at ss. The lock point without mismatch is -37 ps at tt and -104 ps at ss
+(detector bench in scratch, VCTRL 0.35 V), against a budget of 5 ps. The fix under study is a
+replica leg whose drain follows VCTRL through a small amplifier. The static phase error row waits
+for the detector-and-pump bench.
+
+**UP current sag at the top of the window (pll_fdcp).** An 8-fin switch dropped 0.2 V and
+starved the source at ss (66 uA at 0.475 V against 110 uA). The switches are now 24 fins.
+
+**Switch leakage into VINT at 105 C (pll_fdcp, open).** lvt switches leaked 34 nA into VINT
+at ss 105 C. rvt switches bring it to about 6 nA net, which still costs about 6 mV over 100 us of
+standby. It matters for relock, which is not built yet.
+
+## Oscillator and output buffer
+
+**Stacked inverters too slow (pll_ring).** With two 20 nm devices in series the bare ring ran at
+9 GHz, leaving no room for the band bank. The inverters are single devices, and a MOS load sets
+the top band. Flicker noise of the single devices is still to be assessed with the noise estimate.
+
+**Tuning curves bowed against reach (pll_ring).** An lvt foot made Kvco/f rise across the window
+and cut the top band's low-side reach. An slvt foot with an lvt mirror for the pMOS side gives a
+balanced curve.
+
+**Band 0 missed 4.0 GHz at ff (pll_ring).** The ideal bank capacitors shrink to 0.8 of their
+value at ff, so band 0 ran at 4.24 GHz at ff 0 C. The unit capacitor went from 6 to 7.8 fF, and
+the fixed load is MOS capacitance, which does not grow with cfactor at ss.
+
+**Output did not reach ground at ss (pll_obuf).** The output stage's 8-fin nMOS left 57 mV at
+7 GHz at ss. It now has 12 fins.
+
+**Ring did not start from the operating point (loop bench).** The tuning deck started each band
+from its DC solution, where a symmetric ring sits at its metastable point and never oscillates.
+The ring now starts clamped by RING_EN at the operating point and is released at 50 ps, which is
+also how the product starts it.
+
+## Dividers
+
+**Lock-up state of the divide-by-6 (pll_divm).** The plain Johnson counter has a 0101/1010
+loop at M = 6, found by enumerating every state. A b and not-a term in the feedback gate brings
+every M back to its own cycle from any state.
+
+**CK_i to CK_q 9 to 15 ps long at even M (pll_divq, pll_divm).** The master gate passed CK_q's
+falling edge through its pMOS alone, and the even-M pull-up of pll_divm was slow. A 3-fin master
+pMOS and a 2-fin pull-up bring every corner within 2.6 ps of 1 ns.
+
+**Duty of the TSPC divider (pll_div2).** The output fall takes one stage and the rise two, which
+gave 53.6 % at 14 GHz. A 1-fin Nn5 gives 50.6 % at 7 GHz.
+
+## Bias and filter
+
+**VMID preset slow at ss (pll_bias, pll_filter, open).** From 0 V into 106 pF the preset settles
+in 168 ns at ss, because the follower and the nMOS switch both see only about 0.33 V of gate drive
+and the class-AB string runs out of headroom at 0.665 V. A larger switch trades against hold
+leakage (28 nA with VMID at 0 V, 0.11 nA with VMID at 0.7 V, at ss 105 C). VMID floats in
+power-down so that the switch never sees 0 V on its far side. The band-search wait that depends
+on it is not built yet.
+
+## Loop bench and measurement
+
+**Pump bias too slow from a zero start.** Started with every node at 0 V (uic), the pump's bias
+nodes took about 40 ns to charge from the 10 uA unit current, and the loop did not move during
+that time. The whole-loop run now starts from an operating point, with the logic's outputs low
+there (ring clamped, dividers in reset, pumps off) and VCTRL and VINT set by .ic.
+
+**Wrong count while the phase settles (pll_measure).** Output edges counted between successive
+REF edges read N +- 1 whenever an output edge slid across a REF edge while the offset moved, on a
+loop whose dividers were right. The count is now taken between the CK_i edges that meet REF
+edges k and k+1, which is exactly N when the dividers divide by N.
+
+**A missing logic file goes unnoticed.** With no `.vvp` file, d_cosim prints "Unable to open
+input file", holds every output low and ngspice runs on. The loop bench fails on that message,
+and the measurement fails when CK_i never starts.
+
+## Logic and tables
+
+**Codes folded to X in synthesis (pll_ctrl).** Flops that only ever loaded their reset value
+were turned into X by Yosys. The preset codes are constants until the band search and trim
+table come.
+
+**Inverter delay deck stalled at ff (pll_tables).** The ff run at 0 C with trapezoidal
+integration hung after the last edge. The deck uses gear integration, which moves the delays by
+at most 0.9 %.
+
+**Cgg spike in series stacks (pll_tables).** Cgg from a slow gate ramp showed a false spike near
+threshold, because the middle node of the stack cannot follow while both devices are off. Cgg
+now comes from a 1 GHz AC run on one device copy per row.
