@@ -23,12 +23,11 @@ test: tools
 tables: tools
 	$(CMAKE_DIR)/tools/tables/pll_tables --limits signoff/pll.limits.toml --corner $(CORNER) --out $(BUILD)/tables/$(CORNER)
 
-# main job: the whole transistor loop at one corner, with its lock transient and tuning plots
+# main job: the whole transistor loop at one corner, with its lock transient plot
 LOOP_RUN := $(BUILD)/signoff/pll.sim.loop/spec/loop/$(CORNER)
 loop: all
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 	gnuplot -e "run='$(LOOP_RUN)'; out='doc/lock_transient_$(CORNER).png'; corner='$(CORNER)'" doc/plots/lock_transient.gp
-	gnuplot -e "run='$(LOOP_RUN)'; out='doc/tuning_$(CORNER).png'; corner='$(CORNER)'" doc/plots/tuning.gp
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)

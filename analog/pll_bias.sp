@@ -2,18 +2,18 @@
 .subckt pll_bias VDD VSS PDN IB_CP IB_FD VMID
 
 * beta multiplier core
-Np1a ng pg p1 VDD pmos_lvt l=20n nfin=8 ; two in series: 10 uA at 0.31 V source-gate at tt, halves the DIBL error between branches
+Np1a ng pg p1 VDD pmos_lvt l=20n nfin=8 ; two in series: 10 uA at 0.32 V source-gate (pmos_lvt two-in-series table at tt), halves the DIBL error between branches
 Np1b p1 pg VDD VDD pmos_lvt l=20n nfin=8 ; upper half
 Np2a pg pg p2 VDD pmos_lvt l=20n nfin=8 ; matches Np1a
 Np2b p2 pg VDD VDD pmos_lvt l=20n nfin=8 ; matches Np1b
-Nn1 ng ng VSS VSS nmos_lvt l=20n nfin=24 ; 24 fins: 0.44 uA a fin, gm/ID 33 (weak inversion) at tt
+Nn1 ng ng VSS VSS nmos_lvt l=20n nfin=24 ; 24 fins: 0.44 uA a fin, gm/ID 31.5 (weak inversion), from the nmos_lvt table at tt
 Nn2 pg ng nr VSS nmos_lvt l=20n nf=8 nfin=24 ; K = 8 copies of Nn1
 Rb nr VSS {6.7k*rfactor}
 
 * copy into a stacked diode
 Np3a nd pg p3 VDD pmos_lvt l=20n nfin=8 ; matches Np1a, 10 uA
 Np3b p3 pg VDD VDD pmos_lvt l=20n nfin=8 ; matches Np1b
-Nd1 nd nd nds VSS nmos_lvt l=20n nfin=4 ; two in series against DIBL, 10 uA in moderate inversion (nd 0.34 V at tt)
+Nd1 nd nd nds VSS nmos_lvt l=20n nfin=4 ; two in series against DIBL, 10 uA in moderate inversion at nd 0.34 V, from the nmos_lvt two-in-series table at tt
 Nd2 nds nd VSS VSS nmos_lvt l=20n nfin=4 ; lower half of the stack
 
 * pump bias sinks
@@ -24,9 +24,9 @@ Nfd2 nfd nd VSS VSS nmos_lvt l=20n nfin=4 ; lower half
 
 * start-up
 Nsp1 sa PDN VDD VDD pmos_rvt l=20n nfin=1 ; cuts the sense path in power-down
-Nsp2 sb nd sa VDD pmos_rvt l=20n nfin=1 ; weak pull-up, two in series to keep it under 1 uA once nd is up
+Nsp2 sb nd sa VDD pmos_rvt l=20n nfin=1 ; weak pull-up, two in series to keep it under 1 uA once nd is up (0.9 uA in the pmos_rvt two-in-series table at tt)
 Nsp3 st nd sb VDD pmos_rvt l=20n nfin=1 ; lower half
-Nsn st nd VSS VSS nmos_slvt l=20n nfin=2 ; outpulls Nsp2 as soon as nd passes 0.2 V
+Nsn st nd VSS VSS nmos_slvt l=20n nfin=2 ; outpulls Nsp2 once nd passes 0.22 V, from the nmos_slvt and pmos_rvt two-in-series tables at tt
 Nsoff st PDN VSS VSS nmos_lvt l=20n nfin=1 ; holds st low in power-down
 Nsinj pg st ng VSS nmos_lvt l=20n nfin=2 ; pulls pg down and ng up while st is high
 
@@ -51,20 +51,20 @@ Nla oa oa VDD VDD pmos_lvt l=20n nfin=1 ; mirror load, 1.25 uA
 Nlb x oa VDD VDD pmos_lvt l=20n nfin=1 ; mirror load, drives x up when VMID is low
 
 * class-AB output
-Nst gn pg VDD VDD pmos_lvt l=20n nfin=1 ; about 2.5 uA, single so that gn can reach within 0.1 V of VDD
+Nst gn pg VDD VDD pmos_lvt l=20n nfin=1 ; about 2.7 uA (pmos_lvt table at tt), single so that gn can reach within 0.1 V of VDD
 Ndn gn gn x VSS nmos_slvt l=20n nfin=4 ; level shift up, weak inversion at 2.5 uA
 Ndp gp gp x VDD pmos_slvt l=20n nfin=4 ; level shift down, weak inversion at 2.5 uA
 Nsb1 gp nd nsb VSS nmos_lvt l=20n nfin=1 ; quarter of the diode stack, 2.5 uA
 Nsb2 nsb nd VSS VSS nmos_lvt l=20n nfin=1 ; lower half
-Non VDD gn VMID VSS nmos_slvt l=20n nfin=24 ; 6 x Ndn: 15 uA quiescent, about 1 mA at full gate drive
+Non VDD gn VMID VSS nmos_slvt l=20n nfin=24 ; 6 x Ndn: 15 uA quiescent, 1.0 mA at full gate drive (nmos_slvt table at tt)
 Nop VSS gp VMID VDD pmos_slvt l=20n nfin=24 ; 6 x Ndp
 
 * slew boost
 Nup_sense bp x VMID VSS nmos_slvt l=20n nfin=2 ; slvt: takes over from Non once x runs 0.1 V above VMID
-Nup_load bp pg VDD VDD pmos_lvt l=20n nfin=1 ; about 2.5 uA, holds the boost off at rest
-Nboost_up VMID bp VDD VDD pmos_lvt l=20n nf=4 nfin=16 ; 64 fins: about 1.5 mA at full drive, ss
+Nup_load bp pg VDD VDD pmos_lvt l=20n nfin=1 ; about 2.7 uA (pmos_lvt table at tt), holds the boost off at rest
+Nboost_up VMID bp VDD VDD pmos_lvt l=20n nf=4 nfin=16 ; 64 fins: about 1.2 mA at full drive, from the pmos_lvt table at ss
 Ndn_sense bn x VMID VDD pmos_slvt l=20n nfin=2 ; slvt: takes over from Nop once x runs 0.1 V below VMID
-Ndn_load bn nd VSS VSS nmos_lvt l=20n nfin=1 ; about 5 uA, holds the boost off at rest
+Ndn_load bn nd VSS VSS nmos_lvt l=20n nfin=1 ; about 5.2 uA (nmos_lvt table at tt), holds the boost off at rest
 Nboost_dn VMID bn VSS VSS nmos_lvt l=20n nf=4 nfin=16 ; 64 fins, as Nboost_up
 
 * output off in power-down

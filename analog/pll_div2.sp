@@ -8,9 +8,9 @@ Nrsp rst RSTN VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: minimum, the line is static
 Nrsn rst RSTN VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum, the line is static
 
 * stage 1
-Np1 x1 out VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins: with Np2 in series, 39 uA a fin (pmos_lvt table at tt) charges n1 inside the 50 ps low phase at 10 GHz
+Np1 x1 out VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins: with Np2 in series, 16.5 uA a fin (pmos_lvt two-in-series table at tt) charges n1 inside the 50 ps low phase at 10 GHz
 Np2 n1 CK x1 VDD pmos_lvt l=20n nfin=2 ; 2 fins: as Np1
-Nn1 n1 out VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: 43 uA (nmos_lvt table at tt) clears n1 within the high phase
+Nn1 n1 out VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: 37.7 uA (nmos_lvt table at tt) clears n1 within the high phase
 
 * stage 2
 Npr x2 rst VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins: in series with Np3, keeps the n2 precharge inside the 50 ps low phase at 10 GHz
@@ -20,7 +20,7 @@ Nn3 x3 CK VSS VSS nmos_lvt l=20n nfin=2 ; 2 fins: as Nn2
 Nnr n2 rst VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: holds n2 low in reset, static
 
 * stage 3
-Np4 out n2 VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins: 78 uA (pmos_lvt table at tt), sets the falling edge of Q
+Np4 out n2 VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins: 60 uA (pmos_lvt table at tt), sets the falling edge of Q
 Nn4 out CK x4 VSS nmos_lvt l=20n nfin=2 ; 2 fins: with the 1-fin Nn5, the out fall matches the two-stage out rise, duty 50.6 % at 7 GHz, tt
 Nn5 x4 n2 VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: see Nn4
 

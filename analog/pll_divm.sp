@@ -4,8 +4,8 @@
 * master, open while CK is low
 Nm1n D CKB M VSS nmos_lvt l=20n nfin=1 ; 1 fin: M carries only wire and two gates, and 5 GHz input still divides at ss
 Nm1p D CK M VDD pmos_lvt l=20n nfin=1 ; 1 fin: as Nm1n
-Nm2p mb M VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: 39 uA (pmos_lvt table at tt) for one TG and one gate
-Nm2n mb M VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: 43 uA (nmos_lvt table at tt)
+Nm2p mb M VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: 30.2 uA (pmos_lvt table at tt) for one TG and one gate
+Nm2n mb M VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: 37.7 uA (nmos_lvt table at tt)
 Nm3p mf mb VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: keeper, minimum
 Nm3n mf mb VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: keeper, minimum
 Nm4n mf CK M VSS nmos_lvt l=20n nfin=1 ; 1 fin: keeper, minimum
@@ -14,8 +14,8 @@ Nm4p mf CKB M VDD pmos_lvt l=20n nfin=1 ; 1 fin: keeper, minimum
 * slave, open while CK is high
 Ns1n mb CK QN VSS nmos_lvt l=20n nfin=1 ; 1 fin: as Nm1n
 Ns1p mb CKB QN VDD pmos_lvt l=20n nfin=1 ; 1 fin: as Nm1n
-Ns2p Q QN VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: 39 uA (pmos_lvt table at tt) for two TGs and two gates
-Ns2n Q QN VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: 43 uA (nmos_lvt table at tt)
+Ns2p Q QN VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: 30.2 uA (pmos_lvt table at tt) for two TGs and two gates
+Ns2n Q QN VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: 37.7 uA (nmos_lvt table at tt)
 Ns3p sf Q VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: keeper, minimum
 Ns3r sf RSTN VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: sets QN high in reset, static
 Ns3n sf Q y VSS nmos_lvt l=20n nfin=1 ; 1 fin: keeper, minimum

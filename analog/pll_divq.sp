@@ -10,8 +10,8 @@ Nckn ckb CK VSS VSS nmos_lvt l=20n nfin=2 ; 2 fins: as Nckp
 * on (ckb still low). The wider pMOS passes that edge as fast as Ns1n passes the CKI edge.
 Nm1n f ckb m VSS nmos_lvt l=20n nfin=1 ; 1 fin: m carries only wire and two gates
 Nm1p f CK m VDD pmos_lvt l=20n nfin=3 ; 3 fins: CKI to CKQ within 2 ps of the CK high time at tt
-Nm2p mb m VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: 39 uA (pmos_lvt table at tt) for one TG and two gates
-Nm2n mb m VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: 43 uA (nmos_lvt table at tt), same load as the slave inverter
+Nm2p mb m VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: 30.2 uA (pmos_lvt table at tt) for one TG and two gates
+Nm2n mb m VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: 37.7 uA (nmos_lvt table at tt), same load as the slave inverter
 Nm3p mf mb VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: keeper, minimum
 Nm3n mf mb VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: keeper, minimum
 Nm4n mf CK m VSS nmos_lvt l=20n nfin=1 ; 1 fin: keeper, minimum

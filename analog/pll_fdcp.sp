@@ -3,7 +3,7 @@
 * static master-slave flop, Q = D after the rising CK edge
 .subckt pll_fdcp_dff VDD VSS D CK CKB Q QB
 * master, open while CK is low
-Nmtn D CKB m VSS nmos_lvt l=20n nfin=1 ; 1 fin: 38 uA on at tt, ample for a 4 ns period
+Nmtn D CKB m VSS nmos_lvt l=20n nfin=1 ; 1 fin: 38 uA on, from the nmos_lvt table at tt, ample for a 4 ns period
 Nmtp D CK m VDD pmos_lvt l=20n nfin=1 ; 1 fin: pairs with the nMOS half
 Nmip mb m VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: minimum
 Nmin mb m VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum
@@ -85,13 +85,13 @@ Nhs4n hnext busy VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum
 Xsqp VDD VSS hnext ck ckb sqp sqpb pll_fdcp_dff
 
 * pump bias
-Nbias IB IB VDD VDD pmos_lvt l=20n nfin=4 ; 4 fins: 2.5 uA a fin, gm/ID 16 at tt, so the sources stay saturated at 0.15 V
+Nbias IB IB VDD VDD pmos_lvt l=20n nfin=4 ; 4 fins: 2.5 uA a fin, gm/ID 16 in the pmos_lvt table at tt, so the sources stay saturated at 0.15 V
 Nbcopy bn IB VDD VDD pmos_lvt l=20n nfin=4 ; 4 fins: copies 10 uA into the nMOS diode
-Nbdiode bn bn VSS VSS nmos_lvt l=20n nfin=4 ; 4 fins: 2.5 uA a fin, gm/ID 20 at tt
+Nbdiode bn bn VSS VSS nmos_lvt l=20n nfin=4 ; 4 fins: 2.5 uA a fin, gm/ID 20, from the nmos_lvt table at tt
 
 * pump
 Nupsrc upd IB VDD VDD pmos_lvt l=20n nfin=4 nf=12 ; 48 fins: 114 uA at VINT = 0.35 V tt, 0.45 pC in one REF period (one finger more than DN for its lower VSD)
-Nupsw VINT slowb upd VDD pmos_rvt l=20n nfin=4 nf=6 ; 24 fins rvt: 0.11 V drop at 114 uA tt, a fifth of the lvt leakage into VINT at 105 C
+Nupsw VINT slowb upd VDD pmos_rvt l=20n nfin=4 nf=6 ; 24 fins rvt: 0.11 V drop at 114 uA tt, a sixth of the lvt leakage into VINT at 105 C (pmos tables at ss)
 Ndnsw VINT dn dnd VSS nmos_rvt l=20n nfin=4 nf=6 ; 24 fins rvt: as the UP switch
 Ndnsrc dnd bn VSS VSS nmos_lvt l=20n nfin=4 nf=11 ; 44 fins: 11 x the diode, 114 uA at VINT = 0.35 V tt
 

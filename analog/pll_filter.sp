@@ -2,8 +2,8 @@
 .subckt pll_filter VSS VCTRL VINT VMID PRESET params: r=1.2k c=110p c1=4.4p
 
 * loop filter
-* Sized from the ring's measured gain (13.2 GHz/V at 7 GHz, tt) and Icp = 66.7 uA:
-* crossover 5.8 MHz, phase margin 64 deg with the sampling delay, -3 dB at 9.1 MHz.
+* Sized by hand from the ring's gain in band 12 (13.2 GHz/V at 7 GHz, tt) and Icp = 70 uA, with
+* a 2 ns sampling delay: crossover 6.1 MHz, phase margin 63 deg, closed-loop -3 dB at 9.6 MHz.
 R1 VCTRL VINT {r*rfactor}
 C1 VINT VSS {c*cfactor}
 C2 VCTRL VSS {c1*cfactor}

@@ -6,15 +6,15 @@
 
 * pMOS head
 Nph sp PB VDD VDD pmos_lvt l=20n nf=8 nfin=8 ; 64 fins: 8x the mirror diode, about the nMOS foot current
-Npb sp VSS VDD VDD pmos_lvt l=20n nf=6 nfin=6 ; 36 fins: 12.8 uA a fin at 0.1 V drop, from the pmos_lvt table at tt, the fixed part of the pull-up
+Npb sp VSS VDD VDD pmos_lvt l=20n nf=6 nfin=6 ; 36 fins: the fixed part of the pull-up, 12.8 uA a fin at its 0.1 V drop in the tt operating point (30.2 uA at 0.35 V in the pmos_lvt table)
 
 * inverter
-Npi sp IN OUT VDD pmos_lvt l=20n nf=18 nfin=8 ; 144 fins: three times the nMOS, pmos_lvt drives a third as much a fin at tt
+Npi sp IN OUT VDD pmos_lvt l=20n nf=18 nfin=8 ; 144 fins: 4.3 mA at full drive (pmos_lvt table at tt), far above the head current, so the head and the load set the rising edge
 Nni OUT IN SN VSS nmos_lvt l=20n nf=6 nfin=8 ; 48 fins: well above the foot current, so the foot and the load set the delay
 
 * nMOS foot
-Nnf FOOT VCTRL VSS VSS nmos_slvt l=20n nf=4 nfin=8 ; 32 fins: 8.1 uA a fin at VMID and 0.1 V drop, gm/ID 6.4, from the nmos_slvt table at tt
-Nnb FOOT VDD VSS VSS nmos_lvt l=20n nf=3 nfin=6 ; 18 fins: 17 uA a fin at 0.1 V drop, from the nmos_lvt table at tt, holds Kvco/f near 1.8 /V
+Nnf FOOT VCTRL VSS VSS nmos_slvt l=20n nf=4 nfin=8 ; 32 fins: 8.1 uA a fin and gm/ID 6.4 at VMID and its 0.1 V drop in the tt operating point (11.4 uA, gm/ID 8.2 at 0.35 V in the nmos_slvt table)
+Nnb FOOT VDD VSS VSS nmos_lvt l=20n nf=3 nfin=6 ; 18 fins: 17 uA a fin at its 0.1 V drop in the tt operating point (37.7 uA at 0.35 V in the nmos_lvt table), holds Kvco/f near 1.8 /V
 
 * fixed load
 Ncn VSS OUT VSS VSS nmos_lvt l=20n nf=20 nfin=8 ; 160 fins: puts band 15 near 11 GHz at tt
@@ -40,7 +40,7 @@ Cw_c3 c3 VSS {cwire}
 .subckt pll_ring VDD VSS VCTRL RING_EN B0 B1 B2 B3 CKO
 
 * pMOS head bias
-Nnm PB VCTRL VSS VSS nmos_lvt l=20n nfin=4 ; 4 fins: 24 uA at VMID, gm/ID 12.7, from the nmos_lvt table at tt
+Nnm PB VCTRL VSS VSS nmos_lvt l=20n nfin=4 ; 4 fins: 24 uA at VMID, gm/ID 12.8, from the nmos_lvt table at tt
 Npm PB PB VDD VDD pmos_lvt l=20n nfin=8 ; 8 fins: diode for the 64-fin heads
 Cpb PB VDD {50f*cfactor}
 

@@ -60,8 +60,26 @@ tuning() {
 }
 
 vmid=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", vdd / 2 }')
-tuning bands "0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15" "$vmid" 1n 4.5n
-band=$(awk -v target=7e9 '{ d = $4 - target; if (d < 0) d = -d; if (NR == 1 || d < best) { best = d; band = $2 } } END { print band }' bands.txt)
+# binary search on the band at VMID, as frequency rises with the code
+frequency_of_band() {
+  [ -s "band$1.txt" ] || tuning "band$1" "$1" "$vmid" 1n 4.5n
+  frequency=$(awk '{ print $4 }' "band$1.txt")
+}
+low=0
+high=15
+while [ $low -lt $high ]; do
+  middle=$(( (low + high + 1) / 2 ))
+  frequency_of_band $middle
+  if awk -v f="$frequency" 'BEGIN { exit !(f <= 7e9) }'; then low=$middle; else high=$(( middle - 1 )); fi
+done
+band=$low
+if [ $band -lt 15 ]; then
+  frequency_of_band $band
+  below=$frequency
+  frequency_of_band $(( band + 1 ))
+  band=$(awk -v below="$below" -v above="$frequency" -v b=$band 'BEGIN { print (7e9 - below <= above - 7e9) ? b : b + 1 }')
+fi
+cp "band$band.txt" bands.txt
 first=$(awk -v b="$band" -v target=7e9 -v vmid="$vmid" '$2 == b { printf "%.4f", vmid + ($4 < target ? 0.02 : -0.02) }' bands.txt)
 tuning preset "$band" "$vmid $first" 6n 9.5n
 vpre=$(awk -v target=7e9 'NR == 1 { v1 = $3; f1 = $4 } NR == 2 { v2 = $3; f2 = $4 }

@@ -1,5 +1,6 @@
 * ring tuning at the run's corner: the ring with its dividers and output buffer running
-* The ring starts clamped at the operating point and is released at 50 ps. Its frequency
+* Each run starts from zero (uic), because the operating point of the clamped ring with its
+* dividers in reset does not always converge; the ring is released at 50 ps. Its frequency
 * falls by about 1.5 % over the first 5 ns while the floating bank nodes settle, so the
 * preset points are taken after that.
 Vdd VDD 0 {vdd}
@@ -36,7 +37,7 @@ foreach band @BANDS@
   alter vb3 dc = $&b3 * $&vdd_value
   foreach vc @VCTRLS@
     alter vctrl dc = $vc
-    tran 1p @TSTOP@ 0 1p
+    tran 1p @TSTOP@ 0 1p uic
     meas tran tfirst when v(cko)=$&vdd_value/2 rise=1 td=@TD@
     meas tran tlast when v(cko)=$&vdd_value/2 rise=8 td=@TD@
     let f = 7/(tlast - tfirst)

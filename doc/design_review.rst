@@ -4,9 +4,9 @@ Design review
 The plan was reviewed once before any design work, by reviewers who had no part in it and who
 worked concrete cases by hand and in small behavioural phase models. Ten findings (DR-1 to
 DR-10) came out of that round, and a second reading of the plan added four cases (R2-1 to
-R2-4). Each row gives the failing case, how bad it is, the fix, and the test or run that
-covers it. A run that comes with a later part says so; it is not built yet and is listed in
-``signoff/pending``.
+R2-4). Neither round ran a circuit simulation. Each row gives the failing case, how bad it is,
+the fix, and the test or run that covers it. Where that test comes with a later part, the row
+says so; the part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -93,3 +93,39 @@ covers it. A run that comes with a later part says so; it is not built yet and i
      - Our own flops in every block of the loop. The whole-loop CPU time is measured at each
        corner, and the two-run form serves where it passes 30 min.
      - The loop bench prints its CPU time as ``cpu_s``.
+   * - R2-1
+     - The Gray counter on the CK_i rising edge is sampled by REF exactly where the two edges
+       meet at lock, so a few ps of jitter decide whether a cycle reads 0, 1 or 2, and a locked
+       loop reports loss of lock.
+     - wrong status
+     - ``pll_count`` counts on the falling edge of CK_i, 2 ns away from REF at lock.
+     - ``tests/logic/lockdet_tb.sv`` sweeps the static offset from -300 to +300 ps in 20 ps
+       steps with +-3 ps of seeded jitter and expects LOCKED at every offset and no LOL.
+   * - R2-2
+     - At ss the filter holds about 106 pF and VMID cannot charge it to 0.33 V within the
+       32-cycle bias wait, so the first band-search decisions see VCTRL below VMID and keep the
+       wrong half of the bands.
+     - blocks cold lock
+     - VMID has a class-AB output that settles 106 pF from 0 V in 168 ns at ss (85 ns at tt).
+       The search must wait for that settling before every band search, and the cold-lock
+       model takes the measured curve.
+     - The wait comes with the sequencer and the settling curve with the model (not built
+       yet, listed as ``review_vmid_wait``).
+   * - R2-3
+     - After a long standby at 105 C the hold leakage lifts VCTRL so far that the detector slips
+       in relock, and relock has no exit but lock detect, so the PLL hangs with its output too
+       fast.
+     - blocks relock
+     - Relock gets a time-out (512 reference cycles) that drops PD_EN and restarts from band
+       search, and the logic bench gets a 10 ms standby case.
+     - Standby and relock are not built yet (listed as ``review_relock_timeout``).
+   * - R2-4
+     - A frequency-pump step of a tenth of the window (3.5 %) lets acquisition hop across the
+       target and never see 64 quiet cycles, so it times out, and bands 1 to 14 have no action
+       after a time-out.
+     - blocks cold lock
+     - The FD charge is 0.45 pC a pulse, 4.1 mV on the 110 pF filter capacitor, or 0.86 % at tt
+       in band 12 (Kvco/f 2.1 per volt). Every band and corner must stay under 1.5 %, and a
+       time-out in bands 1 to 14 starts a new band search.
+     - The per-band and per-corner check needs the ring bench's Kvco/f, and the time-out needs
+       the sequencer (both not built yet, listed as ``review_fd_step``).

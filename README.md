@@ -39,7 +39,7 @@ RESULTS_TABLE
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the whole transistor loop at tt (`CORNER=ss` or `ff` for the others), writing `doc/lock_transient_tt.png` and `doc/tuning_tt.png` with gnuplot |
+| `make loop` | the main job: the whole transistor loop at tt (`CORNER=ss` or `ff` for the others), writing `doc/lock_transient_tt.png` with gnuplot |
 | `make test` | builds the C++ tools and runs their tests, then the Icarus bench of the lock detector |
 | `make tables CORNER=tt` | gm/ID, current, gds and Cgg tables and inverter delays at one corner, in `build/tables/` |
 | `bash .ci/run` | what CI runs: build, tests, then `signoff run signoff/pll.toml` whole |

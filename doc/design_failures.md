@@ -1,7 +1,10 @@
 # Design failures
 
 Each entry is a failure met while the blocks and benches were built, with its cause and the fix.
-Open ones are listed in `signoff/pending` as well.
+Open ones are listed in `signoff/pending` as well. Every figure here is from the schematic. Unless
+an entry names a bench of this repository, it comes from a short block bench run while designing
+at the corner given, which is not kept; the ring, detector-and-pump and bias benches that will
+reproduce them are not built yet.
 
 ## Detector and pumps
 
@@ -9,13 +12,32 @@ Open ones are listed in `signoff/pending` as well.
 needs VCP to conduct, so the bias rested at zero. VCP now comes from VCN, which hangs from the
 IB sink, so every bias line starts from the bias current.
 
-**UP/DN ratio off across the control window (pll_qpdcp, open).** Sources at gm/ID 5 need about
-0.2 V to saturate, and the window VMID +- 0.125 V at 0.665 V leaves at most 0.21 V for source and
-cascode, so the sources sit in triode. Idn/Iup is 0.92 to 1.04 over the window at tt and 0.79 at
-the bottom of the window at ss. The lock point without mismatch is -37 ps at tt and -104 ps at ss
-(detector bench in scratch, VCTRL 0.35 V), against a budget of 5 ps. The fix under study is a
-replica leg whose drain follows VCTRL through a small amplifier. The static phase error row waits
-for the detector-and-pump bench.
+**UP/DN ratio off across the control window (pll_qpdcp).** Sources sized for matching need
+about 0.2 V to saturate, and the window VMID +- 0.125 V at 0.665 V leaves less than that for
+source and cascode, so the sources sat in triode with their references draining at NB instead
+of VCTRL. Idn/Iup ran from 0.92 to 1.04 over the window at tt and down to 0.79 at ss, and the
+lock point without mismatch was -37 ps at tt and -104 ps at ss. A half-scale replica of the UP
+and DN legs now sits on the same gates, and a five-transistor amplifier sets NB so that the
+replica's middle node equals VCTRL. Idn/Iup is 0.999 to 1.001 at tt (0.30 to 0.42 V) and at ss
+and ff at VDD/2, and the lock point is within 2 ps there (scratch detector bench, code 16).
+
+**UP dumped its source charge into VCTRL at turn-on (pll_qpdcp).** The UP steering pair
+switched its on side from Q and its off side from QB, one inverter earlier, which left a gap
+before UP turned on and moved the lock point by 7 ps. The off side now takes UP inverted once
+more, so the pair overlaps at turn-on, and the DN turn-on driver went to 4 fins to match the
+two windows.
+
+**Pump gate bounce (pll_qpdcp).** PG bounced 40 mV at every UP edge through the gate
+capacitance of the source stack and reached Idn through the replica. PG has 1 pF to VDD.
+
+**Compressed pump-current scale (pll_qpdcp).** Code 31 gave 1.32 times the code-16 current
+instead of 1.47, from output conductance in the DAC and the mirrors. The DAC moved to the pMOS
+side of the reference with a two-in-series nMOS mirror and pre-distorted weights, and every
+simulated code is within 2 % of 70 uA x (16 + code) / 32.
+
+**Lock point at the ends of the trim range (pll_qpdcp, open).** A fixed residual edge charge of
+0.3 to 0.5 fC gives +8 ps at code 0 and -5 ps at code 31. The block also draws 0.21 to 0.23 mW at
+code 31, over its 0.2 mW budget, because the replica carries Icp/2.
 
 **UP current sag at the top of the window (pll_fdcp).** An 8-fin switch dropped 0.2 V and
 starved the source at ss (66 uA at 0.475 V against 110 uA). The switches are now 24 fins.
