@@ -121,9 +121,11 @@ Nav NB VCTRL tail VSS nmos_slvt l=20n nfin=2 ; as above
 Nald ad ad VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: mirror load, its diode sits within 10 mV of NB, so the offset stays near 2 mV
 Nalo NB ad VDD VDD pmos_lvt l=20n nfin=1 ; as above
 
-* NB carries the dominant pole of the replica loop. With 2 pF a 30 mV step of VCTRL
-* settles within 1 mV in about 6 ns at tt and 25 ns at ss, with no overshoot.
-Cnb NB VSS {2p*cfactor}
+* replica loop compensation
+* The capacitor goes across the replica DN stack, not from NB to VSS. The loop bandwidth is
+* then the amplifier's gm over it and no longer follows the replica's gain, which falls
+* fourfold or more at ss and at the window edges.
+Cmiller NB X {30f*cfactor} ; 30 fF: 46 uS / 30 fF is 1.5 Grad/s at tt, and 20 fF still settles without ringing at ff
 
 * UP and DN sources
 Nsu1 su1 PG VDD VDD pmos_lvt l=20n nfin=32 ; 32 fins, four in series: 2.2 uA a fin at 70 uA (4.4 uA a fin, gm/ID 8.5, in the two-in-series pmos_lvt row at tt)

@@ -16,7 +16,7 @@ cd "$SIGNOFF_DIR"
 n=28
 msel=3
 icp=16
-tstop=${LOOP_TSTOP:-180n}
+tstop=${LOOP_TSTOP:-320n}
 # filter capacitors as the netlist has them, for the pump charge of each cycle
 filter_params=$(sed -n 's/^\.subckt pll_filter .*params: *//p' "$root/analog/pll_filter.sp")
 read -r c_main c_shunt < <(awk -v f="$SIGNOFF_CFACTOR" -v p="$filter_params" 'BEGIN {
@@ -108,7 +108,7 @@ iverilog -g2012 -s pll_ctrl_cosim \
   echo ".param vpre=$vpre tref0=2n"
   echo "Vrstn RSTN 0 PWL(0 0 1n 0 1.02n {vdd})"
   echo "Vpdn PDN 0 0"
-  sed "s/^\.tran 1p 170n/.tran 1p $tstop/" "$root/benches/loop_tb.sp"
+  sed "s/^\.tran 1p 320n/.tran 1p $tstop/" "$root/benches/loop_tb.sp"
   echo ".end"
 } > loop.sp
 run_ngspice loop.sp loop.log
@@ -116,6 +116,6 @@ run_ngspice loop.sp loop.log
 
 "$measure" loop --wave loop.txt --ref 'v(ref)' --cki 'v(cki)' --out 'v(clkout)' \
   --vint 'v(xpll.vint)' --vctrl 'v(xpll.vctrl)' --supply 'i(vdd)' --vdd "$SIGNOFF_VDD" \
-  --n $n --c "$c_main" --c1 "$c_shunt" --offsets offsets.txt
+  --enable 'v(pd_en)' --n $n --c "$c_main" --c1 "$c_shunt" --offsets offsets.txt
 
 echo "cpu_s = $cpu_total"

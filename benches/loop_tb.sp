@@ -11,12 +11,12 @@ Cload CLKOUT 0 20f
 * preset control voltage
 .ic v(xpll.VCTRL)={vpre} v(xpll.VINT)={vpre}
 
-.tran 1p 170n 0 2p
+.tran 1p 320n 0 2p
 
 .control
 set wr_singlescale
 set wr_vecnames
 option noinit
 run
-wrdata loop.txt v(REF) v(CKI) v(CKQ) v(CLKOUT) v(xpll.VINT) v(xpll.VCTRL) i(Vdd)
+wrdata loop.txt v(REF) v(CKI) v(CKQ) v(CLKOUT) v(xpll.VINT) v(xpll.VCTRL) i(Vdd) v(PD_EN) v(LOCKED)
 .endc

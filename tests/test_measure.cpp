@@ -312,6 +312,34 @@ TEST_CASE("measure: sign is judged from the settled lock point, not from zero") 
     CHECK(measure_loop(make_trace(recipe).traces(), settings_for(28)).wrong_sign == 0);
 }
 
+TEST_CASE("measure: cycles before the detector enable are not judged for sign") {
+    TraceRecipe recipe;
+    recipe.offsets_ps = settling(130, 35, 20);
+    recipe.flipped_cycle = 1;
+    const Trace trace = make_trace(recipe);
+    CHECK(measure_loop(trace.traces(), settings_for(28)).wrong_sign == 1);
+
+    // enable rises between the charge windows of cycles 1 and 2
+    const double rise = 2e-9 + 2 * tref - 2.0e-9;
+    std::vector<double> enable;
+    for (double t : trace.time) enable.push_back(t < rise ? 0.0 : 0.7);
+    LoopTraces traces = trace.traces();
+    traces.enable = &enable;
+    CHECK(measure_loop(traces, settings_for(28)).wrong_sign == 0);
+
+    // a reversed charge after the enable still counts
+    recipe.flipped_cycle = 3;
+    const Trace later = make_trace(recipe);
+    LoopTraces later_traces = later.traces();
+    later_traces.enable = &enable;
+    CHECK(measure_loop(later_traces, settings_for(28)).wrong_sign == 1);
+
+    // an enable that never rises cannot be judged
+    const std::vector<double> stuck(trace.time.size(), 0.0);
+    traces.enable = &stuck;
+    CHECK_THROWS(measure_loop(traces, settings_for(28)));
+}
+
 TEST_CASE("measure: one missing output edge gives a count error of 1") {
     TraceRecipe recipe;
     recipe.offsets_ps = settling(130, 35, 20);

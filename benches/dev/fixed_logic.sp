@@ -16,3 +16,4 @@ Vt3 T3 0 0
 Vt4 T4 0 {vdd}
 Vs0 S0 0 {vdd}
 Vs1 S1 0 {vdd}
+Vlocked LOCKED 0 0

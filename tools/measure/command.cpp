@@ -16,7 +16,7 @@ namespace {
 const char* usage =
     "usage: pll_measure loop --wave FILE --ref VEC --cki VEC --out VEC --vint VEC --vctrl VEC\n"
     "                        --supply VEC --vdd VOLTS --n N --c FARADS --c1 FARADS\n"
-    "                        [--tref SECONDS] [--offsets FILE]\n";
+    "                        [--enable VEC] [--tref SECONDS] [--offsets FILE]\n";
 
 struct Usage : Error {
     using Error::Error;
@@ -51,7 +51,7 @@ void print(std::ostream& out, const char* name, double value, int decimals) {
 int run_loop(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
     const std::vector<std::string> required = {"wave",   "ref", "cki", "out", "vint", "vctrl",
                                                "supply", "vdd", "n",   "c",   "c1"};
-    const std::vector<std::string> optional = {"tref", "offsets"};
+    const std::vector<std::string> optional = {"enable", "tref", "offsets"};
 
     // options
     std::map<std::string, std::string> options;
@@ -78,13 +78,14 @@ int run_loop(const std::vector<std::string>& args, std::ostream& out, std::ostre
 
     // traces
     const Wave wave = read_wave(options.at("wave"));
-    const LoopTraces traces{wave.time(),
-                            wave.vector(options.at("ref")),
-                            wave.vector(options.at("cki")),
-                            wave.vector(options.at("out")),
-                            wave.vector(options.at("vint")),
-                            wave.vector(options.at("vctrl")),
-                            wave.vector(options.at("supply"))};
+    LoopTraces traces{wave.time(),
+                      wave.vector(options.at("ref")),
+                      wave.vector(options.at("cki")),
+                      wave.vector(options.at("out")),
+                      wave.vector(options.at("vint")),
+                      wave.vector(options.at("vctrl")),
+                      wave.vector(options.at("supply"))};
+    if (options.count("enable")) traces.enable = &wave.vector(options.at("enable"));
 
     const LoopFigures figures = measure_loop(traces, settings);
     for (const auto& note : figures.notes) err << "pll_measure: " << note << "\n";

@@ -150,6 +150,12 @@ LoopFigures measure_loop(const LoopTraces& traces, const LoopSettings& settings)
     figures.count_err = count_error(figures.output_counts, settings.n);
 
     // pump charge against the settled lock point
+    double enabled_at = time.front();
+    if (traces.enable) {
+        const auto enable_edges = crossings(time, *traces.enable, threshold, Slope::rising, hysteresis);
+        if (enable_edges.empty()) throw Error("the detector enable never rises");
+        enabled_at = enable_edges.front();
+    }
     for (const auto& cycle : figures.offsets) {
         const auto j = static_cast<std::size_t>(cycle.cycle);
         if (j + 1 >= ref_edges.size()) continue;
@@ -158,6 +164,11 @@ LoopFigures measure_loop(const LoopTraces& traces, const LoopSettings& settings)
         if (from < time.front()) {
             figures.notes.push_back("reference edge " + std::to_string(j) + " at " + nanoseconds(ref_edges[j]) +
                                     " starts its charge window before the run, not judged for sign");
+            continue;
+        }
+        if (from < enabled_at) {
+            figures.notes.push_back("reference edge " + std::to_string(j) + " at " + nanoseconds(ref_edges[j]) +
+                                    " starts its charge window before the detector is enabled, not judged for sign");
             continue;
         }
         const double charge =

@@ -14,6 +14,8 @@ struct LoopTraces {
     const std::vector<double>& vint;
     const std::vector<double>& vctrl;
     const std::vector<double>& supply;
+    // detector enable; cycles whose charge window opens before it rises are not judged for sign
+    const std::vector<double>* enable = nullptr;
 };
 
 struct LoopSettings {

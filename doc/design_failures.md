@@ -35,6 +35,13 @@ instead of 1.47, from output conductance in the DAC and the mirrors. The DAC mov
 side of the reference with a two-in-series nMOS mirror and pre-distorted weights, and every
 simulated code is within 2 % of 70 uA x (16 + code) / 32.
 
+**Replica servo slow at ss (pll_qpdcp).** With 2 pF from NB to VSS, the servo's bandwidth
+scaled with the replica's gain, which is about four times lower at ss than at tt. After VCTRL
+moved, the net charge per cycle was wrong by up to 0.34 fC per 10 mV for about 9 ns, and the
+whole-loop run at ss showed cycles whose charge had the wrong sign while the loop settled. A
+30 fF capacitor from NB across the replica DN stack replaces the 2 pF, so the bandwidth is the
+amplifier's gm over 30 fF at every corner. A 10 mV step settles in 2.5 ns at ss instead of 17.
+
 **Lock point at the ends of the trim range (pll_qpdcp, open).** A fixed residual edge charge of
 0.3 to 0.5 fC gives +8 ps at code 0 and -5 ps at code 31. The block also draws 0.21 to 0.23 mW at
 code 31, over its 0.2 mW budget, because the replica carries Icp/2.
