@@ -6,7 +6,10 @@ worked concrete cases by hand and in small behavioural phase models. Ten finding
 DR-10) came out of that round, and a second reading of the plan added four cases (R2-1 to
 R2-4). Neither round ran a circuit simulation. Each row gives the failing case, how bad it is,
 the fix, and the test or run that covers it. Where that test comes with a later part, the row
-says so; the part is listed in ``signoff/pending``.
+says so; the part is listed in ``signoff/pending``. Every figure in the table is from the
+schematic. Unless a row names a bench of this repository, it comes from a short block bench run
+while designing, which is not kept; the block benches that will reproduce such figures are
+pending.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +58,8 @@ says so; the part is listed in ``signoff/pending``.
      - blocks bandwidth_high
      - Crossover near 6 MHz from the ring's measured gain. The weak-inversion bias makes
        Icp x R track n VT ln K, whose PTAT rise offsets the fall of Kvco/f.
-     - The filter is sized from the ring's gain at tt (see the datasheet notes in ``doc/``).
-       The bandwidth rows come with the model (not built yet).
+     - The filter is sized by hand from the ring's gain in band 12 at tt (README). The
+       bandwidth rows and the bias bench come with the model (not built yet).
    * - DR-6
      - With the dividers held or a dead ring every sample has SQ = 0, so LOCKED stays high.
      - wrong status
@@ -68,10 +71,13 @@ says so; the part is listed in ``signoff/pending``.
      - At relock the REF edge that releases the dividers also sets the UP flop, giving a 5 ns
        first UP pulse.
      - degrades relock
-     - PD_EN low holds the flops in reset. PD_EN rises one reference cycle after the dividers
-       are released.
-     - ``pll_ctrl`` orders the enables this way. The detector restart transient comes with the
-       detector bench (not built yet).
+     - PD_EN low holds the flops in reset. PD_EN rises on the falling REF edge a cycle and a
+       half after the dividers are released, between the CK_q edge that ends a window and the
+       next REF edge, so the first window has both its UP and its DN half. (Raised on a rising
+       edge, the first window was DN alone and kicked the phase by about 140 ps in the first
+       whole-loop runs.)
+     - ``pll_ctrl`` orders the enables this way, and ``tests/logic/lockdet_tb.sv`` checks the
+       timing. The detector restart transient comes with the detector bench (not built yet).
    * - DR-8
      - A systematic lock point of 40 ps made correct corrections count as wrong, and a seed
        at 35 ps could never be within 20 ps of zero.

@@ -104,6 +104,22 @@ nodes took about 40 ns to charge from the 10 uA unit current, and the loop did n
 that time. The whole-loop run now starts from an operating point, with the logic's outputs low
 there (ring clamped, dividers in reset, pumps off) and VCTRL and VINT set by .ic.
 
+**First detector window DN alone (pll_ctrl).** PD_EN rose just after the REF edge that
+followed the divider release, so the DN flop caught the next CK_i edge while the UP flop had
+missed REF. The lone 1 ns DN window kicked VCTRL down by 15 mV and moved the phase by about
+140 ps before the loop took over. PD_EN now rises on a falling REF edge, so the first window
+has both halves.
+
+**Loop not settled after 40 cycles.** With a 6 MHz crossover the slow closed-loop pole is near
+100 ns, so 40 reference cycles left the ss and ff runs still moving by up to 1.5 fC a cycle at
+the end. The mean of the last four cycles was then not the lock point, and cycles near it read
+as pumping the wrong way. The run is 80 cycles (320 ns), which leaves every corner within a few
+ps of its lock point.
+
+**Leakage counted as pump charge (pll_measure).** Before PD_EN rises, a cycle's charge is only
+leakage (a few aC), and a strict sign test counted it as wrong. Cycles whose charge window opens
+before the detector enable are not judged for sign.
+
 **Wrong count while the phase settles (pll_measure).** Output edges counted between successive
 REF edges read N +- 1 whenever an output edge slid across a REF edge while the offset moved, on a
 loop whose dividers were right. The count is now taken between the CK_i edges that meet REF
