@@ -80,8 +80,8 @@ the model's, which is not built yet.
 | `benches/dev/dev_loop.sh tt OUT ring qpdcp` | the development deck: the loop with behavioural stand-ins, the named blocks as transistors |
 
 The whole of `.ci/run`, in a fresh clone on an 8-core machine, took 1091 s (18 minutes), most
-of it the whole-loop bench at tt, ss and ff, which signoff runs side by side. On a 2-core
-machine the three corners share two cores, so expect about 30 minutes.
+of it the whole-loop bench at tt, ss and ff, which signoff runs side by side. It has not been
+run on a 2-core machine, where the three corners would share two cores.
 
 Tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Icarus Verilog, g++ and
 cmake, gnuplot (for `make loop` only) and signoff.
