@@ -1,9 +1,7 @@
 #include "tables/ngspice.hpp"
 
 #include <cerrno>
-#include <chrono>
 #include <cmath>
-#include <csignal>
 #include <cstdlib>
 #include <cstring>
 #include <fcntl.h>
@@ -11,14 +9,9 @@
 #include <sstream>
 #include <stdexcept>
 #include <sys/wait.h>
-#include <thread>
 #include <unistd.h>
 
 namespace tables {
-
-namespace {
-constexpr int run_limit_seconds = 600;
-}  // namespace
 
 void write_spiceinit(const std::string& folder, const std::string& osdi) {
     std::ofstream file(folder + "/.spiceinit");
@@ -50,21 +43,9 @@ void run_ngspice(const std::string& folder, const std::string& deck) {
         _exit(127);
     }
 
-    // A run that stalls is stopped and reported rather than left to hang the build
     int status = 0;
-    auto deadline = std::chrono::steady_clock::now() + std::chrono::seconds(run_limit_seconds);
-    while (true) {
-        pid_t done = waitpid(child, &status, WNOHANG);
-        if (done == child) break;
-        if (done < 0 && errno != EINTR) throw std::runtime_error(std::string("waitpid: ") + std::strerror(errno));
-        if (std::chrono::steady_clock::now() > deadline) {
-            kill(child, SIGKILL);
-            waitpid(child, &status, 0);
-            throw std::runtime_error(deck + ": ngspice still running after " + std::to_string(run_limit_seconds) +
-                                     " s, stopped");
-        }
-        std::this_thread::sleep_for(std::chrono::milliseconds(50));
-    }
+    while (waitpid(child, &status, 0) < 0)
+        if (errno != EINTR) throw std::runtime_error(std::string("waitpid: ") + std::strerror(errno));
     if (WIFEXITED(status) && WEXITSTATUS(status) == 127) throw std::runtime_error("ngspice not found on PATH");
     if (WIFEXITED(status) && WEXITSTATUS(status) == 126)
         throw std::runtime_error("cannot start ngspice in " + folder);

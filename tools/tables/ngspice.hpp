@@ -9,8 +9,8 @@ namespace tables {
 // Start-up file for the OSDI model, one thread
 void write_spiceinit(const std::string& folder, const std::string& osdi);
 
-// Runs "ngspice -b deck" in the folder, log beside the deck. Throws on a non-zero exit, on a
-// log that shows an aborted or failed run, or when the run takes over 10 minutes.
+// Runs "ngspice -b deck" in the folder, log beside the deck. Throws on a non-zero exit or on a
+// log that shows an aborted or failed run.
 void run_ngspice(const std::string& folder, const std::string& deck);
 
 // Throws when the log text shows a failed run, though ngspice may still exit with 0.

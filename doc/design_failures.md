@@ -75,6 +75,17 @@ from its DC solution, where a symmetric ring sits at its metastable point and ne
 The ring now starts clamped by RING_EN at the operating point and is released at 50 ps, which is
 also how the product starts it.
 
+**Operating point of the tuning deck failed at ff (loop bench).** With the ring clamped and the
+dividers in reset, the operating point after an `alter` of VCTRL did not converge at ff
+("Timestep too small" on the ring's PB node), so the bench stopped. Each tuning run now starts
+from zero (uic) and releases the ring at 50 ps; the frequency agrees with the converged runs
+within 0.03 %.
+
+**Preset VCTRL 1 % off (loop bench).** The tuning deck measured the ring in its first
+nanoseconds, but the ring slows by about 1.5 % over the first 5 ns while its floating bank nodes
+settle. The preset then left a 1 % frequency error, which the integral path took most of the run
+to remove. The preset points are measured after 6 ns, with the dividers running as in the loop.
+
 ## Dividers
 
 **Lock-up state of the divide-by-6 (pll_divm).** The plain Johnson counter has a 0101/1010
@@ -124,6 +135,10 @@ before the detector enable are not judged for sign.
 REF edges read N +- 1 whenever an output edge slid across a REF edge while the offset moved, on a
 loop whose dividers were right. The count is now taken between the CK_i edges that meet REF
 edges k and k+1, which is exactly N when the dividers divide by N.
+
+**Operating point of the development deck was singular.** The behavioural bias drove its unit
+currents into nodes that no stand-in loaded, so the operating point failed and VCTRL sat at 0 V.
+The behavioural pumps now load IB with 20 kohm to VDD, as a diode would.
 
 **A missing logic file goes unnoticed.** With no `.vvp` file, d_cosim prints "Unable to open
 input file", holds every output low and ngspice runs on. The loop bench fails on that message,
