@@ -5,7 +5,7 @@ BUILD := build
 CMAKE_DIR := $(BUILD)/cmake
 SIGNOFF_CONFIG := signoff/pll.toml
 
-.PHONY: all tools test tables loop signoff clean
+.PHONY: all tools test tables loop signoff clean plot-tools
 
 all: tools rtl
 
@@ -25,9 +25,13 @@ tables: tools
 
 # main job: the whole transistor loop at one corner, with its lock transient plot
 LOOP_RUN := $(BUILD)/signoff/pll.sim.loop/spec/loop/$(CORNER)
-loop: all
+loop: all plot-tools
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 	gnuplot -e "run='$(LOOP_RUN)'; out='doc/lock_transient_$(CORNER).png'; corner='$(CORNER)'" doc/plots/lock_transient.gp
+
+# gnuplot is not on a fresh machine
+plot-tools:
+	@command -v gnuplot > /dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox > /dev/null; }
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
