@@ -5,7 +5,7 @@ BUILD := build
 CMAKE_DIR := $(BUILD)/cmake
 SIGNOFF_CONFIG := signoff/pll.toml
 
-.PHONY: all tools test tables loop signoff clean plot-tools
+.PHONY: all tools test tables loop signoff clean plot-tools tuning trim-table
 
 all: tools rtl
 
@@ -18,6 +18,7 @@ tools:
 test: tools
 	$(CMAKE_DIR)/buttress_tests
 	$(MAKE) --no-print-directory logic-test
+	$(MAKE) --no-print-directory reset-test
 
 # device tables at one corner of the limits file
 tables: tools
@@ -28,6 +29,16 @@ LOOP_RUN := $(BUILD)/signoff/pll.sim.loop/spec/loop/$(CORNER)
 loop: all plot-tools
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 	gnuplot -e "run='$(LOOP_RUN)'; out='doc/lock_transient_$(CORNER).png'; corner='$(CORNER)'" doc/plots/lock_transient.gp
+
+# ring tuning curves at tt and 25 C, plotted; the run's curve file also feeds the trim table
+RING_RUN := $(BUILD)/signoff/pll.sim.ring/spec/ring/tt_temp_25.0
+tuning: tools plot-tools
+	signoff sim $(SIGNOFF_CONFIG) ring --corner tt --at temp=25
+	gnuplot -e "curves='$(RING_RUN)/ring_curves.txt'; out='doc/tuning_curves.png'; run='ring bench, tt, 25 C'" doc/plots/tuning.gp
+
+# pump trim table from the committed tt curves (copy a new run's ring_curves.txt there first)
+trim-table: tools
+	$(CMAKE_DIR)/tools/trim/pll_trimgen tools/trim/ring_curves_tt.txt rtl/pll_trim_table.svh
 
 # gnuplot is not on a fresh machine
 plot-tools:

@@ -9,13 +9,20 @@ for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CFACT
 done
 root=$(pwd)
 measure="$root/build/cmake/tools/measure/pll_measure"
+model="$root/build/cmake/model/pll_model"
 [ -x "$measure" ] || fail "$measure is missing; run make first"
+[ -x "$model" ] || fail "$model is missing; run make first"
 command -v iverilog > /dev/null || fail "iverilog is not installed"
+
+# the blocks at this corner, for the model that follows the transistor run
+bash "$root/benches/characterise.sh" "$SIGNOFF_DIR/params.txt" > "$SIGNOFF_DIR/char.txt" \
+  || fail "the characterisation failed"
 cd "$SIGNOFF_DIR"
+char_cpu=$(awk '$1 == "char_cpu_s" { print $3 }' char.txt)
+[ -n "$char_cpu" ] || fail "the characterisation printed no char_cpu_s"
 
 n=28
 msel=3
-icp=16
 tstop=${LOOP_TSTOP:-320n}
 # filter capacitors as the netlist has them, for the pump charge of each cycle
 filter_params=$(sed -n 's/^\.subckt pll_filter .*params: *//p' "$root/analog/pll_filter.sp")
@@ -90,13 +97,9 @@ echo "preset_band = $band"
 echo "preset_vctrl_v = $vpre"
 echo "preset_freq_ghz = $(awk '{ printf "%.4f", $4 / 1e9 }' check.txt)"
 
-# control logic with the preset codes
-mkdir -p build/rtl
-iverilog -g2012 -s pll_ctrl_cosim \
-  -Ppll_ctrl_cosim.BAND_PRESET="4'd$band" -Ppll_ctrl_cosim.ICP_PRESET="5'd$icp" \
-  -Ppll_ctrl_cosim.MSEL_PRESET="2'd$msel" -o build/rtl/pll_ctrl_cosim.vvp \
-  "$root"/rtl/pll_count.sv "$root"/rtl/pll_lockdet.sv "$root"/rtl/pll_ctrl.sv \
-  "$root"/benches/cosim/pll_ctrl_cosim.sv 2> iverilog.log || fail "iverilog failed; see iverilog.log"
+# control logic started from preset on the tuned band, trim code from the table
+bash "$root/benches/cosim/build.sh" build/rtl/pll_ctrl_cosim.vvp "$msel" "$band" \
+  > iverilog.log 2>&1 || fail "the logic build failed; see iverilog.log"
 
 # whole loop
 {
@@ -116,6 +119,61 @@ run_ngspice loop.sp loop.log
 
 "$measure" loop --wave loop.txt --ref 'v(ref)' --cki 'v(cki)' --out 'v(clkout)' \
   --vint 'v(xpll.vint)' --vctrl 'v(xpll.vctrl)' --supply 'i(vdd)' --vdd "$SIGNOFF_VDD" \
-  --enable 'v(pd_en)' --n $n --c "$c_main" --c1 "$c_shunt" --offsets offsets.txt
+  --enable 'v(pd_en)' --n $n --c "$c_main" --c1 "$c_shunt" --offsets offsets.txt > loop_figures.txt \
+  || fail "the loop measurement failed"
+cat loop_figures.txt
 
-echo "cpu_s = $cpu_total"
+# the model from the same start: band, preset, first offset, enable timing and the table's trim code
+"$measure" char enable --wave loop.txt --vdd "$SIGNOFF_VDD" --ref 'v(ref)' --enable 'v(pd_en)' > enable.txt \
+  || fail "cannot find the detector enable in the loop run"
+enable_cycle=$(awk '$1 == "enable_cycle" { printf "%d", $3 }' enable.txt)
+# The REF edge that releases the dividers meets the CK_i edge that their reset gives at once, which
+# the model does not make, so the model starts from the next cycle, the one before the enable.
+first_offset=$(awk -v k="$enable_cycle" '!/^#/ && $1 == k - 1 { print $3 }' offsets.txt)
+[ -n "$first_offset" ] || fail "offsets.txt has no cycle before the detector enable"
+"$measure" compare --offsets offsets.txt --enable-cycle "$enable_cycle" > transistor_drift.txt \
+  || fail "the transistor run has no cycle before the detector enable"
+drift=$(awk '{ print $3 }' transistor_drift.txt)
+
+# model_step VCTRL: the model's run from that preset, and its drift before the enable in model_drift.txt
+model_cpu=0
+model_step() {
+  local status=0 TIMEFORMAT='%U %S'
+  { time "$model" --params params.txt --log model_step.log step --nsel "$msel" --band "$band" --vctrl "$1" \
+      --vint "$1" --first-offset-ps "$first_offset" --cycles 80 --offsets model_offsets.txt \
+      > model_step.txt 2> model_step.err ; } 2> model_step.cpu || status=$?
+  if [ $status -ne 0 ]; then
+    cat model_step.err >&2
+    fail "pll_model failed on the step from $1 V (exit $status); see $SIGNOFF_DIR/model_step.err"
+  fi
+  model_cpu=$(awk -v total="$model_cpu" '{ print total + $1 + $2 }' model_step.cpu)
+  "$measure" compare --offsets model_offsets.txt --enable-cycle "$enable_cycle" > model_drift.fig \
+    || fail "the model run has no cycle before the detector enable"
+  awk '{ print $3 }' model_drift.fig > model_drift.txt
+}
+
+# The ring curves are good to about 0.1 % in frequency, and 0.1 % alone moves the phase by 4 ps a
+# cycle, which the overshoot would follow. So the model's preset is moved, by a secant step on
+# VCTRL, until its drift before the enable equals the transistor run's.
+model_step "$vpre"
+d0=$(cat model_drift.txt)
+v1=$(awk -v v="$vpre" 'BEGIN { printf "%.6f", v + 0.0005 }')
+model_step "$v1"
+d1=$(cat model_drift.txt)
+v2=$(awk -v v0="$vpre" -v v1="$v1" -v d0="$d0" -v d1="$d1" -v d="$drift" 'BEGIN {
+  if (d1 == d0) exit 1
+  printf "%.6f", v1 + (d - d1) * (v1 - v0) / (d1 - d0)
+}') || fail "the model's drift does not move with its preset VCTRL"
+model_step "$v2"
+awk -v d="$drift" -v m="$(cat model_drift.txt)" 'BEGIN { exit !(m - d < 0.3 && d - m < 0.3) }' \
+  || fail "the model's drift before the enable ($(cat model_drift.txt) ps) misses the transistor run's ($drift ps)"
+sed -e 's/^model_//' -e 's/^/model_/' model_step.txt
+echo "start_drift_ps = $drift"
+awk -v v="$v2" -v p="$vpre" 'BEGIN { printf "model_vctrl_shift_mv = %.3f\n", (v - p) * 1e3 }'
+
+# agreement on the step response
+"$measure" compare --transistor offsets.txt --model model_offsets.txt --enable-cycle "$enable_cycle" \
+  > compare.txt || fail "the comparison with the model failed"
+cat compare.txt
+
+awk -v spice="$cpu_total" -v char="$char_cpu" -v model="$model_cpu" 'BEGIN { printf "cpu_s = %.1f\n", spice + char + model }'

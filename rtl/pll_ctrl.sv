@@ -1,44 +1,69 @@
 `timescale 1ps/1ps
 
 // Control logic of the PLL, clocked by REF, with a cycle count on CK_i.
-// This version has no sequencer or band search yet and drives the band, pump
-// current and divider codes from its parameters. DIV_RSTN rises on the third
-// REF edge after rst_n rises, and both detectors are enabled on the falling REF
-// edge one and a half cycles later. FD_EN is low while LOCKED is high.
-module pll_ctrl #(
-  parameter logic [3:0] BAND_PRESET = 4'd8,
-  parameter logic [4:0] ICP_PRESET  = 5'd16,
-  parameter logic [1:0] MSEL_PRESET = 2'd3
-) (
-  input  logic       clk_ref,
-  input  logic       ck_i,
-  input  logic       rst_n,
-  input  logic       si,
-  input  logic       sq,
-  output logic [3:0] band,
-  output logic [4:0] icp,
-  output logic [1:0] msel,
-  output logic       ring_en,
-  output logic       div_rstn,
-  output logic       pd_en,
-  output logic       fd_en,
-  output logic       preset,
-  output logic       locked,
-  output logic       lol,
-  output logic       cal_fail
+// pll_seq runs the start-up and lock sequence, pll_bandsearch picks the band
+// from the count, pll_trim gives the pump code for the band and N, and
+// pll_lockdet sets LOCKED and LOL. The register block takes writes from the
+// first REF edge after rst_n rises; the rest waits two more edges for the
+// reset synchroniser.
+module pll_ctrl (
+  input  logic        clk_ref,
+  input  logic        ck_i,
+  input  logic        rst_n,
+  input  logic        si,
+  input  logic        sq,
+  input  logic        reg_we,
+  input  logic [2:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+  output logic [3:0]  band,
+  output logic [4:0]  icp,
+  output logic [1:0]  msel,
+  output logic        ring_en,
+  output logic        div_rstn,
+  output logic        pd_en,
+  output logic        fd_en,
+  output logic        preset,
+  output logic        locked,
+  output logic        lol,
+  output logic        cal_fail
 );
+
+  localparam logic [3:0] ACQUIRE    = 4'd4;
+  localparam logic [3:0] PHASE_LOCK = 4'd5;
+  localparam logic [3:0] LOCKED     = 4'd6;
 
   logic [1:0] reset_pipe;
   logic       reset_n;
   logic [1:0] quadrant_meta;
   logic [1:0] quadrant_sync;
-  logic       sq_sync;
-  logic       released;
+  logic [1:0] quadrant_last;
+  logic       slip;
+  logic       quiet;
+  logic       slip_seen;
+  logic       slip_slow;
+  logic       reversal;
+  logic [5:0] cycles;
+
+  logic [1:0] nsel;
+  logic [3:0] band_value;
+  logic [4:0] trim_value;
+  logic       band_override;
+  logic       trim_override;
+  logic       start_preset;
+  logic [1:0] nsel_last;
+  logic [3:0] band_value_last;
+  logic       band_override_last;
+  logic       restart;
+
+  logic [3:0] state;
+  logic       search_run;
+  logic       search_done;
+  logic [3:0] search_band;
   logic       fd_armed;
   logic [3:0] band_last;
   logic [1:0] msel_last;
   logic       lock_clear;
-  logic [5:0] cycles;
 
   // Reset synchronizer
   always_ff @(posedge clk_ref or negedge rst_n)
@@ -54,62 +79,140 @@ module pll_ctrl #(
     if (!reset_n) begin
       quadrant_meta <= 2'b00;
       quadrant_sync <= 2'b00;
+      quadrant_last <= 2'b00;
     end else begin
       quadrant_meta <= {si, sq};
       quadrant_sync <= quadrant_meta;
+      quadrant_last <= quadrant_sync;
     end
 
-  assign sq_sync = quadrant_sync[0];
+  // Slip and quiet cycles
+  // A slip is SI changing while SQ stays high, the boundary opposite the lock
+  // point. A quiet cycle has no slip and exactly one divided cycle.
+  assign slip  = quadrant_sync[0] && quadrant_last[0] && quadrant_sync[1] != quadrant_last[1];
+  assign quiet = !slip && cycles == 6'd1;
 
-  // Preset codes
-  // The codes are plain constants here. A flop that only loads its reset
-  // value is folded to X by Yosys, which would leave these outputs undriven.
-  assign band    = BAND_PRESET;
-  assign icp     = ICP_PRESET;
-  assign msel    = MSEL_PRESET;
-  assign ring_en = 1'b1;
-
-  // The filter preset belongs to the band search, which is not here yet, so
-  // the whole-loop bench sets VCTRL itself and PRESET stays low.
-  assign preset  = 1'b0;
-
-  // Start-up
+  // Slip direction in acquire
+  // SI rising across that boundary means a slow ring and SI falling a fast one.
+  // When a slip reverses the one before it, one FD step has carried the ring
+  // across the target, so acquire hands over to the phase loop instead of
+  // hunting on the slip edge until its time-out.
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
-      div_rstn <= 1'b0;
-      released <= 1'b0;
-    end else begin
-      div_rstn <= 1'b1;
-      released <= div_rstn;
+      slip_seen <= 1'b0;
+      slip_slow <= 1'b0;
+    end else if (state != ACQUIRE) begin
+      slip_seen <= 1'b0;
+    end else if (slip) begin
+      slip_seen <= 1'b1;
+      slip_slow <= quadrant_sync[1];
     end
 
-  // The detectors are enabled on a falling REF edge, between the CK_q edge that
-  // ends a window and the next REF edge, so the first window has both its UP and
-  // its DN half. Enabled on a rising edge, the first window is DN alone.
-  always_ff @(negedge clk_ref or negedge reset_n)
-    if (!reset_n) begin
-      pd_en    <= 1'b0;
-      fd_armed <= 1'b0;
-    end else begin
-      pd_en    <= released;
-      fd_armed <= released;
-    end
+  assign reversal = slip && slip_seen && quadrant_sync[1] != slip_slow;
 
-  assign fd_en    = fd_armed && !locked;
-  assign cal_fail = 1'b0;
+  pll_regs register_unit (
+    .clk_ref       (clk_ref),
+    .rst_n         (rst_n),
+    .reg_we        (reg_we),
+    .reg_addr      (reg_addr),
+    .reg_wdata     (reg_wdata),
+    .reg_rdata     (reg_rdata),
+    .state         (state),
+    .locked        (locked),
+    .lol           (lol),
+    .cal_fail      (cal_fail),
+    .band          (band),
+    .icp           (icp),
+    .nsel          (nsel),
+    .band_value    (band_value),
+    .trim_value    (trim_value),
+    .band_override (band_override),
+    .trim_override (trim_override),
+    .start_preset  (start_preset)
+  );
 
-  // Lock clear on standby or code change
+  assign msel = nsel;
+
+  // Restart on a change of N or of the band override
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
-      band_last <= BAND_PRESET;
-      msel_last <= MSEL_PRESET;
+      nsel_last          <= 2'd3;
+      band_value_last    <= 4'd0;
+      band_override_last <= 1'b0;
+    end else begin
+      nsel_last          <= nsel;
+      band_value_last    <= band_value;
+      band_override_last <= band_override;
+    end
+
+  assign restart = nsel != nsel_last || band_override != band_override_last
+                   || (band_override && band_value != band_value_last);
+
+  pll_seq sequencer (
+    .clk_ref       (clk_ref),
+    .rst_n         (reset_n),
+    .start_preset  (start_preset),
+    .restart       (restart),
+    .band_override (band_override),
+    .search_done   (search_done),
+    .end_band      (band == 4'd0 || band == 4'd15),
+    .quiet         (quiet),
+    .reversal      (reversal),
+    .locked        (locked),
+    .state         (state),
+    .search_run    (search_run),
+    .ring_en       (ring_en),
+    .div_rstn      (div_rstn),
+    .preset        (preset),
+    .pd_en         (pd_en),
+    .fd_armed      (fd_armed),
+    .cal_fail      (cal_fail)
+  );
+
+  assign fd_en = fd_armed && !locked;
+
+  pll_bandsearch search_unit (
+    .clk_ref (clk_ref),
+    .rst_n   (reset_n),
+    .run     (search_run),
+    .cycles  (cycles),
+    .band    (search_band),
+    .done    (search_done)
+  );
+
+  // Band in use
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n)
+      band <= 4'd8;
+    else
+      band <= band_override ? band_value : search_band;
+
+  pll_trim trim_unit (
+    .clk_ref       (clk_ref),
+    .rst_n         (reset_n),
+    .band_code     (band),
+    .nsel_code     (nsel),
+    .trim_override (trim_override),
+    .trim_value    (trim_value),
+    .icp           (icp)
+  );
+
+  // Lock clear on a stopped ring or divider, a code change, or outside lock
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      band_last <= 4'd8;
+      msel_last <= 2'd3;
     end else begin
       band_last <= band;
       msel_last <= msel;
     end
 
-  assign lock_clear = !div_rstn || !ring_en || band != band_last || msel != msel_last;
+  assign lock_clear = !div_rstn || !ring_en || band != band_last || msel != msel_last
+                      || !(state == PHASE_LOCK || state == LOCKED);
 
+  // The running count is not used; the search and lock detect take the
+  // per-cycle difference.
+  /* verilator lint_off PINCONNECTEMPTY */
   pll_count count_unit (
     .clk_ref (clk_ref),
     .ck_i    (ck_i),
@@ -117,12 +220,13 @@ module pll_ctrl #(
     .count   (),
     .cycles  (cycles)
   );
+  /* verilator lint_on PINCONNECTEMPTY */
 
   pll_lockdet lock_unit (
     .clk_ref (clk_ref),
     .rst_n   (reset_n),
     .clear   (lock_clear),
-    .sq      (sq_sync),
+    .sq      (quadrant_sync[0]),
     .cycles  (cycles),
     .locked  (locked),
     .lol     (lol)

@@ -16,16 +16,19 @@ Vsq SQ 0 0
 .include pll_ctrl_cosim.inc
 
 .control
+set num_threads=1
 tran 2p 340n 0 2p
 rusage time
 
 * Timing
 let tlock = 0
 let tdiv = 0
+let tring = 0
 let tpd = 0
 let tfd = 0
 meas tran tlock WHEN v(locked)=0.35 RISE=1
 meas tran tdiv WHEN v(div_rstn)=0.35 RISE=1
+meas tran tring WHEN v(ring_en)=0.35 RISE=1
 meas tran tpd WHEN v(pd_en)=0.35 RISE=1
 meas tran tfd WHEN v(fd_en)=0.35 FALL=1
 
@@ -38,8 +41,10 @@ let msel = 2*(v(s1)[last] gt high) + (v(s0)[last] gt high)
 let flags = 64*(v(ring_en)[last] gt high) + 32*(v(div_rstn)[last] gt high) + 16*(v(pd_en)[last] gt high)
 let flags = flags + 8*(v(fd_en)[last] gt high) + 4*(v(preset)[last] gt high) + 2*(v(locked)[last] gt high)
 let flags = flags + (v(lol)[last] gt high) + 128*(v(cal_fail)[last] gt high)
-print tlock tdiv tpd tfd band icp msel flags
+print tlock tdiv tring tpd tfd band icp msel flags
 
+* The wrapper writes CONFIG with start from preset on the REF edge at 14 ns,
+* and RING_EN rises with DIV_RSTN at 22 ns, as the whole-loop bench expects.
 * The first CK_i edge comes with the REF edge at 42 ns. Three periods of
 * count pipeline and 64 good cycles put LOCKED on the REF edge at 310 ns.
 * A check whose vector is missing reads false, so every check must count a pass.
@@ -53,6 +58,11 @@ if tdiv gt 21.9n and tdiv lt 22.2n
   let passed = passed + 1
 else
   echo "smoke: DIV_RSTN rose at the wrong time"
+end
+if tring gt 21.9n and tring lt 22.2n
+  let passed = passed + 1
+else
+  echo "smoke: RING_EN rose at the wrong time"
 end
 if tpd gt 27.9n and tpd lt 28.2n
   let passed = passed + 1
@@ -74,7 +84,7 @@ if flags eq 114
 else
   echo "smoke: wrong flags on the bridged outputs"
 end
-if passed eq 6
+if passed eq 7
   echo "smoke: PASS"
   quit 0
 end

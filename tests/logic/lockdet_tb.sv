@@ -9,6 +9,10 @@ module lockdet_tb;
   localparam int JITTER       = 3;
   // Three periods of count pipeline, then 64 good cycles
   localparam int LOCK_PERIODS = 67;
+  // Acquire needs 64 quiet cycles before phase lock starts its own count
+  localparam int RELOCK_PERIODS = 160;
+  // Start from preset, band override 8, trim override 16, nsel 3
+  localparam logic [15:0] PRESET_CONFIG = 16'h3c23;
 
   typedef enum int { DIVIDER_OFF, DIVIDER_NORMAL, DIVIDER_DOUBLE } divider_mode_t;
 
@@ -18,6 +22,10 @@ module lockdet_tb;
   logic       rst_n;
   logic       si      = 1'b0;
   logic       sq      = 1'b0;
+  logic        reg_we    = 1'b0;
+  logic [2:0]  reg_addr  = 3'd1;
+  logic [15:0] reg_wdata = 16'h0000;
+  logic [15:0] reg_rdata;
   logic [3:0] band;
   logic [4:0] icp;
   logic [1:0] msel;
@@ -112,11 +120,12 @@ module lockdet_tb;
   // Icarus 13 gets $isunknown wrong on a concatenation, so we use the
   // reduction XOR, which is X when any bit is X or Z.
   function automatic bit outputs_known();
-    return (^{band, icp, msel, ring_en, div_rstn, pd_en, fd_en, preset, locked, lol, cal_fail}) !== 1'bx;
+    return (^{band, icp, msel, ring_en, div_rstn, pd_en, fd_en, preset, locked, lol, cal_fail,
+              reg_rdata}) !== 1'bx;
   endfunction
 
   function automatic bit reset_state();
-    return band == 4'd8 && icp == 5'd16 && msel == 2'd3 && ring_en && !div_rstn && !pd_en
+    return band == 4'd8 && msel == 2'd3 && !ring_en && !div_rstn && !pd_en
            && !fd_en && !preset && !locked && !lol && !cal_fail;
   endfunction
 
@@ -137,7 +146,8 @@ module lockdet_tb;
     repeat (count) @(posedge clk_ref);
   endtask
 
-  // Reset, then release rst_n away from a REF edge
+  // Reset, then release rst_n away from a REF edge and write CONFIG on the
+  // first REF edge after, as the co-simulation wrapper does
   task automatic restart(input divider_mode_t next_mode, input int next_offset);
     mode = DIVIDER_OFF;
     #(REF_PERIOD / 4) rst_n = 1'b0;
@@ -153,7 +163,14 @@ module lockdet_tb;
     unlock_seen      = 1'b0;
     mode             = next_mode;
     offset           = next_offset;
-    @(negedge clk_ref) rst_n = 1'b1;
+    @(negedge clk_ref);
+    rst_n     = 1'b1;
+    reg_we    = 1'b1;
+    reg_addr  = 3'd0;
+    reg_wdata = PRESET_CONFIG;
+    @(negedge clk_ref);
+    reg_we    = 1'b0;
+    reg_addr  = 3'd1;
   endtask
 
   function automatic int periods_between(input time start, input time stop);
@@ -175,6 +192,7 @@ module lockdet_tb;
     check(pd_enable_time - div_release_time == REF_PERIOD * 3 / 2, "PD_EN on the falling REF edge a period and a half after DIV_RSTN");
     check(fd_enable_time == pd_enable_time, "FD_EN with PD_EN");
     check(ring_en && band == 4'd8 && icp == 5'd16 && msel == 2'd3 && !cal_fail, "preset codes after reset");
+    check(reg_rdata[3:0] == 4'd5, "start from preset goes to phase lock");
 
     // Static offset sweep through zero
     for (int step_offset = -300; step_offset <= 300; step_offset += 20) begin
@@ -237,9 +255,9 @@ module lockdet_tb;
     wait_periods(8);
     check(!locked && lol, "LOCKED falls and LOL sets at twice the reference");
 
-    // Lock again after a loss
+    // Lock again after a loss, through acquire
     mode = DIVIDER_NORMAL;
-    wait_periods(80);
+    wait_periods(RELOCK_PERIODS);
     check(locked && !lol, "LOCKED again and LOL cleared");
 
     // Asynchronous reset assertion

@@ -6,7 +6,11 @@
 #include <cstdlib>
 #include <map>
 
+#include "measure/char.hpp"
+#include "measure/compare.hpp"
+#include "measure/fd.hpp"
 #include "measure/loop.hpp"
+#include "measure/ring.hpp"
 #include "measure/wave.hpp"
 
 namespace measure {
@@ -16,7 +20,12 @@ namespace {
 const char* usage =
     "usage: pll_measure loop --wave FILE --ref VEC --cki VEC --out VEC --vint VEC --vctrl VEC\n"
     "                        --supply VEC --vdd VOLTS --n N --c FARADS --c1 FARADS\n"
-    "                        [--enable VEC] [--tref SECONDS] [--offsets FILE]\n";
+    "                        [--enable VEC] [--tref SECONDS] [--offsets FILE]\n"
+    "       pll_measure ring --curves FILE --vmid VOLTS --qfd COULOMBS --c FARADS --c1 FARADS\n"
+    "       pll_measure fd --wave FILE --current VEC --from SECONDS --to SECONDS --sign 1|-1\n"
+    "                      [--threshold AMPS]\n"
+    "       pll_measure char ring|divider|pump|sampler|settle|sample|level|enable --wave FILE ...\n"
+    "       pll_measure compare --transistor FILE --model FILE --enable-cycle K\n";
 
 struct Usage : Error {
     using Error::Error;
@@ -107,6 +116,10 @@ int run_loop(const std::vector<std::string>& args, std::ostream& out, std::ostre
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
     try {
         if (args.empty()) throw Usage("no command given");
+        if (args.front() == "char") return run_char(args, out, err);
+        if (args.front() == "compare") return run_compare(args, out, err);
+        if (args.front() == "ring") return run_ring(args, out, err);
+        if (args.front() == "fd") return run_fd(args, out, err);
         if (args.front() != "loop") throw Usage("unknown command '" + args.front() + "'");
         return run_loop(args, out, err);
     } catch (const Usage& error) {

@@ -1,0 +1,272 @@
+#!/usr/bin/env bash
+# Block characterisation at the run's corner and temperature, written as the loop model's parameters
+set -euo pipefail
+
+fail() { echo "characterise: $*" >&2; exit 1; }
+
+[ $# -eq 1 ] || fail "usage: characterise.sh OUT_PARAMS"
+for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_RFACTOR \
+  SIGNOFF_CFACTOR; do
+  [ -n "${!name:-}" ] || fail "$name is not set; run this through a signoff bench"
+done
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+measure=${PLL_MEASURE:-$root/build/cmake/tools/measure/pll_measure}
+[ -x "$measure" ] || fail "$measure is missing; run make first"
+out=$(realpath -m "$1")
+slots=${CHAR_JOBS:-3}
+fref=250e6
+work="$SIGNOFF_DIR/char"
+rm -rf "$work"
+mkdir -p "$work"
+cd "$work"
+
+# deck NAME TITLE < body: the header, the netlist and the body
+deck() {
+  {
+    echo "* $2 at $SIGNOFF_CORNER, $SIGNOFF_TEMP C"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    cat
+    echo ".end"
+  } > "$1.sp"
+}
+
+# ngspice runs, at most $slots at once; each leaves NAME.log, NAME.cpu and NAME.status
+run_deck() {
+  local name=$1 status=0 TIMEFORMAT='%U %S'
+  { time ngspice -b "$name.sp" > "$name.log" 2>&1 ; } 2> "$name.cpu" || status=$?
+  echo "$status" > "$name.status"
+}
+start() {
+  while [ "$(jobs -rp | wc -l)" -ge "$slots" ]; do wait -n || true; done
+  run_deck "$1" &
+}
+cpu_total=0
+finish() {
+  wait
+  local name
+  for name in "$@"; do
+    [ -s "$name.status" ] || fail "$name never ran"
+    if [ "$(cat "$name.status")" != 0 ] || grep -qiE "aborted|timestep too small|unable to open|simulation interrupted|^error" "$name.log"; then
+      tail -n 20 "$name.log" >&2
+      fail "ngspice failed on $name (exit $(cat "$name.status")); see $work/$name.log"
+    fi
+    cpu_total=$(awk -v total="$cpu_total" '{ print total + $1 + $2 }' "$name.cpu")
+  done
+}
+
+# figure NAME FILE: the value of "NAME = value" in a measurement's output
+figure() {
+  local value
+  value=$(awk -v key="$1" '$1 == key && $2 == "=" { print $3 }' "$2")
+  [ -n "$value" ] || fail "no $1 in $2"
+  echo "$value"
+}
+
+# filter values as the netlist has them, with the run's spread
+read -r r_ohm c_f c1_f < <(awk -v rf="$SIGNOFF_RFACTOR" -v cf="$SIGNOFF_CFACTOR" '
+  function si(text,   scale) {
+    scale = 1
+    if (text ~ /meg$/) { scale = 1e6; sub(/meg$/, "", text) }
+    else if (text ~ /k$/) { scale = 1e3; sub(/k$/, "", text) }
+    else if (text ~ /p$/) { scale = 1e-12; sub(/p$/, "", text) }
+    else if (text ~ /f$/) { scale = 1e-15; sub(/f$/, "", text) }
+    else if (text ~ /n$/) { scale = 1e-9; sub(/n$/, "", text) }
+    if (text !~ /^[0-9.]+([eE][+-]?[0-9]+)?$/) return -1
+    return text * scale
+  }
+  tolower($1) == ".subckt" && tolower($2) == "pll_filter" {
+    for (i = 3; i <= NF; i++) if (split($i, kv, "=") == 2) value[kv[1]] = si(kv[2])
+  }
+  END { if (value["r"] > 0 && value["c"] > 0 && value["c1"] > 0) print value["r"] * rf, value["c"] * cf, value["c1"] * cf }
+' "$SIGNOFF_NETLIST")
+[ -n "${c1_f:-}" ] || fail "cannot read r, c and c1 of pll_filter from $SIGNOFF_NETLIST"
+
+vdd=$SIGNOFF_VDD
+vmid=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", vdd / 2 }')
+
+# ring: a staircase from the top of the window down, five points 62.5 mV apart
+vctrls=$(awk -v m="$vmid" 'BEGIN { for (k = 2; k >= -2; k--) printf "%.4f ", m + k * 0.0625 }')
+# staircase NAME WINDOW: writes NAME.windows, prints the PWL and the stop time. The PB node
+# settles more slowly at the bottom of the window, so the lower points wait longer.
+staircase() {
+  awk -v vctrls="$vctrls" -v window="$2" -v settles="1.0e-9 0.5e-9 0.6e-9 0.8e-9 1.0e-9" -v file="$1.windows" 'BEGIN {
+    n = split(vctrls, v, " ")
+    split(settles, settle, " ")
+    t = 0
+    printf "0 %s", v[1]
+    for (k = 1; k <= n; k++) {
+      if (k > 1) printf " %.5e %s %.5e %s", t, v[k - 1], t + 20e-12, v[k]
+      t += settle[k]
+      printf "%s %.4e %.4e\n", v[k], t, t + window > file
+      t += window
+    }
+    printf "|%.5e\n", t
+  }'
+}
+# Each window holds three periods of the slowest point of its bands at ss and 0 C, with a tenth
+# to spare, so that two whole periods always fall inside it.
+ring_deck() {
+  local pwl stop
+  IFS='|' read -r pwl stop < <(staircase "$1" "$3")
+  sed -e "s/@BANDS@/$2/" -e "s/@STAIRS@/$pwl/" -e "s/@TSTOP@/$stop/" -e "s/@FIRST_STEP@/$4/" \
+    "$root/benches/decks/char_ring.sp" | deck "$1" "ring gain"
+}
+ring_deck ring_a "15 14 13 12 11" 1.0e-9 1.2e-12
+ring_deck ring_b "10 9 8 7 6" 1.8e-9 2.0e-12
+ring_deck ring_c "5 4 3 2 1 0" 2.8e-9 3.0e-12
+
+# pump: REF 0.5 ns ahead of CK_i at every code, then four cycles either side of lock at code 16
+ref_pwl() {
+  awk -v edges="$*" 'BEGIN {
+    n = split(edges, e, " ")
+    printf "0 0"
+    for (k = 1; k <= n; k++) printf " %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0", e[k], e[k] + 20e-12, e[k] + 2e-9, e[k] + 2.02e-9
+  }'
+}
+codes="0 8 16 24 31"
+pump_deck() {
+  local code=$1 edges=$2 stop=$3
+  sed -e "s/@REF@/$(ref_pwl "$edges")/" -e "s/@TSTOP@/$stop/" -e "s/@OUT@/pump_$code.txt/" \
+    -e "s/@T0@/$(( code & 1 ))/" -e "s/@T1@/$(( (code >> 1) & 1 ))/" -e "s/@T2@/$(( (code >> 2) & 1 ))/" \
+    -e "s/@T3@/$(( (code >> 3) & 1 ))/" -e "s/@T4@/$(( (code >> 4) & 1 ))/" \
+    "$root/benches/decks/char_pump.sp" | deck "pump_$code" "detector and pump, code $code"
+}
+for code in $codes; do
+  if [ "$code" = 16 ]; then
+    pump_deck "$code" "1.0e-9 5.46e-9 9.485e-9 13.515e-9 17.54e-9" 20.1n
+  else
+    pump_deck "$code" "1.0e-9" 3.3n
+  fi
+done
+
+# FD pulse on the known beat, bias start, VMID into the filter, hold leakage
+deck fd_beat "fd beat" < "$root/benches/decks/fd_beat.sp"
+for name in bias_start vmid hold; do
+  cat "$root/benches/decks/char_bias_blocks.sp" "$root/benches/decks/char_$name.sp" | deck "$name" "bias and filter"
+done
+
+# first batch, longest runs first
+first_batch="ring_c ring_a ring_b pump_16 fd_beat pump_0 pump_8 pump_24 pump_31 bias_start vmid hold"
+for name in $first_batch; do start "$name"; done
+finish $first_batch
+
+# ring curves
+: > ring_points.txt
+for band in $(seq 0 15); do
+  windows=ring_a.windows
+  [ "$band" -le 10 ] && windows=ring_b.windows
+  [ "$band" -le 5 ] && windows=ring_c.windows
+  "$measure" char ring --wave "ring_$band" --clock 'v(cko)' --vdd "$vdd" --band "$band" --windows "$windows" \
+    >> ring_points.txt 2> ring_$band.err || { cat ring_$band.err >&2; fail "no frequency for band $band"; }
+done
+[ "$(wc -l < ring_points.txt)" -eq 80 ] || fail "the ring runs gave $(wc -l < ring_points.txt) of 80 points"
+sort -k1,1n -k2,2g ring_points.txt > ring_curves.txt
+awk '$1 == band && $3 <= last { exit 1 } { band = $1; last = $3 }' ring_curves.txt \
+  || fail "a band's frequency does not rise with VCTRL; see $work/ring_curves.txt"
+top=$(awk '$1 == 15 { f = $3 } END { print f }' ring_curves.txt)
+top_vctrl=$(awk '{ print $1 }' <<< "$vctrls")
+
+# dividers at the top of band 15: the release, then two whole CK_i cycles and a margin
+for m in 4 5 6 7; do
+  stop=$(awk -v f="$top" -v m="$m" 'BEGIN { printf "%.3fn", (0.9e-9 + 2.2 * 4 * m / f) * 1e9 }')
+  sed -e "s/@S0@/$(( m & 1 ))/" -e "s/@S1@/$(( (m - 4) >> 1 ))/" -e "s/@VCTRL@/$top_vctrl/" -e "s/@TSTOP@/$stop/" \
+    -e "s/@OUT@/divider_$m.txt/" "$root/benches/decks/char_divider.sp" | deck "divider_$m" "divider chain, M = $m"
+done
+for m in 4 5 6 7; do start "divider_$m"; done
+finish divider_4 divider_5 divider_6 divider_7
+
+div_delay=""
+div_iq=""
+for m in 4 5 6 7; do
+  "$measure" char divider --wave "divider_$m.txt" --vdd "$vdd" --m "$m" --fref "$fref" --after 0.5e-9 \
+    --ring 'v(cko)' --ck2 'v(ck2)' --ckm 'v(ckm)' --cki 'v(cki)' --ckq 'v(ckq)' > "divider_$m.fig" 2> "divider_$m.err" \
+    || { cat "divider_$m.err" >&2; fail "the divider chain fails at M = $m"; }
+  div_delay="$div_delay $(figure delay_s "divider_$m.fig")"
+  div_iq="$div_iq $(figure iq_s "divider_$m.fig")"
+done
+
+# pump currents, gain and lock point
+iup=""
+idn=""
+for code in $codes; do
+  gain=""
+  [ "$code" = 16 ] && gain=--gain
+  "$measure" char pump --wave "pump_$code.txt" --vdd "$vdd" --ref 'v(ref)' --cki 'v(cki)' --ckq 'v(ckq)' \
+    --current 'i(vvctrl)' $gain > "pump_$code.fig" 2> "pump_$code.err" \
+    || { cat "pump_$code.err" >&2; fail "the detector and pump fail at code $code"; }
+  iup="$iup $(figure iup_a "pump_$code.fig")"
+  idn="$idn $(figure idn_a "pump_$code.fig")"
+done
+icp_r=$(awk -v up="$(figure iup_a pump_16.fig)" -v dn="$(figure idn_a pump_16.fig)" -v r="$r_ohm" \
+  'BEGIN { printf "%.6e", 0.5 * (up + dn) * r }')
+
+# FD charge of the slip (the beat is a fast ring, so the pulse must be DN) and the samplers
+read -r fd_from fd_to < <(awk '$1 == "fd_window" { print $2, $3 }' fd_beat.log)
+[ -n "${fd_to:-}" ] || fail "the fd run printed no window; see $work/fd_beat.log"
+"$measure" fd --wave fd_beat.txt --current 'i(vvint)' --from "$fd_from" --to "$fd_to" --sign -1 > fd.fig 2> fd.err \
+  || { cat fd.fig fd.err >&2; fail "the FD comparator did not fire exactly one DN pulse in the beat"; }
+fd_charge=$(awk -v q="$(figure fd_charge_pc fd.fig)" 'BEGIN { printf "%.6e", -q * 1e-12 }')
+"$measure" char sampler --wave fd_beat.txt --vdd "$vdd" --ref 'v(ref)' --si 'v(si)' --sq 'v(sq)' --fref "$fref" \
+  > sampler.fig 2> sampler.err || { cat sampler.err >&2; fail "the samplers do not follow REF"; }
+
+# bias: it must start from PDN and from the supply ramp, to the same current
+"$measure" char settle --wave bias_pdn.txt --vector 'i(vib_cp)' --from 1e-9 --tolerance 0.05 --minimum 1e-6 \
+  > bias_pdn.fig 2> bias_pdn.err || { cat bias_pdn.err >&2; fail "the bias does not start when PDN is released"; }
+"$measure" char settle --wave bias_ramp.txt --vector 'i(vib_cp)' --from 0 --tolerance 0.05 --minimum 1e-6 \
+  --reference "$(figure final bias_pdn.fig)" > bias_ramp.fig 2> bias_ramp.err \
+  || { cat bias_ramp.err >&2; fail "the bias does not start from the supply ramp"; }
+
+# VMID into the filter from 0 V, which must settle within the run
+"$measure" char settle --wave vmid.txt --vector 'v(vint)' --from 1e-9 --tolerance 0.01 > vmid.fig 2> vmid.err \
+  || { cat vmid.err >&2; fail "VINT does not settle to VMID through the preset switch"; }
+"$measure" char sample --wave vmid.txt --vector 'v(vint)' --from 1e-9 --step 5e-9 --count 161 > vmid_curve.txt \
+  2> vmid_curve.err || { cat vmid_curve.err >&2; fail "cannot sample the VMID settling"; }
+
+# hold leakage, current into each node
+for node in vint vctrl; do
+  "$measure" char level --wave hold.txt --vector "i(vhold_$node)" > "hold_$node.fig" 2> "hold_$node.err" \
+    || { cat "hold_$node.err" >&2; fail "no steady hold leakage into $node"; }
+done
+"$measure" char level --wave hold.txt --vector 'v(vmid)' > vmid_level.fig 2> vmid_level.err \
+  || { cat vmid_level.err >&2; fail "VMID does not hold still"; }
+
+# parameter file
+list() { awk -v column="$2" '{ printf "%s%s", (NR > 1 ? " " : ""), $column }' "$1"; }
+{
+  echo "# loop model parameters, characterised at $SIGNOFF_CORNER, $SIGNOFF_TEMP C (schematic)"
+  echo "corner = $SIGNOFF_CORNER"
+  echo "temp_c = $SIGNOFF_TEMP"
+  echo "vdd_v = $vdd"
+  echo "fref_hz = $fref"
+  echo "filter.r_ohm = $r_ohm"
+  echo "filter.c_f = $c_f"
+  echo "filter.c1_f = $c1_f"
+  echo "filter.leak_vctrl_a = $(figure value hold_vctrl.fig)"
+  echo "filter.leak_vint_a = $(figure value hold_vint.fig)"
+  echo "ring.vctrl_v = $(awk '$1 == 0' ring_curves.txt | list /dev/stdin 2)"
+  for band in $(seq 0 15); do
+    echo "ring.band_hz.$band = $(awk -v b="$band" '$1 == b' ring_curves.txt | list /dev/stdin 3)"
+  done
+  echo "pump.codes = $codes"
+  echo "pump.iup_a =$iup"
+  echo "pump.idn_a =$idn"
+  echo "pump.gain_a = $(figure gain_a pump_16.fig)"
+  echo "pump.lock_s = $(figure lock_s pump_16.fig)"
+  echo "pump.delay_s = $(figure delay_s pump_16.fig)"
+  echo "fd.charge_c = $fd_charge"
+  echo "div.delay_s =$div_delay"
+  echo "div.iq_s =$div_iq"
+  echo "sampler.delay_s = $(figure delay_s sampler.fig)"
+  echo "bias.vmid_v = $(figure value vmid_level.fig)"
+  echo "bias.vmid_t_s = $(list vmid_curve.txt 1)"
+  echo "bias.vmid_v_s = $(list vmid_curve.txt 2)"
+  echo "bias.start_s = $(figure settle_s bias_pdn.fig)"
+  echo "bias.icp_r_v = $icp_r"
+} > "$out"
+
+awk -v up="$(figure iup_a pump_16.fig)" -v lock="$(figure lock_s pump_16.fig)" -v q="$fd_charge" -v icp_r="$icp_r" \
+  -v start="$(figure settle_s bias_pdn.fig)" -v cpu="$cpu_total" 'BEGIN {
+  printf "char_icp_ua = %.3f\nchar_lock_ps = %.3f\nchar_fd_charge_fc = %.2f\nchar_icp_r_mv = %.2f\n", up * 1e6, lock * 1e12, q * 1e15, icp_r * 1e3
+  printf "char_bias_start_ns = %.3f\nchar_cpu_s = %.1f\n", start * 1e9, cpu
+}'

@@ -1,0 +1,26 @@
+* bias start: from a supply ramp with PDN low, then from PDN released at a steady supply
+* Both runs hold PRESET low, as in the sequencer's reset state. The start after PDN is over
+* in about a nanosecond and needs steps of 10 ps, or the step control gives up on it. Gear
+* integration, because trapezoidal steps ring by 1 % in the current through the measuring source.
+.param ramp=100n
+Vdd VDD 0 PWL(0 0 {ramp} {vdd})
+Vpdn_source pdn_source 0 0
+Rpdn_source pdn_source PDN 200
+Vpreset_source preset_source 0 0
+Rpreset_source preset_source PRESET 200
+
+.csparam vdd_value={vdd}
+.control
+set noaskquit
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit method=gear
+tran 0.1n 250n 0 0.5n
+wrdata bias_ramp.txt i(vib_cp) v(vmid)
+destroy all
+alter @vdd[pwl] = [ 0 $&vdd_value 1e-6 $&vdd_value ]
+alter @vpdn_source[pwl] = [ 0 $&vdd_value 1e-9 $&vdd_value 1.02e-9 0 ]
+tran 5p 40n 0 10p
+wrdata bias_pdn.txt i(vib_cp) v(vmid)
+.endc

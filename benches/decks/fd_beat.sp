@@ -1,0 +1,54 @@
+* fd beat: pll_fdcp on a 262.5 MHz divided clock against the 250 MHz reference, pump into VINT held at VMID
+* The including bench puts the header and netlist ahead of this deck. The ring is fast, so the
+* comparator must fire exactly one DN pulse in the beat of 80 ns that follows FD_EN.
+.param tref=4n tck={4n/1.05} tref0=1n tck0={tref0 + 0.075*tck} ten={tref0 + 2.5*tref}
+Vdd VDD 0 {vdd}
+Vpdn PDN 0 0
+
+* clocks through a real source impedance
+* CK_i starts 0.925 of its period after the first REF edge, and gains 0.05 of a period every
+* REF cycle, so SI falls while SQ is high at the twelfth REF edge, ten cycles after FD_EN rises.
+Vref_source ref_source 0 PULSE(0 {vdd} {tref0} 20p 20p {tref/2-20p} {tref})
+Rref_source ref_source REF 200
+Vcki_source cki_source 0 PULSE(0 {vdd} {tck0} 20p 20p {tck/2-20p} {tck})
+Rcki_source cki_source CKI 200
+Vckq_source ckq_source 0 PULSE(0 {vdd} {tck0+tck/4} 20p 20p {tck/2-20p} {tck})
+Rckq_source ckq_source CKQ 200
+Ven_source en_source 0 PWL(0 0 {ten} 0 {ten+20p} {vdd})
+Ren_source en_source EN 200
+
+* bias and comparator, VINT held by the measuring source
+xbias VDD 0 PDN IB_CP IB_FD VMID pll_bias
+xfilter 0 VCTRL VINT VMID 0 pll_filter
+xfdcp VDD 0 REF CKI CKQ EN IB_FD VINT SI SQ pll_fdcp
+Vvint VINT 0 {vdd/2}
+
+* loads: the main pump's bias diode, the logic's sampler inputs
+Nib_cp IB_CP IB_CP VDD VDD pmos_lvt l=20n nf=8 nfin=8 ; as the bias input of pll_qpdcp
+Csi SI 0 1f
+Csq SQ 0 1f
+Cw_ib_cp IB_CP 0 {cwire}
+Cw_ib_fd IB_FD 0 {cwire}
+Cw_vmid VMID 0 {cwire}
+Cw_vctrl VCTRL 0 {cwire}
+Cw_vint VINT 0 {cwire}
+Cw_ref REF 0 {cwire}
+Cw_cki CKI 0 {cwire}
+Cw_ckq CKQ 0 {cwire}
+Cw_en EN 0 {cwire}
+Cw_si SI 0 {cwire}
+Cw_sq SQ 0 {cwire}
+
+.tran 2p {ten + 20*tref + 6n} 0 5p
+
+.csparam fd_from={ten} fd_to={ten + 20*tref}
+.control
+set noaskquit
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+run
+echo fd_window $&fd_from $&fd_to
+wrdata fd_beat.txt v(REF) v(EN) i(Vvint) v(SI) v(SQ)
+.endc

@@ -1,0 +1,30 @@
+#!/usr/bin/env bash
+# Model bench: the blocks characterised at the run's corner, then the loop model's rows
+set -euo pipefail
+
+fail() { echo "model: $*" >&2; exit 1; }
+
+[ -n "${SIGNOFF_DIR:-}" ] || fail "SIGNOFF_DIR is not set; run this bench through signoff"
+root=$(pwd)
+model="$root/build/cmake/model/pll_model"
+[ -x "$model" ] || fail "$model is missing; run make first"
+
+bash "$root/benches/characterise.sh" "$SIGNOFF_DIR/params.txt" > "$SIGNOFF_DIR/char.txt" \
+  || fail "the characterisation failed"
+cat "$SIGNOFF_DIR/char.txt"
+cd "$SIGNOFF_DIR"
+
+status=0
+TIMEFORMAT='%U %S'
+{ time "$model" --params params.txt --log model.log rows > model.txt 2> model.err ; } 2> model.cpu || status=$?
+if [ $status -ne 0 ]; then
+  cat model.err >&2
+  fail "pll_model failed (exit $status); see $SIGNOFF_DIR/model.err"
+fi
+for name in bw_min_mhz bw_max_mhz pm_min_deg coldlock_us; do
+  grep -q "^$name = " model.txt || fail "pll_model printed no $name; see $SIGNOFF_DIR/model.txt"
+done
+cat model.txt
+
+awk -v char="$(awk '$1 == "char_cpu_s" { print $3 }' char.txt)" '{ total = char + $1 + $2 }
+  END { printf "cpu_s = %.1f\n", total }' model.cpu

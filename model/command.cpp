@@ -1,0 +1,279 @@
+#include "model/command.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <fstream>
+#include <map>
+#include <memory>
+
+#include "measure/loop.hpp"
+#include "measure/wave.hpp"
+#include "model/figures.hpp"
+#include "model/loop_gain.hpp"
+
+namespace model {
+
+namespace {
+
+const char* usage =
+    "usage: pll_model --params FILE [--log FILE] rows [--cycles COUNT]\n"
+    "       pll_model --params FILE [--log FILE] step --nsel S --band B [--trim T] --vctrl VOLTS\n"
+    "                 --vint VOLTS --first-offset-ps PS --cycles COUNT --offsets FILE\n";
+
+struct Usage : Error {
+    using Error::Error;
+};
+
+using Options = std::map<std::string, std::string>;
+
+Options parse_options(const std::vector<std::string>& args, std::size_t from, const std::vector<std::string>& known) {
+    Options options;
+    for (std::size_t i = from; i < args.size(); i += 2) {
+        const std::string& flag = args[i];
+        if (flag.size() < 3 || flag.compare(0, 2, "--") != 0) throw Usage("unexpected argument '" + flag + "'");
+        const std::string key = flag.substr(2);
+        bool listed = false;
+        for (const auto& name : known) listed = listed || name == key;
+        if (!listed) throw Usage("unknown option " + flag);
+        if (i + 1 >= args.size()) throw Usage(flag + " needs a value");
+        if (!options.emplace(key, args[i + 1]).second) throw Usage(flag + " given twice");
+    }
+    return options;
+}
+
+const std::string& option(const Options& options, const std::string& key) {
+    const auto entry = options.find(key);
+    if (entry == options.end()) throw Usage("missing --" + key);
+    return entry->second;
+}
+
+double number(const Options& options, const std::string& key) {
+    const std::string& text = option(options, key);
+    char* end = nullptr;
+    errno = 0;
+    const double value = std::strtod(text.c_str(), &end);
+    if (end == text.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+        throw Usage("--" + key + " takes a number, not '" + text + "'");
+    return value;
+}
+
+int integer(const Options& options, const std::string& key, int low, int high) {
+    const std::string& text = option(options, key);
+    char* end = nullptr;
+    errno = 0;
+    const long value = std::strtol(text.c_str(), &end, 10);
+    if (end == text.c_str() || *end != '\0' || errno == ERANGE || value < low || value > high)
+        throw Usage("--" + key + " takes an integer from " + std::to_string(low) + " to " + std::to_string(high) +
+                    ", not '" + text + "'");
+    return static_cast<int>(value);
+}
+
+void print(std::ostream& out, const std::string& name, double value, int decimals) {
+    char line[128];
+    std::snprintf(line, sizeof line, "%s = %.*f\n", name.c_str(), decimals, value);
+    out << line;
+}
+
+double cpu_seconds() { return static_cast<double>(std::clock()) / CLOCKS_PER_SEC; }
+
+void print_derived(std::ostream& log, const Params& params) {
+    const PumpModel pump = pump_model(params);
+    char text[200];
+    std::snprintf(text, sizeof text,
+                  "# derived: window current scale %.4f, UP edge skew %.2f ps, Icp at code 16 %.2f uA\n", pump.scale,
+                  pump.skew * 1e12, pump.icp(16) * 1e6);
+    log << text;
+}
+
+// rows: cold lock at every N, then the sampled loop's figures at the band and trim it ends on
+int run_rows(const Params& params, const Options& options, std::ostream& out, std::ostream& log) {
+    const int cycles = options.count("cycles") ? integer(options, "cycles", 1024, 1000000) : 10000;
+    const Ring ring(params);
+    const PumpModel pump = pump_model(params);
+    const double fref = params.fref_hz;
+    const double start = cpu_seconds();
+
+    std::vector<double> bandwidths, margins, locks;
+    std::vector<int> ns;
+    for (int nsel = 0; nsel < 4; ++nsel) {
+        const int n = 16 + 4 * nsel;
+        const std::string suffix = "_n" + std::to_string(n);
+        log << "# cold lock, N = " << n << ", " << cycles << " reference cycles\n";
+
+        Setup setup;
+        setup.nsel = nsel;
+        setup.cycles = cycles;
+        const Run run = simulate(params, setup, log);
+        const Cycle& last = run.cycles.back();
+        if (last.msel != nsel) throw Error("pll_ctrl ends the N = " + std::to_string(n) + " run on msel " +
+                                           std::to_string(last.msel));
+
+        print(out, "band" + suffix, last.band, 0);
+        print(out, "trim" + suffix, last.icp, 0);
+        print(out, "locked_seen" + suffix, run.locked_seen, 0);
+        print(out, "cal_fail_seen" + suffix, run.cal_fail_seen, 0);
+        print(out, "fd_pulses" + suffix, run.fd_pulses, 0);
+        print(out, "outside_curves_ns" + suffix, run.outside_curves_s * 1e9, 3);
+
+        const LockTime lock = lock_time(run, n, fref, setup.rst_release, LockCriteria{});
+        print(out, "coldlock_us" + suffix, lock.time_s * 1e6, 4);
+        print(out, "settled_offset_ps" + suffix, lock.settled_offset_s * 1e12, 3);
+
+        LoopSpec spec;
+        spec.icp = pump.icp(last.icp);
+        spec.kvco = ring.gain(last.band, ring.vctrl_for(last.band, n * fref));
+        spec.n = n;
+        spec.r = params.r_ohm;
+        spec.c = params.c_f;
+        spec.c1 = params.c1_f;
+        spec.tref = params.tref();
+        // the divided edge trails the ring by the divider's delay and the charge trails that edge
+        spec.delay = params.pump_delay_s + params.div_delay_s[nsel];
+        const LoopFigures figures = loop_figures(spec);
+
+        print(out, "icp_ua" + suffix, spec.icp * 1e6, 3);
+        print(out, "kvco_ghz_per_v" + suffix, spec.kvco * 1e-9, 4);
+        print(out, "vctrl_lock_v" + suffix, ring.vctrl_for(last.band, n * fref), 4);
+        print(out, "crossover_mhz" + suffix, figures.crossover_hz * 1e-6, 4);
+        print(out, "bw_mhz" + suffix, figures.bandwidth_hz * 1e-6, 4);
+        print(out, "pm_deg" + suffix, figures.phase_margin_deg, 3);
+        print(out, "peaking_db" + suffix, figures.peaking_db, 3);
+
+        ns.push_back(n);
+        bandwidths.push_back(figures.bandwidth_hz * 1e-6);
+        margins.push_back(figures.phase_margin_deg);
+        locks.push_back(lock.time_s * 1e6);
+    }
+
+    const Worst bw_low = lowest(bandwidths);
+    const Worst bw_high = highest(bandwidths);
+    const Worst pm_low = lowest(margins);
+    const Worst lock_high = highest(locks);
+    print(out, "bw_min_mhz", bw_low.value, 4);
+    print(out, "bw_min_n", ns[bw_low.index], 0);
+    print(out, "bw_max_mhz", bw_high.value, 4);
+    print(out, "bw_max_n", ns[bw_high.index], 0);
+    print(out, "pm_min_deg", pm_low.value, 3);
+    print(out, "pm_min_n", ns[pm_low.index], 0);
+    print(out, "coldlock_us", lock_high.value, 4);
+    print(out, "coldlock_n", ns[lock_high.index], 0);
+    print(out, "model_cpu_s", cpu_seconds() - start, 3);
+    return 0;
+}
+
+// step: the whole-loop transistor bench's start, with the first CK_i edge placed by iteration
+int run_step(const Params& params, const Options& options, std::ostream& out, std::ostream& log) {
+    Setup setup;
+    setup.start_from_preset = true;
+    setup.nsel = integer(options, "nsel", 0, 3);
+    setup.band = integer(options, "band", 0, 15);
+    setup.trim = options.count("trim") ? integer(options, "trim", 0, 31) : -1;
+    setup.vctrl = number(options, "vctrl");
+    setup.vint = number(options, "vint");
+    setup.cycles = integer(options, "cycles", 8, 1000000);
+    const double target = number(options, "first-offset-ps") * 1e-12;
+    const std::string offsets_path = option(options, "offsets");
+
+    const double tref = params.tref();
+    if (!(std::fabs(target) < 0.5 * tref)) throw Usage("--first-offset-ps must lie within half a reference period");
+    const Ring ring(params);
+    const int n = 16 + 4 * setup.nsel;
+    const double start = cpu_seconds();
+
+    // first guess from the preset frequency, then Newton on the measured first offset
+    setup.first_edge_cycles =
+        ring.frequency(setup.band, setup.vctrl) * (tref - target - params.div_delay_s[setup.nsel]);
+    std::ostream quiet(nullptr);
+    Run run;
+    std::vector<measure::CycleOffset> offsets;
+    std::vector<std::string> notes;
+    double error = 0.0;
+    int iterations = 0;
+    for (;; ++iterations) {
+        if (iterations == 30) throw Error("the first CK_i edge cannot be placed at the requested offset");
+        run = simulate(params, setup, quiet);
+        if (run.release_time < 0.0) throw Error("pll_ctrl never released the dividers");
+        notes.clear();
+        offsets = measure::cycle_offsets(run.ref_edges, run.cki_edges, tref, run.end_time, notes);
+        if (offsets.empty()) throw Error("no REF edge has a CK_i edge within half a period");
+        const auto& first = offsets.front();
+        if (std::fabs(first.time - (run.release_time + tref)) > 1e-12)
+            throw Error("the first CK_i edge does not pair with the REF edge after the divider release");
+        error = first.offset - target;
+        if (std::fabs(error) < 1e-15) break;
+        const auto& cycle = run.cycles.at(static_cast<std::size_t>(first.cycle));
+        setup.first_edge_cycles += error * ring.frequency(setup.band, cycle.vctrl);
+    }
+
+    log << "# step: N = " << n << ", band " << setup.band << ", " << setup.first_edge_cycles
+        << " ring cycles from divider release to the first CK_i edge, found in " << iterations + 1 << " runs\n";
+    const double single = cpu_seconds();
+    run = simulate(params, setup, log);
+    const double single_cpu = cpu_seconds() - single;
+    for (const auto& line : notes) log << "# " << line << "\n";
+    measure::write_offsets(offsets_path, offsets);
+
+    const auto figures = measure::offset_figures(offsets);
+    print(out, "first_offset_ps", offsets.front().offset * 1e12, 3);
+    print(out, "lock_err_ps", figures.lock_err * 1e12, 3);
+    print(out, "lock_point_ps", figures.lock_point * 1e12, 3);
+    print(out, "drift_ps", figures.drift * 1e12, 3);
+    print(out, "fd_pulses", run.fd_pulses, 0);
+    print(out, "locked_seen", run.locked_seen, 0);
+    print(out, "events", static_cast<double>(run.events), 0);
+    print(out, "model_run_cpu_s", single_cpu, 4);
+    print(out, "model_cpu_s", cpu_seconds() - start, 4);
+    return 0;
+}
+
+}  // namespace
+
+int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+    try {
+        // global options come before the command
+        std::size_t k = 0;
+        Options global;
+        while (k < args.size() && args[k].compare(0, 2, "--") == 0) {
+            if (k + 1 >= args.size()) throw Usage(args[k] + " needs a value");
+            const std::string key = args[k].substr(2);
+            if (key != "params" && key != "log") throw Usage("unknown option " + args[k]);
+            if (!global.emplace(key, args[k + 1]).second) throw Usage(args[k] + " given twice");
+            k += 2;
+        }
+        if (k >= args.size()) throw Usage("no command");
+        const std::string command = args[k];
+
+        std::unique_ptr<std::ofstream> file;
+        std::ostream* log = &err;
+        if (global.count("log")) {
+            file = std::make_unique<std::ofstream>(global["log"]);
+            if (!*file) throw Error("cannot write log file " + global["log"]);
+            log = file.get();
+        }
+
+        const Params params = read_params(option(global, "params"));
+        *log << "# parameters from " << global["params"] << "\n";
+        print_params(*log, params);
+        print_derived(*log, params);
+
+        if (command == "rows") return run_rows(params, parse_options(args, k + 1, {"cycles"}), out, *log);
+        if (command == "step")
+            return run_step(params,
+                            parse_options(args, k + 1,
+                                          {"nsel", "band", "trim", "vctrl", "vint", "first-offset-ps", "cycles",
+                                           "offsets"}),
+                            out, *log);
+        throw Usage("unknown command '" + command + "'");
+    } catch (const Usage& error) {
+        err << "pll_model: " << error.what() << "\n" << usage;
+        return 2;
+    } catch (const std::exception& error) {
+        err << "pll_model: " << error.what() << "\n";
+        return 1;
+    }
+}
+
+}  // namespace model

@@ -1,0 +1,247 @@
+#include "model/params.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <set>
+#include <sstream>
+
+namespace model {
+
+namespace {
+
+enum class Shape { word, scalar, list, four };
+
+struct Key {
+    Shape shape;
+    std::function<void(Params&, const std::vector<std::string>&, const std::vector<double>&)> store;
+};
+
+double number(const std::string& text, const std::string& where) {
+    const char* begin = text.c_str();
+    char* end = nullptr;
+    errno = 0;
+    const double value = std::strtod(begin, &end);
+    if (end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+        throw Error(where + ": '" + text + "' is not a number");
+    return value;
+}
+
+std::map<std::string, Key> key_table() {
+    std::map<std::string, Key> keys;
+    auto scalar = [&](const std::string& name, double Params::*field) {
+        keys[name] = {Shape::scalar, [field](Params& p, const auto&, const std::vector<double>& v) { p.*field = v[0]; }};
+    };
+    auto list = [&](const std::string& name, std::vector<double> Params::*field) {
+        keys[name] = {Shape::list, [field](Params& p, const auto&, const std::vector<double>& v) { p.*field = v; }};
+    };
+    auto four = [&](const std::string& name, std::array<double, 4> Params::*field) {
+        keys[name] = {Shape::four, [field](Params& p, const auto&, const std::vector<double>& v) {
+                          for (int k = 0; k < 4; ++k) (p.*field)[k] = v[k];
+                      }};
+    };
+
+    keys["corner"] = {Shape::word, [](Params& p, const std::vector<std::string>& w, const auto&) { p.corner = w[0]; }};
+    scalar("temp_c", &Params::temp_c);
+    scalar("vdd_v", &Params::vdd_v);
+    scalar("fref_hz", &Params::fref_hz);
+    scalar("filter.r_ohm", &Params::r_ohm);
+    scalar("filter.c_f", &Params::c_f);
+    scalar("filter.c1_f", &Params::c1_f);
+    scalar("filter.leak_vctrl_a", &Params::leak_vctrl_a);
+    scalar("filter.leak_vint_a", &Params::leak_vint_a);
+    list("ring.vctrl_v", &Params::ring_vctrl_v);
+    for (int band = 0; band < band_count; ++band)
+        keys["ring.band_hz." + std::to_string(band)] = {
+            Shape::list, [band](Params& p, const auto&, const std::vector<double>& v) { p.ring_band_hz[band] = v; }};
+    list("pump.codes", &Params::pump_codes);
+    list("pump.iup_a", &Params::pump_iup_a);
+    list("pump.idn_a", &Params::pump_idn_a);
+    scalar("pump.gain_a", &Params::pump_gain_a);
+    scalar("pump.lock_s", &Params::pump_lock_s);
+    scalar("pump.delay_s", &Params::pump_delay_s);
+    scalar("fd.charge_c", &Params::fd_charge_c);
+    four("div.delay_s", &Params::div_delay_s);
+    four("div.iq_s", &Params::div_iq_s);
+    scalar("sampler.delay_s", &Params::sampler_delay_s);
+    scalar("bias.vmid_v", &Params::vmid_v);
+    list("bias.vmid_t_s", &Params::vmid_t_s);
+    list("bias.vmid_v_s", &Params::vmid_v_s);
+    scalar("bias.start_s", &Params::bias_start_s);
+    scalar("bias.icp_r_v", &Params::icp_r_v);
+    return keys;
+}
+
+std::string trim(const std::string& text) {
+    const auto begin = text.find_first_not_of(" \t\r");
+    if (begin == std::string::npos) return "";
+    const auto end = text.find_last_not_of(" \t\r");
+    return text.substr(begin, end - begin + 1);
+}
+
+void require(bool condition, const std::string& source, const std::string& what) {
+    if (!condition) throw Error(source + ": " + what);
+}
+
+bool ascending(const std::vector<double>& values) {
+    for (std::size_t k = 1; k < values.size(); ++k)
+        if (!(values[k] > values[k - 1])) return false;
+    return true;
+}
+
+void validate(const Params& p, const std::string& source) {
+    require(p.vdd_v > 0.0, source, "vdd_v must be positive");
+    require(p.fref_hz > 0.0, source, "fref_hz must be positive");
+    require(p.temp_c > -273.15, source, "temp_c is below absolute zero");
+    require(p.r_ohm > 0.0 && p.c_f > 0.0 && p.c1_f > 0.0, source, "filter values must be positive");
+
+    require(p.ring_vctrl_v.size() >= 2, source, "ring.vctrl_v needs at least two points");
+    require(ascending(p.ring_vctrl_v), source, "ring.vctrl_v must be ascending");
+    for (int band = 0; band < band_count; ++band) {
+        const auto& curve = p.ring_band_hz[band];
+        const std::string key = "ring.band_hz." + std::to_string(band);
+        require(curve.size() == p.ring_vctrl_v.size(), source, key + " has " + std::to_string(curve.size()) +
+                                                                   " points, ring.vctrl_v has " +
+                                                                   std::to_string(p.ring_vctrl_v.size()));
+        require(curve.front() > 0.0, source, key + " must be positive");
+        require(ascending(curve), source, key + " must rise with VCTRL");
+    }
+
+    require(!p.pump_codes.empty(), source, "pump.codes is empty");
+    require(ascending(p.pump_codes), source, "pump.codes must be ascending");
+    for (double code : p.pump_codes)
+        require(code >= 0.0 && code <= 31.0 && code == std::floor(code), source, "pump.codes must be integers 0 to 31");
+    require(p.pump_iup_a.size() == p.pump_codes.size() && p.pump_idn_a.size() == p.pump_codes.size(), source,
+            "pump.iup_a and pump.idn_a need one value for each of pump.codes");
+    for (std::size_t k = 0; k < p.pump_codes.size(); ++k)
+        require(p.pump_iup_a[k] > 0.0 && p.pump_idn_a[k] > 0.0, source, "pump currents must be positive");
+    require(p.pump_codes.front() <= 16.0 && p.pump_codes.back() >= 16.0, source, "pump.codes must span code 16");
+    // offset is REF minus CK_i, so a late REF (a fast ring) must give a negative charge
+    require(p.pump_gain_a < 0.0, source, "pump.gain_a must be negative (charge per second of REF minus CK_i)");
+    require(p.pump_delay_s >= 0.0, source, "pump.delay_s must not be negative");
+    require(std::fabs(p.pump_lock_s) < 0.5 / p.fref_hz, source, "pump.lock_s is beyond half a reference period");
+
+    require(p.fd_charge_c != 0.0, source, "fd.charge_c must not be zero");
+    for (int k = 0; k < 4; ++k) {
+        require(p.div_delay_s[k] >= 0.0, source, "div.delay_s must not be negative");
+        require(p.div_iq_s[k] > 0.0 && p.div_iq_s[k] < 0.5 / p.fref_hz, source,
+                "div.iq_s must lie within half a reference period");
+    }
+    require(p.sampler_delay_s >= 0.0 && p.sampler_delay_s < 1.0 / p.fref_hz, source,
+            "sampler.delay_s must lie within one reference period");
+
+    require(p.vmid_v > 0.0 && p.vmid_v < p.vdd_v, source, "bias.vmid_v must lie between the rails");
+    require(p.vmid_t_s.size() >= 2, source, "bias.vmid_t_s needs at least two points");
+    require(p.vmid_t_s.size() == p.vmid_v_s.size(), source, "bias.vmid_t_s and bias.vmid_v_s differ in length");
+    require(p.vmid_t_s.front() == 0.0, source, "bias.vmid_t_s must start at 0");
+    require(ascending(p.vmid_t_s), source, "bias.vmid_t_s must be ascending");
+    require(p.bias_start_s >= 0.0, source, "bias.start_s must not be negative");
+    require(p.icp_r_v > 0.0, source, "bias.icp_r_v must be positive");
+}
+
+}  // namespace
+
+Params parse_params(const std::string& text, const std::string& source) {
+    const auto keys = key_table();
+    std::set<std::string> seen;
+    Params params;
+
+    std::istringstream lines(text);
+    std::string line;
+    int number_of_line = 0;
+    while (std::getline(lines, line)) {
+        ++number_of_line;
+        const std::string where = source + ":" + std::to_string(number_of_line);
+        const auto hash = line.find('#');
+        if (hash != std::string::npos) line.erase(hash);
+        line = trim(line);
+        if (line.empty()) continue;
+
+        const auto equals = line.find('=');
+        if (equals == std::string::npos) throw Error(where + ": no '=' in '" + line + "'");
+        const std::string key = trim(line.substr(0, equals));
+        const auto entry = keys.find(key);
+        if (entry == keys.end()) throw Error(where + ": unknown key '" + key + "'");
+        if (!seen.insert(key).second) throw Error(where + ": key '" + key + "' is repeated");
+
+        std::vector<std::string> words;
+        std::istringstream fields(line.substr(equals + 1));
+        for (std::string word; fields >> word;) words.push_back(word);
+        if (words.empty()) throw Error(where + ": key '" + key + "' has no value");
+
+        const Shape shape = entry->second.shape;
+        if ((shape == Shape::word || shape == Shape::scalar) && words.size() != 1)
+            throw Error(where + ": key '" + key + "' takes one value, not " + std::to_string(words.size()));
+        if (shape == Shape::four && words.size() != 4)
+            throw Error(where + ": key '" + key + "' takes 4 values (M = 4 to 7), not " + std::to_string(words.size()));
+
+        std::vector<double> values;
+        if (shape != Shape::word)
+            for (const auto& word : words) values.push_back(number(word, where));
+        entry->second.store(params, words, values);
+    }
+
+    for (const auto& [key, entry] : keys)
+        if (!seen.count(key)) throw Error(source + ": key '" + key + "' is missing");
+
+    validate(params, source);
+    return params;
+}
+
+Params read_params(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) throw Error("cannot read parameter file " + path);
+    std::stringstream text;
+    text << file.rdbuf();
+    if (file.bad()) throw Error("read error on parameter file " + path);
+    return parse_params(text.str(), path);
+}
+
+namespace {
+
+void put(std::ostream& out, const std::string& key, const std::vector<double>& values) {
+    out << key << " =";
+    char text[32];
+    for (double value : values) {
+        std::snprintf(text, sizeof text, " %.9g", value);
+        out << text;
+    }
+    out << "\n";
+}
+
+}  // namespace
+
+void print_params(std::ostream& out, const Params& p) {
+    out << "corner = " << p.corner << "\n";
+    put(out, "temp_c", {p.temp_c});
+    put(out, "vdd_v", {p.vdd_v});
+    put(out, "fref_hz", {p.fref_hz});
+    put(out, "filter.r_ohm", {p.r_ohm});
+    put(out, "filter.c_f", {p.c_f});
+    put(out, "filter.c1_f", {p.c1_f});
+    put(out, "filter.leak_vctrl_a", {p.leak_vctrl_a});
+    put(out, "filter.leak_vint_a", {p.leak_vint_a});
+    put(out, "ring.vctrl_v", p.ring_vctrl_v);
+    for (int band = 0; band < band_count; ++band) put(out, "ring.band_hz." + std::to_string(band), p.ring_band_hz[band]);
+    put(out, "pump.codes", p.pump_codes);
+    put(out, "pump.iup_a", p.pump_iup_a);
+    put(out, "pump.idn_a", p.pump_idn_a);
+    put(out, "pump.gain_a", {p.pump_gain_a});
+    put(out, "pump.lock_s", {p.pump_lock_s});
+    put(out, "pump.delay_s", {p.pump_delay_s});
+    put(out, "fd.charge_c", {p.fd_charge_c});
+    put(out, "div.delay_s", {p.div_delay_s.begin(), p.div_delay_s.end()});
+    put(out, "div.iq_s", {p.div_iq_s.begin(), p.div_iq_s.end()});
+    put(out, "sampler.delay_s", {p.sampler_delay_s});
+    put(out, "bias.vmid_v", {p.vmid_v});
+    put(out, "bias.vmid_t_s", p.vmid_t_s);
+    put(out, "bias.vmid_v_s", p.vmid_v_s);
+    put(out, "bias.start_s", {p.bias_start_s});
+    put(out, "bias.icp_r_v", {p.icp_r_v});
+}
+
+}  // namespace model

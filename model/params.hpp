@@ -1,0 +1,62 @@
+// Block parameters of the loop model, as the characterisation writes them
+#pragma once
+
+#include <array>
+#include <ostream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace model {
+
+struct Error : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+constexpr int band_count = 16;
+
+struct Params {
+    std::string corner;
+    double temp_c = 0.0;
+    double vdd_v = 0.0;
+    double fref_hz = 0.0;
+
+    double r_ohm = 0.0;
+    double c_f = 0.0;
+    double c1_f = 0.0;
+    double leak_vctrl_a = 0.0;
+    double leak_vint_a = 0.0;
+
+    std::vector<double> ring_vctrl_v;
+    std::array<std::vector<double>, band_count> ring_band_hz;
+
+    std::vector<double> pump_codes;
+    std::vector<double> pump_iup_a;
+    std::vector<double> pump_idn_a;
+    double pump_gain_a = 0.0;
+    double pump_lock_s = 0.0;
+    double pump_delay_s = 0.0;
+
+    double fd_charge_c = 0.0;
+
+    std::array<double, 4> div_delay_s{};
+    std::array<double, 4> div_iq_s{};
+
+    double sampler_delay_s = 0.0;
+
+    double vmid_v = 0.0;
+    std::vector<double> vmid_t_s;
+    std::vector<double> vmid_v_s;
+    double bias_start_s = 0.0;
+    double icp_r_v = 0.0;
+
+    double tref() const { return 1.0 / fref_hz; }
+};
+
+Params parse_params(const std::string& text, const std::string& source);
+Params read_params(const std::string& path);
+
+// every key and value, one line each, in the file's own format
+void print_params(std::ostream& out, const Params& params);
+
+}  // namespace model

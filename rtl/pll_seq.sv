@@ -1,0 +1,140 @@
+`timescale 1ps/1ps
+
+// Start-up and lock sequencer on REF.
+// After reset we wait for the bias, then for VMID to settle the filter, search
+// the band at VMID, acquire with the FD pump alone, and close the phase loop
+// until lock detect sets LOCKED. Acquire hands over after 64 quiet cycles, or
+// at once when a slip reverses the one before it. A loss of lock goes back to
+// acquire with the band and VCTRL kept, so a small disturbance relocks without
+// a new search; time-outs in acquire and phase lock, and any change of N or of
+// the band override, restart from the VMID wait and a new search.
+module pll_seq (
+  input  logic       clk_ref,
+  input  logic       rst_n,
+  input  logic       start_preset,
+  input  logic       restart,
+  input  logic       band_override,
+  input  logic       search_done,
+  input  logic       end_band,
+  input  logic       quiet,
+  input  logic       reversal,
+  input  logic       locked,
+  output logic [3:0] state,
+  output logic       search_run,
+  output logic       ring_en,
+  output logic       div_rstn,
+  output logic       preset,
+  output logic       pd_en,
+  output logic       fd_armed,
+  output logic       cal_fail
+);
+
+  localparam logic [3:0] RESET       = 4'd0;
+  localparam logic [3:0] BIAS_WAIT   = 4'd1;
+  localparam logic [3:0] VMID_WAIT   = 4'd2;
+  localparam logic [3:0] BAND_SEARCH = 4'd3;
+  localparam logic [3:0] ACQUIRE     = 4'd4;
+  localparam logic [3:0] PHASE_LOCK  = 4'd5;
+  localparam logic [3:0] LOCKED      = 4'd6;
+  // Codes 7 (standby) and 8 (relock) are kept free for those states.
+
+  localparam logic [9:0] BIAS_LAST    = 10'd31;
+  // VMID settles VINT from 0 V in 168 ns at ss; 64 cycles are 256 ns, 1.52
+  // times that, and the first search step adds its settle cycles on top.
+  localparam logic [9:0] VMID_LAST    = 10'd63;
+  // 3 us
+  localparam logic [9:0] ACQUIRE_LAST = 10'd749;
+  localparam logic [9:0] PHASE_LAST   = 10'd511;
+  localparam logic [6:0] QUIET_LAST   = 7'd63;
+
+  logic [3:0] next_state;
+  logic [9:0] timer;
+  logic [6:0] quiet_run;
+  logic       released;
+  logic       acquire_timeout;
+  logic       phase_timeout;
+
+  assign acquire_timeout = state == ACQUIRE && timer == ACQUIRE_LAST;
+  assign phase_timeout   = state == PHASE_LOCK && timer == PHASE_LAST;
+
+  // Next state
+  always_comb begin
+    next_state = state;
+    case (state)
+      RESET:
+        next_state = start_preset ? PHASE_LOCK : BIAS_WAIT;
+      BIAS_WAIT:
+        if (timer == BIAS_LAST) next_state = VMID_WAIT;
+      VMID_WAIT:
+        if (!restart && timer == VMID_LAST) next_state = BAND_SEARCH;
+      BAND_SEARCH:
+        if (restart) next_state = VMID_WAIT;
+        else if (band_override || search_done) next_state = ACQUIRE;
+      ACQUIRE:
+        if (restart || acquire_timeout) next_state = VMID_WAIT;
+        else if ((quiet && quiet_run == QUIET_LAST) || reversal) next_state = PHASE_LOCK;
+      PHASE_LOCK:
+        if (restart || phase_timeout) next_state = VMID_WAIT;
+        else if (locked) next_state = LOCKED;
+      LOCKED:
+        if (restart) next_state = VMID_WAIT;
+        else if (!locked) next_state = ACQUIRE;
+      default:
+        next_state = VMID_WAIT;
+    endcase
+  end
+
+  // State, timers and the outputs that follow the state
+  // Each output is a flop of its own, so no decode glitch reaches the analog
+  // blocks.
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      state     <= RESET;
+      timer     <= '0;
+      quiet_run <= '0;
+      ring_en   <= 1'b0;
+      div_rstn  <= 1'b0;
+      preset    <= 1'b0;
+      released  <= 1'b0;
+      cal_fail  <= 1'b0;
+    end else begin
+      state    <= next_state;
+      ring_en  <= 1'b1;
+      div_rstn <= next_state != RESET && next_state != BIAS_WAIT;
+      preset   <= next_state == BIAS_WAIT || next_state == VMID_WAIT || next_state == BAND_SEARCH;
+      released <= div_rstn;
+
+      if (next_state != state || (state == VMID_WAIT && restart))
+        timer <= '0;
+      else if (timer != 10'h3ff)
+        timer <= timer + 10'd1;
+
+      if (state != ACQUIRE || !quiet)
+        quiet_run <= '0;
+      else if (quiet_run != QUIET_LAST)
+        quiet_run <= quiet_run + 7'd1;
+
+      // A count just beyond the end band's reach can pass acquire and then
+      // never lock, so a phase lock time-out there fails the calibration too.
+      if (locked)
+        cal_fail <= 1'b0;
+      else if ((acquire_timeout || phase_timeout) && end_band)
+        cal_fail <= 1'b1;
+    end
+
+  assign search_run = state == BAND_SEARCH && !band_override;
+
+  // Detector enables
+  // PD_EN rises on a falling REF edge, between the CK_q edge that ends a window
+  // and the next REF edge, so the first window has both its UP and its DN half.
+  // The enables wait one REF cycle after DIV_RSTN for the first CK_i edge.
+  always_ff @(negedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      pd_en    <= 1'b0;
+      fd_armed <= 1'b0;
+    end else begin
+      pd_en    <= released && (state == PHASE_LOCK || state == LOCKED);
+      fd_armed <= released && (state == ACQUIRE || state == PHASE_LOCK);
+    end
+
+endmodule

@@ -1,0 +1,291 @@
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include "check.hpp"
+#include "model/curve.hpp"
+#include "model/figures.hpp"
+#include "model/filter.hpp"
+#include "model/loop.hpp"
+#include "model/loop_gain.hpp"
+#include "model/params.hpp"
+
+namespace {
+
+std::string model_case(const std::string& name) {
+    return (std::filesystem::path(__FILE__).parent_path() / "cases" / "model" / name).string();
+}
+
+std::string example_text() {
+    std::ifstream file(model_case("tt_example.params"));
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+// the example with one line replaced, or dropped when the replacement is empty
+std::string with_line(const std::string& key, const std::string& replacement) {
+    std::istringstream lines(example_text());
+    std::string result;
+    bool found = false;
+    for (std::string line; std::getline(lines, line);) {
+        if (line.compare(0, key.size() + 2, key + " =") == 0) {
+            found = true;
+            if (replacement.empty()) continue;
+            line = replacement;
+        }
+        result += line + "\n";
+    }
+    if (!found) check::fail("no line for " + key + " in the example", __FILE__, __LINE__);
+    return result;
+}
+
+model::LoopSpec design_loop() {
+    model::LoopSpec spec;
+    spec.icp = 70e-6;
+    spec.kvco = 13.2e9;
+    spec.n = 28;
+    spec.r = 1.2e3;
+    spec.c = 110e-12;
+    spec.c1 = 4.4e-12;
+    spec.tref = 1e-12;
+    spec.delay = 0.0;
+    return spec;
+}
+
+}  // namespace
+
+// With a 1 ps period the sampling is negligible and the loop is the continuous type-2 loop
+// Icp Kvco (1 + s R C) / (N Ct s^2 (1 + s tau)), solved separately.
+TEST_CASE("model: sampled loop meets the continuous loop's figures") {
+    const auto figures = model::loop_figures(design_loop());
+    CHECK_NEAR(figures.crossover_hz, 6.0661e6, 0.005 * 6.0661e6);
+    CHECK_NEAR(figures.bandwidth_hz, 8.6843e6, 0.005 * 8.6843e6);
+    CHECK_NEAR(figures.phase_margin_deg, 67.807, 0.3);
+}
+
+// Without C1 the continuous loop is second order: wn^2 = Icp Kvco / (N C), zeta = R C wn / 2,
+// w3dB = wn sqrt(1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1)), PM = atan(wc R C).
+TEST_CASE("model: second-order loop has its closed-form bandwidth and margin") {
+    auto spec = design_loop();
+    spec.c1 = 1e-19;
+    const auto figures = model::loop_figures(spec);
+    CHECK_NEAR(figures.bandwidth_hz, 7.4801e6, 0.005 * 7.4801e6);
+    CHECK_NEAR(figures.crossover_hz, 6.4130e6, 0.005 * 6.4130e6);
+    CHECK_NEAR(figures.phase_margin_deg, 79.352, 0.3);
+}
+
+TEST_CASE("model: a factor of 2 in Icp or Kvco moves the bandwidth") {
+    auto spec = design_loop();
+    spec.tref = 4e-9;
+    spec.delay = 0.1e-9;
+    const double base = model::loop_figures(spec).bandwidth_hz;
+
+    auto doubled = spec;
+    doubled.icp *= 2.0;
+    CHECK(model::loop_figures(doubled).bandwidth_hz > 1.6 * base);
+    doubled = spec;
+    doubled.kvco *= 2.0;
+    CHECK(model::loop_figures(doubled).bandwidth_hz > 1.6 * base);
+    auto halved = spec;
+    halved.icp *= 0.5;
+    CHECK(model::loop_figures(halved).bandwidth_hz < 0.7 * base);
+}
+
+TEST_CASE("model: the sampling delay costs phase margin") {
+    auto spec = design_loop();
+    spec.tref = 4e-9;
+    const double prompt = model::loop_figures(spec).phase_margin_deg;
+    spec.delay = 2e-9;
+    const double late = model::loop_figures(spec).phase_margin_deg;
+    // 2 ns at a 6 MHz crossover is about 4.4 degrees
+    CHECK(late < prompt - 3.0);
+    CHECK(late > prompt - 7.0);
+}
+
+// reference values from a 1 ps Runge-Kutta integration of the two node equations
+TEST_CASE("model: filter follows a current step into either node") {
+    const model::FilterValues values{1.2e3, 110e-12, 4.4e-12};
+    const model::FilterSegment into_vctrl(values, {0.0, 0.0}, 10e-6, 0.0);
+    CHECK_NEAR(into_vctrl.at(1e-9).vctrl, 2.0709682e-3, 1e-9);
+    CHECK_NEAR(into_vctrl.at(1e-9).vint, 8.0703618e-6, 1e-11);
+    CHECK_NEAR(into_vctrl.at(5e-9).vctrl, 7.3879230e-3, 1e-9);
+    CHECK_NEAR(into_vctrl.at(5e-9).vint, 1.5902853e-4, 1e-10);
+    CHECK_NEAR(into_vctrl.at(20e-9).vctrl, 1.2627024e-2, 1e-9);
+    CHECK_NEAR(into_vctrl.at(20e-9).vint, 1.3131009e-3, 1e-9);
+
+    const model::FilterSegment into_vint(values, {0.0, 0.0}, 0.0, 10e-6);
+    CHECK_NEAR(into_vint.at(5e-9).vctrl, 1.5902853e-4, 1e-10);
+    CHECK_NEAR(into_vint.at(5e-9).vint, 4.4818431e-4, 1e-10);
+    CHECK_NEAR(into_vint.at(20e-9).vint, 1.7656578e-3, 1e-9);
+}
+
+TEST_CASE("model: worst value is found in either order") {
+    const auto low = model::lowest({7.2, 9.1, 8.0});
+    CHECK_NEAR(low.value, 7.2, 0.0);
+    CHECK(low.index == 0);
+    const auto low_reversed = model::lowest({8.0, 9.1, 7.2});
+    CHECK_NEAR(low_reversed.value, 7.2, 0.0);
+    CHECK(low_reversed.index == 2);
+
+    const auto high = model::highest({9.1, 7.2, 8.0});
+    CHECK_NEAR(high.value, 9.1, 0.0);
+    CHECK(high.index == 0);
+    const auto high_reversed = model::highest({8.0, 7.2, 9.1});
+    CHECK_NEAR(high_reversed.value, 9.1, 0.0);
+    CHECK(high_reversed.index == 2);
+    CHECK_THROWS(model::lowest({}));
+}
+
+TEST_CASE("model: monotone curve passes its points and keeps a straight line") {
+    const model::Curve line({0.2, 0.3, 0.5}, {1.0, 2.0, 4.0});
+    CHECK_NEAR(line.value(0.3), 2.0, 1e-12);
+    CHECK_NEAR(line.value(0.4), 3.0, 1e-12);
+    CHECK_NEAR(line.slope(0.45), 10.0, 1e-9);
+    CHECK_NEAR(line.value(0.6), 5.0, 1e-12);
+    CHECK_NEAR(line.inverse(3.5), 0.45, 1e-9);
+    CHECK_THROWS(line.inverse(4.5));
+}
+
+TEST_CASE("model: example parameters read, and the pump line crosses zero at the lock point") {
+    const auto params = model::read_params(model_case("tt_example.params"));
+    CHECK(params.corner == "tt");
+    CHECK(params.ring_band_hz[15].size() == params.ring_vctrl_v.size());
+    const auto pump = model::pump_model(params);
+    const double iq = 0.25 / params.fref_hz;
+    const double lock = params.pump_lock_s;
+    CHECK_NEAR(pump.scale * pump.iup(16), -params.pump_gain_a, 1e-12);
+    CHECK_NEAR(pump.iup(16) * (iq - lock - pump.skew) - pump.idn(16) * iq, 0.0, 1e-20);
+    CHECK_NEAR(pump.iup(8), 5.2725e-5, 1e-12);
+
+    const model::Ring ring(params);
+    CHECK_NEAR(ring.frequency(12, 0.368), 7.0e9, 2e6);
+    CHECK_NEAR(ring.gain(12, 0.368) / 7.0e9, 1.9, 0.02);
+    CHECK_NEAR(ring.vctrl_for(12, 7.0e9), 0.368, 0.5e-3);
+    CHECK_THROWS(ring.vctrl_for(0, 7.0e9));
+}
+
+TEST_CASE("model: missing, garbled, repeated or unknown parameters fail") {
+    CHECK_THROWS(model::read_params(model_case("no_such_file.params")));
+    CHECK_THROWS(model::parse_params(with_line("filter.r_ohm", ""), "missing"));
+    CHECK_THROWS(model::parse_params(with_line("filter.r_ohm", "filter.r_ohm = 1.2k"), "garbled"));
+    CHECK_THROWS(model::parse_params(with_line("filter.r_ohm", "filter.r_ohm 1.2e3"), "no equals"));
+    CHECK_THROWS(model::parse_params(with_line("div.delay_s", "div.delay_s = 60e-12 60e-12 60e-12"), "short"));
+    CHECK_THROWS(model::parse_params(with_line("pump.gain_a", "pump.gain_a = 6.89e-5"), "sign"));
+    CHECK_THROWS(model::parse_params(with_line("ring.band_hz.3", "ring.band_hz.3 = 3e9 4e9"), "points"));
+    CHECK_THROWS(model::parse_params(example_text() + "filter.c_f = 110e-12\n", "repeated"));
+    CHECK_THROWS(model::parse_params(example_text() + "filter.l_h = 1e-9\n", "unknown"));
+    model::parse_params(example_text(), "example");
+}
+
+// A settling trace: the ring within 50 ppm from cycle 100 and the offset 30 ps off its settled
+// 35 ps until cycle 120, so the lock time is the REF edge of cycle 120 less the reset release.
+TEST_CASE("model: cold lock time from the last miss, around a non-zero lock point") {
+    const double tref = 4e-9;
+    const int n = 28;
+    model::Run run;
+    for (int k = 0; k < 2000; ++k) {
+        const double t = 2e-9 + k * tref;
+        model::Cycle cycle;
+        cycle.time = t;
+        cycle.ring_hz = n * 250e6 * (k < 100 ? 1.001 : 1.00001);
+        run.cycles.push_back(cycle);
+        run.ref_edges.push_back(t);
+        const double offset = k < 120 ? 65e-12 : 35e-12;
+        run.cki_edges.push_back(t - offset);
+    }
+    const auto lock = model::lock_time(run, n, 250e6, 1e-9, model::LockCriteria{});
+    CHECK_NEAR(lock.settled_offset_s, 35e-12, 1e-15);
+    CHECK(lock.first_good_cycle == 120);
+    CHECK_NEAR(lock.time_s, 2e-9 + 120 * tref - 1e-9, 1e-15);
+
+    auto never = run;
+    never.cycles.back().ring_hz = n * 250e6 * 1.001;
+    CHECK_THROWS(model::lock_time(never, n, 250e6, 1e-9, model::LockCriteria{}));
+    auto brief = run;
+    brief.cycles[1500].ring_hz = n * 250e6 * 1.001;
+    CHECK_THROWS(model::lock_time(brief, n, 250e6, 1e-9, model::LockCriteria{}));
+}
+
+// The preset start of the whole-loop bench: dividers released on a REF edge, the first CK_i
+// edge N ring cycles and the divider's delay later, then the loop settles on the measured lock
+// point from 3 % fast.
+TEST_CASE("model: preset start places the first CK_i edge and settles on the lock point") {
+    const auto params = model::read_params(model_case("tt_example.params"));
+    const model::Ring ring(params);
+    model::Setup setup;
+    setup.start_from_preset = true;
+    setup.nsel = 3;
+    setup.band = 12;
+    setup.vctrl = 0.368;
+    setup.vint = 0.368;
+    setup.cycles = 600;
+    std::ostream quiet(nullptr);
+
+    auto run = model::simulate(params, setup, quiet);
+    CHECK(run.release_time > 0.0);
+    CHECK(!run.cki_edges.empty());
+    const double first = run.release_time + 28.0 / ring.frequency(12, 0.368) + params.div_delay_s[3];
+    CHECK_NEAR(run.cki_edges.front(), first, 0.2e-12);
+
+    setup.vctrl = 0.39;
+    setup.vint = 0.39;
+    run = model::simulate(params, setup, quiet);
+    const auto offsets = model::nearest_offsets(run.ref_edges, run.cki_edges, 4e-9);
+    double sum = 0.0;
+    for (std::size_t k = offsets.size() - 32; k < offsets.size(); ++k) sum += offsets[k];
+    CHECK_NEAR(sum / 32.0, params.pump_lock_s, 0.2e-12);
+    CHECK_NEAR(run.cycles.back().ring_hz, 7.0e9, 7.0e9 * 50e-6);
+
+    // a lock point past the mismatch term moves the DN edge instead of the UP edge
+    const auto late = model::parse_params(with_line("pump.lock_s", "pump.lock_s = 20e-12"), "late lock point");
+    CHECK(model::pump_model(late).skew < 0.0);
+    run = model::simulate(late, setup, quiet);
+    const auto late_offsets = model::nearest_offsets(run.ref_edges, run.cki_edges, 4e-9);
+    sum = 0.0;
+    for (std::size_t k = late_offsets.size() - 32; k < late_offsets.size(); ++k) sum += late_offsets[k];
+    CHECK_NEAR(sum / 32.0, 20e-12, 0.2e-12);
+}
+
+namespace {
+
+// REF samples a divided clock whose phase at the REF edge moves by "step" of a cycle each time;
+// CK_i is high over [0, 0.5) and CK_q over [0.25, 0.75) of the cycle
+std::vector<int> beat(double step, int cycles, bool enable) {
+    model::SlipDetector detector;
+    std::vector<int> pulses;
+    for (int k = 0; k < cycles; ++k) {
+        double phase = std::fmod(0.1 + k * step, 1.0);
+        if (phase < 0.0) phase += 1.0;
+        pulses.push_back(detector.sample(phase < 0.5, phase >= 0.25 && phase < 0.75, enable));
+    }
+    return pulses;
+}
+
+int count(const std::vector<int>& pulses, int sign) {
+    int total = 0;
+    for (int pulse : pulses) total += pulse == sign;
+    return total;
+}
+
+}  // namespace
+
+// A slow ring puts each REF edge earlier in the divided cycle, so the phase steps back and
+// every slip crosses the CK_i falling edge with SI rising: ten slips in 200 cycles at 5 %.
+TEST_CASE("model: FD comparator gives one pulse of the right sign per slip") {
+    const auto slow = beat(-0.05, 200, true);
+    CHECK(count(slow, 1) == 10);
+    CHECK(count(slow, -1) == 0);
+    const auto fast = beat(0.05, 200, true);
+    CHECK(count(fast, -1) == 10);
+    CHECK(count(fast, 1) == 0);
+    CHECK(count(beat(-0.05, 200, false), 1) == 0);
+}
+
+TEST_CASE("model: FD comparator is blanked for two cycles after a pulse") {
+    model::SlipDetector detector;
+    const bool si[] = {false, true, false, true, false, true};
+    const int expected[] = {0, 1, 0, 0, -1, 0};
+    for (int k = 0; k < 6; ++k) CHECK(detector.sample(si[k], true, true) == expected[k]);
+}

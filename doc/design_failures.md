@@ -53,6 +53,18 @@ starved the source at ss (66 uA at 0.475 V against 110 uA). The switches are now
 at ss 105 C. rvt switches bring it to about 6 nA net, which still costs about 6 mV over 100 us of
 standby. It matters for relock, which is not built yet.
 
+**Acquisition trapped on the slip boundary (pll_fdcp, pll_ctrl).** When the band search
+leaves the ring closer to the target than one FD step, the first slip's pulse overshoots the
+target frequency, the phase turns back across the same SI edge, and the opposite pulse follows a
+few cycles later. The FD comparator then holds the phase on the CK_i falling edge like a bang-bang
+loop, SI toggles every few cycles, and acquire never sees 64 quiet cycles. It times out, the new
+search picks the same band, and the loop never locks. In the loop model with the typed-in test
+parameters (tests/cases/model/tt_example.params) and every band slowed to 0.9, the N = 20 run
+ended the search 0.47 % fast on band 8 with a 0.75 % FD step, and the ring then swung between
+0.26 % slow and 0.36 % fast for the rest of a 40 us cold-lock run. A slip that reverses the
+direction of the one before it now ends acquire at once: the ring is then within one FD step of
+the target, which the phase loop pulls in. The same model case locks in 2.18 us.
+
 ## Oscillator and output buffer
 
 **Stacked inverters too slow (pll_ring).** With two 20 nm devices in series the bare ring ran at
@@ -85,6 +97,27 @@ within 0.03 %.
 nanoseconds, but the ring slows by about 1.5 % over the first 5 ns while its floating bank nodes
 settle. The preset then left a 1 % frequency error, which the integral path took most of the run
 to remove. The preset points are measured after 6 ns, with the dividers running as in the loop.
+
+**Tuning points taken before the head bias settled (ring bench).** Started from zero (uic), the
+ring's head bias PB begins at VDD and only the starved mirror current pulls it down, which at the
+low end of the window takes several nanoseconds. With the count started at 3 ns, the two halves
+of the measuring window still differed by up to 0.31 % at 0.225 V at tt, and band 0 read 0.45 %
+slow there. Started from the operating point of the clamped ring instead, PB was right but the
+floating bank capacitors of the stages held high at the clamp started 0.7 V off and took over
+5 ns to recover, so band 10 read 0.38 % apart between halves. Each point now starts from zero
+except VDD and PB, which takes its operating point at that VCTRL (PB does not depend on the
+band). The halves then agree within 0.13 % at every corner, and the bench fails above 0.2 %.
+
+**Step stopped on PB at ff, 0 C (ring bench).** Band 0 at the low end of the window stopped with
+"Timestep too small" on the ring's PB node with a 5 ps step, whether started from the operating
+point or from zero and with trap or gear. A 2 ps step runs through, and a 1 ps run once stopped
+on the RSTN source at tt. The ring deck uses at most 2 ps and retries a run that stops short
+once at 0.7 ps, and the bench fails when the retry stops short too.
+
+**First edge after td misplaced by meas (ring bench).** At tt, 105 C, band 12 at VMID read
+0.24 % apart between the halves of its window, although the waveform had settled 1 ns after
+release. meas placed the first rising edge after td = 2 ns at 1.9995 ns, 1.5 ps before td and
+before the true crossing at 2.0010 ns. The count now starts at the second edge after td.
 
 ## Dividers
 
@@ -144,6 +177,26 @@ The behavioural pumps now load IB with 20 kohm to VDD, as a diode would.
 input file", holds every output low and ngspice runs on. The loop bench fails on that message,
 and the measurement fails when CK_i never starts.
 
+**Bias start lost at long steps (characterisation).** From PDN released the bias reaches its
+current within 0.3 ns. With steps of up to 0.5 ns ngspice stopped with "Timestep too small" at
+the bias core. The PDN run is 40 ns long at steps of 10 ps or less.
+
+**Current through the measuring source rang (characterisation).** With trapezoidal integration
+the pump bias current alternated by 1.1 % from one step to the next, so the settling check read
+a bias that never settled. The bias, VMID and hold decks integrate with gear, as they hold no
+oscillator.
+
+**Ring start lost at long steps (characterisation).** The ring deck takes each band's step from
+the period of the band before. At 5.9 ps the ring's start at RING_EN stopped ngspice at the head
+bias node, so the step is held at 3 ps or less.
+
+**Ring windows too short for the low bands (characterisation).** Band 0 runs at 1.9 GHz at the
+bottom of the window at tt, and a 1.4 ns window held a single whole period. The bands are run in
+three groups whose windows hold three periods of the group's slowest point at ss.
+
+**Detector deck aborted at 2 ps steps (characterisation).** The pump run with a 2 ps step limit
+stopped with "Timestep too small" on the VCTRL source at a REF edge. It runs at 1 ps.
+
 ## Logic and tables
 
 **Codes folded to X in synthesis (pll_ctrl).** Flops that only ever loaded their reset value
@@ -157,3 +210,16 @@ at most 0.9 %.
 **Cgg spike in series stacks (pll_tables).** Cgg from a slow gate ramp showed a false spike near
 threshold, because the middle node of the stack cannot follow while both devices are off. Cgg
 now comes from a 1 GHz AC run on one device copy per row.
+
+**Nearer band read from a stale count (pll_bandsearch).** When the last trial of the search was
+refused, the choice between the two bracketing bands read the register that keeps the refused
+trial's count, which is only written on that same edge, so it compared against the trial before.
+Found in reading before the first run. The choice now takes the trial's own sum.
+
+**Sequencer bench hung (seq_tb).** A wait for PD_EN with no bound hung the bench when a search
+with a deliberately wrong band choice never reached phase lock. Every wait is bounded now, and
+the sequencer and reset benches carry a watchdog that ends them with a failure.
+
+**Icarus crash on a wait for a function (reset_tb).** `wait (f())` stops Icarus 13 at
+elaboration with "internal error: Empty NexusSet from wait expression". The behavioural divider
+waits on the expression written out.

@@ -1,0 +1,54 @@
+# Loop model
+
+`pll_model` is an event-driven simulator of the whole loop around the Verilated `pll_ctrl`. It
+takes every block from a parameter file that the characterisation writes at one corner, and it
+gives the bandwidth, phase margin and cold-lock rows and the model side of the comparison with
+the whole-loop transistor run.
+
+## How it works
+
+Time moves from event to event: REF edges, the divided edges, the detector's window edges, the
+FD samplers' outputs and FD pulses. Between events the pumps' currents and the hold leakage are
+constant, so the filter (R from VCTRL to VINT, C on VINT, C1 on VCTRL) moves in closed form. The
+ring runs at f(band, VCTRL), a monotone cubic through the measured tuning points. Its phase is the
+integral of f along the closed-form VCTRL, taken by four-point Gauss-Legendre on steps of at most
+250 ps. A divided edge falls where the phase since divider release reaches a multiple of M ring
+cycles, found by a safeguarded Newton search, plus the divider's delay. CK_i rises at k N cycles,
+CK_q M cycles later plus the difference between the measured CK_i to CK_q interval and a quarter
+of the reference period, and both fall half a period after they rise.
+
+The detector's UP flop sets on REF and its DN flop on CK_i while PD_EN is high, and CK_q clears
+both. Each window sources or sinks its current after the pump's delay. The currents at the code
+in use are interpolated from the measured codes and scaled so that the charge-against-offset
+line at code 16 has the measured slope, and the UP edge is shifted by a skew that puts the line's
+zero on the measured lock point. The FD comparator is the circuit's slip logic: a pulse of the
+measured charge into VINT over one reference period when SI rises (slow) or falls (fast) while
+SQ is high now and was high on the last edge, blanked for two cycles after each pulse. While
+PRESET is high both filter nodes follow the measured VMID settling curve.
+
+Beyond the measured VCTRL range a curve goes on along its end slope. The rows print how long
+the ring ran there with PRESET low, and they fail when the band a run ends on cannot reach
+N x fref inside the range.
+
+The logic sees REF, both CK_i edges, rst_n, SI and SQ after the samplers' delay, and a register
+write of CONFIG on the first REF edge after reset, which it must read back unchanged.
+
+## Commands
+
+| command | what it gives |
+|---|---|
+| `pll_model --params FILE rows` | a cold lock at N = 16, 20, 24 and 28 (10000 reference cycles each), then the sampled loop's -3 dB bandwidth, crossover and phase margin at the band and trim code that each run ends on |
+| `pll_model --params FILE step --nsel S --band B [--trim T] --vctrl V --vint V --first-offset-ps X --cycles C --offsets OUT` | the whole-loop bench's preset start, with the first CK_i edge X ps before its REF edge, and the offset of every REF cycle in the measurement tool's format |
+
+`--log FILE` sends the log (every parameter, the derived pump figures, every change of the
+logic's outputs) to a file instead of stderr. Figures go to stdout as `name = number`.
+
+The bandwidth comes from the loop sampled at the reference period. A charge Icp x at each REF
+edge, delayed by the pump's and the divider's delays, moves the divided edge by a known ramp
+plus a decaying step. The z-transform of that response on the unit circle gives the open loop
+without a continuous approximation, and the closed loop's first -3 dB point is the bandwidth.
+
+Cold lock is the time from reset release to the first REF edge after which the ring stays
+within 50 ppm of N x fref and the REF to CK_i offset within 20 ps of the settled offset (the mean
+of the last 32 cycles) to the end of the run. A run that is not in that window for its last 1024
+cycles is an error, not a figure.
