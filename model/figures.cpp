@@ -51,8 +51,15 @@ LockTime lock_time(const Run& run, int n, double fref_hz, double release_s, cons
     }
     const double settled = sum / criteria.settle_cycles;
 
+    // The frequency is the ring's mean over the reference cycle that ends at edge k. Its value at
+    // the edge itself carries the pump's ripple on C1, which reads hundreds of ppm at lock.
+    auto mean_hz = [&](std::size_t k) {
+        if (k == 0) return run.cycles[0].ring_hz;
+        const double span = run.cycles[k].time - run.cycles[k - 1].time;
+        return (run.cycles[k].ring_cycles - run.cycles[k - 1].ring_cycles) / span;
+    };
     auto good = [&](std::size_t k) {
-        const double error_ppm = (run.cycles[k].ring_hz / (n * fref_hz) - 1.0) * 1e6;
+        const double error_ppm = (mean_hz(k) / (n * fref_hz) - 1.0) * 1e6;
         return std::fabs(error_ppm) <= criteria.ppm && !std::isnan(offsets[k]) &&
                std::fabs(offsets[k] - settled) <= criteria.window_s;
     };

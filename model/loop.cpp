@@ -421,6 +421,7 @@ void Simulator::ref_rise() {
     cycle.vctrl = node_.vctrl;
     cycle.vint = node_.vint;
     cycle.ring_hz = out_.ring_en ? ring_.frequency(out_.band, node_.vctrl) : 0.0;
+    cycle.ring_cycles = phase_;
     cycle.band = out_.band;
     cycle.icp = out_.icp;
     cycle.msel = out_.msel;

@@ -28,7 +28,8 @@ struct Cycle {
     double time = 0.0;  // REF rising edge
     double vctrl = 0.0;
     double vint = 0.0;
-    double ring_hz = 0.0;
+    double ring_hz = 0.0;     // at the REF edge
+    double ring_cycles = 0.0; // ring phase at the REF edge, in cycles
     int band = 0;
     int icp = 0;
     int msel = 0;

@@ -184,27 +184,38 @@ TEST_CASE("model: missing, garbled, repeated or unknown parameters fail") {
 TEST_CASE("model: cold lock time from the last miss, around a non-zero lock point") {
     const double tref = 4e-9;
     const int n = 28;
-    model::Run run;
-    for (int k = 0; k < 2000; ++k) {
-        const double t = 2e-9 + k * tref;
-        model::Cycle cycle;
-        cycle.time = t;
-        cycle.ring_hz = n * 250e6 * (k < 100 ? 1.001 : 1.00001);
-        run.cycles.push_back(cycle);
-        run.ref_edges.push_back(t);
-        const double offset = k < 120 ? 65e-12 : 35e-12;
-        run.cki_edges.push_back(t - offset);
-    }
+    // each cycle's mean frequency is the ring phase gained over it
+    auto build = [&](auto frequency_of) {
+        model::Run run;
+        double cycles = 0.0;
+        for (int k = 0; k < 2000; ++k) {
+            const double t = 2e-9 + k * tref;
+            model::Cycle cycle;
+            cycle.time = t;
+            cycle.ring_hz = frequency_of(k);
+            if (k > 0) cycles += frequency_of(k) * tref;
+            cycle.ring_cycles = cycles;
+            run.cycles.push_back(cycle);
+            run.ref_edges.push_back(t);
+            const double offset = k < 120 ? 65e-12 : 35e-12;
+            run.cki_edges.push_back(t - offset);
+        }
+        return run;
+    };
+    const auto run = build([&](int k) { return n * 250e6 * (k < 100 ? 1.001 : 1.00001); });
     const auto lock = model::lock_time(run, n, 250e6, 1e-9, model::LockCriteria{});
     CHECK_NEAR(lock.settled_offset_s, 35e-12, 1e-15);
     CHECK(lock.first_good_cycle == 120);
     CHECK_NEAR(lock.time_s, 2e-9 + 120 * tref - 1e-9, 1e-15);
 
-    auto never = run;
-    never.cycles.back().ring_hz = n * 250e6 * 1.001;
+    // a cycle whose mean is off while the edge value is on target still counts as a miss
+    auto late = build([&](int k) { return n * 250e6 * (k < 100 || k == 150 ? 1.001 : 1.00001); });
+    late.cycles[150].ring_hz = n * 250e6;
+    CHECK(model::lock_time(late, n, 250e6, 1e-9, model::LockCriteria{}).first_good_cycle == 151);
+
+    const auto never = build([&](int k) { return n * 250e6 * (k < 100 || k == 1999 ? 1.001 : 1.00001); });
     CHECK_THROWS(model::lock_time(never, n, 250e6, 1e-9, model::LockCriteria{}));
-    auto brief = run;
-    brief.cycles[1500].ring_hz = n * 250e6 * 1.001;
+    const auto brief = build([&](int k) { return n * 250e6 * (k < 100 || k == 1500 ? 1.001 : 1.00001); });
     CHECK_THROWS(model::lock_time(brief, n, 250e6, 1e-9, model::LockCriteria{}));
 }
 

@@ -48,33 +48,66 @@ TEST_CASE("trim: known curves give known codes") {
     CHECK_NEAR(reference.vctrl, 0.35, 1e-9);
     CHECK_NEAR(reference.kvco_per_f, 1.8, 1e-9);
 
-    // band 12 at 6 GHz: Kvco/f = 1.8 x 7 / 6, code 32 x 6 / 7 - 16 = 11.43
-    const auto& six = find(entries, 12, 2);
-    CHECK_NEAR(six.kvco_per_f, 2.1, 1e-9);
-    CHECK(six.code == 11);
-    CHECK_NEAR(six.vctrl, 0.35 - (1.0 / 7.0) / 1.8, 1e-9);
+    // Bands are 1.1 apart at VMID, so a band locks from f_mid / sqrt(1.1) to f_mid x sqrt(1.1).
+    const double root = std::sqrt(1.1);
 
-    // band 13 at 7 GHz: Kvco/f = 1.8 x 7.7 / 7, code 32 / 1.1 - 16 = 13.09
-    CHECK(find(entries, 13, 3).code == 13);
-    // band 11 at 7 GHz: Kvco/f = 1.8 x 6.36 / 7, code 32 x 1.1 - 16 = 19.2
-    CHECK(find(entries, 11, 3).code == 19);
+    // band 12 at 6 GHz lies below its lock range: held at 7 GHz / sqrt(1.1), Kvco/f 1.8 sqrt(1.1),
+    // code 32 / sqrt(1.1) - 16 = 14.51
+    const auto& six = find(entries, 12, 2);
+    CHECK(six.clamped == -1);
+    CHECK_NEAR(six.vctrl, 0.35 + (1.0 / root - 1.0) / 1.8, 1e-9);
+    CHECK_NEAR(six.kvco_per_f, 1.8 * root, 1e-9);
+    CHECK(six.code == 15);
+
+    // band 11 at 7 GHz (7 / 6.36 = 1.1) lies above its range: Kvco/f 1.8 / sqrt(1.1), code
+    // 32 sqrt(1.1) - 16 = 17.56
+    const auto& eleven = find(entries, 11, 3);
+    CHECK(eleven.clamped == 1);
+    CHECK_NEAR(eleven.kvco_per_f, 1.8 / root, 1e-9);
+    CHECK(eleven.code == 18);
 }
 
-TEST_CASE("trim: clamped at both ends of the window and of the code") {
-    // band 12 at 4 GHz lies below the band: VCTRL at the low end, f = 7 GHz x 0.775
+TEST_CASE("trim: a target inside the lock range takes Kvco/f at the target") {
+    // bands 1.02 apart, so 7 GHz x 1.005 lies inside band 12's range (1.0100 wide)
+    measure::RingCurves curves;
+    for (int b = 0; b < measure::ring_bands; ++b) {
+        measure::BandCurve curve;
+        curve.band = b;
+        const double f_mid = 7.07e9 / 1.005 * std::pow(1.02, b - 12);
+        for (double v : points) {
+            curve.vctrl.push_back(v);
+            curve.freq.push_back(f_mid * (1.0 + 1.8 * (v - 0.35)));
+        }
+        curves.bands.push_back(curve);
+    }
+    const auto entries = trim::trim_codes(curves);
+    const auto& reference = find(entries, 12, 3);
+    CHECK(reference.clamped == 0);
+    const double x = 7e9 / (7.07e9 / 1.005);
+    CHECK_NEAR(reference.vctrl, 0.35 + (x - 1.0) / 1.8, 1e-9);
+    CHECK_NEAR(reference.kvco_per_f, 1.8 / x, 1e-9);
+    CHECK(reference.code == 16);
+}
+
+TEST_CASE("trim: clamped at both lock edges and at both ends of the code") {
     const auto entries = trim::trim_codes(straight_bands({{3, 6.0}, {14, 0.8}}));
+    const double root = std::sqrt(1.1);
+
+    // band 12 at 4 GHz lies below its range: held at its lower lock edge
     const auto& below = find(entries, 12, 0);
     CHECK(below.clamped == -1);
-    CHECK_NEAR(below.vctrl, 0.225, 1e-12);
-    CHECK_NEAR(below.kvco_per_f, 1.8 / 0.775, 1e-9);
-    CHECK(below.code == 9);
+    CHECK_NEAR(below.vctrl, 0.35 + (1.0 / root - 1.0) / 1.8, 1e-9);
+    CHECK(below.code == 15);
 
-    // band 0 at 7 GHz lies above the band: VCTRL at the high end
+    // band 0 at 7 GHz lies above it: held at its upper lock edge
     const auto& above = find(entries, 0, 3);
     CHECK(above.clamped == 1);
-    CHECK_NEAR(above.vctrl, 0.475, 1e-12);
-    CHECK_NEAR(above.kvco_per_f, 1.8 / 1.225, 1e-9);
-    CHECK(above.code == 23);
+    CHECK_NEAR(above.vctrl, 0.35 + (root - 1.0) / 1.8, 1e-9);
+    CHECK(above.code == 18);
+
+    // band 15 has no band above, so its range runs to the window's top
+    const auto& top = find(entries, 15, 3);
+    CHECK(top.clamped == -1);
 
     // a steep band needs less than code 0, a flat one more than code 31
     CHECK(find(entries, 3, 0).code == 0);

@@ -10,14 +10,36 @@ namespace trim {
 
 namespace {
 
-TrimEntry entry_for(const measure::BandCurve& curve, int nsel) {
+// The search keeps the band whose frequency at VMID is nearer the target, so at any corner a band
+// locks between the geometric midpoints to its neighbours at VMID. A target outside that range at
+// tt is served by this band only where the ring is faster or slower than at tt, and then near the
+// range's edge, so the code takes Kvco/f there rather than at a far end of the window.
+TrimEntry entry_for(const measure::RingCurves& curves, int band, int nsel) {
+    const auto& curve = curves.bands[band];
+    const double vmid = 0.5 * (curve.vctrl.front() + curve.vctrl.back());
+    const double f_mid = measure::frequency_at(curve, vmid);
+    auto edge = [&](int neighbour, double window_end) {
+        if (neighbour < 0 || neighbour >= measure::ring_bands) return window_end;
+        const double f_neighbour = measure::frequency_at(curves.bands[neighbour], vmid);
+        return measure::vctrl_for(curve, std::sqrt(f_mid * f_neighbour));
+    };
+    const double low = edge(band - 1, curve.vctrl.front());
+    const double high = edge(band + 1, curve.vctrl.back());
+
     TrimEntry entry;
-    entry.band = curve.band;
+    entry.band = band;
     entry.nsel = nsel;
-    entry.vctrl = measure::vctrl_for(curve, divide_ratio(nsel) * fref_hz, &entry.clamped);
+    entry.vctrl = measure::vctrl_for(curve, divide_ratio(nsel) * fref_hz);
+    if (entry.vctrl < low) {
+        entry.vctrl = low;
+        entry.clamped = -1;
+    } else if (entry.vctrl > high) {
+        entry.vctrl = high;
+        entry.clamped = 1;
+    }
     entry.kvco_per_f = measure::slope_at(curve, entry.vctrl) / measure::frequency_at(curve, entry.vctrl);
     if (!(entry.kvco_per_f > 0.0))
-        throw measure::Error("band " + std::to_string(curve.band) + " has no positive gain at N = " +
+        throw measure::Error("band " + std::to_string(band) + " has no positive gain at N = " +
                              std::to_string(divide_ratio(nsel)));
     return entry;
 }
@@ -27,12 +49,12 @@ TrimEntry entry_for(const measure::BandCurve& curve, int nsel) {
 std::vector<TrimEntry> trim_codes(const measure::RingCurves& curves) {
     if (curves.bands.size() != static_cast<std::size_t>(measure::ring_bands))
         throw measure::Error("the trim table needs all 16 bands");
-    const double reference = entry_for(curves.bands[reference_band], reference_nsel).kvco_per_f;
+    const double reference = entry_for(curves, reference_band, reference_nsel).kvco_per_f;
 
     std::vector<TrimEntry> entries;
-    for (const auto& curve : curves.bands)
+    for (int band = 0; band < measure::ring_bands; ++band)
         for (int nsel = 0; nsel < 4; ++nsel) {
-            TrimEntry entry = entry_for(curve, nsel);
+            TrimEntry entry = entry_for(curves, band, nsel);
             const long code = std::lround(32.0 * reference / entry.kvco_per_f - 16.0);
             entry.code = static_cast<int>(std::min(31L, std::max(0L, code)));
             entries.push_back(entry);
@@ -47,7 +69,9 @@ void write_table(std::ostream& out, const std::vector<TrimEntry>& entries, const
     out << "  case ({band, nsel})\n";
     char line[160];
     for (const auto& entry : entries) {
-        const char* note = entry.clamped < 0 ? ", below the band" : entry.clamped > 0 ? ", above the band" : "";
+        const char* note = entry.clamped < 0   ? ", held at the band's lower lock edge"
+                           : entry.clamped > 0 ? ", held at the band's upper lock edge"
+                                               : "";
         std::snprintf(line, sizeof line,
                       "    {4'd%d, 2'd%d}: return 5'd%d;  // N = %d at %.3f V%s, Kvco/f %.3f /V\n",
                       entry.band, entry.nsel, entry.code, divide_ratio(entry.nsel), entry.vctrl, note,

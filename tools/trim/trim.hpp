@@ -18,8 +18,8 @@ inline int divide_ratio(int nsel) { return 16 + 4 * nsel; }
 struct TrimEntry {
     int band = 0;
     int nsel = 0;
-    double vctrl = 0.0;       // V where the band runs at N x fref, clamped to the window
-    int clamped = 0;          // -1 or 1 when the band does not reach N x fref at that end
+    double vctrl = 0.0;       // V where the band runs at N x fref, held within its lock range
+    int clamped = 0;          // -1 or 1 when N x fref lies beyond that end of the lock range
     double kvco_per_f = 0.0;  // 1/V at vctrl
     int code = 16;
 };

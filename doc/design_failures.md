@@ -65,6 +65,12 @@ ended the search 0.47 % fast on band 8 with a 0.75 % FD step, and the ring then 
 direction of the one before it now ends acquire at once: the ring is then within one FD step of
 the target, which the phase loop pulls in. The same model case locks in 2.18 us.
 
+**Pump current still settling at the first detector cycle (pll_qpdcp, open).** After a trim step
+from code 0 to 16 the pump current settles with a time constant of about 15 ns at tt, set by the
+1 pF on the UP reference gate. The whole-loop run solves its operating point with the logic's
+outputs low, and the code arrives at 2 ns, so the first detector cycles at 18 ns run at about
+80 % of Icp. The model takes Icp as settled; at tt the comparison still agrees within 6 %.
+
 ## Oscillator and output buffer
 
 **Stacked inverters too slow (pll_ring).** With two 20 nm devices in series the bare ring ran at
@@ -197,6 +203,37 @@ three groups whose windows hold three periods of the group's slowest point at ss
 **Detector deck aborted at 2 ps steps (characterisation).** The pump run with a 2 ps step limit
 stopped with "Timestep too small" on the VCTRL source at a REF edge. It runs at 1 ps.
 
+**Lowest ring point not settled (characterisation).** Against the ring bench, which starts every
+point from zero, the staircase read the bottom of the window 0.5 % high at tt and 0.7 % at ss,
+because the head bias settles most slowly there and was approached from above after 1 ns. The
+last two points now wait 1.2 ns and 2.2 ns.
+
+**Divider run stopped at its last step (characterisation).** At ff the M = 4 run stopped with
+"Timestep too small" exactly at its stop time of 3.289 ns. The stop time is now rounded to 0.1 ns
+and the step limit is 1 ps.
+
+**Model started at a different frequency (loop bench).** The first comparison started the model
+from the transistor run's preset VCTRL. There the ring curve, measured on its own bench and
+interpolated, reads 0.12 % slow, which drifted the model's phase by 5 ps a cycle, and its
+overshoot came out at 4.7 ps against 11.5 ps. Matching the drift before the detector enable did
+not help either, because the ring is still slowing a few ns after RING_EN. The model now starts
+as far from its own lock VCTRL as the transistor preset lies from the run's final VINT.
+
+**First offset made by the divider reset (loop bench).** The REF edge that releases the dividers
+meets a CK_i edge that the reset makes at once, 300 ps after it, which the model has no
+counterpart for. Started from that offset the model began 22 ps off, so it starts from the cycle
+before the detector enable.
+
+**Acquisition from 20 % slow times out at ss (logic bench, open).** In the loop model with the
+parameter set of the model bench at ss, 105 C (tests/cases/model/ss.params), band 14 forced, N = 28
+and every band scaled to run 20 % slow at VMID, the FD pump gives one pulse a slip, so its pull
+slows as the error shrinks. When the 3 us acquire time-out ends it, the ring is still 1.2 % slow
+with VCTRL at 0.494 V, above the measured window's 0.4575 V, and the loop goes back to the VMID
+wait and never locks. The target is beyond band 14's measured reach there, and the same case locks
+3.1 us after reset at tt (VCTRL ends at 0.549 V, also past the window). A longer time-out, or more
+charge a pulse while the error is large, would pull it in. The logic bench keeps the case
+(acquire/ss/n28/trim0/-20% and trim31).
+
 ## Logic and tables
 
 **Codes folded to X in synthesis (pll_ctrl).** Flops that only ever loaded their reset value
@@ -223,3 +260,18 @@ the sequencer and reset benches carry a watchdog that ends them with a failure.
 **Icarus crash on a wait for a function (reset_tb).** `wait (f())` stops Icarus 13 at
 elaboration with "internal error: Empty NexusSet from wait expression". The behavioural divider
 waits on the expression written out.
+
+**Bandwidth over 14 MHz at ff, 105 C (trim table).** The first trim table took, for a band and N
+that the band does not reach at tt, Kvco/f at the far end of the control window, where the curves
+flatten (about 0.94 per volt at 0.475 V against 1.8 at VMID), and so gave code 31. At ff the ring
+is faster, the search picks those low bands (band 10 for N = 28, band 2 for N = 16), the loop ran
+at 168 uA with Kvco/f near its VMID value, and the model bench gave 14.15 MHz at ff, 105 C and
+13.5 MHz at ff, 0 C. The nearer-band search leaves any band locked between the geometric
+midpoints to its neighbours at VMID, so the generator now holds each target within that range
+before it reads Kvco/f. The codes run from 12 to 19, and the model gives 6.9 to 10.8 MHz over every
+corner and N with the parameters of those runs.
+
+**Cold lock judged on the ring's frequency at the REF edge (model).** The 50 ppm test read the ring
+at each REF edge, where the pump's ripple on C1 moves the frequency by a few hundred ppm at lock,
+so a locked run at ff, 105 C, N = 16 failed as never settled. The test now takes the ring's mean
+frequency over each reference cycle.

@@ -48,7 +48,7 @@ edge, delayed by the pump's and the divider's delays, moves the divided edge by 
 plus a decaying step. The z-transform of that response on the unit circle gives the open loop
 without a continuous approximation, and the closed loop's first -3 dB point is the bandwidth.
 
-Cold lock is the time from reset release to the first REF edge after which the ring stays
-within 50 ppm of N x fref and the REF to CK_i offset within 20 ps of the settled offset (the mean
-of the last 32 cycles) to the end of the run. A run that is not in that window for its last 1024
-cycles is an error, not a figure.
+Cold lock is the time from reset release to the first REF edge after which the ring's mean
+frequency over every reference cycle stays within 50 ppm of N x fref and the REF to CK_i offset
+within 20 ps of the settled offset (the mean of the last 32 cycles) to the end of the run. A run
+that is not in that window for its last 1024 cycles is an error, not a figure.
