@@ -90,7 +90,7 @@ vctrls=$(awk -v m="$vmid" 'BEGIN { for (k = 2; k >= -2; k--) printf "%.4f ", m +
 # staircase NAME WINDOW: writes NAME.windows, prints the PWL and the stop time. The PB node
 # settles more slowly at the bottom of the window, so the lower points wait longer.
 staircase() {
-  awk -v vctrls="$vctrls" -v window="$2" -v settles="1.0e-9 0.5e-9 0.6e-9 0.8e-9 1.0e-9" -v file="$1.windows" 'BEGIN {
+  awk -v vctrls="$vctrls" -v window="$2" -v settles="1.0e-9 0.5e-9 0.7e-9 1.2e-9 2.2e-9" -v file="$1.windows" 'BEGIN {
     n = split(vctrls, v, " ")
     split(settles, settle, " ")
     t = 0
@@ -169,7 +169,7 @@ top_vctrl=$(awk '{ print $1 }' <<< "$vctrls")
 
 # dividers at the top of band 15: the release, then two whole CK_i cycles and a margin
 for m in 4 5 6 7; do
-  stop=$(awk -v f="$top" -v m="$m" 'BEGIN { printf "%.3fn", (0.9e-9 + 2.2 * 4 * m / f) * 1e9 }')
+  stop=$(awk -v f="$top" -v m="$m" 'BEGIN { printf "%.1fn", (1.0e-9 + 2.2 * 4 * m / f) * 1e9 }')
   sed -e "s/@S0@/$(( m & 1 ))/" -e "s/@S1@/$(( (m - 4) >> 1 ))/" -e "s/@VCTRL@/$top_vctrl/" -e "s/@TSTOP@/$stop/" \
     -e "s/@OUT@/divider_$m.txt/" "$root/benches/decks/char_divider.sp" | deck "divider_$m" "divider chain, M = $m"
 done

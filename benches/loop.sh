@@ -131,49 +131,31 @@ enable_cycle=$(awk '$1 == "enable_cycle" { printf "%d", $3 }' enable.txt)
 # the model does not make, so the model starts from the next cycle, the one before the enable.
 first_offset=$(awk -v k="$enable_cycle" '!/^#/ && $1 == k - 1 { print $3 }' offsets.txt)
 [ -n "$first_offset" ] || fail "offsets.txt has no cycle before the detector enable"
-"$measure" compare --offsets offsets.txt --enable-cycle "$enable_cycle" > transistor_drift.txt \
-  || fail "the transistor run has no cycle before the detector enable"
-drift=$(awk '{ print $3 }' transistor_drift.txt)
+# The ring curves hold the frequency to about 0.1 %, and 0.1 % alone moves the phase by 4 ps a
+# cycle, which the overshoot follows. So the model starts as far from its own lock VCTRL as the
+# transistor run's preset lies from its lock VCTRL, which is VINT at the end of the run.
+"$measure" char level --wave loop.txt --vector 'v(xpll.vint)' > vint_end.txt \
+  || fail "VINT does not settle in the loop run"
+"$measure" char lock --params params.txt --band "$band" --freq "$(( n * 250 ))e6" > model_lock.txt \
+  || fail "band $band of the model does not reach $n x 250 MHz"
+model_vctrl=$(awk -v lock="$(awk '{ print $3 }' model_lock.txt)" -v end="$(awk '{ print $3 }' vint_end.txt)" -v pre="$vpre" \
+  'BEGIN { printf "%.6f", lock - (end - pre) }')
 
-# model_step VCTRL: the model's run from that preset, and its drift before the enable in model_drift.txt
-model_cpu=0
-model_step() {
-  local status=0 TIMEFORMAT='%U %S'
-  { time "$model" --params params.txt --log model_step.log step --nsel "$msel" --band "$band" --vctrl "$1" \
-      --vint "$1" --first-offset-ps "$first_offset" --cycles 80 --offsets model_offsets.txt \
-      > model_step.txt 2> model_step.err ; } 2> model_step.cpu || status=$?
-  if [ $status -ne 0 ]; then
-    cat model_step.err >&2
-    fail "pll_model failed on the step from $1 V (exit $status); see $SIGNOFF_DIR/model_step.err"
-  fi
-  model_cpu=$(awk -v total="$model_cpu" '{ print total + $1 + $2 }' model_step.cpu)
-  "$measure" compare --offsets model_offsets.txt --enable-cycle "$enable_cycle" > model_drift.fig \
-    || fail "the model run has no cycle before the detector enable"
-  awk '{ print $3 }' model_drift.fig > model_drift.txt
-}
-
-# The ring curves are good to about 0.1 % in frequency, and 0.1 % alone moves the phase by 4 ps a
-# cycle, which the overshoot would follow. So the model's preset is moved, by a secant step on
-# VCTRL, until its drift before the enable equals the transistor run's.
-model_step "$vpre"
-d0=$(cat model_drift.txt)
-v1=$(awk -v v="$vpre" 'BEGIN { printf "%.6f", v + 0.0005 }')
-model_step "$v1"
-d1=$(cat model_drift.txt)
-v2=$(awk -v v0="$vpre" -v v1="$v1" -v d0="$d0" -v d1="$d1" -v d="$drift" 'BEGIN {
-  if (d1 == d0) exit 1
-  printf "%.6f", v1 + (d - d1) * (v1 - v0) / (d1 - d0)
-}') || fail "the model's drift does not move with its preset VCTRL"
-model_step "$v2"
-awk -v d="$drift" -v m="$(cat model_drift.txt)" 'BEGIN { exit !(m - d < 0.3 && d - m < 0.3) }' \
-  || fail "the model's drift before the enable ($(cat model_drift.txt) ps) misses the transistor run's ($drift ps)"
+model_status=0
+TIMEFORMAT='%U %S'
+{ time "$model" --params params.txt --log model_step.log step --nsel "$msel" --band "$band" --vctrl "$model_vctrl" \
+    --vint "$model_vctrl" --first-offset-ps "$first_offset" --cycles 80 --offsets model_offsets.txt \
+    > model_step.txt 2> model_step.err ; } 2> model_step.cpu || model_status=$?
+if [ $model_status -ne 0 ]; then
+  cat model_step.err >&2
+  fail "pll_model failed on the step (exit $model_status); see $SIGNOFF_DIR/model_step.err"
+fi
 sed -e 's/^model_//' -e 's/^/model_/' model_step.txt
-echo "start_drift_ps = $drift"
-awk -v v="$v2" -v p="$vpre" 'BEGIN { printf "model_vctrl_shift_mv = %.3f\n", (v - p) * 1e3 }'
+awk -v v="$model_vctrl" -v p="$vpre" 'BEGIN { printf "model_preset_shift_mv = %.3f\n", (v - p) * 1e3 }'
 
 # agreement on the step response
 "$measure" compare --transistor offsets.txt --model model_offsets.txt --enable-cycle "$enable_cycle" \
   > compare.txt || fail "the comparison with the model failed"
 cat compare.txt
 
-awk -v spice="$cpu_total" -v char="$char_cpu" -v model="$model_cpu" 'BEGIN { printf "cpu_s = %.1f\n", spice + char + model }'
+awk -v spice="$cpu_total" -v char="$char_cpu" '{ printf "cpu_s = %.1f\n", spice + char + $1 + $2 }' model_step.cpu

@@ -218,3 +218,28 @@ TEST_CASE("char command: a garbled or missing wave and an unknown measurement fa
     CHECK(run_char({"char", "weather"}, out, err) != 0);
     CHECK(run_char({"char", "pump", "--wave"}, out, err) != 0);
 }
+
+TEST_CASE("tuning curve: the model's monotone cubic and its inverse, on known points") {
+    const TuningCurve straight({0.2, 0.3, 0.4}, {1e9, 2e9, 3e9});
+    CHECK_NEAR(straight.frequency(0.25) / 1e9, 1.5, 1e-12);
+    CHECK_NEAR(straight.vctrl_for(2.5e9), 0.35, 1e-9);
+
+    // y = x^2 at 0, 1, 2: slopes 1, 1.5 and 3 at the points, so 0.4375 at 0.5 and 2.3125 at 1.5
+    const auto curve = read_tuning_curve(char_case("params_ring.txt"), 3);
+    CHECK_NEAR(curve.frequency(0.5), 0.4375, 1e-12);
+    CHECK_NEAR(curve.frequency(1.5), 2.3125, 1e-12);
+    CHECK_NEAR(curve.vctrl_for(2.3125), 1.5, 1e-9);
+    CHECK_NEAR(curve.frequency(3.0), 7.0, 1e-12);
+    CHECK_THROWS(curve.vctrl_for(5.0));
+    CHECK_THROWS(TuningCurve({0.2, 0.3, 0.4}, {1e9, 3e9, 2e9}));
+}
+
+TEST_CASE("tuning curve: a missing band, a garbled value or a repeated key fails") {
+    CHECK_THROWS(read_tuning_curve(char_case("params_ring.txt"), 7));
+    CHECK_THROWS(read_tuning_curve(char_case("params_garbled.txt"), 3));
+    CHECK_THROWS(read_tuning_curve(char_case("params_repeated.txt"), 3));
+    CHECK_THROWS(read_tuning_curve(char_case("nothing.txt"), 3));
+    std::ostringstream out, err;
+    CHECK(run_char({"char", "lock", "--params", char_case("params_ring.txt"), "--band", "4", "--freq", "2.5e9"}, out, err) == 0);
+    CHECK(out.str() == "vctrl_v = 1.500000e+00\n");
+}

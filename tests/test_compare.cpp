@@ -106,17 +106,3 @@ TEST_CASE("compare command: garbled, missing and unknown input fails") {
     CHECK_THROWS(read_offsets(compare_case("garbled.txt")));
 }
 
-TEST_CASE("start drift: the offset change over the cycle before the enable, and none without it") {
-    std::vector<CycleOffset> offsets = {{2, 0.0, -184e-12}, {3, 0.0, -186e-12}, {4, 0.0, -188.5e-12}, {5, 0.0, -170e-12}};
-    CHECK_NEAR(start_drift(offsets, 4) * 1e12, -2.5, 1e-9);
-    CHECK_NEAR(start_drift(offsets, 3) * 1e12, -2.0, 1e-9);
-    CHECK_THROWS(start_drift(offsets, 2));
-    CHECK_THROWS(start_drift(offsets, 9));
-
-    std::ostringstream out, err;
-    CHECK(run_compare({"compare", "--offsets", compare_case("transistor.txt"), "--enable-cycle", "4"}, out, err) == 0);
-    CHECK(out.str() == "start_drift_ps = 0.0000\n");
-    CHECK(run_compare({"compare", "--offsets", compare_case("transistor.txt"), "--model", compare_case("model.txt"),
-                       "--enable-cycle", "4"},
-                      out, err) != 0);
-}

@@ -35,6 +35,6 @@ set noaskquit
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1.2p @TSTOP@ 0 1.2p uic
+tran 1p @TSTOP@ 0 1p uic
 wrdata @OUT@ v(cko) v(ck2) v(ckm) v(cki) v(ckq)
 .endc

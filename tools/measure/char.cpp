@@ -288,7 +288,95 @@ int char_enable(const std::vector<std::string>& args, std::ostream& out) {
     return 0;
 }
 
+int char_lock(const std::vector<std::string>& args, std::ostream& out) {
+    const auto arguments = parse_arguments(args, {"params", "band", "freq"}, {});
+    const auto curve = read_tuning_curve(arguments.text("params"), arguments.integer("band", 0, 15));
+    put(out, "vctrl_v", curve.vctrl_for(positive(arguments, "freq")));
+    return 0;
+}
+
 }  // namespace
+
+TuningCurve::TuningCurve(std::vector<double> vctrl, std::vector<double> hz) : x_(std::move(vctrl)), y_(std::move(hz)) {
+    const std::size_t n = x_.size();
+    if (n < 2 || y_.size() != n) throw Error("a tuning curve needs at least two points and a frequency at each");
+    for (std::size_t k = 1; k < n; ++k)
+        if (!(x_[k] > x_[k - 1]) || !(y_[k] > y_[k - 1]))
+            throw Error("a tuning curve must rise with VCTRL at ascending points");
+
+    std::vector<double> secant(n - 1);
+    for (std::size_t k = 0; k + 1 < n; ++k) secant[k] = (y_[k + 1] - y_[k]) / (x_[k + 1] - x_[k]);
+    d_.assign(n, 0.0);
+    d_.front() = secant.front();
+    d_.back() = secant.back();
+    for (std::size_t k = 1; k + 1 < n; ++k) {
+        const double h0 = x_[k] - x_[k - 1];
+        const double h1 = x_[k + 1] - x_[k];
+        const double w0 = 2.0 * h1 + h0;
+        const double w1 = h1 + 2.0 * h0;
+        d_[k] = (w0 + w1) / (w0 / secant[k - 1] + w1 / secant[k]);
+    }
+}
+
+double TuningCurve::frequency(double vctrl) const {
+    if (vctrl <= x_.front()) return y_.front() + d_.front() * (vctrl - x_.front());
+    if (vctrl >= x_.back()) return y_.back() + d_.back() * (vctrl - x_.back());
+    const std::size_t k = std::min(static_cast<std::size_t>(std::upper_bound(x_.begin(), x_.end(), vctrl) - x_.begin()) - 1,
+                                   x_.size() - 2);
+    const double h = x_[k + 1] - x_[k];
+    const double t = (vctrl - x_[k]) / h;
+    const double t2 = t * t;
+    const double t3 = t2 * t;
+    return (2 * t3 - 3 * t2 + 1) * y_[k] + (t3 - 2 * t2 + t) * h * d_[k] + (-2 * t3 + 3 * t2) * y_[k + 1] +
+           (t3 - t2) * h * d_[k + 1];
+}
+
+double TuningCurve::vctrl_for(double hz) const {
+    if (!(hz >= y_.front() && hz <= y_.back()))
+        throw Error("the band does not reach " + std::to_string(hz / 1e9) + " GHz inside its points");
+    double low = x_.front();
+    double high = x_.back();
+    for (int k = 0; k < 200 && high - low > 1e-12; ++k) {
+        const double middle = 0.5 * (low + high);
+        (frequency(middle) < hz ? low : high) = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+TuningCurve read_tuning_curve(const std::string& path, int band) {
+    std::ifstream file(path);
+    if (!file) throw Error("cannot open parameter file " + path);
+    const std::string band_key = "ring.band_hz." + std::to_string(band);
+    std::vector<double> vctrl, hz;
+    bool have_vctrl = false, have_band = false;
+    std::string line;
+    int number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        const auto hash = line.find('#');
+        if (hash != std::string::npos) line.erase(hash);
+        std::istringstream fields(line);
+        std::string key, equals;
+        if (!(fields >> key)) continue;
+        if (key != "ring.vctrl_v" && key != band_key) continue;
+        const std::string where = path + ":" + std::to_string(number) + ": ";
+        if (!(fields >> equals) || equals != "=") throw Error(where + "expected '=' after " + key);
+        std::vector<double> values;
+        for (std::string word; fields >> word;) {
+            char* end = nullptr;
+            const double value = std::strtod(word.c_str(), &end);
+            if (end == word.c_str() || *end != '\0' || !std::isfinite(value))
+                throw Error(where + "cannot read '" + word + "' as a number");
+            values.push_back(value);
+        }
+        bool& seen = key == band_key ? have_band : have_vctrl;
+        if (seen) throw Error(where + key + " is repeated");
+        seen = true;
+        (key == band_key ? hz : vctrl) = values;
+    }
+    if (!have_vctrl || !have_band) throw Error(path + ": ring.vctrl_v or " + band_key + " is missing");
+    return TuningCurve(vctrl, hz);
+}
 
 double window_frequency(const std::vector<double>& edges, double from, double to) {
     if (!(to > from)) throw Error("a frequency window must end after it starts");
@@ -521,7 +609,7 @@ Settling settling(const std::vector<double>& time, const std::vector<double>& va
 
 int run_char(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
     if (args.size() < 2) {
-        err << "pll_measure: char needs one of ring, divider, pump, sampler, settle, sample, level, enable\n";
+        err << "pll_measure: char needs one of ring, divider, pump, sampler, settle, sample, level, enable, lock\n";
         return 2;
     }
     const std::string& what = args[1];
@@ -534,6 +622,7 @@ int run_char(const std::vector<std::string>& args, std::ostream& out, std::ostre
         if (what == "sample") return char_sample(args, out);
         if (what == "level") return char_level(args, out);
         if (what == "enable") return char_enable(args, out);
+        if (what == "lock") return char_lock(args, out);
     } catch (const std::exception& error) {
         err << "pll_measure: char " << what << ": " << error.what() << "\n";
         return 1;

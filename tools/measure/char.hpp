@@ -93,6 +93,21 @@ struct Settling {
 Settling settling(const std::vector<double>& time, const std::vector<double>& value, double from,
                   double tolerance);
 
+// A band's tuning curve from the parameter file, interpolated as the loop model does: a monotone
+// cubic (Fritsch-Carlson) through the points, straight beyond the ends.
+class TuningCurve {
+public:
+    TuningCurve(std::vector<double> vctrl, std::vector<double> hz);
+    double frequency(double vctrl) const;
+    double vctrl_for(double hz) const;
+
+private:
+    std::vector<double> x_, y_, d_;
+};
+
+// ring.vctrl_v and ring.band_hz.BAND of a parameter file; every other line is left to the model
+TuningCurve read_tuning_curve(const std::string& path, int band);
+
 int run_char(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 
 }  // namespace measure

@@ -96,13 +96,6 @@ StepResponse step_response(const std::vector<CycleOffset>& offsets, int enable_c
     return response;
 }
 
-double start_drift(const std::vector<CycleOffset>& offsets, int enable_cycle) {
-    for (std::size_t k = 1; k < offsets.size(); ++k)
-        if (offsets[k].cycle == enable_cycle && offsets[k - 1].cycle == enable_cycle - 1)
-            return offsets[k].offset - offsets[k - 1].offset;
-    throw Error("no offsets at the enable cycle " + std::to_string(enable_cycle) + " and the cycle before it");
-}
-
 Agreement compare_runs(const std::vector<CycleOffset>& transistor, const std::vector<CycleOffset>& model,
                        int enable_cycle) {
     Agreement agreement;
@@ -120,28 +113,16 @@ int run_compare(const std::vector<std::string>& args, std::ostream& out, std::os
         std::map<std::string, std::string> options;
         for (std::size_t i = 1; i < args.size(); i += 2) {
             const std::string& flag = args[i];
-            if (flag != "--transistor" && flag != "--model" && flag != "--enable-cycle" && flag != "--offsets")
+            if (flag != "--transistor" && flag != "--model" && flag != "--enable-cycle")
                 throw Error("unknown option '" + flag + "'");
             if (i + 1 >= args.size()) throw Error(flag + " needs a value");
             if (!options.emplace(flag.substr(2), args[i + 1]).second) throw Error(flag + " given twice");
         }
-        if (!options.count("enable-cycle")) throw Error("missing --enable-cycle");
+        for (const char* key : {"transistor", "model", "enable-cycle"})
+            if (!options.count(key)) throw Error(std::string("missing --") + key);
         double enable = 0.0;
         if (!parse_double(options["enable-cycle"], enable) || enable < 0.0 || enable != std::floor(enable))
             throw Error("--enable-cycle takes a cycle number, not '" + options["enable-cycle"] + "'");
-
-        // one run's drift before the enable
-        if (options.count("offsets")) {
-            if (options.count("transistor") || options.count("model"))
-                throw Error("--offsets goes alone, without --transistor and --model");
-            char text[64];
-            std::snprintf(text, sizeof text, "start_drift_ps = %.4f\n",
-                          start_drift(read_offsets(options["offsets"]), static_cast<int>(enable)) * 1e12);
-            out << text;
-            return 0;
-        }
-        for (const char* key : {"transistor", "model"})
-            if (!options.count(key)) throw Error(std::string("missing --") + key);
 
         const auto agreement = compare_runs(read_offsets(options["transistor"]), read_offsets(options["model"]),
                                             static_cast<int>(enable));

@@ -33,10 +33,6 @@ struct Agreement {
     double settle_pct = 0.0;
 };
 
-// change of the offset over the cycle before the enable, which is the start's frequency error;
-// a model started at the same frequency error matches it
-double start_drift(const std::vector<CycleOffset>& offsets, int enable_cycle);
-
 Agreement compare_runs(const std::vector<CycleOffset>& transistor, const std::vector<CycleOffset>& model,
                        int enable_cycle);
 
