@@ -10,6 +10,7 @@ SIGNOFF_CONFIG := signoff/pll.toml
 all: tools rtl
 
 include rtl/rtl.mk
+include tools/paramgen/paramgen.mk
 
 tools:
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
@@ -17,6 +18,7 @@ tools:
 
 test: tools
 	$(CMAKE_DIR)/buttress_tests
+	$(CMAKE_DIR)/tests/logic/bench/logic_bench_tests
 	$(MAKE) --no-print-directory logic-test
 	$(MAKE) --no-print-directory reset-test
 

@@ -28,45 +28,58 @@ pending.
      - PD_EN low holds both detector flops in reset and the pump off during acquisition. The FD
        pump drives VINT, between R and C, and its slip detector is blanked for two reference
        cycles after a pulse.
-     - ``pll_qpdcp`` and ``pll_fdcp`` are built this way. The model's acquisition sweep and the
-       fdcp bench on a known beat come with the model and the detector bench (not built yet).
+     - ``pll_qpdcp`` and ``pll_fdcp`` are built this way. The FD beat deck (CK_i at 262.5 MHz
+       against REF at 250 MHz) runs in the ring bench and in the model bench's characterisation,
+       and must give exactly one pulse of the right sign. The logic bench runs acquisition from
+       20 % slow to 20 % fast at the lowest and highest pump codes. Acquire also hands over to
+       phase lock when a slip reverses the one before it (``pll_seq``), after the model showed
+       acquisition hunting on the slip edge (design failures).
    * - DR-2
      - The sampled quadrant reads the sign of the frequency error only for 0.5 < rho < 1.5, so
        the first band-search step at ss or ff reads the wrong way.
      - blocks cold lock
      - Band search and lock detect use a 6-bit Gray count of CK_i sampled on REF. The quadrant
        only drives the FD pump.
-     - ``pll_count`` is built. The logic bench at rho 0.45 to 3.2 comes with the logic bench
-       (not built yet).
+     - ``pll_count`` and ``pll_bandsearch`` search on the count. The logic bench runs rings at
+       rho 0.45, 0.55, 1.45, 1.57, 2.0 and 3.2, and the model bench locks from cold at every N
+       at tt, ss and ff, each at 0 and 105 C.
    * - DR-3
      - A binary search keeps a band up to a full step from the target, and 10 % overlap leaves
        part of the ring speeds out of reach.
      - blocks cold lock
      - The search ends on the bracketing band nearer the target, and each band reaches 0.6 of
        its step plus 2 % on both sides of VMID.
-     - Ring bench and band search (not built yet).
+     - ``pll_bandsearch`` ends on the nearer bracketing band. The ring bench prints each band's
+       reach on both sides of VMID against 0.6 of its step plus 2 % (``reach_min_ratio``, at
+       least 0.96 at every corner and temperature), and the logic bench sweeps the ring speed
+       across a band step in 0.5 % steps.
    * - DR-4
      - At VMID the end bands at ss and ff read exactly like an unreachable target, so a
        CAL_FAIL rule inside the search is wrong one way or the other.
      - blocks cold lock
      - The search only picks a band. CAL_FAIL comes from an acquisition time-out at band 0 or
        15, or from a count pinned beyond the end band.
-     - Logic bench and model cold lock (not built yet). ``pll_ctrl`` holds CAL_FAIL low for now.
+     - ``pll_seq`` sets CAL_FAIL only on an acquire or phase-lock time-out at band 0 or 15. The
+       logic bench locks the end bands at ss N = 28 and ff N = 16 with CAL_FAIL low, and runs a
+       search that cannot succeed, which must set CAL_FAIL and never LOCKED.
    * - DR-5
      - A 9 MHz crossover puts the closed-loop -3 dB point at 13.5 to 17.5 MHz, over the
        14 MHz limit, and Icp x R moves with R and temperature.
      - blocks bandwidth_high
      - Crossover near 6 MHz from the ring's measured gain. The weak-inversion bias makes
        Icp x R track n VT ln K, whose PTAT rise offsets the fall of Kvco/f.
-     - The filter is sized by hand from the ring's gain in band 12 at tt (README). The
-       bandwidth rows and the bias bench come with the model (not built yet).
+     - The model bench holds bandwidth_low, bandwidth_high and phase_margin at tt, ss and ff,
+       each at 0 and 105 C and every N, and prints Icp x R from the characterisation. The
+       model's tests check the sampled loop against the closed-form continuous loop. The trim
+       table holds Icp x Kvco/f per band and N (``pll_trim``, generated from the ring bench).
    * - DR-6
      - With the dividers held or a dead ring every sample has SQ = 0, so LOCKED stays high.
      - wrong status
      - A cycle counts only with SQ = 0 and exactly one divided edge since the last REF edge.
        LOCKED clears on DIV_RSTN or RING_EN low and on a band or MSEL change.
      - ``pll_lockdet`` is built this way, and ``tests/logic/lockdet_tb.sv`` holds CK_i low and
-       runs CK_i at twice the reference.
+       runs CK_i at twice the reference. The logic bench runs a dead ring, held dividers and
+       CK_i at twice the reference around the model.
    * - DR-7
      - At relock the REF edge that releases the dividers also sets the UP flop, giving a 5 ns
        first UP pulse.
@@ -115,8 +128,9 @@ pending.
      - VMID has a class-AB output that settles 106 pF from 0 V in 168 ns at ss (85 ns at tt).
        The search must wait for that settling before every band search, and the cold-lock
        model takes the measured curve.
-     - The wait comes with the sequencer and the settling curve with the model (not built
-       yet, listed as ``review_vmid_wait``).
+     - ``pll_seq`` waits 64 reference cycles (256 ns) with PRESET high before every band
+       search, after reset and after a change of N. The model takes the settling curve that the
+       characterisation measures at the run's corner, and the logic bench checks the wait.
    * - R2-3
      - After a long standby at 105 C the hold leakage lifts VCTRL so far that the detector slips
        in relock, and relock has no exit but lock detect, so the PLL hangs with its output too
@@ -133,5 +147,7 @@ pending.
      - The FD charge is 0.45 pC a pulse, 4.1 mV on the 110 pF filter capacitor, or 0.86 % at tt
        in band 12 (Kvco/f 2.1 per volt). Every band and corner must stay under 1.5 %, and a
        time-out in bands 1 to 14 starts a new band search.
-     - The per-band and per-corner check needs the ring bench's Kvco/f, and the time-out needs
-       the sequencer (both not built yet, listed as ``review_fd_step``).
+     - The ring bench's ``fd_step`` row holds the step of every band under 1.5 % at tt, ss and
+       ff, each at 0 and 105 C (at most 1.21 %, at ff 105 C, in the runs of the README). An
+       acquire time-out in bands 1 to 14 returns to the VMID wait and a new search
+       (``pll_seq``), which the logic bench checks.

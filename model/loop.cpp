@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <queue>
+#include <random>
 #include <set>
 
 #include "model/logic.hpp"
@@ -57,33 +58,59 @@ int SlipDetector::sample(bool cki, bool ckq, bool enable) {
     return slow ? 1 : fast ? -1 : 0;
 }
 
-Ring::Ring(const Params& p) : low_(p.ring_vctrl_v.front()), high_(p.ring_vctrl_v.back()) {
+Ring::Ring(const Params& p, std::vector<double> scale, bool saturates)
+    : scale_(std::move(scale)), saturates_(saturates), low_(p.ring_vctrl_v.front()), high_(p.ring_vctrl_v.back()) {
     for (int band = 0; band < band_count; ++band) bands_.emplace_back(p.ring_vctrl_v, p.ring_band_hz[band]);
+    if (scale_.empty()) scale_.assign(band_count, 1.0);
+    if (scale_.size() != static_cast<std::size_t>(band_count)) throw Error("a ring scale needs one factor a band");
+    for (double factor : scale_)
+        if (!(factor > 0.0 && std::isfinite(factor))) throw Error("a ring scale factor must be positive");
 }
+
+double Ring::window(double vctrl) const { return saturates_ ? std::min(std::max(vctrl, low_), high_) : vctrl; }
 
 double Ring::frequency(int band, double vctrl) const {
     const Curve& curve = bands_.at(band);
     // Far below the measured window the end slope would reach zero; a stalled ring is no use
     // to the divider model, so we keep a twentieth of the band's slowest point.
-    return std::max(curve.value(vctrl), 0.05 * curve.value(low_));
+    return scale_[band] * std::max(curve.value(window(vctrl)), 0.05 * curve.value(low_));
 }
 
-double Ring::gain(int band, double vctrl) const { return bands_.at(band).slope(vctrl); }
+double Ring::gain(int band, double vctrl) const {
+    if (window(vctrl) != vctrl) return 0.0;
+    return scale_.at(band) * bands_.at(band).slope(vctrl);
+}
 
 double Ring::vctrl_for(int band, double frequency) const {
     const Curve& curve = bands_.at(band);
-    if (frequency < curve.value(low_) || frequency > curve.value(high_)) {
+    const double measured = frequency / scale_.at(band);
+    if (measured < curve.value(low_) || measured > curve.value(high_)) {
         char text[160];
         std::snprintf(text, sizeof text, "band %d spans %.4f to %.4f GHz and cannot reach %.4f GHz", band,
-                      curve.value(low_) * 1e-9, curve.value(high_) * 1e-9, frequency * 1e-9);
+                      scale_[band] * curve.value(low_) * 1e-9, scale_[band] * curve.value(high_) * 1e-9,
+                      frequency * 1e-9);
         throw Error(text);
     }
-    return curve.inverse(frequency);
+    return curve.inverse(measured);
 }
 
 namespace {
 
-enum class Kind { ref_rise, ref_fall, reset_release, divided, up_on, up_off, dn_on, dn_off, sampler, fd_end, end };
+enum class Kind {
+    ref_rise,
+    ref_fall,
+    reset_release,
+    divided,
+    up_on,
+    up_off,
+    dn_on,
+    dn_off,
+    sampler,
+    fd_end,
+    source_start,
+    source,
+    end
+};
 
 struct Event {
     double time;
@@ -128,10 +155,18 @@ struct Window {
 class Simulator {
 public:
     Simulator(const Params& p, const Setup& s, std::ostream& log)
-        : p_(p), s_(s), log_(log), ring_(p), pump_(pump_model(p)), tref_(p.tref()) {
+        : p_(p),
+          s_(s),
+          log_(log),
+          ring_(p, s.ring_scale, s.ring_saturates),
+          pump_(pump_model(p)),
+          tref_(p.tref()),
+          ref_period_(p.tref()),
+          jitter_(s.jitter_seed) {
         filter_ = {p.r_ohm, p.c_f, p.c1_f};
         node_ = {s.vctrl, s.vint};
         for (int m = 4; m <= 7; ++m) iq_extra_[m - 4] = p.div_iq_s[m - 4] - 0.25 * tref_;
+        pump_.skew += s.detector_skew_s;
     }
 
     Run run();
@@ -157,6 +192,8 @@ private:
     void ref_fall();
     void close_windows();
     void note(const std::string& text);
+    void drive_bus();
+    void source_edge(int edge, long tag);
 
     const Params& p_;
     const Setup& s_;
@@ -171,6 +208,13 @@ private:
     long order_ = 0;
     double t_ = 0.0;
     long ref_count_ = 0;
+
+    // REF timing, moved by the frequency step and the phase jump
+    double ref_period_;
+    double ref_origin_ = 0.0;
+    long ref_origin_count_ = 0;
+    bool ref_stepped_ = false;
+    bool ref_jumped_ = false;
 
     // filter
     FilterState node_;
@@ -190,6 +234,10 @@ private:
     int next_edge_ = cki_rise;
     bool cki_ = false;
     bool ckq_ = false;
+    bool source_on_ = false;
+    long source_generation_ = 0;
+    std::mt19937 jitter_;
+    std::normal_distribution<double> normal_;
 
     // detector
     bool up_flop_ = false;
@@ -210,6 +258,7 @@ private:
     bool write_taken_ = false;
     bool bus_checked_ = false;
     int state_ = -1;
+    std::size_t bus_done_ = 0;
 
     Run run_;
 };
@@ -241,6 +290,7 @@ double Simulator::vint_at(double t) const {
 
 // ring cycles from t0 to t1: 4-point Gauss-Legendre on sub-steps of at most 250 ps
 double Simulator::phase_gain(double t0, double t1) const {
+    t1 = std::min(t1, s_.ring_dead_from);
     if (!out_.ring_en || t1 <= t0) return 0.0;
     static const double node[4] = {-0.8611363115940526, -0.3399810435848563, 0.3399810435848563, 0.8611363115940526};
     static const double weight[4] = {0.3478548451374538, 0.6521451548625461, 0.6521451548625461, 0.3478548451374538};
@@ -426,6 +476,11 @@ void Simulator::ref_rise() {
     cycle.icp = out_.icp;
     cycle.msel = out_.msel;
     cycle.state = state_;
+    cycle.ring_en = out_.ring_en;
+    cycle.div_rstn = out_.div_rstn;
+    cycle.preset = out_.preset;
+    cycle.pd_en = out_.pd_en;
+    cycle.fd_en = out_.fd_en;
     cycle.locked = out_.locked;
     cycle.lol = out_.lol;
     cycle.cal_fail = out_.cal_fail;
@@ -437,15 +492,30 @@ void Simulator::ref_rise() {
     if (write_pending_ && in_.rst_n) write_taken_ = true;
 
     ++ref_count_;
-    schedule(t_ + 0.5 * tref_, Kind::ref_fall);
-    const double next = (ref_count_ + 0.5) * tref_;
+    if (!ref_stepped_ && t_ >= s_.ref_step_at) {
+        ref_stepped_ = true;
+        ref_period_ = tref_ / s_.ref_step_ratio;
+        ref_origin_count_ = ref_count_;
+        ref_origin_ = t_ + 0.5 * ref_period_;
+    }
+    schedule(t_ + 0.5 * ref_period_, Kind::ref_fall);
+    double next = ref_origin_ + (ref_count_ - ref_origin_count_ + 0.5) * ref_period_;
+    if (!ref_jumped_ && next >= s_.ref_jump_at) {
+        ref_jumped_ = true;
+        ref_origin_ += s_.ref_jump_s;
+        next += s_.ref_jump_s;
+    }
     if (next < run_.end_time) schedule(next, Kind::ref_rise);
 }
 
 void Simulator::ref_fall() {
     in_.clk_ref = false;
     apply_logic();
-    if (!write_taken_ || bus_checked_) return;
+    if (!write_taken_) return;
+    if (bus_checked_) {
+        drive_bus();
+        return;
+    }
 
     // the CONFIG write is done: read it back, then watch STATUS
     in_.reg_we = false;
@@ -465,14 +535,72 @@ void Simulator::ref_fall() {
     note("CONFIG written, sequencer state " + std::to_string(state_));
 }
 
+// Releases the last access, then drives the one for the coming REF edge. Between accesses the
+// bus reads STATUS, which gives the sequencer state of every cycle.
+void Simulator::drive_bus() {
+    if (in_.reg_we || in_.reg_addr != 1) {
+        in_.reg_we = false;
+        in_.reg_addr = 1;
+        in_.reg_wdata = 0;
+        apply_logic();
+    }
+    for (const BusAccess& access : s_.bus) {
+        if (access.cycle != ref_count_) continue;
+        ++bus_done_;
+        char text[80];
+        in_.reg_addr = access.addr;
+        if (access.write) {
+            in_.reg_we = true;
+            in_.reg_wdata = access.data;
+            std::snprintf(text, sizeof text, "register write 0x%04x to %d", access.data & 0xffff, access.addr);
+            note(text);
+            apply_logic();
+        } else {
+            apply_logic();
+            run_.reads.push_back({access.cycle, access.addr, out_.rdata});
+            in_.reg_addr = 1;
+            apply_logic();
+        }
+    }
+}
+
+// the free-running divided source: CK_i rises every period, CK_q the divider's CK_i to CK_q
+// interval later, and both fall half a period after they rise
+void Simulator::source_edge(int edge, long tag) {
+    const double period = 1.0 / s_.divided_source_hz;
+    if (edge == cki_rise) {
+        const double iq = p_.div_iq_s[m() - 4];
+        schedule(t_ + iq, Kind::source, ckq_rise, tag);
+        schedule(t_ + 0.5 * period, Kind::source, cki_fall, tag);
+        schedule(t_ + iq + 0.5 * period, Kind::source, ckq_fall, tag);
+        schedule(t_ + period, Kind::source, cki_rise, tag);
+    }
+    divided_edge(edge);
+}
+
 Run Simulator::run() {
     if (s_.nsel < 0 || s_.nsel > 3) throw Error("nsel must be 0 to 3");
     if (s_.band < 0 || s_.band > 15) throw Error("band must be 0 to 15");
     if (s_.trim > 31) throw Error("trim must be 0 to 31");
     if (s_.cycles < 1) throw Error("the run needs at least one reference cycle");
+    if (!(s_.ref_step_ratio > 0.5 && s_.ref_step_ratio < 2.0)) throw Error("the REF step ratio must lie within 0.5 to 2");
+    if (!(std::fabs(s_.ref_jump_s) < 0.5 * tref_)) throw Error("the REF phase jump must lie within half a period");
+    if (!(s_.divided_source_hz >= 0.0 && s_.divided_source_hz < 2e9))
+        throw Error("the divided source must run below 2 GHz");
+    if (!(s_.divided_jitter_s >= 0.0 && s_.divided_jitter_s < 100e-12))
+        throw Error("the divided jitter must lie within 0 to 100 ps");
+    for (std::size_t i = 0; i < s_.bus.size(); ++i) {
+        const BusAccess& access = s_.bus[i];
+        if (access.cycle < 2 || access.cycle >= s_.cycles || access.addr < 0 || access.addr > 7 ||
+            access.data < 0 || access.data > 0xffff)
+            throw Error("a bus access needs a cycle from 2 to the run's end, an address of 0 to 7 and 16-bit data");
+        for (std::size_t j = 0; j < i; ++j)
+            if (s_.bus[j].cycle == access.cycle) throw Error("two bus accesses share one cycle");
+    }
 
     config_ = s_.nsel;
-    if (s_.start_from_preset) config_ |= (s_.band << 2) | (1 << 11) | (1 << 13);
+    if (s_.start_from_preset || s_.band_override) config_ |= (s_.band << 2) | (1 << 11);
+    if (s_.start_from_preset) config_ |= 1 << 13;
     if (s_.trim >= 0) config_ |= (s_.trim << 6) | (1 << 12);
 
     run_.end_time = s_.cycles * tref_;
@@ -488,12 +616,13 @@ Run Simulator::run() {
     schedule(s_.rst_release, Kind::reset_release);
     schedule(0.5 * tref_, Kind::ref_rise);
     schedule(run_.end_time, Kind::end);
+    if (s_.divided_source_from < run_.end_time) schedule(s_.divided_source_from, Kind::source_start);
 
     while (true) {
         const double next = queue_.top().time;
 
         // the next ring edge that completes a step of M cycles, if it comes first
-        if (divider_running_ && out_.ring_en) {
+        if (divider_running_ && out_.ring_en && !source_on_) {
             const double gain = phase_gain(t_, next);
             const double need = next_threshold_ - phase_;
             if (gain >= need) {
@@ -516,6 +645,7 @@ Run Simulator::run() {
                 const int edge = next_edge_;
                 double delay = p_.div_delay_s[m() - 4];
                 if (edge == ckq_rise || edge == ckq_fall) delay += iq_extra_[m() - 4];
+                if (s_.divided_jitter_s > 0.0) delay += s_.divided_jitter_s * normal_(jitter_);
                 schedule(t_ + delay, Kind::divided, edge, divider_generation_);
                 next_threshold_ += m();
                 next_edge_ = (edge + 1) % 4;
@@ -530,7 +660,22 @@ Run Simulator::run() {
 
         switch (event.kind) {
             case Kind::end:
+                if (bus_done_ != s_.bus.size()) throw Error("a bus access fell outside the run");
                 return run_;
+            case Kind::source_start:
+                // the divider's own pending edges are dropped and both outputs start low
+                source_on_ = true;
+                ++divider_generation_;
+                ++source_generation_;
+                note("divided clocks from the free-running source");
+                if (ckq_) divided_edge(ckq_fall);
+                if (cki_) divided_edge(cki_fall);
+                if (s_.divided_source_hz > 0.0) schedule(t_ + 1.0 / s_.divided_source_hz, Kind::source, cki_rise,
+                                                         source_generation_);
+                break;
+            case Kind::source:
+                if (event.tag == source_generation_) source_edge(event.value, event.tag);
+                break;
             case Kind::reset_release:
                 in_.rst_n = true;
                 in_.reg_we = true;

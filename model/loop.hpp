@@ -1,6 +1,7 @@
 // Event-driven loop: filter, ring, dividers, detector, FD pump and the Verilated pll_ctrl
 #pragma once
 
+#include <limits>
 #include <ostream>
 #include <string>
 #include <vector>
@@ -11,10 +12,29 @@
 
 namespace model {
 
+// A register access, driven on the falling REF edge before rising edge number "cycle" (the index
+// of Run::cycles). A write is taken on that rising edge; a read returns the registers as they
+// stand after the edge before it.
+struct BusAccess {
+    long cycle = 0;
+    bool write = false;
+    int addr = 0;
+    int data = 0;
+};
+
+struct BusRead {
+    long cycle = 0;
+    int addr = 0;
+    int data = 0;
+};
+
+constexpr double never = std::numeric_limits<double>::infinity();
+
 struct Setup {
     int nsel = 3;
     bool start_from_preset = false;
-    int band = 0;   // band override, with start from preset
+    bool band_override = false;  // implied by start from preset
+    int band = 0;                // band override value
     int trim = -1;  // trim override when 0 or more
     double vctrl = 0.0;
     double vint = 0.0;
@@ -22,6 +42,21 @@ struct Setup {
     double first_edge_cycles = 0.0;
     int cycles = 80;
     double rst_release = 1e-9;
+
+    // Disturbances and faults for the logic bench. The defaults leave the loop as measured.
+    std::vector<double> ring_scale;     // factor on each band's frequency; empty means 1
+    bool ring_saturates = false;        // the ring holds its window-end frequency beyond the measured range
+    double ring_dead_from = never;      // the ring stops, so the divided levels freeze
+    double divided_source_from = never; // CK_i and CK_q come from a free-running source instead
+    double divided_source_hz = 0.0;     // 0 holds both low
+    double ref_jump_at = never;         // REF edges from then on come later by ref_jump_s
+    double ref_jump_s = 0.0;
+    double ref_step_at = never;         // REF frequency times ref_step_ratio from then on
+    double ref_step_ratio = 1.0;
+    double detector_skew_s = 0.0;       // added UP edge delay, which moves the lock point by its negative
+    double divided_jitter_s = 0.0;      // rms, on every divided edge
+    unsigned jitter_seed = 1;
+    std::vector<BusAccess> bus;
 };
 
 struct Cycle {
@@ -34,6 +69,11 @@ struct Cycle {
     int icp = 0;
     int msel = 0;
     int state = 0;
+    bool ring_en = false;
+    bool div_rstn = false;
+    bool preset = false;
+    bool pd_en = false;
+    bool fd_en = false;
     bool locked = false;
     bool lol = false;
     bool cal_fail = false;
@@ -49,6 +89,7 @@ struct Run {
     bool lol_seen = false;
     bool cal_fail_seen = false;
     int fd_pulses = 0;
+    std::vector<BusRead> reads;
     double outside_curves_s = 0.0;  // ring running off the measured VCTRL range, PRESET low
     long events = 0;
 };
@@ -85,7 +126,7 @@ struct SlipDetector {
 
 class Ring {
 public:
-    explicit Ring(const Params& params);
+    explicit Ring(const Params& params, std::vector<double> scale = {}, bool saturates = false);
     double frequency(int band, double vctrl) const;
     double gain(int band, double vctrl) const;
     // VCTRL where the band runs at the frequency; throws when the band cannot reach it
@@ -94,7 +135,11 @@ public:
     double high() const { return high_; }
 
 private:
+    double window(double vctrl) const;
+
     std::vector<Curve> bands_;
+    std::vector<double> scale_;
+    bool saturates_ = false;
     double low_ = 0.0;
     double high_ = 0.0;
 };

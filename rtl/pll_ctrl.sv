@@ -40,6 +40,8 @@ module pll_ctrl (
   logic [1:0] quadrant_last;
   logic       slip;
   logic       quiet;
+  logic [2:0] fd_pipe;
+  logic       fd_slip;
   logic       slip_seen;
   logic       slip_slow;
   logic       reversal;
@@ -96,19 +98,29 @@ module pll_ctrl (
   // SI rising across that boundary means a slow ring and SI falling a fast one.
   // When a slip reverses the one before it, one FD step has carried the ring
   // across the target, so acquire hands over to the phase loop instead of
-  // hunting on the slip edge until its time-out.
+  // hunting on the slip edge until its time-out. A slip reaches us two REF
+  // cycles after its sample, so only slips sampled while FD_EN was high count;
+  // one left over from the last search trial would read as a reversal.
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n)
+      fd_pipe <= 3'b000;
+    else
+      fd_pipe <= {fd_pipe[1:0], fd_en};
+
+  assign fd_slip = slip && fd_pipe[2];
+
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
       slip_seen <= 1'b0;
       slip_slow <= 1'b0;
     end else if (state != ACQUIRE) begin
       slip_seen <= 1'b0;
-    end else if (slip) begin
+    end else if (fd_slip) begin
       slip_seen <= 1'b1;
       slip_slow <= quadrant_sync[1];
     end
 
-  assign reversal = slip && slip_seen && quadrant_sync[1] != slip_slow;
+  assign reversal = fd_slip && slip_seen && quadrant_sync[1] != slip_slow;
 
   pll_regs register_unit (
     .clk_ref       (clk_ref),

@@ -275,3 +275,16 @@ corner and N with the parameters of those runs.
 at each REF edge, where the pump's ripple on C1 moves the frequency by a few hundred ppm at lock,
 so a locked run at ff, 105 C, N = 16 failed as never settled. The test now takes the ring's mean
 frequency over each reference cycle.
+
+**Reversal read from the search's last trial (pll_ctrl, open).** In the loop model with the
+parameter set of the model bench at ss, 105 C (tests/cases/model/ss.params), every band scaled to
+0.8884 at N = 24 (and to 1.0364 at N = 28), the search's last trial runs band 13 slow and hands
+band 14, 6.7 % fast, to acquire. The REF edge then sits on the CK_i falling edge: the last trial
+cycle crosses it as a slow slip, and the first cycle in band 14, now moving the other way, crosses
+it back as a fast one. The slow slip reaches the slip-direction flop through the two re-sampling
+flops after the state has become acquire, so the fast one reads as a reversal, acquire hands over
+to phase lock after four cycles with the ring 6.7 % fast, phase lock times out after 512 cycles,
+and the same search repeats it, so the loop never locks. Taking slips into the direction flop only
+from the third cycle of acquire, or only those the FD pump acted on, would remove it. The logic
+bench keeps both ring speeds in its sweep (search_nearer/ss/n24/scale0.8884 and
+search_nearer/ss/n28/scale1.0364).

@@ -33,6 +33,27 @@ N x fref inside the range.
 The logic sees REF, both CK_i edges, rst_n, SI and SQ after the samplers' delay, and a register
 write of CONFIG on the first REF edge after reset, which it must read back unchanged.
 
+## Disturbances
+
+The logic bench (tests/logic/bench) drives the model through fields of `model::Setup` that leave
+the loop as measured when they keep their defaults. The pll_model commands use none of them.
+
+| field | effect |
+|---|---|
+| `band_override` | writes the band override with `band` on a cold start, so the search is skipped |
+| `ring_scale` | a factor on each band's frequency (16 values; empty means 1) |
+| `ring_saturates` | the ring keeps its window-end frequency beyond the measured VCTRL range, so a band can top out |
+| `ring_dead_from` | the ring stops at that time and the divided levels freeze |
+| `divided_source_from`, `divided_source_hz` | from that time CK_i and CK_q come from a free-running source with the divider's CK_i to CK_q interval; 0 Hz holds both low |
+| `ref_step_at`, `ref_step_ratio` | the REF frequency is multiplied from the first REF edge at or after that time |
+| `ref_jump_at`, `ref_jump_s` | every REF edge from that time on comes later by the jump |
+| `detector_skew_s` | an added UP edge delay, which moves the lock point by its negative |
+| `divided_jitter_s`, `jitter_seed` | Gaussian jitter of that rms on every divided edge, from a seeded generator |
+| `bus` | register reads and writes on given REF cycles; reads come back in `Run::reads` |
+
+Each cycle record also holds RING_EN, DIV_RSTN, PRESET, PD_EN and FD_EN as they stood before its
+REF edge.
+
 ## Commands
 
 | command | what it gives |
