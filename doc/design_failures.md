@@ -229,7 +229,8 @@ parameter set of the model bench at ss, 105 C (tests/cases/model/ss.params), ban
 and every band scaled to run 20 % slow at VMID, the FD pump gives one pulse a slip, so its pull
 slows as the error shrinks. When the 3 us acquire time-out ends it, the ring is still 1.2 % slow
 with VCTRL at 0.494 V, above the measured window's 0.4575 V, and the loop goes back to the VMID
-wait and never locks. The target is beyond band 14's measured reach there, and the same case locks
+wait and never locks. The target is beyond band 14's measured reach there (19.2 % above its VMID
+frequency at the top of the window, against the 25 % that a ring 20 % slow needs), and the case locks
 3.1 us after reset at tt (VCTRL ends at 0.549 V, also past the window). A longer time-out, or more
 charge a pulse while the error is large, would pull it in. The logic bench keeps the case
 (acquire/ss/n28/trim0/-20% and trim31).
@@ -276,15 +277,14 @@ at each REF edge, where the pump's ripple on C1 moves the frequency by a few hun
 so a locked run at ff, 105 C, N = 16 failed as never settled. The test now takes the ring's mean
 frequency over each reference cycle.
 
-**Reversal read from the search's last trial (pll_ctrl, open).** In the loop model with the
+**Reversal read from the search's last trial (pll_ctrl).** In the loop model with the
 parameter set of the model bench at ss, 105 C (tests/cases/model/ss.params), every band scaled to
 0.8884 at N = 24 (and to 1.0364 at N = 28), the search's last trial runs band 13 slow and hands
 band 14, 6.7 % fast, to acquire. The REF edge then sits on the CK_i falling edge: the last trial
 cycle crosses it as a slow slip, and the first cycle in band 14, now moving the other way, crosses
 it back as a fast one. The slow slip reaches the slip-direction flop through the two re-sampling
-flops after the state has become acquire, so the fast one reads as a reversal, acquire hands over
-to phase lock after four cycles with the ring 6.7 % fast, phase lock times out after 512 cycles,
-and the same search repeats it, so the loop never locks. Taking slips into the direction flop only
-from the third cycle of acquire, or only those the FD pump acted on, would remove it. The logic
-bench keeps both ring speeds in its sweep (search_nearer/ss/n24/scale0.8884 and
-search_nearer/ss/n28/scale1.0364).
+flops after the state has become acquire, so the fast one read as a reversal, acquire handed over
+to phase lock after four cycles with the ring 6.7 % fast, phase lock timed out after 512 cycles,
+and the same search repeated it, so the loop never locked. A slip now counts toward a reversal only
+when FD_EN was high at its sample (FD_EN delayed by three REF cycles), and both ring speeds of the
+logic bench's sweep (search_nearer/ss/n24/scale0.8884 and search_nearer/ss/n28/scale1.0364) lock.
