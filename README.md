@@ -123,12 +123,14 @@ The logic bench (`pll_logic_bench`, the Verilated logic around the model with th
 of the model bench at tt, ss and ff and 105 C) runs 264 checks. Two fail and are listed in
 `signoff/pending`: acquisition with band 14 forced at ss from a ring 20 % slow at VMID, whose
 target lies beyond that band's reach at ss. The Icarus reset test finds no unknown output after a
-reset in any state. The faults check plants the band search keeping the wrong half
-(`tests/faults/search_wrong_half.patch`), which the logic bench must catch.
+reset in any state. The logic fault, the band search keeping the wrong half
+(`tests/faults/search_wrong_half.patch`), makes the logic bench fail 197 of its 264 checks when
+applied by hand to a copy, but the faults check cannot judge it while the bench fails two checks
+without it, so it is listed in `signoff/pending` as well.
 
 Still pending (`signoff/pending`): the detector-and-pump bench with its mismatch run (static
-phase error, spur), the jitter estimate, standby and relock, the OpenROAD flow, three of the four
-faults, the crossings and doubled-wire runs and the datasheet.
+phase error, spur), the jitter estimate, standby and relock, the OpenROAD flow, the two circuit
+faults and the layout fault, the crossings and doubled-wire runs and the datasheet.
 
 ![Ring tuning curves at tt](doc/tuning_curves.png)
 
