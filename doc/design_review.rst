@@ -33,7 +33,10 @@ pending.
        and must give exactly one pulse of the right sign. The logic bench runs acquisition from
        20 % slow to 20 % fast at the lowest and highest pump codes. Acquire also hands over to
        phase lock when a slip reverses the one before it (``pll_seq``), after the model showed
-       acquisition hunting on the slip edge (design failures).
+       acquisition hunting on the slip edge (design failures). Ten of those cases, 15 and 20 %
+       slow at tt and ff and 20 % slow at ss, settle past the control window or time out,
+       because the window does not reach 25 % above VMID; they are open (design failures:
+       acquisition from 15 and 20 % slow).
    * - DR-2
      - The sampled quadrant reads the sign of the frequency error only for 0.5 < rho < 1.5, so
        the first band-search step at ss or ff reads the wrong way.

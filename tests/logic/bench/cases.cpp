@@ -69,8 +69,12 @@ double us(double seconds) { return seconds * 1e6; }
 
 std::string when(bool seen, double seconds) { return seen ? format("at %.3f us", us(seconds)) : "never"; }
 
-// LOCKED within the limit and still high at the end, CAL_FAIL and LOL never
-bool clean_lock(const model::Run& run, const model::Setup& setup, std::string& detail) {
+// LOCKED within the limit and still high at the end, CAL_FAIL and LOL never, and the settled
+// VCTRL inside the measured control window: beyond it the model only extends the ring's end
+// slope and keeps the pumps' currents, which the pumps out of saturation do not give, so a lock
+// there is not a result of the model.
+bool clean_lock(const model::Run& run, const model::Setup& setup, const model::Params& params,
+                std::string& detail) {
     const long lock = first(run, 0, &model::Cycle::locked);
     const bool cal_fail = any(run, 0, &model::Cycle::cal_fail);
     const bool lol = any(run, 0, &model::Cycle::lol);
@@ -80,7 +84,12 @@ bool clean_lock(const model::Run& run, const model::Setup& setup, std::string& d
                     run.cycles.back().band, run.cycles.back().icp, run.fd_pulses,
                     cal_fail ? ", CAL_FAIL set" : "", lol ? ", LOL set" : "",
                     lock >= 0 && !held ? ", lock lost before the end" : "");
-    return lock >= 0 && time <= lock_limit_s && held && !cal_fail && !lol;
+    const double settled = run.cycles.back().vctrl;
+    const bool inside = settled >= params.ring_vctrl_v.front() && settled <= params.ring_vctrl_v.back();
+    if (!inside)
+        detail += format(", settled VCTRL %.3f V outside the window %.4f to %.4f V", settled,
+                         params.ring_vctrl_v.front(), params.ring_vctrl_v.back());
+    return lock >= 0 && time <= lock_limit_s && held && !cal_fail && !lol && inside;
 }
 
 // the lower of the two bands whose VMID ratios bracket the target, or of the end pair nearest it
@@ -115,7 +124,7 @@ void cold_lock(Bench& bench) {
             bench.check(name, corner, [&](const model::Params& params, std::string& detail) {
                 const model::Setup setup = cold(nsel, cold_cycles);
                 const model::Run run = bench.simulate(name, params, setup);
-                return clean_lock(run, setup, detail);
+                return clean_lock(run, setup, params, detail);
             });
         }
 }
@@ -138,7 +147,7 @@ void acquisition(Bench& bench) {
                     setup.band = band;
                     setup.trim = trim;
                     const model::Run run = bench.simulate(name, params, setup);
-                    const bool pass = clean_lock(run, setup, detail);
+                    const bool pass = clean_lock(run, setup, params, detail);
                     detail += format(", VCTRL %.3f V at the end", run.cycles.back().vctrl);
                     return pass;
                 });
@@ -207,7 +216,7 @@ void search_nearer(Bench& bench) {
                 const model::Run run = bench.simulate(name, set, setup);
                 const bool chosen = judge_search(run, vmid_ratios(set, setup), detail);
                 std::string lock;
-                const bool locked = clean_lock(run, setup, lock);
+                const bool locked = clean_lock(run, setup, set, lock);
                 detail += "; " + lock;
                 return chosen && locked;
             });
@@ -231,7 +240,7 @@ void end_bands(Bench& bench) {
             const model::Run run = bench.simulate(name, params, setup);
             const auto searches = band_searches(run);
             const int chosen = searches.empty() ? -1 : searches.front().chosen;
-            const bool pass = clean_lock(run, setup, detail);
+            const bool pass = clean_lock(run, setup, params, detail);
             detail = format("search chose %d; ", chosen) + detail;
             return pass && chosen == end.band;
         });
@@ -352,7 +361,7 @@ void offset_sweep(Bench& bench) {
             setup.divided_jitter_s = 3e-12;
             setup.jitter_seed = static_cast<unsigned>(100 + step);
             const model::Run run = bench.simulate(name, params, setup);
-            const bool pass = clean_lock(run, setup, detail);
+            const bool pass = clean_lock(run, setup, params, detail);
             const double settled = mean_offset(run, params.tref(), 256);
             detail += format(", settled offset %.1f ps, 3 ps rms jitter from seed %u", settled * 1e12,
                              setup.jitter_seed);
@@ -591,7 +600,7 @@ void hunting(Bench& bench) {
             model::Setup setup = cold(1, cold_cycles);
             setup.ring_scale = uniform(0.9);
             const model::Run run = bench.simulate(name, params, setup);
-            const bool pass = clean_lock(run, setup, detail);
+            const bool pass = clean_lock(run, setup, params, detail);
             detail += ", states " + join(state_path(run, 0), ">");
             return pass;
         });

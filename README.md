@@ -120,13 +120,19 @@ the same 320 ns took 0.0035 s, so the model runs about 4.6 x 10^5 times faster a
 time.
 
 The logic bench (`pll_logic_bench`, the Verilated logic around the model with the parameter sets
-of the model bench at tt, ss and ff and 105 C) runs 264 checks. Two fail and are listed in
-`signoff/pending`: acquisition with band 14 forced at ss from a ring 20 % slow at VMID, whose
-target lies beyond that band's reach at ss. The Icarus reset test finds no unknown output after a
-reset in any state. The logic fault, the band search keeping the wrong half
-(`tests/faults/search_wrong_half.patch`), makes the logic bench fail 197 of its 264 checks when
-applied by hand to a copy, but the faults check cannot judge it while the bench fails two checks
-without it, so it is listed in `signoff/pending` as well.
+of the model bench at tt, ss and ff and 105 C) runs 264 checks, and a lock counts as clean only
+with the settled VCTRL inside the measured control window, since past it the model extends the
+ring's end slope and keeps the pumps' currents. Ten fail and are listed in `signoff/pending`:
+acquisition at N = 28 with the nearest band forced, from a ring 15 or 20 % slow at VMID at tt and
+ff and 20 % slow at ss. The target then lies 17.6 or 25 % above the band's VMID frequency, past
+what the window reaches there, so those runs settle above the window top or time out (ss). The
+failure notes (acquisition from 15 and 20 % slow) give the cause and three attempts in the model.
+The Icarus reset test finds no unknown output after a reset in any state. The logic fault, the
+band search keeping the wrong half (`tests/faults/search_wrong_half.patch`), makes the logic
+bench fail 209 of its 264 checks when applied by hand to a copy, but the faults check cannot
+judge it while the bench fails ten checks without it, so it is listed in `signoff/pending` as
+well. These logic-bench figures come from the model (pll_logic_bench run on the committed
+parameter sets, outside CI) and CI's logic bench prints its own.
 
 Still pending (`signoff/pending`): the detector-and-pump bench with its mismatch run (static
 phase error, spur), the jitter estimate, standby and relock, the OpenROAD flow, the two circuit

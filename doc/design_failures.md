@@ -224,16 +224,46 @@ meets a CK_i edge that the reset makes at once, 300 ps after it, which the model
 counterpart for. Started from that offset the model began 22 ps off, so it starts from the cycle
 before the detector enable.
 
-**Acquisition from 20 % slow times out at ss (logic bench, open).** In the loop model with the
-parameter set of the model bench at ss, 105 C (tests/cases/model/ss.params), band 14 forced, N = 28
-and every band scaled to run 20 % slow at VMID, the FD pump gives one pulse a slip, so its pull
-slows as the error shrinks. When the 3 us acquire time-out ends it, the ring is still 1.2 % slow
-with VCTRL at 0.494 V, above the measured window's 0.4575 V, and the loop goes back to the VMID
-wait and never locks. The target is beyond band 14's measured reach there (19.2 % above its VMID
-frequency at the top of the window, against the 25 % that a ring 20 % slow needs), and the case locks
-3.1 us after reset at tt (VCTRL ends at 0.549 V, also past the window). A longer time-out, or more
-charge a pulse while the error is large, would pull it in. The logic bench keeps the case
-(acquire/ss/n28/trim0/-20% and trim31).
+**Acquisition from 15 and 20 % slow ends outside the control window (logic bench, open).** In
+the loop model with the parameter sets of the model bench at 105 C (tests/cases/model/), N = 28, the
+band nearest the target forced and every band scaled so that it runs 20 % slow at VMID, the target
+lies 25 % above the band's VMID frequency. At ss (band 14) the FD pump gives one pulse a slip, its
+pull slows as the error shrinks, and the 3 us acquire time-out ends each try with VCTRL near
+0.47 V, so the loop never locks. At tt and ff the same start locks, but at VCTRL 0.549 V (tt) and
+0.603 V (ff), past the window tops of 0.475 and 0.4925 V; from 15 % slow they settle at 0.487 V and
+0.531 V. Past the window the model only extends the ring's end slope and keeps the pumps'
+currents, which pumps out of saturation do not give, so those locks were not results. The logic
+bench now counts a lock as clean only with the settled VCTRL inside the measured window, and these
+ten cases fail (acquire/C/n28/trimT/-15% and -20%, T = 0 and 31; at ss only -20%).
+
+Cause: the window is too narrow around VMID. Measured in the same sets, the bands span 29.9 % (ff)
+to 40.3 % (ss) of their VMID frequency across the window; the worst band reaches 12.3 % (ff),
+13.8 % (tt) and 15.9 % (ss) above VMID and 17.4 to 17.8 % below it, and VMID sits at or above the
+window's middle (0.3745 V at ff against 0.3675 V). A start 20 % slow needs 25 % above VMID and
+one 20 % fast 16.7 % below it, a span of 41.7 % with VMID 40 % of the way up; 15 % slow needs
+17.6 % above.
+
+Three attempts, each in the logic bench on copies of the three sets changed as said (model only,
+no circuit changed, nothing adopted):
+1. FD charge a pulse x 1.2 (fd_step at ff 105 C would go from 1.206 to 1.45 %): 10 failures. The
+   pull-in at ss finishes within the time-out, but every slow start settles where it did, outside
+   the window.
+2. Every band's curve stretched x 1.45 about its middle point (Kvco/f x 1.45) with the FD charge
+   x 0.83, so that the largest FD step stays at 1.45 %: 6 failures. ss passes; tt and ff from 20 %
+   slow settle at 0.485 and 0.528 V, because the curves flatten toward the window top; and the
+   loss-of-lock cases with REF 5 % fast or slow no longer raise LOL, since the gain was not
+   re-trimmed and the loop follows the step.
+3. VMID at 40 % of the window (0.325, 0.3075 and 0.3425 V at tt, ss and ff, its settling curve
+   scaled with it) and Kvco/f x 1.2: 4 failures, ff from 20 % slow at both codes settling at
+   0.505 V, and the two loss-of-lock cases as in attempt 2. VMID moved alone gave 13 failures, the
+   fast side now leaving the window.
+
+What would meet it: a ring whose window reaches 25 % above and 17 % below VMID in every band and
+corner, with less gain compression at the top (ff), VMID about 40 % up the window, the trim table
+regenerated for the new gain, and an FD step that stays under 1.5 % at ff 105 C while keeping the
+ss pull-in inside 3 us; the FD step now spreads 2.6 times over corners (0.47 % at ss 0 C, 1.206 %
+at ff 105 C), mostly from R and C, so a pulse whose charge tracks C would leave room. That is a
+redesign of the ring, the bias's VMID and the FD pump, not made here; the row stays pending.
 
 ## Logic and tables
 

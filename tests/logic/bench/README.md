@@ -13,9 +13,13 @@ The model is disturbed through the `model::Setup` fields that model/README.md li
 "scaled" by a factor has every band's frequency multiplied by it, and a ratio is the divided
 frequency at VMID over the reference.
 
+A clean lock also needs the settled VCTRL inside the measured control window (the ring curves'
+VCTRL range): past it the model only extends each band's end slope and keeps the pumps' currents,
+which pumps out of saturation do not give, so a lock there is not a result of the model.
+
 | check | setup | passes when |
 |---|---|---|
-| `cold_lock/C/nN` | cold start, every set and N | LOCKED within 10 us and held to 12 us, CAL_FAIL and LOL never |
+| `cold_lock/C/nN` | cold start, every set and N | LOCKED within 10 us and held to 12 us, CAL_FAIL and LOL never, settled VCTRL inside the measured window |
 | `acquire/C/n28/trimT/X%` | band forced to the one nearest the target, ring scaled so that it runs X % off at VMID, trim code 0 or 31 | as cold lock |
 | `search_rho/tt/nN/rhoR` | ring scaled to ratio R in band 8 | every trial band more than 1.2/64 off the target is followed by a step toward it, and the choice is the nearest band within 2/64 |
 | `search_nearer/ss/nN/scaleS` | ss ring scaled in 0.5 % steps across the step between the bands that bracket the target | the nearest band within 2/64, and a clean lock |
