@@ -261,8 +261,9 @@ no circuit changed, nothing adopted):
 What would meet it: a ring whose window reaches 25 % above and 17 % below VMID in every band and
 corner, with less gain compression at the top (ff), VMID about 40 % up the window, the trim table
 regenerated for the new gain, and an FD step that stays under 1.5 % at ff 105 C while keeping the
-ss pull-in inside 3 us; the FD step now spreads 2.6 times over corners (0.47 % at ss 0 C, 1.206 %
-at ff 105 C), mostly from R and C, so a pulse whose charge tracks C would leave room. That is a
+ss pull-in inside 3 us; the FD step now spreads 2.6 times over corners (0.470 % at ss 0 C, 1.206 %
+at ff 105 C, schematic, ring bench in the CI run of commit e979a42), mostly from R and C, so a pulse
+whose charge tracks C would leave room. That is a
 redesign of the ring, the bias's VMID and the FD pump, not made here; the row stays pending.
 
 ## Logic and tables
