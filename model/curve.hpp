@@ -1,32 +1,10 @@
-// Monotone cubic interpolation of a measured curve
+// The model's curves are the measurement tools' monotone cubic
 #pragma once
 
-#include <vector>
+#include "measure/curve.hpp"
 
 namespace model {
 
-// Fritsch-Carlson Hermite spline: keeps the data's monotony and gives a continuous slope.
-// Beyond the ends it extends along the end slope.
-class Curve {
-public:
-    Curve() = default;
-    Curve(std::vector<double> x, std::vector<double> y);
-
-    double value(double x) const;
-    double slope(double x) const;
-    double front() const { return x_.front(); }
-    double back() const { return x_.back(); }
-    bool empty() const { return x_.empty(); }
-
-    // x where the curve equals y, for a rising curve; throws when y is outside its range
-    double inverse(double y) const;
-
-private:
-    std::size_t segment(double x) const;
-
-    std::vector<double> x_;
-    std::vector<double> y_;
-    std::vector<double> d_;
-};
+using measure::Curve;
 
 }  // namespace model

@@ -16,6 +16,25 @@ namespace measure {
 
 namespace {
 
+// the words of one line of a text file, its '#' comment removed
+std::vector<std::string> line_words(std::string line) {
+    const auto hash = line.find('#');
+    if (hash != std::string::npos) line.erase(hash);
+    std::istringstream fields(line);
+    std::vector<std::string> words;
+    for (std::string word; fields >> word;) words.push_back(word);
+    return words;
+}
+
+// a finite number from a word of a file, or an error that names the line
+double word_number(const std::string& where, const std::string& word) {
+    char* end = nullptr;
+    const double value = std::strtod(word.c_str(), &end);
+    if (end == word.c_str() || *end != '\0' || !std::isfinite(value))
+        throw Error(where + "cannot read '" + word + "' as a number");
+    return value;
+}
+
 std::string picoseconds(double time) {
     char text[32];
     std::snprintf(text, sizeof text, "%.1f ps", time * 1e12);
@@ -297,50 +316,21 @@ int char_lock(const std::vector<std::string>& args, std::ostream& out) {
 
 }  // namespace
 
-TuningCurve::TuningCurve(std::vector<double> vctrl, std::vector<double> hz) : x_(std::move(vctrl)), y_(std::move(hz)) {
-    const std::size_t n = x_.size();
-    if (n < 2 || y_.size() != n) throw Error("a tuning curve needs at least two points and a frequency at each");
+TuningCurve::TuningCurve(std::vector<double> vctrl, std::vector<double> hz) {
+    const std::size_t n = vctrl.size();
+    if (n < 2 || hz.size() != n) throw Error("a tuning curve needs at least two points and a frequency at each");
     for (std::size_t k = 1; k < n; ++k)
-        if (!(x_[k] > x_[k - 1]) || !(y_[k] > y_[k - 1]))
+        if (!(vctrl[k] > vctrl[k - 1]) || !(hz[k] > hz[k - 1]))
             throw Error("a tuning curve must rise with VCTRL at ascending points");
-
-    std::vector<double> secant(n - 1);
-    for (std::size_t k = 0; k + 1 < n; ++k) secant[k] = (y_[k + 1] - y_[k]) / (x_[k + 1] - x_[k]);
-    d_.assign(n, 0.0);
-    d_.front() = secant.front();
-    d_.back() = secant.back();
-    for (std::size_t k = 1; k + 1 < n; ++k) {
-        const double h0 = x_[k] - x_[k - 1];
-        const double h1 = x_[k + 1] - x_[k];
-        const double w0 = 2.0 * h1 + h0;
-        const double w1 = h1 + 2.0 * h0;
-        d_[k] = (w0 + w1) / (w0 / secant[k - 1] + w1 / secant[k]);
-    }
+    curve_ = Curve(std::move(vctrl), std::move(hz));
 }
 
-double TuningCurve::frequency(double vctrl) const {
-    if (vctrl <= x_.front()) return y_.front() + d_.front() * (vctrl - x_.front());
-    if (vctrl >= x_.back()) return y_.back() + d_.back() * (vctrl - x_.back());
-    const std::size_t k = std::min(static_cast<std::size_t>(std::upper_bound(x_.begin(), x_.end(), vctrl) - x_.begin()) - 1,
-                                   x_.size() - 2);
-    const double h = x_[k + 1] - x_[k];
-    const double t = (vctrl - x_[k]) / h;
-    const double t2 = t * t;
-    const double t3 = t2 * t;
-    return (2 * t3 - 3 * t2 + 1) * y_[k] + (t3 - 2 * t2 + t) * h * d_[k] + (-2 * t3 + 3 * t2) * y_[k + 1] +
-           (t3 - t2) * h * d_[k + 1];
-}
+double TuningCurve::frequency(double vctrl) const { return curve_.value(vctrl); }
 
 double TuningCurve::vctrl_for(double hz) const {
-    if (!(hz >= y_.front() && hz <= y_.back()))
+    if (!(hz >= curve_.value(curve_.front()) && hz <= curve_.value(curve_.back())))
         throw Error("the band does not reach " + std::to_string(hz / 1e9) + " GHz inside its points");
-    double low = x_.front();
-    double high = x_.back();
-    for (int k = 0; k < 200 && high - low > 1e-12; ++k) {
-        const double middle = 0.5 * (low + high);
-        (frequency(middle) < hz ? low : high) = middle;
-    }
-    return 0.5 * (low + high);
+    return curve_.inverse(hz);
 }
 
 TuningCurve read_tuning_curve(const std::string& path, int band) {
@@ -353,22 +343,13 @@ TuningCurve read_tuning_curve(const std::string& path, int band) {
     int number = 0;
     while (std::getline(file, line)) {
         ++number;
-        const auto hash = line.find('#');
-        if (hash != std::string::npos) line.erase(hash);
-        std::istringstream fields(line);
-        std::string key, equals;
-        if (!(fields >> key)) continue;
-        if (key != "ring.vctrl_v" && key != band_key) continue;
+        const auto words = line_words(line);
+        if (words.empty() || (words[0] != "ring.vctrl_v" && words[0] != band_key)) continue;
+        const std::string& key = words[0];
         const std::string where = path + ":" + std::to_string(number) + ": ";
-        if (!(fields >> equals) || equals != "=") throw Error(where + "expected '=' after " + key);
+        if (words.size() < 2 || words[1] != "=") throw Error(where + "expected '=' after " + key);
         std::vector<double> values;
-        for (std::string word; fields >> word;) {
-            char* end = nullptr;
-            const double value = std::strtod(word.c_str(), &end);
-            if (end == word.c_str() || *end != '\0' || !std::isfinite(value))
-                throw Error(where + "cannot read '" + word + "' as a number");
-            values.push_back(value);
-        }
+        for (std::size_t k = 2; k < words.size(); ++k) values.push_back(word_number(where, words[k]));
         bool& seen = key == band_key ? have_band : have_vctrl;
         if (seen) throw Error(where + key + " is repeated");
         seen = true;
@@ -397,21 +378,12 @@ std::vector<RingWindow> read_ring_windows(const std::string& path) {
     int number = 0;
     while (std::getline(file, line)) {
         ++number;
-        const auto hash = line.find('#');
-        if (hash != std::string::npos) line.erase(hash);
-        std::istringstream fields(line);
-        std::vector<std::string> words;
-        for (std::string word; fields >> word;) words.push_back(word);
+        const auto words = line_words(line);
         if (words.empty()) continue;
         const std::string where = path + ":" + std::to_string(number) + ": ";
         if (words.size() != 3) throw Error(where + "expected vctrl, from and to");
         double values[3];
-        for (int k = 0; k < 3; ++k) {
-            char* end = nullptr;
-            values[k] = std::strtod(words[k].c_str(), &end);
-            if (end == words[k].c_str() || *end != '\0' || !std::isfinite(values[k]))
-                throw Error(where + "cannot read '" + words[k] + "' as a number");
-        }
+        for (int k = 0; k < 3; ++k) values[k] = word_number(where, words[k]);
         if (!(values[2] > values[1]) || values[1] < 0.0) throw Error(where + "the window is empty");
         windows.push_back({values[0], values[1], values[2]});
     }

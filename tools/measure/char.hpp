@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include "measure/curve.hpp"
+
 namespace measure {
 
 // frequency over the longest even number of whole periods between the rising edges inside
@@ -102,7 +104,7 @@ public:
     double vctrl_for(double hz) const;
 
 private:
-    std::vector<double> x_, y_, d_;
+    Curve curve_;
 };
 
 // ring.vctrl_v and ring.band_hz.BAND of a parameter file; every other line is left to the model

@@ -225,16 +225,19 @@ void search_nearer(Bench& bench) {
 }
 
 void end_bands(Bench& bench) {
-    // end band within reach: the search pins it and acquisition pulls in the last 3 %
+    // an end band and the ratio that its VMID frequency is scaled to; the label is the set's
+    // corner for a band within reach and the case's name for a search that fails
     struct End {
-        const char* corner;
+        const char* label;
         int nsel;
         int band;
         double ratio;
     };
+
+    // end band within reach: the search pins it and acquisition pulls in the last 3 %
     for (const End& end : {End{"ss", 3, 15, 0.97}, End{"ff", 0, 0, 1.03}}) {
-        const std::string name = format("end_band/%s/%s/band%d", end.corner, tag(end.nsel).c_str(), end.band);
-        bench.check(name, end.corner, [&](const model::Params& params, std::string& detail) {
+        const std::string name = format("end_band/%s/%s/band%d", end.label, tag(end.nsel).c_str(), end.band);
+        bench.check(name, end.label, [&](const model::Params& params, std::string& detail) {
             model::Setup setup = cold(end.nsel, cold_cycles);
             setup.ring_scale = uniform(end.ratio / vmid_ratios(params, setup)[end.band]);
             const model::Run run = bench.simulate(name, params, setup);
@@ -247,14 +250,8 @@ void end_bands(Bench& bench) {
     }
 
     // no band reaches the target: the ring tops out 3 % short in band 15, or runs 3 % fast in band 0
-    struct Out {
-        const char* what;
-        int nsel;
-        int band;
-        double ratio;
-    };
-    for (const Out& out : {Out{"band15_tops_out", 3, 15, 0.97}, Out{"band0_too_fast", 0, 0, 1.03}}) {
-        const std::string name = format("search_fails/tt/%s/%s", tag(out.nsel).c_str(), out.what);
+    for (const End& out : {End{"band15_tops_out", 3, 15, 0.97}, End{"band0_too_fast", 0, 0, 1.03}}) {
+        const std::string name = format("search_fails/tt/%s/%s", tag(out.nsel).c_str(), out.label);
         bench.check(name, "tt", [&](const model::Params& params, std::string& detail) {
             model::Setup setup = cold(out.nsel, long_cycles);
             setup.ring_saturates = true;

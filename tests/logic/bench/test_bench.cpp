@@ -30,6 +30,16 @@ model::Run states_and_bands(const std::vector<std::pair<int, int>>& records) {
     return run;
 }
 
+// a run started from the preset in band 12 at 0.368 V, near the example set's 7 GHz point
+model::Setup preset_at_band12(int cycles) {
+    model::Setup setup;
+    setup.start_from_preset = true;
+    setup.band = 12;
+    setup.vctrl = setup.vint = 0.368;
+    setup.cycles = cycles;
+    return setup;
+}
+
 }  // namespace
 
 TEST_CASE("logic bench: band searches give their trials and choice, and a cut search chooses nothing") {
@@ -142,11 +152,7 @@ TEST_CASE("logic bench: ring scale and saturation move the ring as asked") {
 TEST_CASE("logic bench: REF frequency step and phase jump") {
     const auto params = model::read_params(example());
     std::ostream quiet(nullptr);
-    model::Setup setup;
-    setup.start_from_preset = true;
-    setup.band = 12;
-    setup.vctrl = setup.vint = 0.368;
-    setup.cycles = 60;
+    model::Setup setup = preset_at_band12(60);
     setup.ref_step_at = 20e-9;
     setup.ref_step_ratio = 1.05;
     auto run = model::simulate(params, setup, quiet);
@@ -170,11 +176,7 @@ TEST_CASE("logic bench: REF frequency step and phase jump") {
 TEST_CASE("logic bench: divided source, dead ring and jitter on the divided edges") {
     const auto params = model::read_params(example());
     std::ostream quiet(nullptr);
-    model::Setup setup;
-    setup.start_from_preset = true;
-    setup.band = 12;
-    setup.vctrl = setup.vint = 0.368;
-    setup.cycles = 100;
+    model::Setup setup = preset_at_band12(100);
 
     setup.divided_source_from = 200e-9;
     setup.divided_source_hz = 500e6;
@@ -214,11 +216,7 @@ TEST_CASE("logic bench: divided source, dead ring and jitter on the divided edge
 TEST_CASE("logic bench: detector skew moves the lock point") {
     const auto params = model::read_params(example());
     std::ostream quiet(nullptr);
-    model::Setup setup;
-    setup.start_from_preset = true;
-    setup.band = 12;
-    setup.vctrl = setup.vint = 0.368;
-    setup.cycles = 800;
+    model::Setup setup = preset_at_band12(800);
     setup.detector_skew_s = 200e-12;
     auto run = model::simulate(params, setup, quiet);
     CHECK_NEAR(logic_bench::mean_offset(run, 4e-9, 32), params.pump_lock_s - 200e-12, 2e-12);

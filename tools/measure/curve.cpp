@@ -1,11 +1,11 @@
-#include "model/curve.hpp"
+#include "measure/curve.hpp"
 
 #include <algorithm>
 #include <cmath>
 
-#include "model/params.hpp"
+#include "measure/wave.hpp"
 
-namespace model {
+namespace measure {
 
 Curve::Curve(std::vector<double> x, std::vector<double> y) : x_(std::move(x)), y_(std::move(y)) {
     const std::size_t n = x_.size();
@@ -72,4 +72,4 @@ double Curve::inverse(double y) const {
     return 0.5 * (low + high);
 }
 
-}  // namespace model
+}  // namespace measure
