@@ -10,6 +10,7 @@
 #include "measure/compare.hpp"
 #include "measure/fd.hpp"
 #include "measure/loop.hpp"
+#include "measure/mismatch.hpp"
 #include "measure/ring.hpp"
 #include "measure/wave.hpp"
 
@@ -25,7 +26,9 @@ const char* usage =
     "       pll_measure fd --wave FILE --current VEC --from SECONDS --to SECONDS --sign 1|-1\n"
     "                      [--threshold AMPS]\n"
     "       pll_measure char ring|divider|pump|sampler|settle|sample|level|enable --wave FILE ...\n"
-    "       pll_measure compare --transistor FILE --model FILE --enable-cycle K\n";
+    "       pll_measure compare --transistor FILE --model FILE --enable-cycle K\n"
+    "       pll_measure mismatch --netlist FILE --cells 'CELL ...' --seed S --vtsigma VOLTS --out FILE\n"
+    "                            [--draws FILE]\n";
 
 struct Usage : Error {
     using Error::Error;
@@ -120,6 +123,7 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
         if (args.front() == "compare") return run_compare(args, out, err);
         if (args.front() == "ring") return run_ring(args, out, err);
         if (args.front() == "fd") return run_fd(args, out, err);
+        if (args.front() == "mismatch") return run_mismatch(args, out, err);
         if (args.front() != "loop") throw Usage("unknown command '" + args.front() + "'");
         return run_loop(args, out, err);
     } catch (const Usage& error) {
