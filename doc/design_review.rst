@@ -93,7 +93,9 @@ pending.
        edge, the first window was DN alone and kicked the phase by about 140 ps in the first
        whole-loop runs.)
      - ``pll_ctrl`` orders the enables this way, and ``tests/logic/lockdet_tb.sv`` checks the
-       timing. The detector restart transient comes with the detector bench (not built yet).
+       timing. The restart bench runs the detector's restart in both orders of REF and CK_i at
+       every corner, 0 and 105 C (rows restart_up and restart_halves; first UP pulse 1.111 to
+       1.119 ns in ``signoff sim`` runs, schematic).
    * - DR-8
      - A systematic lock point of 40 ps made correct corrections count as wrong, and a seed
        at 35 ps could never be within 20 ps of zero.

@@ -1,0 +1,50 @@
+* detector restart: pll_qpdcp biased by pll_bias, VCTRL held at VMID by the measuring source
+* The including bench fills in the first CK_i edge and the output file.
+Vdd VDD 0 {vdd}
+Vpdn PDN 0 0
+
+* REF runs from the start. The dividers are released on the REF edge at 5 ns, so CK_i and CK_q
+* stay low until their first edge one reference cycle later. EN rises on the falling REF edge
+* after the release.
+Vref_source ref_source 0 PULSE(0 {vdd} 1n 20p 20p {2n-20p} 4n)
+Rref_source ref_source REF 200
+Vcki_source cki_source 0 PULSE(0 {vdd} @CKI@ 20p 20p {2n-20p} 4n)
+Rcki_source cki_source CKI 200
+Vckq_source ckq_source 0 PULSE(0 {vdd} {@CKI@+1n} 20p 20p {2n-20p} 4n)
+Rckq_source ckq_source CKQ 200
+Ven_source en_source 0 PWL(0 0 7.04n 0 7.06n {vdd})
+Ren_source en_source EN 200
+
+* trim code 16
+Vt0 T0 0 0
+Vt1 T1 0 0
+Vt2 T2 0 0
+Vt3 T3 0 0
+Vt4 T4 0 {vdd}
+
+* bias, detector and pump; the FD pump's bias input loads IB_FD
+xbias VDD 0 PDN IB_CP IB_FD VMID pll_bias
+xqpdcp VDD 0 REF CKI CKQ EN IB_CP T0 T1 T2 T3 T4 VCTRL pll_qpdcp
+Nib_fd IB_FD IB_FD VDD VDD pmos_lvt l=20n nfin=4 ; as the bias input of pll_fdcp
+Vvctrl VCTRL 0 {vdd/2}
+Cw_ref REF 0 {cwire}
+Cw_cki CKI 0 {cwire}
+Cw_ckq CKQ 0 {cwire}
+Cw_en EN 0 {cwire}
+Cw_ib_cp IB_CP 0 {cwire}
+Cw_ib_fd IB_FD 0 {cwire}
+Cw_vmid VMID 0 {cwire}
+Cw_vctrl VCTRL 0 {cwire}
+
+.control
+set noaskquit
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+op
+let vmid_value = v(vmid)
+alter vvctrl dc = $&vmid_value
+tran 1p 12.5n 0 1p
+wrdata @OUT@ v(en) v(xqpdcp.up) v(xqpdcp.dn) v(ref) v(cki) v(ckq)
+.endc

@@ -134,9 +134,21 @@ judge it while the bench fails ten checks without it, so it is listed in `signof
 well. These logic-bench figures come from the model (pll_logic_bench run on the committed
 parameter sets, outside CI) and CI's logic bench prints its own.
 
+The restart bench (`benches/restart.sh`) raises PD_EN on a falling REF edge after the dividers
+are released, once with REF 100 ps ahead of the first CK_i edge and once 300 ps behind it. In
+`signoff sim` runs at tt, ss and ff, at 0 and 105 C (schematic), the first window set both the UP
+and the DN flop every time, and the longest first UP pulse was 1.111 to 1.119 ns against the
+project's 1.2 ns row (restart_up). A lead of 300 ps would give 1.3 ns in a healthy detector, since
+the UP pulse runs to the CK_q edge 1 ns after CK_i, so the bench holds the lead at 100 ps.
+
+Two circuit faults are planted by patches in `tests/faults/`. A UP reference mirror drawn at half
+size (`pump_mirror_half.patch`) gave bandwidth_low 3.64 MHz at ss, 0 C in a `signoff sim` model
+run on a patched copy, and a reset gate without its enable (`reset_without_enable.patch`) gave a
+first UP pulse of 9.12 ns at ss in the restart bench.
+
 Still pending (`signoff/pending`): the detector-and-pump bench with its mismatch run (static
-phase error, spur), the jitter estimate, standby and relock, the OpenROAD flow, the two circuit
-faults and the layout fault, the crossings and doubled-wire runs and the datasheet.
+phase error, spur), the pump mismatch in the model, the jitter estimate, standby and relock, the
+OpenROAD flow, the layout fault, the crossings and doubled-wire runs and the datasheet.
 
 ![Ring tuning curves at tt](doc/tuning_curves.png)
 
@@ -176,7 +188,7 @@ g++ and cmake, gnuplot (for the plots only) and signoff.
 | `analog/` | one SPICE subcircuit a block, and `pll_core.sp` (hierarchy only) |
 | `rtl/` | `pll_ctrl` with `pll_seq`, `pll_bandsearch`, `pll_count`, `pll_trim`, `pll_lockdet`, `pll_regs` and the generated trim table |
 | `model/` | the event-driven loop model around the Verilated logic (`pll_model`) |
-| `benches/` | the ring, model, loop and logic benches, the characterisation script and its decks, the d_cosim adapter, and `dev/`, the development deck with behavioural stand-ins |
+| `benches/` | the ring, model, loop, restart and logic benches, the characterisation script and its decks, the d_cosim adapter, and `dev/`, the development deck with behavioural stand-ins |
 | `tools/` | C++17 measurement (`pll_measure`), device tables (`pll_tables`), the trim-table generator (`pll_trimgen`) and the parameter-set generator |
 | `tests/` | C++ tests, the logic bench, the Icarus logic benches, test inputs in `tests/cases/`, the fault patches in `tests/faults/` |
 | `signoff/` | `pll.toml`, the locked `pll.limits.toml` and `pending` |

@@ -71,6 +71,15 @@ from code 0 to 16 the pump current settles with a time constant of about 15 ns a
 outputs low, and the code arrives at 2 ns, so the first detector cycles at 18 ns run at about
 80 % of Icp. The model takes Icp as settled; at tt the comparison still agrees within 6 %.
 
+**The pump current's spread under mismatch takes the bandwidth below its floor at ss.** With the
+threshold draws of seeds 1 to 20 on the detector, pump, bias, filter and ring cells, the UP current
+at code 16 spans 35.4 to 60.1 uA at ss and 0 C against 46.3 uA nominal (a trial run of the model
+bench at ss, 0 and 105 C, with a mismatch path in the characterisation and the model that is not
+in the committed bench yet; model). The worst seed (9) sets the bandwidth to 5.23 MHz at N = 24, below the
+specification's 6 MHz, while the nominal is 6.96 MHz. The cause is the absolute current, not the
+UP to DN ratio (worst 10.4 %), so the fix lies in the bias and the pump's mirrors: larger mirror
+devices to cut the current's sigma, or a trim that takes the measured current into account.
+
 ## Oscillator and output buffer
 
 **Stacked inverters too slow (pll_ring).** With two 20 nm devices in series the bare ring ran at
