@@ -41,7 +41,15 @@ failures=$(figure failures)
 [ "$(tail -n 1 bench.txt)" = "$((checks - failures)) passed, $failures failed" ] \
   || fail "pll_logic_bench ended without its summary"
 
+# The band search's own cases, counted apart so that a slip in the search shows even while
+# other cases of the bench are still listed as misses
+search_failures=$(grep -cE '^FAIL (search_rho|search_nearer|search_fails|end_band|cold_lock|vmid_wait)/' bench.txt || true)
+search_checks=$(grep -cE '^(ok  |FAIL) (search_rho|search_nearer|search_fails|end_band|cold_lock|vmid_wait)/' bench.txt || true)
+[ "$search_checks" -gt 0 ] || fail "pll_logic_bench ran no band search case"
+
 cat bench.txt
+echo "search_checks = $search_checks"
+echo "search_failures = $search_failures"
 grep '^unknown_outputs = ' reset.log
 echo "reset_failures = $reset_failures"
 cat reset.cpu bench.cpu | awk '{ total += $1 + $2 } END { printf "cpu_s = %.1f\n", total }'

@@ -127,11 +127,13 @@ acquisition at N = 28 with the nearest band forced, from a ring 15 or 20 % slow 
 ff and 20 % slow at ss. The target then lies 17.6 or 25 % above the band's VMID frequency, past
 what the window reaches there, so those runs settle above the window top or time out (ss). The
 failure notes (acquisition from 15 and 20 % slow) give the cause and three attempts in the model.
-The Icarus reset test finds no unknown output after a reset in any state. The logic fault, the
-band search keeping the wrong half (`tests/faults/search_wrong_half.patch`), makes the logic
-bench fail 209 of its 264 checks when applied by hand to a copy, but the faults check cannot
-judge it while the bench fails ten checks without it, so it is listed in `signoff/pending` as
-well. These logic-bench figures come from the model (pll_logic_bench run on the committed
+The Icarus reset test finds no unknown output after a reset in any state. The bench also counts
+the failures among its band search cases apart (`logic_search`: search direction, nearer band,
+end bands, the search that cannot succeed, the VMID wait and cold lock, 179 checks), and none of
+them fails. The logic fault, the band search keeping the wrong half
+(`tests/faults/search_wrong_half.patch`), is aimed at that row. Applied to a copy, it made 171
+of the 179 search checks fail (209 of 264 in all) in a `signoff sim` logic run.
+These logic-bench figures come from the model (pll_logic_bench run on the committed
 parameter sets, outside CI) and CI's logic bench prints its own.
 
 The restart bench (`benches/restart.sh`) raises PD_EN on a falling REF edge after the dividers
