@@ -99,6 +99,14 @@ double spur_dbc(double kvco, double amplitude, double fref) {
     return 20.0 * std::log10(kvco * amplitude / (2.0 * fref));
 }
 
+Spur estimate_spur(const std::vector<double>& time, const std::vector<double>& vctrl, double fref, double kvco,
+                   double from, int cycles) {
+    Spur spur;
+    spur.ripple = measure_ripple(time, vctrl, fref, from, cycles);
+    spur.dbc = spur_dbc(kvco, spur.ripple.amplitude, fref);
+    return spur;
+}
+
 Restart measure_restart(const RestartTraces& traces, double vdd) {
     if (!traces.time || !traces.enable || !traces.up || !traces.dn) throw Error("a restart trace is missing");
     if (!(vdd > 0.0)) throw Error("vdd must be positive");
@@ -143,12 +151,11 @@ int run_spur(const std::vector<std::string>& args, std::ostream& out) {
     const Wave wave = read_wave(options.text("wave"));
     const double fref = options.number("fref");
     const double kvco = options.number("kvco");
-    const Ripple ripple =
-        measure_ripple(wave.time(), wave.vector(options.text("vctrl")), fref, options.number("from"),
-                       static_cast<int>(cycles));
-    print_figure(out, "spur_dbc", spur_dbc(kvco, ripple.amplitude, fref), 2);
-    print_figure(out, "spur_ripple_uv", ripple.amplitude * 1e6, 3);
-    print_figure(out, "spur_drift_mv_per_us", ripple.drift * 1e-3, 4);
+    const Spur spur = estimate_spur(wave.time(), wave.vector(options.text("vctrl")), fref, kvco,
+                                    options.number("from"), static_cast<int>(cycles));
+    print_figure(out, "spur_dbc", spur.dbc, 2);
+    print_figure(out, "spur_ripple_uv", spur.ripple.amplitude * 1e6, 3);
+    print_figure(out, "spur_drift_mv_per_us", spur.ripple.drift * 1e-3, 4);
     return 0;
 }
 

@@ -20,6 +20,15 @@ Ripple measure_ripple(const std::vector<double>& time, const std::vector<double>
 // narrowband FM: sideband beta / 2 with beta = kvco * amplitude / fref
 double spur_dbc(double kvco, double amplitude, double fref);
 
+struct Spur {
+    double dbc = 0.0;
+    Ripple ripple;
+};
+
+// reference sideband of a VCTRL trace at lock, from its ripple over [from, from + cycles / fref]
+Spur estimate_spur(const std::vector<double>& time, const std::vector<double>& vctrl, double fref, double kvco,
+                   double from, int cycles);
+
 struct Pulse {
     double rise = 0.0;
     double fall = 0.0;

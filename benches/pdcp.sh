@@ -1,0 +1,213 @@
+#!/usr/bin/env bash
+# Detector and pump at lock over the control window and 20 mismatch seeds, and the reference spur at ss
+set -euo pipefail
+
+fail() { echo "pdcp: $*" >&2; exit 1; }
+
+for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VTSIGMA; do
+  [ -n "${!name:-}" ] || fail "$name is not set; run this bench through signoff"
+done
+root=$(pwd)
+measure="$root/build/cmake/tools/measure/pll_measure"
+[ -x "$measure" ] || fail "$measure is missing; run make first"
+cd "$SIGNOFF_DIR"
+
+slots=2
+seeds=$(seq 1 20)
+cells="pll_qpdcp pll_filter pll_bias pll_fdcp pll_ring"
+vdd=$SIGNOFF_VDD
+vmid=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", vdd / 2 }')
+
+# deck NAME TITLE NETLIST < body: the header, the netlist and the body
+deck() {
+  {
+    echo "* $2 at $SIGNOFF_CORNER, $SIGNOFF_TEMP C"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $3"
+    cat
+    echo ".end"
+  } > "$1.sp"
+}
+
+# ngspice runs, at most $slots at once; each leaves NAME.log, NAME.cpu and NAME.status
+run_deck() {
+  local name=$1 status=0 TIMEFORMAT='%U %S'
+  { time ngspice -b "$name.sp" > "$name.log" 2>&1 ; } 2> "$name.cpu" || status=$?
+  echo "$status" > "$name.status"
+}
+start() {
+  while [ "$(jobs -rp | wc -l)" -ge "$slots" ]; do wait -n || true; done
+  rm -f "$1.status"
+  run_deck "$1" &
+}
+cpu_total=0
+finish() {
+  wait
+  local name
+  for name in "$@"; do
+    [ -s "$name.status" ] || fail "$name never ran"
+    if [ "$(cat "$name.status")" != 0 ] \
+      || grep -qiE "aborted|timestep too small|unable to open|simulation interrupted|error|no such vector|cannot" "$name.log"; then
+      tail -n 20 "$name.log" >&2
+      fail "ngspice failed on $name (exit $(cat "$name.status")); see $SIGNOFF_DIR/$name.log"
+    fi
+    cpu_total=$(awk -v total="$cpu_total" '{ print total + $1 + $2 }' "$name.cpu")
+  done
+}
+
+# waves NAME...: each wrdata table holds a header and at least ten rows
+check_waves() {
+  local wave
+  for wave in "$@"; do
+    [ -s "$wave" ] && [ "$(wc -l < "$wave")" -gt 10 ] || fail "$wave is missing or short"
+  done
+}
+
+# points: name, VCTRL and trim code
+points=$(awk -v m="$vmid" 'BEGIN {
+  printf "bottom %.4f 16\nmid %.4f 16\ntop %.4f 16\ncode0 %.4f 0\ncode31 %.4f 31\n", m - 0.125, m, m + 0.125, m, m
+}')
+
+# lock_deck SEED NETLIST: one transient for each point, each writing lock_SEED_POINT.txt
+lock_deck() {
+  local seed=$1 control
+  control=$(while read -r point vctrl code; do
+    echo "alter vvctrl dc = $vctrl"
+    for bit in 0 1 2 3 4; do
+      if (( (code >> bit) & 1 )); then echo "alter vt$bit dc = $vdd"; else echo "alter vt$bit dc = 0"; fi
+    done
+    echo "tran 1p 2.9n 0 5p"
+    echo "wrdata lock_${seed}_$point.txt v(ref) v(cki) v(ckq) i(vpump)"
+    echo "destroy all"
+    echo "$seed $point $vctrl $code lock_${seed}_$point.txt" >> runs.txt
+  done <<< "$points")
+  CONTROL=$control awk '$0 == "@POINTS@" { print ENVIRON["CONTROL"]; next } { print }' \
+    "$root/benches/decks/pdcp_lock.sp" | deck "lock_$seed" "detector and pump at lock, seed $seed" "$2"
+}
+
+# mismatch netlists, every device of the simulated blocks with its own draw
+vtsigma_mv=""
+for seed in $seeds; do
+  "$measure" mismatch --netlist "$SIGNOFF_NETLIST" --cells "$cells" --seed "$seed" --vtsigma "$SIGNOFF_VTSIGMA" \
+    --out "mismatch_$seed.spice" --draws "draws_$seed.txt" > "mismatch_$seed.txt" \
+    || fail "the mismatch netlist of seed $seed failed"
+  sigma=$(awk '$1 == "vtsigma_mv" { print $3 }' "mismatch_$seed.txt")
+  [ -n "$sigma" ] || fail "mismatch_$seed.txt gives no vtsigma_mv"
+  [ -z "$vtsigma_mv" ] || [ "$sigma" = "$vtsigma_mv" ] || fail "seed $seed has a sigma of $sigma mV, not $vtsigma_mv"
+  vtsigma_mv=$sigma
+done
+
+# lock points without mismatch and at every seed
+rm -f runs.txt lock_*.txt
+lock_deck 0 "$SIGNOFF_NETLIST"
+for seed in $seeds; do lock_deck "$seed" "mismatch_$seed.spice"; done
+names="lock_0"
+for seed in $seeds; do names="$names lock_$seed"; done
+for name in $names; do start "$name"; done
+finish $names
+check_waves $(awk '{ print $5 }' runs.txt)
+
+"$measure" pdcp --runs runs.txt --vdd "$vdd" --table locks.txt > pdcp_figures.txt 2> pdcp_figures.err \
+  || { cat pdcp_figures.err >&2; fail "the lock-point measurement failed"; }
+cat pdcp_figures.txt
+echo "vtsigma_mv = $vtsigma_mv"
+echo "first_seed = $(echo $seeds | awk '{ print $1 }')"
+echo "last_seed = $(echo $seeds | awk '{ print $NF }')"
+
+# figure NAME FILE: the value of "NAME = value"
+figure() {
+  local value
+  value=$(awk -v key="$1" '$1 == key && $2 == "=" { print $3 }' "$2")
+  [ -n "$value" ] || fail "no $1 in $2"
+  echo "$value"
+}
+
+if [ "$SIGNOFF_CORNER" = ss ]; then
+  # ring tuning as in the loop bench: the band nearest 7 GHz at VMID, then two points in it
+  tuning() {
+    local name=$1 bands=$2 vctrls=$3 td=$4 tstop=$5
+    sed -e "s/@BANDS@/$bands/" -e "s/@VCTRLS@/$vctrls/" -e "s/@TD@/$td/" -e "s/@TSTOP@/$tstop/" \
+      "$root/benches/ring_tuning.sp" | deck "$name" "ring tuning: bands $bands, VCTRL $vctrls" "$SIGNOFF_NETLIST"
+    start "$name"
+    finish "$name"
+    grep '^tuning ' "$name.log" > "$name.txt" || true
+    local expected=$(( $(wc -w <<< "$bands") * $(wc -w <<< "$vctrls") ))
+    [ "$(wc -l < "$name.txt")" -eq "$expected" ] || fail "$name gave $(wc -l < "$name.txt") of $expected points"
+    awk '$4 !~ /^[0-9.]+[eE][+-]?[0-9]+$/ || $4 <= 0 { exit 1 }' "$name.txt" || fail "$name has a point with no frequency"
+  }
+  frequency_of_band() {
+    [ -s "band$1.txt" ] || tuning "band$1" "$1" "$vmid" 1n 4.5n
+    frequency=$(awk '{ print $4 }' "band$1.txt")
+  }
+  low=0
+  high=15
+  while [ $low -lt $high ]; do
+    middle=$(( (low + high + 1) / 2 ))
+    frequency_of_band $middle
+    if awk -v f="$frequency" 'BEGIN { exit !(f <= 7e9) }'; then low=$middle; else high=$(( middle - 1 )); fi
+  done
+  band=$low
+  if [ $band -lt 15 ]; then
+    frequency_of_band $band
+    below=$frequency
+    frequency_of_band $(( band + 1 ))
+    band=$(awk -v below="$below" -v above="$frequency" -v b=$band 'BEGIN { print (7e9 - below <= above - 7e9) ? b : b + 1 }')
+  fi
+  # The gain comes from a second short run 20 mV towards 7 GHz. Both points carry the same early
+  # drift of the bank nodes, which the slope cancels, and the lock VCTRL is only needed to a few mV.
+  frequency_of_band "$band"
+  second=$(awk -v f="$frequency" -v vmid="$vmid" 'BEGIN { printf "%.4f", vmid + (f < 7e9 ? 0.02 : -0.02) }')
+  tuning gain "$band" "$second" 1n 4.5n
+  read -r vlock kvco < <(cat "band$band.txt" gain.txt | awk -v target=7e9 'NR == 1 { v1 = $3; f1 = $4 } NR == 2 { v2 = $3; f2 = $4 }
+    END { if (NR != 2 || (f2 - f1) * (v2 - v1) <= 0) exit 1
+          printf "%.4f %.6e\n", v1 + (target - f1) * (v2 - v1) / (f2 - f1), (f2 - f1) / (v2 - v1) }') \
+    || fail "band $band does not tune with VCTRL; see gain.log"
+
+  # trimmed pump code of the band at N = 28
+  code=$(sed -n "s/^ *{4'd$band, 2'd3}: return 5'd\([0-9][0-9]*\);.*/\1/p" "$root/rtl/pll_trim_table.svh")
+  [ -n "$code" ] || fail "rtl/pll_trim_table.svh has no code for band $band at N = 28"
+
+  # the worst seed's lock offset at the lock VCTRL, between its window points
+  worst=$(figure worst_seed pdcp_figures.txt)
+  offset=$(awk -v seed="$worst" -v v="$vlock" '
+    $1 == seed && ($2 == "bottom" || $2 == "mid" || $2 == "top") { n++; x[n] = $3; y[n] = $10 }
+    END {
+      if (n != 3) exit 1
+      for (i = 1; i <= n; i++) for (j = i + 1; j <= n; j++) if (x[j] < x[i]) {
+        t = x[i]; x[i] = x[j]; x[j] = t; t = y[i]; y[i] = y[j]; y[j] = t }
+      k = (v <= x[2]) ? 1 : 2
+      printf "%.4e", (y[k] + (y[k + 1] - y[k]) * (v - x[k]) / (x[k + 1] - x[k])) * 1e-12
+    }' locks.txt) || fail "locks.txt lacks the window points of seed $worst"
+  netlist=$SIGNOFF_NETLIST
+  [ "$worst" = 0 ] || netlist=mismatch_$worst.spice
+
+  # six cycles at the lock offset with the filter free, the ripple over the last three
+  cycles=6
+  edges=$(awk -v offset="$offset" -v n=$cycles 'BEGIN { for (k = 0; k < n; k++) printf "%.5e ", 1.1e-9 + 4e-9 * k + offset }')
+  ref=$(awk -v edges="$edges" 'BEGIN {
+    n = split(edges, e, " ")
+    printf "0 0"
+    for (k = 1; k <= n; k++) printf " %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0", e[k], e[k] + 20e-12, e[k] + 2e-9, e[k] + 2.02e-9
+  }')
+  from=$(awk -v n=$cycles 'BEGIN { printf "%.4e", 1.1e-9 + 4e-9 * (n - 3) - 1.5e-9 }')
+  stop=$(awk -v n=$cycles 'BEGIN { printf "%.4e", 1.1e-9 + 4e-9 * n - 1.5e-9 }')
+  sed -e "s/@REF@/$ref/" -e "s/@VLOCK@/$vlock/g" -e "s/@TSTOP@/$stop/" -e "s/@OUT@/spur.txt/" \
+    -e "s/@T0@/$(( code & 1 ))/" -e "s/@T1@/$(( (code >> 1) & 1 ))/" -e "s/@T2@/$(( (code >> 2) & 1 ))/" \
+    -e "s/@T3@/$(( (code >> 3) & 1 ))/" -e "s/@T4@/$(( (code >> 4) & 1 ))/" \
+    -e "s/@B0@/$(( band & 1 ))/" -e "s/@B1@/$(( (band >> 1) & 1 ))/" -e "s/@B2@/$(( (band >> 2) & 1 ))/" \
+    -e "s/@B3@/$(( (band >> 3) & 1 ))/" "$root/benches/decks/pdcp_spur.sp" \
+    | deck spur "reference spur, seed $worst, band $band, code $code" "$netlist"
+  start spur
+  finish spur
+  check_waves spur.txt
+  "$measure" spur --wave spur.txt --vctrl 'v(vctrl)' --fref 250e6 --kvco "$kvco" --from "$from" --cycles 3 \
+    > spur_figures.txt 2> spur_figures.err || { cat spur_figures.err >&2; fail "the spur measurement failed"; }
+  cat spur_figures.txt
+  echo "spur_band = $band"
+  echo "spur_code = $code"
+  echo "spur_vctrl_v = $vlock"
+  awk -v k="$kvco" 'BEGIN { printf "spur_kvco_ghz_per_v = %.4f\n", k / 1e9 }'
+  awk -v o="$offset" 'BEGIN { printf "spur_offset_ps = %.2f\n", o * 1e12 }'
+fi
+
+echo "cpu_s = $cpu_total"
