@@ -10,7 +10,9 @@
 namespace trim {
 
 constexpr double fref_hz = 250e6;
-constexpr int reference_band = 12;
+// Band 15 held at its lower lock edge for 7 GHz at tt (Kvco/f 1.58 /V) puts the bandwidth near
+// 9 MHz over the corners. Band 11, which serves 7 GHz, has 2.09 /V there, a third more.
+constexpr int reference_band = 15;
 constexpr int reference_nsel = 3;
 
 inline int divide_ratio(int nsel) { return 16 + 4 * nsel; }
@@ -25,7 +27,7 @@ struct TrimEntry {
 };
 
 // Every band and nsel, band-major. The code holds Icp x Kvco/f, with Icp = 70 uA x (16 + code)
-// / 32, at its value for band 12, N = 28 and code 16.
+// / 32, at its value for the reference band, N = 28 and code 16.
 std::vector<TrimEntry> trim_codes(const measure::RingCurves& curves);
 
 // the include file with trim_table(band, nsel); source names the curve file and its run
