@@ -94,6 +94,17 @@ balanced curve.
 value at ff, so band 0 ran at 4.24 GHz at ff 0 C. The unit capacitor went from 6 to 7.8 fF, and
 the fixed load is MOS capacitance, which does not grow with cfactor at ss.
 
+**Curve bent down at the window top (pll_ring).** With a 48-fin inverter nMOS the inverter, not
+the foot, set the falling edge near the top of the window, and band 12 at tt, 105 C gained only
+7.6 % of its VDD/2 frequency over the last 62.5 mV against 9.0 % over the first. At 96 fins it
+gains 9.8 % over the last.
+
+**Band 0 over 4.0 GHz at ff with the narrower bank (pll_ring).** Halving the bank's step with a
+3.9 fF unit and a 240-fin fixed load put band 0 at 4.25 GHz at the window bottom at ff, 0 C. The
+bottom band speeds up more at ff than the top band slows at ss, so the bands still span 4.2 to 1
+at tt (2.62 to 11.07 GHz at 25 C) against the plan's 3.2 to 1. The bank is now 6.8 fF a unit with
+272 fins of fixed load (3.86 GHz at ff, 0 C).
+
 **Output did not reach ground at ss (pll_obuf).** The output stage's 8-fin nMOS left 57 mV at
 7 GHz at ss. It now has 12 fins.
 
@@ -267,13 +278,74 @@ no circuit changed, nothing adopted):
    0.505 V, and the two loss-of-lock cases as in attempt 2. VMID moved alone gave 13 failures, the
    fast side now leaving the window.
 
-What would meet it: a ring whose window reaches 25 % above and 17 % below VMID in every band and
-corner, with less gain compression at the top (ff), VMID about 40 % up the window, the trim table
-regenerated for the new gain, and an FD step that stays under 1.5 % at ff 105 C while keeping the
-ss pull-in inside 3 us; the FD step now spreads 2.6 times over corners (0.470 % at ss 0 C, 1.206 %
-at ff 105 C, schematic, ring bench in the CI run of commit e979a42), mostly from R and C, so a pulse
-whose charge tracks C would leave room. That is a
-redesign of the ring, the bias's VMID and the FD pump, not made here; the row stays pending.
+Those figures are from the ring as first built. With the redesigned ring (below) the ten cases
+are down to six in the copies described there: from 20 % slow at tt, ss and ff, at both codes.
+The logic bench reads the committed sets, which still hold the old ring, and fails the ten until a
+model bench run at 105 C on the new ring and `make param-sets` renew them.
+
+Three attempts on the circuit (pll_ring) followed. The bands and curves of each were first set on
+the ring bench's tuning deck run by hand on a few bands at one corner (schematic). The last one went
+through the ring bench at all six corners and was adopted. Its logic-bench figures come from
+copies of the committed sets with the ring lines replaced by that run's 105 C curves (model), since
+no model bench was run on the new ring and the committed sets still hold the old one.
+1. Band span. The bank's unit went from 7.8 to 5.2 fF with switches of half the size, and the
+   fixed MOS load from 160 to 208 fins a side. Band 15 then reached 8.88 GHz at the window top at
+   ss, 105 C and band 0 came down to 3.81 GHz at ff, 0 C. A first cut with a 3.9 fF unit and 240
+   fins put band 0 at 4.25 GHz at ff, 0 C. The span cannot come back to the plan's 3 to 9.5 GHz at
+   tt, because band 0 runs about 1.5 times faster at the window bottom at ff, 0 C than at tt. The
+   span alone does not move a band's reach, so no acquisition case changed, but with the step
+   halved the search needs less of each band's reach and more is left for the ring's own error.
+2. VDD/2 mid-curve. On the ring as first built, band 12 at tt, 105 C reached 17.2 % above VDD/2 and
+   19.6 % below. The inverter's 48-fin nMOS took over from the foot near the window top and bent the
+   curve down. At 96 fins it reached 21.6 % above and 21.9 % below. Then, with the bank of attempt
+   1, a share of the foot moved from slvt to rvt, whose current is still near threshold at VDD/2 and
+   grows toward the top. With 24 slvt and 32 rvt fins, band 8 reached 29.2 % above and 24.9 % below
+   at tt and 23.8 % and 24.3 % at ff, both at 105 C. But Kvco/f was 2.18 /V at ff, 105 C, which
+   makes an FD step of about 1.84 %. A foot of 16 slvt and 48 rvt fins tilted too far, and band 13
+   at ss, 105 C, which serves 7 GHz there, reached only 14.5 % below, short of the 16.7 % that a
+   start 20 % fast needs.
+3. Reach against the FD step. More fixed foot current (30 lvt fins instead of 18) brings Kvco/f down
+   to 1.73 /V at ff, 105 C. To keep the band plan, the unit capacitor is 6.8 fF and the fixed load
+   272 fins. Every ring row holds at all six corners (table below). The smallest ratio of a band's
+   reach on either side to 0.6 of the step plus 2 % plus three sigma of VMID (6 mV) times Kvco/f is
+   1.26 (band 12 below VMID at ss, 0 C). The band that serves 7 GHz reaches 22.9 % above and 19.8 %
+   below VMID at tt (band 11), 21.9 % and 16.9 % at ss (band 14), and 19.0 % and 19.3 % at ff
+   (band 8), against 13.7 to 18.6 % above before. All four cases from 15 % slow now lock inside the
+   window. The six from 20 % slow still settle past the top, at 0.486 V (tt), 0.475 V (ss) and
+   0.532 V (ff). The ring draws 0.654 mW at 7.08 GHz at tt, 25 C (band 12, 0.33 V), against 0.562 mW
+   before. Its current is 16 % higher, with more of it from the fixed devices. The jitter estimate
+   is still pending, so the noise of the rvt share was not measured.
+
+| ring bench, schematic | tt 0 C | tt 25 C | tt 105 C | ss 0 C | ss 105 C | ff 0 C | ff 105 C |
+|---|---|---|---|---|---|---|---|
+| range_low, GHz | 2.643 | 2.623 | 2.604 | 1.749 | 1.730 | 3.864 | 3.784 |
+| range_high, GHz | 11.28 | 11.07 | 10.53 | 9.388 | 8.831 | 12.92 | 12.01 |
+| band_overlap, % | 81.95 | 82.05 | 82.57 | 79.42 | 81.04 | 85.05 | 84.58 |
+| fd_step, % | 0.748 | 0.810 | 1.000 | 0.524 | 0.751 | 1.157 | 1.455 |
+| reach_min_ratio | 1.986 | 2.067 | 2.323 | 1.432 | 1.887 | 2.688 | 2.885 |
+| step between bands, mean, % | 7.4 | 7.4 | 7.1 | 9.2 | 8.8 | 5.7 | 5.5 |
+| cpu_s | 217 | 209 | 204 | 238 | 234 | 198 | 191 |
+
+The ring bench runs every band faster now, so it takes about 190 to 240 s of CPU a corner against
+336 s at tt, 0 C on the old ring.
+
+The higher gain moved the loop. With the trim table regenerated on the new tt, 25 C curves and its
+reference left at band 12, pll_model gave bandwidths of 9.18 to 13.50 MHz over the three 105 C
+copies, with the phase margin down to 62.3 degrees at ss. The loop then followed a 5 % REF step
+without raising LOL, so loss_of_lock/tt/n28/ref_step_+5% and -5% failed as well (eight
+failures). Band 11 now serves 7 GHz at tt, but its Kvco/f there (2.09 /V) would set a higher
+target still. The reference is band 15, held at its lower lock edge for 7 GHz (1.58 /V). That
+gives 7.94 to 11.06 MHz, a phase margin of at least 63.9 degrees and a cold lock within 3.0 us
+in the same copies, and the logic bench fails only the six cases above.
+
+A start 20 % slow needs 25 % above VMID, and the rest of the window has to hold 16.7 % below it
+for a start 20 % fast. That is a span of 41.7 % of the VMID frequency over 0.25 V, so Kvco/f
+near 1.9 /V across the whole window. The curves of this ring lose about 12 % of their span to
+the bends at both ends, and the FD step caps Kvco/f at VDD/2 near 1.78 /V at ff, 105 C (1.455 %
+at 1.73 /V). An FD charge that tracks the filter capacitance over the corners would leave room
+(the FD step spreads from 0.524 % at ss, 0 C to 1.455 % at ff, 105 C in the runs above), and so
+would a curve whose slope rises away from VDD/2 on both sides. Both are beyond the ring alone, so
+the row stays pending.
 
 ## Logic and tables
 
