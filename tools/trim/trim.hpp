@@ -10,10 +10,10 @@
 namespace trim {
 
 constexpr double fref_hz = 250e6;
-// Band 15 held at its lower lock edge for 7 GHz at tt (Kvco/f 1.58 /V) puts the bandwidth near
-// 9 MHz over the corners. Band 11, which serves 7 GHz, has 2.09 /V there, a third more.
-constexpr int reference_band = 15;
-constexpr int reference_nsel = 3;
+// Code 16 serves a band whose Kvco/f is 1.58 /V at its lock point. With the pump's nominal
+// current at code 16 that puts the closed-loop bandwidth near 9 MHz, the middle of 6 to 14 MHz
+// on a log scale, so the corners and mismatch share the margin on both sides.
+constexpr double reference_kvco_per_f = 1.58;
 
 inline int divide_ratio(int nsel) { return 16 + 4 * nsel; }
 
@@ -26,11 +26,13 @@ struct TrimEntry {
     int code = 16;
 };
 
-// Every band and nsel, band-major. The code holds Icp x Kvco/f, with Icp = 70 uA x (16 + code)
-// / 32, at its value for the reference band, N = 28 and code 16.
-std::vector<TrimEntry> trim_codes(const measure::RingCurves& curves);
+// Every band and nsel, band-major. The code holds Icp x Kvco/f, with Icp = I16 x (16 + code) / 32,
+// at its value for code 16 and the reference Kvco/f (1/V).
+std::vector<TrimEntry> trim_codes(const measure::RingCurves& curves,
+                                  double reference = reference_kvco_per_f);
 
 // the include file with trim_table(band, nsel); source names the curve file and its run
-void write_table(std::ostream& out, const std::vector<TrimEntry>& entries, const std::string& source);
+void write_table(std::ostream& out, const std::vector<TrimEntry>& entries, const std::string& source,
+                 double reference = reference_kvco_per_f);
 
 }  // namespace trim
