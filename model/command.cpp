@@ -254,7 +254,8 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
             log = file.get();
         }
 
-        const Params params = read_params(option(global, "params"));
+        const Params params =
+            read_params(option(global, "params"), command == "step" ? Coverage::partial : Coverage::full);
         *log << "# parameters from " << global["params"] << "\n";
         print_params(*log, params);
         print_derived(*log, params);

@@ -60,7 +60,10 @@ int SlipDetector::sample(bool cki, bool ckq, bool enable) {
 
 Ring::Ring(const Params& p, std::vector<double> scale, bool saturates)
     : scale_(std::move(scale)), saturates_(saturates), low_(p.ring_vctrl_v.front()), high_(p.ring_vctrl_v.back()) {
-    for (int band = 0; band < band_count; ++band) bands_.emplace_back(p.ring_vctrl_v, p.ring_band_hz[band]);
+    for (int band = 0; band < band_count; ++band) {
+        known_.push_back(p.ring_band_known[band]);
+        bands_.push_back(known_.back() ? Curve(p.ring_vctrl_v, p.ring_band_hz[band]) : Curve());
+    }
     if (scale_.empty()) scale_.assign(band_count, 1.0);
     if (scale_.size() != static_cast<std::size_t>(band_count)) throw Error("a ring scale needs one factor a band");
     for (double factor : scale_)
@@ -69,8 +72,13 @@ Ring::Ring(const Params& p, std::vector<double> scale, bool saturates)
 
 double Ring::window(double vctrl) const { return saturates_ ? std::min(std::max(vctrl, low_), high_) : vctrl; }
 
+const Curve& Ring::curve(int band) const {
+    if (!known_.at(band)) throw Error("band " + std::to_string(band) + " is not in the parameter set");
+    return bands_[band];
+}
+
 double Ring::frequency(int band, double vctrl) const {
-    const Curve& curve = bands_.at(band);
+    const Curve& curve = this->curve(band);
     // Far below the measured window the end slope would reach zero; a stalled ring is no use
     // to the divider model, so we keep a twentieth of the band's slowest point.
     return scale_[band] * std::max(curve.value(window(vctrl)), 0.05 * curve.value(low_));
@@ -78,11 +86,11 @@ double Ring::frequency(int band, double vctrl) const {
 
 double Ring::gain(int band, double vctrl) const {
     if (window(vctrl) != vctrl) return 0.0;
-    return scale_.at(band) * bands_.at(band).slope(vctrl);
+    return scale_.at(band) * curve(band).slope(vctrl);
 }
 
 double Ring::vctrl_for(int band, double frequency) const {
-    const Curve& curve = bands_.at(band);
+    const Curve& curve = this->curve(band);
     const double measured = frequency / scale_.at(band);
     if (measured < curve.value(low_) || measured > curve.value(high_)) {
         char text[160];
@@ -165,7 +173,8 @@ public:
           jitter_(s.jitter_seed) {
         filter_ = {p.r_ohm, p.c_f, p.c1_f};
         node_ = {s.vctrl, s.vint};
-        for (int m = 4; m <= 7; ++m) iq_extra_[m - 4] = p.div_iq_s[m - 4] - 0.25 * tref_;
+        for (int m = 4; m <= 7; ++m)
+            if (p.div_known[m - 4]) iq_extra_[m - 4] = p.div_iq_s[m - 4] - 0.25 * tref_;
         pump_.skew += s.detector_skew_s;
     }
 
@@ -377,6 +386,7 @@ void Simulator::logic_changed(const LogicOutputs& old) {
     if (out_.fd_en != old.fd_en) note(out_.fd_en ? "FD_EN high" : "FD_EN low");
 
     if (out_.preset && !old.preset) {
+        if (!p_.vmid_known) throw Error("PRESET rises, and the parameter set has no VMID settling");
         const double origin = std::max(t_, p_.bias_start_s);
         auto track = [&](double v) {
             PresetTrack result{origin, 0.0, v, v > p_.vmid_v};
@@ -643,6 +653,8 @@ Run Simulator::run() {
                 advance(t);
                 phase_ = next_threshold_;
                 const int edge = next_edge_;
+                if (!p_.div_known[m() - 4])
+                    throw Error("the parameter set has no divider figures at M = " + std::to_string(m()));
                 double delay = p_.div_delay_s[m() - 4];
                 if (edge == ckq_rise || edge == ckq_fall) delay += iq_extra_[m() - 4];
                 if (s_.divided_jitter_s > 0.0) delay += s_.divided_jitter_s * normal_(jitter_);

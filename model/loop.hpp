@@ -136,8 +136,10 @@ public:
 
 private:
     double window(double vctrl) const;
+    const Curve& curve(int band) const;
 
     std::vector<Curve> bands_;
+    std::vector<bool> known_;
     std::vector<double> scale_;
     bool saturates_ = false;
     double low_ = 0.0;

@@ -7,7 +7,6 @@
 #include <fstream>
 #include <functional>
 #include <map>
-#include <set>
 #include <sstream>
 
 namespace model {
@@ -19,6 +18,7 @@ enum class Shape { word, scalar, list, four };
 struct Key {
     Shape shape;
     std::function<void(Params&, const std::vector<std::string>&, const std::vector<double>&)> store;
+    std::array<double, 4> Params::*four = nullptr;
 };
 
 double number(const std::string& text, const std::string& where) {
@@ -40,9 +40,7 @@ std::map<std::string, Key> key_table() {
         keys[name] = {Shape::list, [field](Params& p, const auto&, const std::vector<double>& v) { p.*field = v; }};
     };
     auto four = [&](const std::string& name, std::array<double, 4> Params::*field) {
-        keys[name] = {Shape::four, [field](Params& p, const auto&, const std::vector<double>& v) {
-                          for (int k = 0; k < 4; ++k) (p.*field)[k] = v[k];
-                      }};
+        keys[name] = {Shape::four, nullptr, field};
     };
 
     keys["corner"] = {Shape::word, [](Params& p, const std::vector<std::string>& w, const auto&) { p.corner = w[0]; }};
@@ -56,8 +54,11 @@ std::map<std::string, Key> key_table() {
     scalar("filter.leak_vint_a", &Params::leak_vint_a);
     list("ring.vctrl_v", &Params::ring_vctrl_v);
     for (int band = 0; band < band_count; ++band)
-        keys["ring.band_hz." + std::to_string(band)] = {
-            Shape::list, [band](Params& p, const auto&, const std::vector<double>& v) { p.ring_band_hz[band] = v; }};
+        keys["ring.band_hz." + std::to_string(band)] = {Shape::list,
+                                                        [band](Params& p, const auto&, const std::vector<double>& v) {
+                                                            p.ring_band_hz[band] = v;
+                                                            p.ring_band_known[band] = true;
+                                                        }};
     list("pump.codes", &Params::pump_codes);
     list("pump.iup_a", &Params::pump_iup_a);
     list("pump.idn_a", &Params::pump_idn_a);
@@ -65,6 +66,7 @@ std::map<std::string, Key> key_table() {
     scalar("pump.lock_s", &Params::pump_lock_s);
     scalar("pump.delay_s", &Params::pump_delay_s);
     scalar("fd.charge_c", &Params::fd_charge_c);
+    keys["div.m"] = {Shape::list, [](Params&, const auto&, const auto&) {}};
     four("div.delay_s", &Params::div_delay_s);
     four("div.iq_s", &Params::div_iq_s);
     scalar("sampler.delay_s", &Params::sampler_delay_s);
@@ -74,6 +76,14 @@ std::map<std::string, Key> key_table() {
     scalar("bias.start_s", &Params::bias_start_s);
     scalar("bias.icp_r_v", &Params::icp_r_v);
     return keys;
+}
+
+// keys that a partial set may leave out
+bool optional_key(const std::string& key, Coverage coverage) {
+    if (key == "div.m") return true;
+    if (coverage == Coverage::full) return false;
+    return key.compare(0, 13, "ring.band_hz.") == 0 || key == "bias.vmid_v" || key == "bias.vmid_t_s" ||
+           key == "bias.vmid_v_s" || key == "bias.start_s";
 }
 
 std::string trim(const std::string& text) {
@@ -101,7 +111,10 @@ void validate(const Params& p, const std::string& source) {
 
     require(p.ring_vctrl_v.size() >= 2, source, "ring.vctrl_v needs at least two points");
     require(ascending(p.ring_vctrl_v), source, "ring.vctrl_v must be ascending");
+    int bands = 0;
     for (int band = 0; band < band_count; ++band) {
+        if (!p.ring_band_known[band]) continue;
+        ++bands;
         const auto& curve = p.ring_band_hz[band];
         const std::string key = "ring.band_hz." + std::to_string(band);
         require(curve.size() == p.ring_vctrl_v.size(), source, key + " has " + std::to_string(curve.size()) +
@@ -110,6 +123,7 @@ void validate(const Params& p, const std::string& source) {
         require(curve.front() > 0.0, source, key + " must be positive");
         require(ascending(curve), source, key + " must rise with VCTRL");
     }
+    require(bands > 0, source, "no ring.band_hz key");
 
     require(!p.pump_codes.empty(), source, "pump.codes is empty");
     require(ascending(p.pump_codes), source, "pump.codes must be ascending");
@@ -127,6 +141,7 @@ void validate(const Params& p, const std::string& source) {
 
     require(p.fd_charge_c != 0.0, source, "fd.charge_c must not be zero");
     for (int k = 0; k < 4; ++k) {
+        if (!p.div_known[k]) continue;
         require(p.div_delay_s[k] >= 0.0, source, "div.delay_s must not be negative");
         require(p.div_iq_s[k] > 0.0 && p.div_iq_s[k] < 0.5 / p.fref_hz, source,
                 "div.iq_s must lie within half a reference period");
@@ -134,21 +149,27 @@ void validate(const Params& p, const std::string& source) {
     require(p.sampler_delay_s >= 0.0 && p.sampler_delay_s < 1.0 / p.fref_hz, source,
             "sampler.delay_s must lie within one reference period");
 
-    require(p.vmid_v > 0.0 && p.vmid_v < p.vdd_v, source, "bias.vmid_v must lie between the rails");
-    require(p.vmid_t_s.size() >= 2, source, "bias.vmid_t_s needs at least two points");
-    require(p.vmid_t_s.size() == p.vmid_v_s.size(), source, "bias.vmid_t_s and bias.vmid_v_s differ in length");
-    require(p.vmid_t_s.front() == 0.0, source, "bias.vmid_t_s must start at 0");
-    require(ascending(p.vmid_t_s), source, "bias.vmid_t_s must be ascending");
-    require(p.bias_start_s >= 0.0, source, "bias.start_s must not be negative");
+    if (p.vmid_known) {
+        require(p.vmid_v > 0.0 && p.vmid_v < p.vdd_v, source, "bias.vmid_v must lie between the rails");
+        require(p.vmid_t_s.size() >= 2, source, "bias.vmid_t_s needs at least two points");
+        require(p.vmid_t_s.size() == p.vmid_v_s.size(), source, "bias.vmid_t_s and bias.vmid_v_s differ in length");
+        require(p.vmid_t_s.front() == 0.0, source, "bias.vmid_t_s must start at 0");
+        require(ascending(p.vmid_t_s), source, "bias.vmid_t_s must be ascending");
+        require(p.bias_start_s >= 0.0, source, "bias.start_s must not be negative");
+    }
     require(p.icp_r_v > 0.0, source, "bias.icp_r_v must be positive");
 }
 
 }  // namespace
 
-Params parse_params(const std::string& text, const std::string& source) {
+Params parse_params(const std::string& text, const std::string& source, Coverage coverage) {
     const auto keys = key_table();
-    std::set<std::string> seen;
-    Params params;
+    struct Line {
+        std::string where;
+        std::vector<std::string> words;
+    };
+    std::map<std::string, Line> lines_of;
+    std::vector<std::string> order;
 
     std::istringstream lines(text);
     std::string line;
@@ -164,41 +185,78 @@ Params parse_params(const std::string& text, const std::string& source) {
         const auto equals = line.find('=');
         if (equals == std::string::npos) throw Error(where + ": no '=' in '" + line + "'");
         const std::string key = trim(line.substr(0, equals));
-        const auto entry = keys.find(key);
-        if (entry == keys.end()) throw Error(where + ": unknown key '" + key + "'");
-        if (!seen.insert(key).second) throw Error(where + ": key '" + key + "' is repeated");
+        if (!keys.count(key)) throw Error(where + ": unknown key '" + key + "'");
+        if (lines_of.count(key)) throw Error(where + ": key '" + key + "' is repeated");
 
         std::vector<std::string> words;
         std::istringstream fields(line.substr(equals + 1));
         for (std::string word; fields >> word;) words.push_back(word);
         if (words.empty()) throw Error(where + ": key '" + key + "' has no value");
-
-        const Shape shape = entry->second.shape;
-        if ((shape == Shape::word || shape == Shape::scalar) && words.size() != 1)
-            throw Error(where + ": key '" + key + "' takes one value, not " + std::to_string(words.size()));
-        if (shape == Shape::four && words.size() != 4)
-            throw Error(where + ": key '" + key + "' takes 4 values (M = 4 to 7), not " + std::to_string(words.size()));
-
-        std::vector<double> values;
-        if (shape != Shape::word)
-            for (const auto& word : words) values.push_back(number(word, where));
-        entry->second.store(params, words, values);
+        lines_of[key] = {where, words};
+        order.push_back(key);
     }
 
     for (const auto& [key, entry] : keys)
-        if (!seen.count(key)) throw Error(source + ": key '" + key + "' is missing");
+        if (!lines_of.count(key) && !optional_key(key, coverage))
+            throw Error(source + ": key '" + key + "' is missing");
+
+    // the divider figures belong to the M that div.m lists, 4 to 7 when it is absent
+    std::vector<int> ms = {4, 5, 6, 7};
+    if (lines_of.count("div.m")) {
+        const Line& entry = lines_of["div.m"];
+        ms.clear();
+        for (const auto& word : entry.words) {
+            const double m = number(word, entry.where);
+            if (m != std::floor(m) || m < 4.0 || m > 7.0 || (!ms.empty() && m <= ms.back()))
+                throw Error(entry.where + ": div.m must list M from 4 to 7 in ascending order");
+            ms.push_back(static_cast<int>(m));
+        }
+        if (coverage == Coverage::full && ms.size() != 4)
+            throw Error(entry.where + ": a full parameter set gives the dividers at every M from 4 to 7");
+    }
+
+    Params params;
+    for (const auto& key : order) {
+        const Key& entry = keys.at(key);
+        const Line& found = lines_of[key];
+        const auto& words = found.words;
+        const Shape shape = entry.shape;
+        if ((shape == Shape::word || shape == Shape::scalar) && words.size() != 1)
+            throw Error(found.where + ": key '" + key + "' takes one value, not " + std::to_string(words.size()));
+        if (shape == Shape::four && words.size() != ms.size())
+            throw Error(found.where + ": key '" + key + "' takes " + std::to_string(ms.size()) +
+                        " values (one for each M of div.m), not " + std::to_string(words.size()));
+
+        std::vector<double> values;
+        if (shape != Shape::word)
+            for (const auto& word : words) values.push_back(number(word, found.where));
+        if (shape == Shape::four) {
+            for (std::size_t k = 0; k < ms.size(); ++k) {
+                (params.*entry.four)[ms[k] - 4] = values[k];
+                params.div_known[ms[k] - 4] = true;
+            }
+        } else {
+            entry.store(params, words, values);
+        }
+    }
+
+    const int vmid_keys = static_cast<int>(lines_of.count("bias.vmid_v") + lines_of.count("bias.vmid_t_s") +
+                                           lines_of.count("bias.vmid_v_s") + lines_of.count("bias.start_s"));
+    if (vmid_keys != 0 && vmid_keys != 4)
+        throw Error(source + ": bias.vmid_v, bias.vmid_t_s, bias.vmid_v_s and bias.start_s go together");
+    params.vmid_known = vmid_keys == 4;
 
     validate(params, source);
     return params;
 }
 
-Params read_params(const std::string& path) {
+Params read_params(const std::string& path, Coverage coverage) {
     std::ifstream file(path);
     if (!file) throw Error("cannot read parameter file " + path);
     std::stringstream text;
     text << file.rdbuf();
     if (file.bad()) throw Error("read error on parameter file " + path);
-    return parse_params(text.str(), path);
+    return parse_params(text.str(), path, coverage);
 }
 
 namespace {
@@ -226,7 +284,8 @@ void print_params(std::ostream& out, const Params& p) {
     put(out, "filter.leak_vctrl_a", {p.leak_vctrl_a});
     put(out, "filter.leak_vint_a", {p.leak_vint_a});
     put(out, "ring.vctrl_v", p.ring_vctrl_v);
-    for (int band = 0; band < band_count; ++band) put(out, "ring.band_hz." + std::to_string(band), p.ring_band_hz[band]);
+    for (int band = 0; band < band_count; ++band)
+        if (p.ring_band_known[band]) put(out, "ring.band_hz." + std::to_string(band), p.ring_band_hz[band]);
     put(out, "pump.codes", p.pump_codes);
     put(out, "pump.iup_a", p.pump_iup_a);
     put(out, "pump.idn_a", p.pump_idn_a);
@@ -234,13 +293,23 @@ void print_params(std::ostream& out, const Params& p) {
     put(out, "pump.lock_s", {p.pump_lock_s});
     put(out, "pump.delay_s", {p.pump_delay_s});
     put(out, "fd.charge_c", {p.fd_charge_c});
-    put(out, "div.delay_s", {p.div_delay_s.begin(), p.div_delay_s.end()});
-    put(out, "div.iq_s", {p.div_iq_s.begin(), p.div_iq_s.end()});
+    std::vector<double> ms, delays, iqs;
+    for (int k = 0; k < 4; ++k)
+        if (p.div_known[k]) {
+            ms.push_back(4 + k);
+            delays.push_back(p.div_delay_s[k]);
+            iqs.push_back(p.div_iq_s[k]);
+        }
+    if (ms.size() != 4) put(out, "div.m", ms);
+    put(out, "div.delay_s", delays);
+    put(out, "div.iq_s", iqs);
     put(out, "sampler.delay_s", {p.sampler_delay_s});
-    put(out, "bias.vmid_v", {p.vmid_v});
-    put(out, "bias.vmid_t_s", p.vmid_t_s);
-    put(out, "bias.vmid_v_s", p.vmid_v_s);
-    put(out, "bias.start_s", {p.bias_start_s});
+    if (p.vmid_known) {
+        put(out, "bias.vmid_v", {p.vmid_v});
+        put(out, "bias.vmid_t_s", p.vmid_t_s);
+        put(out, "bias.vmid_v_s", p.vmid_v_s);
+        put(out, "bias.start_s", {p.bias_start_s});
+    }
     put(out, "bias.icp_r_v", {p.icp_r_v});
 }
 

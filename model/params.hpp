@@ -29,6 +29,7 @@ struct Params {
 
     std::vector<double> ring_vctrl_v;
     std::array<std::vector<double>, band_count> ring_band_hz;
+    std::array<bool, band_count> ring_band_known{};
 
     std::vector<double> pump_codes;
     std::vector<double> pump_iup_a;
@@ -39,8 +40,9 @@ struct Params {
 
     double fd_charge_c = 0.0;
 
-    std::array<double, 4> div_delay_s{};
+    std::array<double, 4> div_delay_s{};  // M = 4 to 7
     std::array<double, 4> div_iq_s{};
+    std::array<bool, 4> div_known{};
 
     double sampler_delay_s = 0.0;
 
@@ -49,12 +51,18 @@ struct Params {
     std::vector<double> vmid_v_s;
     double bias_start_s = 0.0;
     double icp_r_v = 0.0;
+    bool vmid_known = false;
 
     double tref() const { return 1.0 / fref_hz; }
 };
 
-Params parse_params(const std::string& text, const std::string& source);
-Params read_params(const std::string& path);
+// A partial set, which the whole-loop bench writes for the step command, may leave out bands
+// (ring.band_hz.B), give the dividers at some M only (div.m lists them) and leave out the VMID
+// settling (bias.vmid_v, bias.vmid_t_s, bias.vmid_v_s, bias.start_s). A full set has them all.
+enum class Coverage { full, partial };
+
+Params parse_params(const std::string& text, const std::string& source, Coverage coverage = Coverage::full);
+Params read_params(const std::string& path, Coverage coverage = Coverage::full);
 
 // every key and value, one line each, in the file's own format
 void print_params(std::ostream& out, const Params& params);

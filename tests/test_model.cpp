@@ -166,6 +166,47 @@ TEST_CASE("model: example parameters read, and the pump line crosses zero at the
     CHECK_THROWS(ring.vctrl_for(0, 7.0e9));
 }
 
+TEST_CASE("model: a partial set runs the step and fails where it has no figures") {
+    CHECK_THROWS(model::read_params(model_case("tt_partial.params")));
+    const auto params = model::read_params(model_case("tt_partial.params"), model::Coverage::partial);
+    CHECK(params.ring_band_known[12] && !params.ring_band_known[10]);
+    CHECK(params.div_known[3] && !params.div_known[0]);
+    CHECK_NEAR(params.div_delay_s[3], 64e-12, 1e-24);
+
+    const model::Ring ring(params);
+    CHECK_NEAR(ring.frequency(12, 0.368), 7.0e9, 2e6);
+    CHECK_THROWS(ring.frequency(10, 0.368));
+
+    model::Setup setup;
+    setup.start_from_preset = true;
+    setup.band = 12;
+    setup.vctrl = 0.368;
+    setup.vint = 0.368;
+    setup.cycles = 16;
+    std::ostream quiet(nullptr);
+    const auto run = model::simulate(params, setup, quiet);
+    CHECK(run.release_time > 0.0);
+    setup.nsel = 0;
+    CHECK_THROWS(model::simulate(params, setup, quiet));
+
+    // div.m must match the divider values, and the VMID keys go together
+    const std::string text = [] {
+        std::ifstream file(model_case("tt_partial.params"));
+        std::stringstream content;
+        content << file.rdbuf();
+        return content.str();
+    }();
+    CHECK_THROWS(model::parse_params(text + "bias.vmid_v = 0.35\n", "vmid alone", model::Coverage::partial));
+    auto replaced = [&](const std::string& from, const std::string& to) {
+        std::string result = text;
+        result.replace(result.find(from), from.size(), to);
+        return result;
+    };
+    CHECK_THROWS(model::parse_params(replaced("div.m = 7", "div.m = 6 7"), "two M", model::Coverage::partial));
+    CHECK_THROWS(model::parse_params(replaced("div.m = 7", "div.m = 8"), "M = 8", model::Coverage::partial));
+    CHECK_THROWS(model::parse_params(with_line("div.delay_s", "div.m = 7\ndiv.delay_s = 1e-10"), "full with div.m"));
+}
+
 TEST_CASE("model: missing, garbled, repeated or unknown parameters fail") {
     CHECK_THROWS(model::read_params(model_case("no_such_file.params")));
     CHECK_THROWS(model::parse_params(with_line("filter.r_ohm", ""), "missing"));

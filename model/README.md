@@ -61,6 +61,11 @@ REF edge.
 | `pll_model --params FILE rows` | a cold lock at N = 16, 20, 24 and 28 (10000 reference cycles each), then the sampled loop's -3 dB bandwidth, crossover and phase margin at the band and trim code that each run ends on |
 | `pll_model --params FILE step --nsel S --band B [--trim T] --vctrl V --vint V --first-offset-ps X --cycles C --offsets OUT` | the whole-loop bench's preset start, with the first CK_i edge X ps before its REF edge, and the offset of every REF cycle in the measurement tool's format |
 
+The step command also takes a partial parameter file, which the whole-loop bench writes to save
+its characterisation. It may give only some bands, the dividers at the M in use (`div.m = 7`) and
+no VMID settling. A run that needs a band, an M or the settling curve that the file leaves out
+stops with an error, and `rows` takes full files only.
+
 `--log FILE` sends the log (every parameter, the derived pump figures, every change of the
 logic's outputs) to a file instead of stderr. Figures go to stdout as `name = number`.
 
