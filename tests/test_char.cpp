@@ -108,6 +108,26 @@ TEST_CASE("ring window: an even number of periods cancels the alternating load")
     CHECK_THROWS(window_frequency(edges, 1.0e-9, 0.9e-9));
 }
 
+TEST_CASE("ring window halves: a ring that slows down shows in the second half") {
+    std::vector<double> edges;
+    double t = 0.0;
+    for (int k = 0; k < 20; ++k) {
+        edges.push_back(t);
+        const double slow = k < 8 ? 0.0 : 5e-12;
+        t += ((k % 2 == 0) ? 98e-12 : 102e-12) + slow;
+    }
+    const auto halves = window_halves(edges, 0.0, 1.645e-9);
+    CHECK_NEAR(halves.first / 1e9, 10.0, 1e-9);
+    CHECK_NEAR(halves.second / 1e9, 8.0 / 0.84, 1e-9);
+    CHECK_NEAR(halves.whole / 1e9, 16.0 / 1.64, 1e-9);
+
+    // seven whole periods give four; three give none
+    const auto short_window = window_halves(edges, 0.0, 0.75e-9);
+    CHECK_NEAR(short_window.whole / 1e9, 10.0, 1e-9);
+    CHECK_THROWS(window_halves(edges, 0.0, 0.35e-9));
+    CHECK_THROWS(window_halves(edges, 1.0e-9, 0.9e-9));
+}
+
 TEST_CASE("ring windows file: read, and a garbled or missing one fails") {
     const auto windows = read_ring_windows(char_case("windows.txt"));
     CHECK(windows.size() == 2);

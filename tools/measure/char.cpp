@@ -163,7 +163,7 @@ double positive(const Arguments& arguments, const std::string& key) {
 }
 
 int char_ring(const std::vector<std::string>& args, std::ostream& out) {
-    const auto arguments = parse_arguments(args, {"wave", "clock", "vdd", "band", "windows"}, {});
+    const auto arguments = parse_arguments(args, {"wave", "clock", "vdd", "band", "windows"}, {}, {"halves"});
     const double vdd = positive(arguments, "vdd");
     const int band = arguments.integer("band", 0, 15);
     const Wave wave = read_wave(arguments.text("wave"));
@@ -172,9 +172,15 @@ int char_ring(const std::vector<std::string>& args, std::ostream& out) {
 
     for (const auto& window : windows) {
         if (window.to > wave.time().back()) throw Error("a window ends after the run");
-        char line[96];
-        std::snprintf(line, sizeof line, "%d %.4f %.6e\n", band, window.vctrl,
-                      window_frequency(edges, window.from, window.to));
+        char line[128];
+        if (arguments.flag("halves")) {
+            const auto halves = window_halves(edges, window.from, window.to);
+            std::snprintf(line, sizeof line, "%d %.4f %.6e %.6e %.6e\n", band, window.vctrl, halves.whole,
+                          halves.first, halves.second);
+        } else {
+            std::snprintf(line, sizeof line, "%d %.4f %.6e\n", band, window.vctrl,
+                          window_frequency(edges, window.from, window.to));
+        }
         out << line;
     }
     return 0;
@@ -368,6 +374,24 @@ double window_frequency(const std::vector<double>& edges, double from, double to
     if (periods < 2)
         throw Error("fewer than two whole periods between " + nanoseconds(from) + " and " + nanoseconds(to));
     return static_cast<double>(periods) / (*(begin + periods) - *begin);
+}
+
+WindowHalves window_halves(const std::vector<double>& edges, double from, double to) {
+    if (!(to > from)) throw Error("a frequency window must end after it starts");
+    auto begin = std::lower_bound(edges.begin(), edges.end(), from);
+    auto end = std::upper_bound(edges.begin(), edges.end(), to);
+    long periods = static_cast<long>(end - begin) - 1;
+    periods -= periods % 4;
+    if (periods < 4)
+        throw Error("fewer than four whole periods between " + nanoseconds(from) + " and " + nanoseconds(to));
+    const double start = *begin;
+    const double middle = *(begin + periods / 2);
+    const double stop = *(begin + periods);
+    WindowHalves halves;
+    halves.whole = static_cast<double>(periods) / (stop - start);
+    halves.first = 0.5 * static_cast<double>(periods) / (middle - start);
+    halves.second = 0.5 * static_cast<double>(periods) / (stop - middle);
+    return halves;
 }
 
 std::vector<RingWindow> read_ring_windows(const std::string& path) {

@@ -13,6 +13,16 @@ namespace measure {
 // [from, to]; the pll_div2 load alternates from one ring period to the next
 double window_frequency(const std::vector<double>& edges, double from, double to);
 
+struct WindowHalves {
+    double whole = 0.0;
+    double first = 0.0;
+    double second = 0.0;
+};
+
+// the frequency over the longest multiple of four whole periods inside [from, to], and over
+// each half of them, so a point that has not settled shows as a difference between the halves
+WindowHalves window_halves(const std::vector<double>& edges, double from, double to);
+
 struct RingWindow {
     double vctrl = 0.0;
     double from = 0.0;
