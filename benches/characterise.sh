@@ -4,7 +4,21 @@ set -euo pipefail
 
 fail() { echo "characterise: $*" >&2; exit 1; }
 
-[ $# -eq 1 ] || fail "usage: characterise.sh OUT_PARAMS"
+# The whole-loop bench's step needs only the preset band and its neighbours, the pump at the trim
+# code in use and at code 16, and the dividers at its M, so --step leaves out everything else.
+usage="usage: characterise.sh [--step BAND TRIM M] OUT_PARAMS"
+step_band=""
+if [ "${1:-}" = --step ]; then
+  [ $# -eq 5 ] || fail "$usage"
+  step_band=$2
+  step_trim=$3
+  step_m=$4
+  shift 4
+  [[ $step_band =~ ^[0-9]+$ && $step_band -le 15 ]] || fail "BAND must be 0 to 15, not '$step_band'"
+  [[ $step_trim =~ ^[0-9]+$ && $step_trim -le 31 ]] || fail "TRIM must be 0 to 31, not '$step_trim'"
+  [[ $step_m =~ ^[4-7]$ ]] || fail "M must be 4 to 7, not '$step_m'"
+fi
+[ $# -eq 1 ] || fail "$usage"
 for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_RFACTOR \
   SIGNOFF_CFACTOR; do
   [ -n "${!name:-}" ] || fail "$name is not set; run this through a signoff bench"
@@ -85,36 +99,40 @@ read -r r_ohm c_f c1_f < <(awk -v rf="$SIGNOFF_RFACTOR" -v cf="$SIGNOFF_CFACTOR"
 vdd=$SIGNOFF_VDD
 vmid=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", vdd / 2 }')
 
-# ring: a staircase from the top of the window down, five points 62.5 mV apart
+# ring: a staircase from the top of the window down, five points 62.5 mV apart. Each window holds
+# three periods of its point with a tenth to spare. The first band of each deck gets a window
+# sized at ss and 0 C, and the deck sizes every later window from the band before.
 vctrls=$(awk -v m="$vmid" 'BEGIN { for (k = 2; k >= -2; k--) printf "%.4f ", m + k * 0.0625 }')
-# staircase NAME WINDOW: writes NAME.windows, prints the PWL and the stop time. The PB node
-# settles more slowly at the bottom of the window, so the lower points wait longer.
-staircase() {
-  awk -v vctrls="$vctrls" -v window="$2" -v settles="1.0e-9 0.5e-9 0.7e-9 1.2e-9 2.2e-9" -v file="$1.windows" 'BEGIN {
-    n = split(vctrls, v, " ")
-    split(settles, settle, " ")
-    t = 0
-    printf "0 %s", v[1]
-    for (k = 1; k <= n; k++) {
-      if (k > 1) printf " %.5e %s %.5e %s", t, v[k - 1], t + 20e-12, v[k]
-      t += settle[k]
-      printf "%s %.4e %.4e\n", v[k], t, t + window > file
-      t += window
-    }
-    printf "|%.5e\n", t
-  }'
-}
-# Each window holds three periods of the slowest point of its bands at ss and 0 C, with a tenth
-# to spare, so that two whole periods always fall inside it.
 ring_deck() {
-  local pwl stop
-  IFS='|' read -r pwl stop < <(staircase "$1" "$3")
-  sed -e "s/@BANDS@/$2/" -e "s/@STAIRS@/$pwl/" -e "s/@TSTOP@/$stop/" -e "s/@FIRST_STEP@/$4/" \
-    "$root/benches/decks/char_ring.sp" | deck "$1" "ring gain"
+  read -r v0 v1 v2 v3 v4 <<< "$vctrls"
+  sed -e "s/@BANDS@/$2/" -e "s/@FIRST_WINDOW@/$3/" -e "s/@FIRST_STEP@/$4/" -e "s/@PERIODS@/3.3/g" \
+    -e "s/@V0@/$v0/" -e "s/@V1@/$v1/" -e "s/@V2@/$v2/" -e "s/@V3@/$v3/" -e "s/@V4@/$v4/" \
+    -e "s/@SETTLE0@/1.0e-9/" -e "s/@SETTLE1@/0.5e-9/" -e "s/@SETTLE2@/0.7e-9/" -e "s/@SETTLE3@/1.2e-9/" \
+    -e "s/@SETTLE4@/2.2e-9/" "$root/benches/decks/char_ring.sp" | deck "$1" "ring gain"
 }
-ring_deck ring_a "15 14 13 12 11" 1.0e-9 1.2e-12
-ring_deck ring_b "10 9 8 7 6" 1.8e-9 2.0e-12
-ring_deck ring_c "5 4 3 2 1 0" 2.8e-9 3.0e-12
+if [ -z "$step_band" ]; then
+  ring_decks="ring_a ring_b ring_c"
+  ring_deck ring_a "15 14 13 12 11" 0.7e-9 1.2e-12
+  ring_deck ring_b "10 9 8 7 6" 1.3e-9 2.0e-12
+  ring_deck ring_c "5 4 3 2 1 0" 2.0e-9 3.0e-12
+  bands=$(seq 0 15)
+else
+  # Band 15 sets the dividers' run. The window of the first neighbour is sized for the slowest
+  # band of its group, as it may be any band of it.
+  ring_decks=ring_a
+  ring_deck ring_a 15 0.7e-9 1.2e-12
+  near=$(for band in $(( step_band + 1 )) "$step_band" $(( step_band - 1 )); do
+    [ "$band" -ge 0 ] && [ "$band" -le 14 ] && echo "$band"; done | tr '\n' ' ')
+  if [ -n "$near" ]; then
+    ring_decks="ring_a ring_b"
+    first=${near%% *}
+    if [ "$first" -ge 11 ]; then ring_deck ring_b "$near" 1.0e-9 1.2e-12
+    elif [ "$first" -ge 6 ]; then ring_deck ring_b "$near" 1.8e-9 2.0e-12
+    else ring_deck ring_b "$near" 2.8e-9 3.0e-12
+    fi
+  fi
+  bands=$(echo 15 $near | tr ' ' '\n' | sort -n)
+fi
 
 # pump: REF 0.5 ns ahead of CK_i at every code, then four cycles either side of lock at code 16
 ref_pwl() {
@@ -125,6 +143,7 @@ ref_pwl() {
   }'
 }
 codes="0 8 16 24 31"
+[ -z "$step_band" ] || codes=$(printf '%s\n' "$step_trim" 16 | sort -n -u | tr '\n' ' ')
 pump_deck() {
   local code=$1 edges=$2 stop=$3
   sed -e "s/@REF@/$(ref_pwl "$edges")/" -e "s/@TSTOP@/$stop/" -e "s/@OUT@/pump_$code.txt/" \
@@ -134,7 +153,7 @@ pump_deck() {
 }
 for code in $codes; do
   if [ "$code" = 16 ]; then
-    pump_deck "$code" "1.0e-9 5.46e-9 9.485e-9 13.515e-9 17.54e-9" 20.1n
+    pump_deck "$code" "1.0e-9 5.46e-9 9.485e-9 13.515e-9 17.54e-9" 20.5n
   else
     pump_deck "$code" "1.0e-9" 3.3n
   fi
@@ -147,20 +166,21 @@ for name in bias_start vmid hold; do
 done
 
 # first batch, longest runs first
-first_batch="ring_c ring_a ring_b pump_16 fd_beat pump_0 pump_8 pump_24 pump_31 bias_start vmid hold"
+first_batch="$ring_decks pump_16 fd_beat"
+for code in $codes; do [ "$code" = 16 ] || first_batch="$first_batch pump_$code"; done
+if [ -z "$step_band" ]; then first_batch="$first_batch bias_start vmid hold"; else first_batch="$first_batch hold"; fi
 for name in $first_batch; do start "$name"; done
 finish $first_batch
 
 # ring curves
 : > ring_points.txt
-for band in $(seq 0 15); do
-  windows=ring_a.windows
-  [ "$band" -le 10 ] && windows=ring_b.windows
-  [ "$band" -le 5 ] && windows=ring_c.windows
-  "$measure" char ring --wave "ring_$band" --clock 'v(cko)' --vdd "$vdd" --band "$band" --windows "$windows" \
+for band in $bands; do
+  awk -v b="$band" '$1 == "window" && $2 == b { print $3, $4, $5 }' $(printf '%s.log ' $ring_decks) > "ring_$band.windows"
+  "$measure" char ring --wave "ring_$band" --clock 'v(cko)' --vdd "$vdd" --band "$band" --windows "ring_$band.windows" \
     >> ring_points.txt 2> ring_$band.err || { cat ring_$band.err >&2; fail "no frequency for band $band"; }
 done
-[ "$(wc -l < ring_points.txt)" -eq 80 ] || fail "the ring runs gave $(wc -l < ring_points.txt) of 80 points"
+points=$(( 5 * $(wc -w <<< "$bands") ))
+[ "$(wc -l < ring_points.txt)" -eq "$points" ] || fail "the ring runs gave $(wc -l < ring_points.txt) of $points points"
 sort -k1,1n -k2,2g ring_points.txt > ring_curves.txt
 awk '$1 == band && $3 <= last { exit 1 } { band = $1; last = $3 }' ring_curves.txt \
   || fail "a band's frequency does not rise with VCTRL; see $work/ring_curves.txt"
@@ -168,17 +188,21 @@ top=$(awk '$1 == 15 { f = $3 } END { print f }' ring_curves.txt)
 top_vctrl=$(awk '{ print $1 }' <<< "$vctrls")
 
 # dividers at the top of band 15: the release, then two whole CK_i cycles and a margin
-for m in 4 5 6 7; do
+ms="4 5 6 7"
+[ -z "$step_band" ] || ms=$step_m
+for m in $ms; do
   stop=$(awk -v f="$top" -v m="$m" 'BEGIN { printf "%.1fn", (1.0e-9 + 2.2 * 4 * m / f) * 1e9 }')
+  step=$(awk -v f="$top" 'BEGIN { printf "%.3fp", 1e12 / (50 * f) }')
   sed -e "s/@S0@/$(( m & 1 ))/" -e "s/@S1@/$(( (m - 4) >> 1 ))/" -e "s/@VCTRL@/$top_vctrl/" -e "s/@TSTOP@/$stop/" \
+    -e "s/@STEP@/$step/g" \
     -e "s/@OUT@/divider_$m.txt/" "$root/benches/decks/char_divider.sp" | deck "divider_$m" "divider chain, M = $m"
 done
-for m in 4 5 6 7; do start "divider_$m"; done
-finish divider_4 divider_5 divider_6 divider_7
+for m in $ms; do start "divider_$m"; done
+finish $(printf 'divider_%s ' $ms)
 
 div_delay=""
 div_iq=""
-for m in 4 5 6 7; do
+for m in $ms; do
   "$measure" char divider --wave "divider_$m.txt" --vdd "$vdd" --m "$m" --fref "$fref" --after 0.5e-9 \
     --ring 'v(cko)' --ck2 'v(ck2)' --ckm 'v(ckm)' --cki 'v(cki)' --ckq 'v(ckq)' > "divider_$m.fig" 2> "divider_$m.err" \
     || { cat "divider_$m.err" >&2; fail "the divider chain fails at M = $m"; }
@@ -211,17 +235,20 @@ fd_charge=$(awk -v q="$(figure fd_charge_pc fd.fig)" 'BEGIN { printf "%.6e", -q 
   > sampler.fig 2> sampler.err || { cat sampler.err >&2; fail "the samplers do not follow REF"; }
 
 # bias: it must start from PDN and from the supply ramp, to the same current
-"$measure" char settle --wave bias_pdn.txt --vector 'i(vib_cp)' --from 1e-9 --tolerance 0.05 --minimum 1e-6 \
-  > bias_pdn.fig 2> bias_pdn.err || { cat bias_pdn.err >&2; fail "the bias does not start when PDN is released"; }
-"$measure" char settle --wave bias_ramp.txt --vector 'i(vib_cp)' --from 0 --tolerance 0.05 --minimum 1e-6 \
-  --reference "$(figure final bias_pdn.fig)" > bias_ramp.fig 2> bias_ramp.err \
-  || { cat bias_ramp.err >&2; fail "the bias does not start from the supply ramp"; }
+bias_settling() {
+  "$measure" char settle --wave bias_pdn.txt --vector 'i(vib_cp)' --from 1e-9 --tolerance 0.05 --minimum 1e-6 \
+    > bias_pdn.fig 2> bias_pdn.err || { cat bias_pdn.err >&2; fail "the bias does not start when PDN is released"; }
+  "$measure" char settle --wave bias_ramp.txt --vector 'i(vib_cp)' --from 0 --tolerance 0.05 --minimum 1e-6 \
+    --reference "$(figure final bias_pdn.fig)" > bias_ramp.fig 2> bias_ramp.err \
+    || { cat bias_ramp.err >&2; fail "the bias does not start from the supply ramp"; }
 
-# VMID into the filter from 0 V, which must settle within the run
-"$measure" char settle --wave vmid.txt --vector 'v(vint)' --from 1e-9 --tolerance 0.01 > vmid.fig 2> vmid.err \
-  || { cat vmid.err >&2; fail "VINT does not settle to VMID through the preset switch"; }
-"$measure" char sample --wave vmid.txt --vector 'v(vint)' --from 1e-9 --step 5e-9 --count 161 > vmid_curve.txt \
-  2> vmid_curve.err || { cat vmid_curve.err >&2; fail "cannot sample the VMID settling"; }
+  # VMID into the filter from 0 V, which must settle within the run
+  "$measure" char settle --wave vmid.txt --vector 'v(vint)' --from 1e-9 --tolerance 0.01 > vmid.fig 2> vmid.err \
+    || { cat vmid.err >&2; fail "VINT does not settle to VMID through the preset switch"; }
+  "$measure" char sample --wave vmid.txt --vector 'v(vint)' --from 1e-9 --step 5e-9 --count 161 > vmid_curve.txt \
+    2> vmid_curve.err || { cat vmid_curve.err >&2; fail "cannot sample the VMID settling"; }
+}
+[ -n "$step_band" ] || bias_settling
 
 # hold leakage, current into each node
 for node in vint vctrl; do
@@ -244,8 +271,8 @@ list() { awk -v column="$2" '{ printf "%s%s", (NR > 1 ? " " : ""), $column }' "$
   echo "filter.c1_f = $c1_f"
   echo "filter.leak_vctrl_a = $(figure value hold_vctrl.fig)"
   echo "filter.leak_vint_a = $(figure value hold_vint.fig)"
-  echo "ring.vctrl_v = $(awk '$1 == 0' ring_curves.txt | list /dev/stdin 2)"
-  for band in $(seq 0 15); do
+  echo "ring.vctrl_v = $(awk -v b="${bands%%[[:space:]]*}" '$1 == b' ring_curves.txt | list /dev/stdin 2)"
+  for band in $bands; do
     echo "ring.band_hz.$band = $(awk -v b="$band" '$1 == b' ring_curves.txt | list /dev/stdin 3)"
   done
   echo "pump.codes = $codes"
@@ -255,18 +282,22 @@ list() { awk -v column="$2" '{ printf "%s%s", (NR > 1 ? " " : ""), $column }' "$
   echo "pump.lock_s = $(figure lock_s pump_16.fig)"
   echo "pump.delay_s = $(figure delay_s pump_16.fig)"
   echo "fd.charge_c = $fd_charge"
+  [ -z "$step_band" ] || echo "div.m = $step_m"
   echo "div.delay_s =$div_delay"
   echo "div.iq_s =$div_iq"
   echo "sampler.delay_s = $(figure delay_s sampler.fig)"
-  echo "bias.vmid_v = $(figure value vmid_level.fig)"
-  echo "bias.vmid_t_s = $(list vmid_curve.txt 1)"
-  echo "bias.vmid_v_s = $(list vmid_curve.txt 2)"
-  echo "bias.start_s = $(figure settle_s bias_pdn.fig)"
+  if [ -z "$step_band" ]; then
+    echo "bias.vmid_v = $(figure value vmid_level.fig)"
+    echo "bias.vmid_t_s = $(list vmid_curve.txt 1)"
+    echo "bias.vmid_v_s = $(list vmid_curve.txt 2)"
+    echo "bias.start_s = $(figure settle_s bias_pdn.fig)"
+  fi
   echo "bias.icp_r_v = $icp_r"
 } > "$out"
 
 awk -v up="$(figure iup_a pump_16.fig)" -v lock="$(figure lock_s pump_16.fig)" -v q="$fd_charge" -v icp_r="$icp_r" \
-  -v start="$(figure settle_s bias_pdn.fig)" -v cpu="$cpu_total" 'BEGIN {
+  -v start="$([ -n "$step_band" ] || figure settle_s bias_pdn.fig)" -v cpu="$cpu_total" 'BEGIN {
   printf "char_icp_ua = %.3f\nchar_lock_ps = %.3f\nchar_fd_charge_fc = %.2f\nchar_icp_r_mv = %.2f\n", up * 1e6, lock * 1e12, q * 1e15, icp_r * 1e3
-  printf "char_bias_start_ns = %.3f\nchar_cpu_s = %.1f\n", start * 1e9, cpu
+  if (start != "") printf "char_bias_start_ns = %.3f\n", start * 1e9
+  printf "char_cpu_s = %.1f\n", cpu
 }'

@@ -19,53 +19,85 @@ read -r c_main c_shunt < <(awk -v f="$SIGNOFF_CFACTOR" 'tolower($1) == ".subckt"
 END { if (("c" in value) && ("c1" in value)) print value["c"], value["c1"] }' "$SIGNOFF_NETLIST")
 [ -n "${c_shunt:-}" ] || fail "cannot read c and c1 of pll_filter from $SIGNOFF_NETLIST"
 
-# ngspice in batch mode; its CPU seconds are added to cpu_total
+# ngspice in batch mode, at most $slots at once; start DECK runs one, which leaves DECK.log,
+# DECK.cpu and DECK.status, and finish DECK... checks them and adds their CPU seconds
+slots=${RING_JOBS:-3}
 cpu_total=0
-# The tuning deck retries a run that stopped short and says so, and says "failed" when the retry
-# stops short too, so aborted runs are allowed in a log with retries and no failure.
 run_ngspice() {
-  local deck=$1 log=$2 status=0 TIMEFORMAT='%U %S'
-  { time ngspice -b "$deck" > "$log" 2>&1 ; } 2> "$deck.cpu" || status=$?
-  local aborted retried
-  aborted=$(grep -ciE "simulation\(s\) aborted" "$log" || true)
-  retried=$(grep -c "^retried " "$log" || true)
-  if [ $status -ne 0 ] || { [ "$aborted" -gt 0 ] && [ "$retried" -eq 0 ]; } \
-    || grep -qiE "unable to open|simulation interrupted|^error|^failed " "$log"; then
-    tail -n 20 "$log" >&2
-    fail "ngspice failed on $deck (exit $status); see $SIGNOFF_DIR/$log"
-  fi
-  cpu_total=$(awk -v total="$cpu_total" '{ print total + $1 + $2 }' "$deck.cpu")
+  local status=0 TIMEFORMAT='%U %S'
+  { time ngspice -b "$1.sp" > "$1.log" 2>&1 ; } 2> "$1.cpu" || status=$?
+  echo "$status" > "$1.status"
+}
+start() {
+  while [ "$(jobs -rp | wc -l)" -ge "$slots" ]; do wait -n || true; done
+  run_ngspice "$1" &
+}
+finish() {
+  wait
+  local name
+  for name in "$@"; do
+    [ -s "$name.status" ] || fail "$name never ran"
+    if [ "$(cat "$name.status")" != 0 ] || grep -qiE "aborted|timestep too small|unable to open|simulation interrupted|^error" "$name.log"; then
+      tail -n 20 "$name.log" >&2
+      fail "ngspice failed on $name (exit $(cat "$name.status")); see $SIGNOFF_DIR/$name.log"
+    fi
+    cpu_total=$(awk -v total="$cpu_total" '{ print total + $1 + $2 }' "$name.cpu")
+  done
+}
+deck() {
+  {
+    echo "* $2 at $SIGNOFF_CORNER, $SIGNOFF_TEMP C"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    cat
+    echo ".end"
+  } > "$1.sp"
 }
 
 # control window: VMID +- 0.125 V, the pump's saturated range
 vmid=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", vdd / 2 }')
-vctrls=$(awk -v m="$vmid" 'BEGIN { for (k = -2; k <= 2; k++) printf "%.4f ", m + k * 0.0625 }')
-bands=$(seq 0 15 | tr '\n' ' ')
 
-# tuning curves
-{
-  echo "* ring tuning curves at $SIGNOFF_CORNER, $SIGNOFF_TEMP C"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  sed -e "s/@BANDS@/$bands/" -e "s/@VCTRLS@/$vctrls/" "$root/benches/decks/ring_curves.sp"
-  echo ".end"
-} > ring_curves.sp
-run_ngspice ring_curves.sp ring_curves.log
-grep '^point ' ring_curves.log > ring_points.txt || true
-[ "$(wc -l < ring_points.txt)" -eq 80 ] || fail "the tuning run gave $(wc -l < ring_points.txt) of 80 points; see ring_curves.log"
-awk 'NF != 6 { exit 1 } { for (i = 4; i <= 6; i++) if ($i !~ /^[0-9.]+[eE][+-]?[0-9]+$/ || $i <= 0) exit 1 }' ring_points.txt \
-  || fail "a tuning point has no frequency; see ring_curves.log"
+# Tuning curves on the characterisation's staircase, from the top of the window down. Each window
+# holds five periods of its point with a tenth to spare, so that four whole periods fall inside
+# and its two halves show whether the point had settled. The first band of each deck gets a
+# window sized at ss and 0 C. The settling times are longer than the characterisation's, since
+# at ss and 105 C the halves of the third point differed by 0.19 % with those.
+read -r v0 v1 v2 v3 v4 < <(awk -v m="$vmid" 'BEGIN { for (k = 2; k >= -2; k--) printf "%.4f ", m + k * 0.0625; print "" }')
+ring_deck() {
+  sed -e "s/@BANDS@/$2/" -e "s/@FIRST_WINDOW@/$3/" -e "s/@FIRST_STEP@/$4/" -e "s/@PERIODS@/5.5/g" \
+    -e "s/@V0@/$v0/" -e "s/@V1@/$v1/" -e "s/@V2@/$v2/" -e "s/@V3@/$v3/" -e "s/@V4@/$v4/" \
+    -e "s/@SETTLE0@/1.0e-9/" -e "s/@SETTLE1@/0.7e-9/" -e "s/@SETTLE2@/1.0e-9/" -e "s/@SETTLE3@/1.5e-9/" \
+    -e "s/@SETTLE4@/2.5e-9/" "$root/benches/decks/char_ring.sp" | deck "$1" "ring tuning curves"
+}
+ring_deck ring_a "15 14 13 12 11" 1.17e-9 1.2e-12
+ring_deck ring_b "10 9 8 7 6" 2.17e-9 2.0e-12
+ring_deck ring_c "5 4 3 2 1 0" 3.33e-9 3.0e-12
+for name in ring_c ring_a ring_b; do start "$name"; done
+finish ring_a ring_b ring_c
+
+: > ring_points.txt
+for band in $(seq 0 15); do
+  awk -v b="$band" '$1 == "window" && $2 == b { print $3, $4, $5 }' ring_a.log ring_b.log ring_c.log > "ring_$band.windows"
+  "$measure" char ring --wave "ring_$band" --clock 'v(cko)' --vdd "$SIGNOFF_VDD" --band "$band" \
+    --windows "ring_$band.windows" --halves >> ring_points.txt 2> "ring_$band.err" \
+    || { cat "ring_$band.err" >&2; fail "no frequency for band $band"; }
+done
+[ "$(wc -l < ring_points.txt)" -eq 80 ] || fail "the tuning runs gave $(wc -l < ring_points.txt) of 80 points"
+awk 'NF != 5 { exit 1 } { for (i = 3; i <= 5; i++) if ($i !~ /^[0-9.]+[eE][+-]?[0-9]+$/ || $i <= 0) exit 1 }' ring_points.txt \
+  || fail "a tuning point has no frequency; see ring_points.txt"
 
 # A point whose two half windows differ by more than 0.2 % had not settled.
-settle=$(awk '{ d = 100 * ($5 / $6 - 1); if (d < 0) d = -d; if (d > worst) worst = d } END { printf "%.4f", worst }' ring_points.txt)
+settle=$(awk '{ d = 100 * ($4 / $5 - 1); if (d < 0) d = -d; if (d > worst) worst = d } END { printf "%.4f", worst }' ring_points.txt)
 echo "settle_err_max_pct = $settle"
 awk -v s="$settle" 'BEGIN { exit !(s <= 0.2) }' || fail "a tuning point had not settled ($settle % between the halves of its window)"
 
 {
   echo "# ring bench, corner $SIGNOFF_CORNER, $SIGNOFF_TEMP C, VDD $SIGNOFF_VDD V"
   echo "# band vctrl_v freq_hz"
-  sort -k2,2n -k3,3g ring_points.txt | awk '{ printf "%d %.4f %.6e\n", $2, $3, $4 }'
+  sort -k1,1n -k2,2g ring_points.txt | awk '{ printf "%d %.4f %.6e\n", $1, $2, $3 }'
 } > ring_curves.txt
+awk '!/^#/ && $1 == band && $3 <= last { exit 1 } !/^#/ { band = $1; last = $3 }' ring_curves.txt \
+  || fail "a band's frequency does not rise with VCTRL; see ring_curves.txt"
 
 # FD pulse charge on a known beat
 {
@@ -75,7 +107,8 @@ awk -v s="$settle" 'BEGIN { exit !(s <= 0.2) }' || fail "a tuning point had not 
   cat "$root/benches/decks/fd_beat.sp"
   echo ".end"
 } > fd_beat.sp
-run_ngspice fd_beat.sp fd_beat.log
+start fd_beat
+finish fd_beat
 read -r fd_from fd_to < <(awk '$1 == "fd_window" { print $2, $3 }' fd_beat.log)
 [ -n "${fd_to:-}" ] || fail "the fd run printed no window; see fd_beat.log"
 "$measure" fd --wave fd_beat.txt --current 'i(vvint)' --from "$fd_from" --to "$fd_to" --sign -1 > fd.txt \

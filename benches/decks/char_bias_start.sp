@@ -21,6 +21,6 @@ wrdata bias_ramp.txt i(vib_cp) v(vmid)
 destroy all
 alter @vdd[pwl] = [ 0 $&vdd_value 1e-6 $&vdd_value ]
 alter @vpdn_source[pwl] = [ 0 $&vdd_value 1e-9 $&vdd_value 1.02e-9 0 ]
-tran 5p 40n 0 10p
+tran 5p 10n 0 10p
 wrdata bias_pdn.txt i(vib_cp) v(vmid)
 .endc

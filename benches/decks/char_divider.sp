@@ -1,6 +1,6 @@
 * divider chain at the top of band 15: pll_div2, pll_divm and pll_divq driven by the ring itself
 * The including bench puts the header and netlist ahead of this deck and fills in the M select
-* bits, VCTRL, the stop time and the output file.
+* bits, VCTRL, the stop time, the step (a fiftieth of the ring period) and the output file.
 Vdd VDD 0 {vdd}
 Vctrl VCTRL 0 @VCTRL@
 Vb0 B0 0 {vdd}
@@ -35,6 +35,6 @@ set noaskquit
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p @TSTOP@ 0 1p uic
+tran @STEP@ @TSTOP@ 0 @STEP@ uic
 wrdata @OUT@ v(cko) v(ck2) v(ckm) v(cki) v(ckq)
 .endc

@@ -45,6 +45,7 @@ option noinit
 op
 let vmid_value = v(vmid)
 alter vvctrl dc = $&vmid_value
-tran 1p @TSTOP@ 0 1p
+* Steps of 1.5 ps: with 2 ps the run at code 16 stopped on "Timestep too small" at tt, 25 C
+tran 1.5p @TSTOP@ 0 1.5p
 wrdata @OUT@ v(ref) v(cki) v(ckq) i(vvctrl)
 .endc

@@ -1,13 +1,13 @@
 * fd beat: pll_fdcp on a 262.5 MHz divided clock against the 250 MHz reference, pump into VINT held at VMID
 * The including bench puts the header and netlist ahead of this deck. The ring is fast, so the
-* comparator must fire exactly one DN pulse in the beat of 80 ns that follows FD_EN.
-.param tref=4n tck={4n/1.05} tref0=1n tck0={tref0 + 0.075*tck} ten={tref0 + 2.5*tref}
+* comparator must fire exactly one DN pulse in the 20 ns that follow FD_EN, the slip and its pulse.
+.param tref=4n tck={4n/1.05} tref0=1n tck0={tref0 + 0.075*tck - 6*(tref - tck)} ten={tref0 + 2.5*tref}
 Vdd VDD 0 {vdd}
 Vpdn PDN 0 0
 
 * clocks through a real source impedance
-* CK_i starts 0.925 of its period after the first REF edge, and gains 0.05 of a period every
-* REF cycle, so SI falls while SQ is high at the twelfth REF edge, ten cycles after FD_EN rises.
+* CK_i gains 0.05 of a period every REF cycle and starts where SI falls while SQ is high at the
+* seventh REF edge, 14 ns after FD_EN rises.
 Vref_source ref_source 0 PULSE(0 {vdd} {tref0} 20p 20p {tref/2-20p} {tref})
 Rref_source ref_source REF 200
 Vcki_source cki_source 0 PULSE(0 {vdd} {tck0} 20p 20p {tck/2-20p} {tck})
@@ -39,9 +39,9 @@ Cw_en EN 0 {cwire}
 Cw_si SI 0 {cwire}
 Cw_sq SQ 0 {cwire}
 
-.tran 2p {ten + 20*tref + 6n} 0 5p
+.tran 2p {ten + 5*tref + 1n} 0 5p
 
-.csparam fd_from={ten} fd_to={ten + 20*tref}
+.csparam fd_from={ten} fd_to={ten + 5*tref}
 .control
 set noaskquit
 set num_threads=1
