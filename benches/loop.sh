@@ -14,12 +14,7 @@ model="$root/build/cmake/model/pll_model"
 [ -x "$model" ] || fail "$model is missing; run make first"
 command -v iverilog > /dev/null || fail "iverilog is not installed"
 
-# the blocks at this corner, for the model that follows the transistor run
-bash "$root/benches/characterise.sh" "$SIGNOFF_DIR/params.txt" > "$SIGNOFF_DIR/char.txt" \
-  || fail "the characterisation failed"
 cd "$SIGNOFF_DIR"
-char_cpu=$(awk '$1 == "char_cpu_s" { print $3 }' char.txt)
-[ -n "$char_cpu" ] || fail "the characterisation printed no char_cpu_s"
 
 n=28
 msel=3
@@ -100,6 +95,14 @@ echo "preset_freq_ghz = $(awk '{ printf "%.4f", $4 / 1e9 }' check.txt)"
 # control logic started from preset on the tuned band, trim code from the table
 bash "$root/benches/cosim/build.sh" build/rtl/pll_ctrl_cosim.vvp "$msel" "$band" \
   > iverilog.log 2>&1 || fail "the logic build failed; see iverilog.log"
+trim=$(sed -n "s/^ *{4'd$band, 2'd$msel}: return 5'd\([0-9]*\);.*/\1/p" "$root/rtl/pll_trim_table.svh")
+[ -n "$trim" ] || fail "rtl/pll_trim_table.svh has no code for band $band and N = $n"
+
+# the blocks at this corner that the model's step uses
+bash "$root/benches/characterise.sh" --step "$band" "$trim" $(( 4 + msel )) "$SIGNOFF_DIR/params.txt" \
+  > "$SIGNOFF_DIR/char.txt" || fail "the characterisation failed"
+char_cpu=$(awk '$1 == "char_cpu_s" { print $3 }' char.txt)
+[ -n "$char_cpu" ] || fail "the characterisation printed no char_cpu_s"
 
 # whole loop
 {

@@ -11,7 +11,7 @@ Cload CLKOUT 0 20f
 * preset control voltage
 .ic v(xpll.VCTRL)={vpre} v(xpll.VINT)={vpre}
 
-.tran 1p 320n 0 2p
+.tran 1p 320n 0 2.8p
 
 .control
 set wr_singlescale

@@ -1,4 +1,4 @@
-* ring tuning at the run's corner: the ring with its dividers and output buffer running
+* ring tuning at the run's corner: the ring with its first divider and output buffer running
 * Each run starts from zero (uic), because the operating point of the clamped ring with its
 * dividers in reset does not always converge; the ring is released at 50 ps. Its frequency
 * falls by about 1.5 % over the first 5 ns while the floating bank nodes settle, so the
@@ -11,16 +11,15 @@ Vb2 B2 0 0
 Vb3 B3 0 0
 Vring_en RING_EN 0 PWL(0 0 50p 0 70p {vdd})
 Vrstn RSTN 0 PWL(0 0 100p 0 120p {vdd})
+
+* ring and its load; pll_divm is its input capacitance alone, as in the ring bench
 xring VDD 0 VCTRL RING_EN B0 B1 B2 B3 CKO pll_ring
 xdiv2 VDD 0 CKO RSTN CK2 pll_div2
-xdivm VDD 0 CK2 RSTN VDD VDD CKM pll_divm
-xdivq VDD 0 CKM RSTN CKI CKQ pll_divq
 xobuf VDD 0 CKO CLKOUT pll_obuf
+Cdivm CK2 0 1.4f
 Cw_cko CKO 0 {cwire}
 Cw_ck2 CK2 0 {cwire}
-Cw_ckm CKM 0 {cwire}
-Cw_cki CKI 0 {cwire}
-Cw_ckq CKQ 0 {cwire}
+Cw_clkout CLKOUT 0 {cwire}
 Cload CLKOUT 0 20f
 
 .csparam vdd_value={vdd}
