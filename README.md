@@ -115,9 +115,12 @@ the loop's slow closed-loop pole near 100 ns, 40 cycles left the ss and ff runs 
 the run is 80 cycles. The model then runs from the same band, VCTRL, first offset and enable
 timing, and the two step responses are compared from the detector enable on. The peak is the
 overshoot past each run's settled point and the settling time is the last cycle outside 10 % of
-the step. The transistor deck took 1597 s of CPU at tt in that run, and the model's step run over
-the same 320 ns took 0.0035 s, so the model runs about 4.6 x 10^5 times faster at equal simulated
-time.
+the step. The transistor deck took 1597 s of CPU at tt in that run and 1241 s in a later `loop.sh`
+run at tt on an idle machine, which gave the same figures. The model's step run over the same
+320 ns took 0.0035 s, so the model runs about 3.5 x 10^5 times faster at equal simulated time.
+Steps of 2.8 ps (50 a cycle at 7 GHz) took 1025 s at tt, but they shrank the phase-step peak
+from 21.5 to 13.5 ps at tt and from 13.6 to 5.6 ps at ss, where the model then differed from
+the transistor run by 21.5 %, so the deck keeps steps of 2 ps.
 
 The logic bench (`pll_logic_bench`, the Verilated logic around the model with the parameter sets
 of the model bench at tt, ss and ff and 105 C) runs 264 checks, and a lock counts as clean only
@@ -174,9 +177,16 @@ writes the lock transient from a whole-loop run at tt.
 | `make param-sets` | regenerates the logic bench's parameter sets from the latest model bench runs at 105 C |
 | `bash .ci/run` | what CI runs: build, tests, then `signoff run signoff/pll.toml` whole |
 
-`make loop` takes about 35 minutes on one core (the characterisation, the ring tuning and the
-80-cycle transistor run). The whole of `.ci/run` took 2685 s on 8 cores in the run above, most of
-it the three whole-loop runs, and it has not been run on a 2-core machine.
+`make loop` takes about 25 minutes on one core, nearly all of it the 80-cycle transistor run. The
+ring tuning and the characterisation of what the model's step uses (the preset band and its
+neighbours, band 15, the pump at the table's code and at code 16, the dividers at M = 7, the FD
+charge and the samplers) take about 110 s of it. The whole of `.ci/run` took 2685 s on 8 cores in
+the run above, most of it the three whole-loop runs, and it has not been run on a 2-core machine.
+
+In CPU time the benches of a fresh-clone `.ci/run` now come to about 7,800 s. The model bench
+takes about 180 s a condition (tt 0 C and ss 105 C) and runs 13 times with the fault's reruns,
+the ring bench about 150 s at each of six (ss 105 C and ff 0 C), the whole-loop bench about
+1350 s at each corner (tt), the restart bench 36 s at each of 12 and the logic bench 21 s.
 
 Tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Icarus Verilog, Verilator,
 g++ and cmake, gnuplot (for the plots only) and signoff.
