@@ -186,7 +186,8 @@ the run above, most of it the three whole-loop runs, and it has not been run on 
 In CPU time the benches of a fresh-clone `.ci/run` now come to about 7,900 s. The model bench
 takes about 180 s a condition (tt 0 C and ss 105 C) and runs 13 times with the fault's reruns,
 the ring bench about 150 s at each of six (ss 105 C and ff 0 C), the whole-loop bench about
-1400 s at each corner (1350 s at tt, 1411 s at ss), the restart bench 36 s at each of 12 and the logic bench 21 s.
+1400 s at each corner (1350 s at tt, 1411 s at ss), the restart bench 36 s at each of 12 and
+the logic bench 21 s.
 
 Tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Icarus Verilog, Verilator,
 g++ and cmake, gnuplot (for the plots only) and signoff.
