@@ -12,6 +12,7 @@
 #include "measure/loop.hpp"
 #include "measure/mismatch.hpp"
 #include "measure/ring.hpp"
+#include "measure/seeds.hpp"
 #include "measure/spur.hpp"
 #include "measure/wave.hpp"
 
@@ -30,7 +31,8 @@ const char* usage =
     "       pll_measure compare --transistor FILE --model FILE --enable-cycle K\n"
     "       pll_measure mismatch --netlist FILE --cells 'CELL ...' --seed S --vtsigma VOLTS --out FILE\n"
     "                            [--draws FILE]\n"
-    "       pll_measure spur|restart --wave FILE ...\n";
+    "       pll_measure spur|restart --wave FILE ...\n"
+    "       pll_measure worst --nominal FILE --seed-rows 'SEED=FILE ...'\n";
 
 struct Usage : Error {
     using Error::Error;
@@ -126,6 +128,7 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
         if (args.front() == "ring") return run_ring(args, out, err);
         if (args.front() == "fd") return run_fd(args, out, err);
         if (args.front() == "mismatch") return run_mismatch(args, out, err);
+        if (args.front() == "worst") return run_worst(args, out, err);
         if (args.front() == "spur" || args.front() == "restart") return run_detector(args, out, err);
         if (args.front() != "loop") throw Usage("unknown command '" + args.front() + "'");
         return run_loop(args, out, err);
