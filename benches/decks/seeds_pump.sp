@@ -1,0 +1,57 @@
+* Detector and pump for the mismatch seeds: one cycle at each trim code, each from its own operating point
+* The including script puts the header and a seed's netlist ahead of this deck and fills in the
+* names of the output files, VDD and VMID, from the FD deck of the same seed. The code's mirror (PG with its 1 pF) takes tens of ns to follow a
+* new code, so each code starts from an operating point instead of switching within one run.
+Vdd VDD 0 {vdd}
+Vpdn PDN 0 0
+
+* one cycle: REF 0.5 ns ahead of CK_i, CK_q 1 ns after CK_i
+Vref REF 0 PWL(0 0 0.2n 0 0.22n {vdd})
+Vcki CKI 0 PWL(0 0 0.7n 0 0.72n {vdd})
+Vckq CKQ 0 PWL(0 0 1.7n 0 1.72n {vdd})
+Ven EN 0 PWL(0 0 0.05n 0 0.07n {vdd})
+
+* trim code, set by the control block before each run
+Vt0 T0 0 0
+Vt1 T1 0 0
+Vt2 T2 0 0
+Vt3 T3 0 0
+Vt4 T4 0 {vdd}
+
+* bias, detector and pump; the FD pump's bias input loads IB_FD
+xbias VDD 0 PDN IB_CP IB_FD VMID pll_bias
+xqpdcp VDD 0 REF CKI CKQ EN IB_CP T0 T1 T2 T3 T4 VCTRL pll_qpdcp
+Nib_fd IB_FD IB_FD VDD VDD pmos_lvt l=20n nfin=4 ; as the bias input of pll_fdcp
+Vvctrl VCTRL 0 @VMID@
+Cw_ib_cp IB_CP 0 {cwire}
+Cw_ib_fd IB_FD 0 {cwire}
+Cw_vmid VMID 0 {cwire}
+
+.control
+set noaskquit
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit noopiter
+
+* codes 16, 24, 31, then 8 and 0
+tran 1p 1.75n 0 10p
+wrdata @OUT@_16.txt v(ref) v(cki) v(ckq) i(vvctrl)
+alter vt3 dc = @VDD@
+tran 1p 1.75n 0 10p
+wrdata @OUT@_24.txt v(ref) v(cki) v(ckq) i(vvctrl)
+alter vt0 dc = @VDD@
+alter vt1 dc = @VDD@
+alter vt2 dc = @VDD@
+tran 1p 1.75n 0 10p
+wrdata @OUT@_31.txt v(ref) v(cki) v(ckq) i(vvctrl)
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt4 dc = 0
+tran 1p 1.75n 0 10p
+wrdata @OUT@_8.txt v(ref) v(cki) v(ckq) i(vvctrl)
+alter vt3 dc = 0
+tran 1p 1.75n 0 10p
+wrdata @OUT@_0.txt v(ref) v(cki) v(ckq) i(vvctrl)
+.endc
