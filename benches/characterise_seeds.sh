@@ -14,7 +14,9 @@ measure=${PLL_MEASURE:-$root/build/cmake/tools/measure/pll_measure}
 nominal=$(realpath -m "$1")
 out=$(realpath -m "$2")
 [ -f "$nominal" ] || fail "no nominal parameter file $nominal"
-seeds=$(seq 1 20)
+first_seed=1
+last_seed=20
+seeds=$(seq $first_seed $last_seed)
 codes="0 8 16 24 31"
 vdd=$SIGNOFF_VDD
 work="$SIGNOFF_DIR/seeds"
@@ -143,6 +145,8 @@ for seed in $seeds; do
 done
 
 # spread over the seeds, each against seed 0: sigma, and the seed farthest from it
+echo "seed_first = $first_seed"
+echo "seed_last = $last_seed"
 awk -v list="$(echo $seeds)" '
   function spread(name, unit, digits,   k, s, mean, sum, worst, at) {
     mean = 0; sum = 0; worst = 0; at = 0
@@ -166,7 +170,6 @@ awk -v list="$(echo $seeds)" '
       d["ratio16", s] = 100 * (dn[s] / up[s] - dn[0] / up[0])
       d["vmid", s] = 1e3 * (v[s] - v[0])
     }
-    printf "seeds = %s\n", list
     spread("icp16", "pct", 2)
     spread("fd_charge", "pct", 2)
     spread("ratio16", "pct", 2)

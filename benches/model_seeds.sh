@@ -1,0 +1,51 @@
+#!/usr/bin/env bash
+# Model bench over the threshold mismatch seeds: the loop model's rows on each seed's parameters,
+# then the worst of those and the nominal run under the rows' own names
+set -euo pipefail
+
+fail() { echo "model_seeds: $*" >&2; exit 1; }
+
+[ $# -eq 2 ] || fail "usage: model_seeds.sh NOMINAL_PARAMS NOMINAL_ROWS"
+[ -n "${SIGNOFF_DIR:-}" ] || fail "SIGNOFF_DIR is not set; run this bench through signoff"
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+model="$root/build/cmake/model/pll_model"
+measure=${PLL_MEASURE:-$root/build/cmake/tools/measure/pll_measure}
+[ -x "$model" ] || fail "$model is missing; run make first"
+[ -x "$measure" ] || fail "$measure is missing; run make first"
+nominal_params=$(realpath -m "$1")
+nominal_rows=$(realpath -m "$2")
+[ -f "$nominal_rows" ] || fail "no nominal rows file $nominal_rows"
+
+folder="$SIGNOFF_DIR/seed_runs"
+rm -rf "$folder"
+mkdir -p "$folder"
+bash "$root/benches/characterise_seeds.sh" "$nominal_params" "$folder" > "$folder/char.txt" \
+  || fail "the mismatch characterisation failed"
+read -r first_seed last_seed < <(awk '$1 == "seed_first" { first = $3 } $1 == "seed_last" { last = $3 }
+  END { print first, last }' "$folder/char.txt")
+[ -n "${last_seed:-}" ] || fail "the mismatch characterisation printed no seed range"
+seeds=$(seq "$first_seed" "$last_seed")
+
+# loop model on each seed
+cd "$folder"
+rows=""
+model_cpu=0
+for seed in $seeds; do
+  status=0
+  TIMEFORMAT='%U %S'
+  { time "$model" --params "seed_$seed.params" --log "model_$seed.log" rows > "model_$seed.txt" 2> "model_$seed.err" ; } \
+    2> "model_$seed.cpu" || status=$?
+  if [ $status -ne 0 ]; then
+    cat "model_$seed.err" >&2
+    fail "pll_model failed on seed $seed (exit $status); see $folder/model_$seed.err"
+  fi
+  model_cpu=$(awk -v total="$model_cpu" '{ print total + $1 + $2 }' "model_$seed.cpu")
+  rows="$rows $seed=$folder/model_$seed.txt"
+done
+
+"$measure" worst --nominal "$nominal_rows" --seed-rows "$rows" > worst.txt 2> worst.err \
+  || { cat worst.err >&2; fail "cannot take the worst over the seeds"; }
+cat worst.txt
+grep -v '^seeds_char_cpu_s = ' char.txt
+awk -v char="$(awk '$1 == "seeds_char_cpu_s" { print $3 }' char.txt)" -v model="$model_cpu" \
+  'BEGIN { if (char == "") exit 1; printf "seeds_cpu_s = %.1f\n", char + model }' || fail "no CPU time from the seeds"
