@@ -1,24 +1,46 @@
 #include "bench.hpp"
 
+#include <algorithm>
 #include <exception>
+#include <filesystem>
+#include <system_error>
+#include <vector>
 
 namespace logic_bench {
 
 void Bench::load_sets(const std::string& folder) {
-    for (const char* corner : {"tt", "ss", "ff"}) {
+    // the worst mismatch seed's set at ss: exactly one ss_seedK.params
+    std::vector<std::string> seed_sets;
+    std::error_code error;
+    for (const auto& entry : std::filesystem::directory_iterator(folder, error)) {
+        const std::string stem = entry.path().stem().string();
+        if (entry.path().extension() == ".params" && stem.rfind("ss_seed", 0) == 0) seed_sets.push_back(stem);
+    }
+    std::sort(seed_sets.begin(), seed_sets.end());
+    const std::string seed_set = seed_sets.size() == 1 ? seed_sets.front() : "ss_seed";
+
+    corner_sets_ = {"tt", "ss", "ff", "tt0", "ss0", "ff0", seed_set};
+    for (const auto& name : corner_sets_) {
+        const std::string corner = name.substr(0, 2);
         try {
-            model::Params params = model::read_params(folder + "/" + corner + ".params");
+            if (name == "ss_seed")
+                throw model::Error(std::to_string(seed_sets.size()) + " files ss_seedK.params in " + folder +
+                                   ", not one");
+            model::Params params = model::read_params(folder + "/" + name + ".params");
             if (params.corner != corner) throw model::Error("the file holds corner " + params.corner);
-            sets_.emplace(corner, std::move(params));
-        } catch (const std::exception& error) {
-            errors_[corner] = error.what();
+            const bool cold = name == "tt0" || name == "ss0" || name == "ff0";
+            if ((cold && params.temp_c != 0.0) || (name == seed_set && params.temp_c != 105.0))
+                throw model::Error("the file holds a run at " + std::to_string(params.temp_c) + " C");
+            sets_.emplace(name, std::move(params));
+        } catch (const std::exception& failure) {
+            errors_[name] = failure.what();
         }
     }
     // the typed-in test set, on which acquisition was first seen to hunt
     try {
         sets_.emplace("example", model::read_params(folder + "/tt_example.params"));
-    } catch (const std::exception& error) {
-        errors_["example"] = error.what();
+    } catch (const std::exception& failure) {
+        errors_["example"] = failure.what();
     }
 }
 

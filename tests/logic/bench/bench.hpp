@@ -5,6 +5,7 @@
 #include <map>
 #include <ostream>
 #include <string>
+#include <vector>
 
 #include "model/loop.hpp"
 #include "model/params.hpp"
@@ -15,9 +16,12 @@ class Bench {
 public:
     Bench(std::ostream& out, std::ostream& log) : out_(out), log_(log) {}
 
-    // reads tt, ss, ff and the typed-in example from the folder; a set that cannot be read fails
-    // every check that needs it
+    // reads the sets of the model bench (tt, ss and ff at 105 C, tt0, ss0 and ff0 at 0 C, and the
+    // worst mismatch seed's set ss_seedK at 105 C) and the typed-in example from the folder; a set
+    // that cannot be read fails every check that needs it
     void load_sets(const std::string& folder);
+    // the model bench's sets in order, on which every per-corner case runs
+    const std::vector<std::string>& corner_sets() const { return corner_sets_; }
     const model::Params* set(const std::string& corner) const;
     std::string set_error(const std::string& corner) const;
 
@@ -37,6 +41,7 @@ public:
 private:
     std::ostream& out_;
     std::ostream& log_;
+    std::vector<std::string> corner_sets_;
     std::map<std::string, model::Params> sets_;
     std::map<std::string, std::string> errors_;
     int checks_ = 0;

@@ -26,8 +26,6 @@ constexpr int disturb_cycle = 3000;
 constexpr double step_tolerance = 1.2 / 64;
 constexpr double choice_tolerance = 2.0 / 64;
 
-const char* corners[] = {"tt", "ss", "ff"};
-
 std::string format(const char* pattern, ...) {
     char text[512];
     va_list args;
@@ -107,9 +105,9 @@ struct Settling {
 
 Settling worst_settling(const Bench& bench) {
     Settling worst;
-    for (const char* corner : corners) {
+    for (const std::string& corner : bench.corner_sets()) {
         const model::Params* params = bench.set(corner);
-        if (!params) throw model::Error("the worst-corner settling needs set " + std::string(corner));
+        if (!params) throw model::Error("the worst-corner settling needs set " + corner);
         worst.bias_start = std::max(worst.bias_start, params->bias_start_s);
         worst.curve = std::max(worst.curve, settle_time(params->vmid_t_s, params->vmid_v_s, params->vmid_v,
                                                         0.01 * params->vmid_v));
@@ -118,9 +116,9 @@ Settling worst_settling(const Bench& bench) {
 }
 
 void cold_lock(Bench& bench) {
-    for (const char* corner : corners)
+    for (const std::string& corner : bench.corner_sets())
         for (int nsel = 0; nsel < 4; ++nsel) {
-            const std::string name = "cold_lock/" + std::string(corner) + "/" + tag(nsel);
+            const std::string name = "cold_lock/" + corner + "/" + tag(nsel);
             bench.check(name, corner, [&](const model::Params& params, std::string& detail) {
                 const model::Setup setup = cold(nsel, cold_cycles);
                 const model::Run run = bench.simulate(name, params, setup);
@@ -133,11 +131,11 @@ void cold_lock(Bench& bench) {
 // pump alone must pull it in, at the lowest and the highest pump code.
 void acquisition(Bench& bench) {
     const int nsel = 3;
-    for (const char* corner : corners)
+    for (const std::string& corner : bench.corner_sets())
         for (int trim : {0, 31})
             for (int percent : {-20, -15, -10, -5, 5, 10, 15, 20}) {
                 const std::string name =
-                    format("acquire/%s/%s/trim%d/%+d%%", corner, tag(nsel).c_str(), trim, percent);
+                    format("acquire/%s/%s/trim%d/%+d%%", corner.c_str(), tag(nsel).c_str(), trim, percent);
                 bench.check(name, corner, [&](const model::Params& params, std::string& detail) {
                     model::Setup setup = cold(nsel, cold_cycles);
                     const auto ratios = vmid_ratios(params, setup);
@@ -398,8 +396,8 @@ bool judge_wait(const model::Run& run, long from, const Settling& worst, double 
 }
 
 void vmid_wait(Bench& bench) {
-    for (const char* corner : corners) {
-        const std::string name = "vmid_wait/" + std::string(corner) + "/reset";
+    for (const std::string& corner : bench.corner_sets()) {
+        const std::string name = "vmid_wait/" + corner + "/reset";
         bench.check(name, corner, [&](const model::Params& params, std::string& detail) {
             const Settling worst = worst_settling(bench);
             const model::Setup setup = cold(3, 1000);
@@ -591,8 +589,10 @@ void registers(Bench& bench) {
 
 // every band slowed to 0.9, where acquisition hunted on the slip edge with the example set
 void hunting(Bench& bench) {
-    for (const char* corner : {"tt", "ss", "ff", "example"}) {
-        const std::string name = "hunt/" + std::string(corner) + "/n20/slow0.9";
+    std::vector<std::string> sets = bench.corner_sets();
+    sets.push_back("example");
+    for (const std::string& corner : sets) {
+        const std::string name = "hunt/" + corner + "/n20/slow0.9";
         bench.check(name, corner, [&](const model::Params& params, std::string& detail) {
             model::Setup setup = cold(1, cold_cycles);
             setup.ring_scale = uniform(0.9);

@@ -282,3 +282,41 @@ TEST_CASE("logic bench: a missing or garbled parameter set fails its checks, and
     CHECK(text.find("FAIL throws: cannot run: no lock") != std::string::npos);
     std::filesystem::remove_all(folder);
 }
+
+TEST_CASE("logic bench: the 0 C sets must hold 0 C runs, and the seed set must be a single ss_seedK at 105 C") {
+    const auto folder = std::filesystem::temp_directory_path() / "logic_bench_cold_sets";
+    std::filesystem::remove_all(folder);
+    std::filesystem::create_directories(folder);
+    const std::string text = [] {
+        std::ifstream in(example());
+        std::stringstream body;
+        body << in.rdbuf();
+        return body.str();
+    }();
+    auto write = [&](const std::string& name, const std::string& corner, const std::string& temp) {
+        std::string body = text;
+        body.replace(body.find("corner = tt"), 11, "corner = " + corner);
+        body.replace(body.find("temp_c = 25"), 11, "temp_c = " + temp);
+        std::ofstream(folder / name) << body;
+    };
+    write("tt0.params", "tt", "0");
+    write("ss0.params", "ss", "105");
+    write("ss_seed7.params", "ss", "105");
+    std::ostream quiet(nullptr);
+    std::ostringstream out;
+    logic_bench::Bench bench(out, quiet);
+    bench.load_sets(folder.string());
+    CHECK(bench.set("tt0") != nullptr);
+    CHECK(bench.set("ss0") == nullptr);
+    CHECK(bench.set("ff0") == nullptr);
+    CHECK(bench.set("ss_seed7") != nullptr);
+    CHECK(bench.corner_sets().size() == 7 && bench.corner_sets().back() == "ss_seed7");
+
+    write("ss_seed9.params", "ss", "105");
+    logic_bench::Bench twice(out, quiet);
+    twice.load_sets(folder.string());
+    CHECK(twice.set("ss_seed7") == nullptr && twice.set("ss_seed9") == nullptr);
+    CHECK(twice.corner_sets().back() == "ss_seed");
+    CHECK(twice.set_error("ss_seed").find("not one") != std::string::npos);
+    std::filesystem::remove_all(folder);
+}
