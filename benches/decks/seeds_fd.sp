@@ -37,6 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit noopiter
-tran 1p 2.9n 0 10p
+* At 10 ps the step was too coarse for the REF edges at ff and 0 C (timestep too small)
+tran 1p 2.9n 0 5p
 wrdata @OUT@.txt v(ref) i(vvint) v(vmid)
 .endc

@@ -35,23 +35,24 @@ set wr_vecnames
 option noinit noopiter
 
 * codes 16, 24, 31, then 8 and 0
-tran 1p 1.75n 0 10p
+* At 10 ps the step was too coarse for the reset pulse at tt and 0 C (timestep too small)
+tran 1p 1.75n 0 5p
 wrdata @OUT@_16.txt v(ref) v(cki) v(ckq) i(vvctrl)
 alter vt3 dc = @VDD@
-tran 1p 1.75n 0 10p
+tran 1p 1.75n 0 5p
 wrdata @OUT@_24.txt v(ref) v(cki) v(ckq) i(vvctrl)
 alter vt0 dc = @VDD@
 alter vt1 dc = @VDD@
 alter vt2 dc = @VDD@
-tran 1p 1.75n 0 10p
+tran 1p 1.75n 0 5p
 wrdata @OUT@_31.txt v(ref) v(cki) v(ckq) i(vvctrl)
 alter vt0 dc = 0
 alter vt1 dc = 0
 alter vt2 dc = 0
 alter vt4 dc = 0
-tran 1p 1.75n 0 10p
+tran 1p 1.75n 0 5p
 wrdata @OUT@_8.txt v(ref) v(cki) v(ckq) i(vvctrl)
 alter vt3 dc = 0
-tran 1p 1.75n 0 10p
+tran 1p 1.75n 0 5p
 wrdata @OUT@_0.txt v(ref) v(cki) v(ckq) i(vvctrl)
 .endc
