@@ -5,11 +5,12 @@
 Vdd VDD 0 {vdd}
 Vpdn PDN 0 0
 
-* one cycle: REF 0.5 ns ahead of CK_i, CK_q 1 ns after CK_i
-Vref REF 0 PWL(0 0 0.2n 0 0.22n {vdd})
-Vcki CKI 0 PWL(0 0 0.7n 0 0.72n {vdd})
-Vckq CKQ 0 PWL(0 0 1.7n 0 1.72n {vdd})
-Ven EN 0 PWL(0 0 0.05n 0 0.07n {vdd})
+* One short cycle: REF 0.35 ns ahead of CK_i, CK_q 0.5 ns after CK_i. The seeds' current
+* ratios to seed 0 agree within 0.06 % with those of the 0.5 ns and 1 ns cycle (ff, 0 C).
+Vref REF 0 PWL(0 0 0.1n 0 0.12n {vdd})
+Vcki CKI 0 PWL(0 0 0.45n 0 0.47n {vdd})
+Vckq CKQ 0 PWL(0 0 0.95n 0 0.97n {vdd})
+Ven EN 0 PWL(0 0 0.03n 0 0.05n {vdd})
 
 * trim code, set by the control block before each run
 Vt0 T0 0 0
@@ -36,23 +37,23 @@ option noinit noopiter
 
 * codes 16, 24, 31, then 8 and 0
 * At 10 ps the step was too coarse for the reset pulse at tt and 0 C (timestep too small)
-tran 1p 1.75n 0 5p
+tran 1p 1.0n 0 5p
 wrdata @OUT@_16.txt v(ref) v(cki) v(ckq) i(vvctrl)
 alter vt3 dc = @VDD@
-tran 1p 1.75n 0 5p
+tran 1p 1.0n 0 5p
 wrdata @OUT@_24.txt v(ref) v(cki) v(ckq) i(vvctrl)
 alter vt0 dc = @VDD@
 alter vt1 dc = @VDD@
 alter vt2 dc = @VDD@
-tran 1p 1.75n 0 5p
+tran 1p 1.0n 0 5p
 wrdata @OUT@_31.txt v(ref) v(cki) v(ckq) i(vvctrl)
 alter vt0 dc = 0
 alter vt1 dc = 0
 alter vt2 dc = 0
 alter vt4 dc = 0
-tran 1p 1.75n 0 5p
+tran 1p 1.0n 0 5p
 wrdata @OUT@_8.txt v(ref) v(cki) v(ckq) i(vvctrl)
 alter vt3 dc = 0
-tran 1p 1.75n 0 5p
+tran 1p 1.0n 0 5p
 wrdata @OUT@_0.txt v(ref) v(cki) v(ckq) i(vvctrl)
 .endc
