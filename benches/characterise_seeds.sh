@@ -5,7 +5,7 @@ set -euo pipefail
 fail() { echo "characterise_seeds: $*" >&2; exit 1; }
 
 [ $# -eq 2 ] || fail "usage: characterise_seeds.sh NOMINAL_PARAMS OUT_FOLDER"
-for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VTSIGMA; do
+for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_VTSIGMA; do
   [ -n "${!name:-}" ] || fail "$name is not set; run this through a signoff bench"
 done
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
