@@ -24,7 +24,13 @@ fi
 for name in bw_min_mhz bw_max_mhz pm_min_deg coldlock_us; do
   grep -q "^$name = " model.txt || fail "pll_model printed no $name; see $SIGNOFF_DIR/model.txt"
 done
-cat model.txt
 
-awk -v char="$(awk '$1 == "char_cpu_s" { print $3 }' char.txt)" '{ total = char + $1 + $2 }
+# the same rows on every mismatch seed; the worst of nominal and seeds stands for each row
+bash "$root/benches/model_seeds.sh" params.txt model.txt > seeds.txt \
+  || fail "the mismatch seeds failed; see $SIGNOFF_DIR/seed_runs"
+grep -vE '^(bw_min_(mhz|n)|bw_max_(mhz|n)|pm_min_(deg|n)|coldlock_(us|n)) = ' model.txt
+cat seeds.txt
+
+awk -v char="$(awk '$1 == "char_cpu_s" { print $3 }' char.txt)" -v seeds="$(awk '$1 == "seeds_cpu_s" { print $3 }' seeds.txt)" \
+  '{ total = char + seeds + $1 + $2 }
   END { printf "cpu_s = %.1f\n", total }' model.cpu
