@@ -10,26 +10,25 @@ Npb sp VSS VDD VDD pmos_lvt l=20n nf=6 nfin=6 ; 36 fins: the fixed part of the p
 
 * inverter
 Npi sp IN OUT VDD pmos_lvt l=20n nf=18 nfin=8 ; 144 fins: 4.3 mA at full drive (pmos_lvt table at tt), far above the head current, so the head and the load set the rising edge
-Nni OUT IN SN VSS nmos_lvt l=20n nf=12 nfin=8 ; 96 fins: at 48 the inverter took over from the foot at the window top and bent the curve down
+Nni OUT IN SN VSS nmos_lvt l=20n nf=6 nfin=8 ; 48 fins: well above the foot current, so the foot and the load set the delay
 
 * nMOS foot
-Nnf FOOT VCTRL VSS VSS nmos_slvt l=20n nf=3 nfin=8 ; 24 fins: 11.4 uA a fin, gm/ID 8.2 at 0.35 V (nmos_slvt table at tt), the near-linear part of the foot
-Nnr FOOT VCTRL VSS VSS nmos_rvt l=20n nf=4 nfin=8 ; 32 fins: 1.8 uA a fin, gm/ID 21.8 at 0.35 V, 10.6 uA at 0.475 V (nmos_rvt table at tt), gain that grows toward the window top
-Nnb FOOT VDD VSS VSS nmos_lvt l=20n nf=10 nfin=3 ; 30 fins: about 17 uA a fin at its 0.1 V drop (37.7 uA at 0.35 V in the nmos_lvt table), holds Kvco/f at ff, 105 C to 1.73 /V for the FD step
+Nnf FOOT VCTRL VSS VSS nmos_slvt l=20n nf=4 nfin=8 ; 32 fins: 8.1 uA a fin and gm/ID 6.4 at VMID and its 0.1 V drop in the tt operating point (11.4 uA, gm/ID 8.2 at 0.35 V in the nmos_slvt table)
+Nnb FOOT VDD VSS VSS nmos_lvt l=20n nf=3 nfin=6 ; 18 fins: 17 uA a fin at its 0.1 V drop in the tt operating point (37.7 uA at 0.35 V in the nmos_lvt table), holds Kvco/f near 1.8 /V
 
 * fixed load
-Ncn VSS OUT VSS VSS nmos_lvt l=20n nf=34 nfin=8 ; 272 fins: band 0 at 3.86 GHz at the window bottom at ff, 0 C
-Ncp VDD OUT VDD VDD pmos_lvt l=20n nf=34 nfin=8 ; 272 fins: as the nMOS, covers the low half of the swing
+Ncn VSS OUT VSS VSS nmos_lvt l=20n nf=20 nfin=8 ; 160 fins: puts band 15 near 11 GHz at tt
+Ncp VDD OUT VDD VDD pmos_lvt l=20n nf=20 nfin=8 ; 160 fins: as the nMOS, covers the low half of the swing
 
 * band bank, switch on (NBk high) adds the capacitor
-Cb0 OUT c0 {6.8f*cfactor}
-Cb1 OUT c1 {13.6f*cfactor}
-Cb2 OUT c2 {27.2f*cfactor}
-Cb3 OUT c3 {54.4f*cfactor}
-Ns0 c0 NB0 VSS VSS nmos_lvt l=20n nf=1 nfin=4 ; 4 fins a unit: 1.4 kohm, 9.8 ps with the unit capacitor at tt
-Ns1 c1 NB1 VSS VSS nmos_lvt l=20n nf=1 nfin=8 ; 8 fins: scaled with the capacitor
-Ns2 c2 NB2 VSS VSS nmos_lvt l=20n nf=2 nfin=8 ; 16 fins: scaled with the capacitor
-Ns3 c3 NB3 VSS VSS nmos_lvt l=20n nf=4 nfin=8 ; 32 fins: scaled with the capacitor
+Cb0 OUT c0 {7.8f*cfactor}
+Cb1 OUT c1 {15.6f*cfactor}
+Cb2 OUT c2 {31.2f*cfactor}
+Cb3 OUT c3 {62.4f*cfactor}
+Ns0 c0 NB0 VSS VSS nmos_lvt l=20n nf=1 nfin=8 ; 8 fins a unit: 720 ohm, 5.6 ps with the unit capacitor at tt
+Ns1 c1 NB1 VSS VSS nmos_lvt l=20n nf=2 nfin=8 ; 16 fins: scaled with the capacitor
+Ns2 c2 NB2 VSS VSS nmos_lvt l=20n nf=4 nfin=8 ; 32 fins: scaled with the capacitor
+Ns3 c3 NB3 VSS VSS nmos_lvt l=20n nf=8 nfin=8 ; 64 fins: scaled with the capacitor
 
 Cw_sp sp VSS {cwire}
 Cw_c0 c0 VSS {cwire}

@@ -10,10 +10,10 @@
 namespace trim {
 
 constexpr double fref_hz = 250e6;
-// Code 16 serves a band whose Kvco/f is 1.58 /V at its lock point. With the pump's nominal
-// current at code 16 that puts the closed-loop bandwidth near 9 MHz, the middle of 6 to 14 MHz
-// on a log scale, so the corners and mismatch share the margin on both sides.
-constexpr double reference_kvco_per_f = 1.58;
+// Code 16 serves a band whose Kvco/f is 1.721 /V at its lock point, which is band 12 at 7 GHz in
+// the tt curves. With the pump's nominal current that keeps the bandwidth between 6.96 and
+// 10.78 MHz over the corners on nominal devices (model bench).
+constexpr double reference_kvco_per_f = 1.721;
 
 inline int divide_ratio(int nsel) { return 16 + 4 * nsel; }
 

@@ -71,14 +71,14 @@ from code 0 to 16 the pump current settles with a time constant of about 15 ns a
 outputs low, and the code arrives at 2 ns, so the first detector cycles at 18 ns run at about
 80 % of Icp. The model takes Icp as settled; at tt the comparison still agrees within 6 %.
 
-**The pump current's spread under mismatch takes the bandwidth below its floor at ss.** With the
-threshold draws of seeds 1 to 20 on the detector, pump, bias, filter and ring cells, the UP current
-at code 16 spans 35.4 to 60.1 uA at ss and 0 C against 46.3 uA nominal (a trial run of the model
-bench at ss, 0 and 105 C, with a mismatch path in the characterisation and the model that is not
-in the committed bench yet; model). The worst seed (9) sets the bandwidth to 5.23 MHz at N = 24, below the
-specification's 6 MHz, while the nominal is 6.96 MHz. The cause is the absolute current, not the
-UP to DN ratio (worst 10.4 %), so the fix lies in the bias and the pump's mirrors: larger mirror
-devices to cut the current's sigma, or a trim that takes the measured current into account.
+**The pump current's spread under mismatch takes the bandwidth below its floor (open).** The model
+bench now characterises the pump, FD pump and bias of every seed (1 to 20) in short decks and runs
+the loop model on each. At ss, 0 C (`signoff sim` model run, model) the worst seed, 9, takes
+bandwidth_low to 3.76 MHz at N = 28 against 6.96 MHz on nominal devices. Over the seeds the pump
+current at code 16 has a sigma of 15.9 % (worst +33.3 %), the FD charge 27.8 %, Idn/Iup at code 16
+4.0 % and VMID 21.4 mV, against the plan's 4 %, 6 %, 1 % and 6 mV. The current passes five small
+copies, two of them in weak inversion (the design review's R3-2), so the fix lies in the bias and
+the pump's mirrors. The resizing attempt is recorded below (matching of the current paths).
 
 ## Oscillator and output buffer
 
@@ -93,17 +93,6 @@ balanced curve.
 **Band 0 missed 4.0 GHz at ff (pll_ring).** The ideal bank capacitors shrink to 0.8 of their
 value at ff, so band 0 ran at 4.24 GHz at ff 0 C. The unit capacitor went from 6 to 7.8 fF, and
 the fixed load is MOS capacitance, which does not grow with cfactor at ss.
-
-**Curve bent down at the window top (pll_ring).** With a 48-fin inverter nMOS the inverter, not
-the foot, set the falling edge near the top of the window, and band 12 at tt, 105 C gained only
-7.6 % of its VDD/2 frequency over the last 62.5 mV against 9.0 % over the first. At 96 fins it
-gains 9.8 % over the last.
-
-**Band 0 over 4.0 GHz at ff with the narrower bank (pll_ring).** Halving the bank's step with a
-3.9 fF unit and a 240-fin fixed load put band 0 at 4.25 GHz at the window bottom at ff, 0 C. The
-bottom band speeds up more at ff than the top band slows at ss, so the bands still span 4.2 to 1
-at tt (2.62 to 11.07 GHz at 25 C) against the plan's 3.2 to 1. The bank is now 6.8 fF a unit with
-272 fins of fixed load (3.86 GHz at ff, 0 C).
 
 **Output did not reach ground at ss (pll_obuf).** The output stage's 8-fin nMOS left 57 mV at
 7 GHz at ss. It now has 12 fins.
@@ -221,7 +210,8 @@ bottom of the window at tt, and a 1.4 ns window held a single whole period. The 
 three groups whose windows hold three periods of the group's slowest point at ss.
 
 **Detector deck aborted at 2 ps steps (characterisation).** The pump run with a 2 ps step limit
-stopped with "Timestep too small" on the VCTRL source at a REF edge. It runs at 1 ps.
+stopped with "Timestep too small" on the VCTRL source at a REF edge. It ran at 1 ps, and now runs
+at 1.5 ps, which passes at every corner of the model bench, while 2 ps still stops at tt, 25 C.
 
 **Lowest ring point not settled (characterisation).** Against the ring bench, which starts every
 point from zero, the staircase read the bottom of the window 0.5 % high at tt and 0.7 % at ss,
@@ -278,14 +268,13 @@ no circuit changed, nothing adopted):
    0.505 V, and the two loss-of-lock cases as in attempt 2. VMID moved alone gave 13 failures, the
    fast side now leaving the window.
 
-Those figures are from the ring as first built. With the redesigned ring (below) the ten cases
-are down to six in the copies described there: from 20 % slow at tt, ss and ff, at both codes.
-The logic bench reads the committed sets, which still hold the old ring, and fails the ten until a
-model bench run at 105 C on the new ring and `make param-sets` renew them.
+Those figures are from the ring as built. A redesigned ring (below) brought the ten cases down to
+six in the copies described there, from 20 % slow at tt, ss and ff, at both codes, but it broke
+the bandwidth at ff, 0 C and was not adopted.
 
 Three attempts on the circuit (pll_ring) followed. The bands and curves of each were first set on
 the ring bench's tuning deck run by hand on a few bands at one corner (schematic). The last one went
-through the ring bench at all six corners and was adopted. Its logic-bench figures come from
+through the ring bench at all six corners and through the model bench. Its logic-bench figures come from
 copies of the committed sets with the ring lines replaced by that run's 105 C curves (model), since
 no model bench was run on the new ring and the committed sets still hold the old one.
 1. Band span. The bank's unit went from 7.8 to 5.2 fF with switches of half the size, and the
@@ -346,6 +335,41 @@ at 1.73 /V). An FD charge that tracks the filter capacitance over the corners wo
 (the FD step spreads from 0.524 % at ss, 0 C to 1.455 % at ff, 105 C in the runs above), and so
 would a curve whose slope rises away from VDD/2 on both sides. Both are beyond the ring alone, so
 the row stays pending.
+
+**Model comparison lost at 50 steps a cycle (loop bench).** With the transistor deck's step limit
+raised from 2 ps to 2.8 ps (50 steps a cycle at 7 GHz) the run took 1025 s of CPU at tt and 914 s
+at ss instead of about 1250 s, but the phase-step peak at ss shrank from 13.6 ps to 5.6 ps, so
+model_peak missed at 21.5 % (`signoff sim` loop runs, schematic). The peak is a few ps of edge
+timing a cycle, which the coarser step rounds away. The deck stays at 2 ps.
+
+**Ring settling cut short (characterisation).** Halving the settling time before each point of the
+ring staircase moved the points by up to 0.2 %, which the model's lock VCTRL and the loop bench's
+comparison feel, so the settling times stay and only the windows were cut to three periods of each
+band's own slowest point plus a tenth.
+
+**Static phase error under mismatch (pll_qpdcp, open).** The detector-and-pump bench over seeds 1
+to 20 gave a largest lock offset of 185 ps at tt, 282 ps at ss and 130 ps at ff (`signoff sim`
+pdcp runs, schematic), every time seed 17 at the top of the control window, where Idn/Iup fell to
+0.815, 0.718 and 0.871. The sigma of Idn/Iup at VMID was 3.4 to 3.6 %. On nominal devices the lock
+point stays within 5.2 ps over the window and 11.8 ps at codes 0 and 31, so the error is the
+mismatch of the half-scale replica and its servo (the cause given in the design review, R3-1), not
+the detector's timing. The resizing attempt is recorded below (matching of the current paths).
+
+**Replica servo still moving after a VCTRL step (pdcp bench).** The first pdcp deck stepped VCTRL
+through the three window points in one transient. 1.5 ns after a step the servo had not settled,
+which left 1.2 to 5.6 ps of error in the lock point, and after a code step the pump bias was still
+moving at 8 ns. Each point now starts from its own operating point. With the stopped ring's MOS
+capacitors on VCTRL the operating point needed slow gmin stepping (about 10 s each) until
+`rshunt=1e12` was set, which brings it to about 1 s.
+
+**REF edges at long steps (pdcp bench).** With a step limit of 10 to 20 ps the detector runs ended
+in "Timestep too small" at the REF edges. They run at 5 ps, which moves the cycle's charge by
+0.06 fC (about 0.9 ps) against a 1 ps run. The running ring in the spur run aborted at 5 ps, so the
+spur run keeps the ring stopped too; at 28 periods a reference cycle it adds nothing at 250 MHz.
+
+**Mismatch decks aborted at 10 ps steps (model bench).** The short decks of the seed
+characterisation stopped with "Timestep too small" at 10 ps (the pump deck at tt, 0 C, the FD deck
+at ff, 0 C). They run at 5 ps.
 
 ## Logic and tables
 
