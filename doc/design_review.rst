@@ -4,7 +4,8 @@ Design review
 The plan was reviewed once before any design work, by reviewers who had no part in it and who
 worked concrete cases by hand and in small behavioural phase models. Ten findings (DR-1 to
 DR-10) came out of that round, and a second reading of the plan added four cases (R2-1 to
-R2-4). Neither round ran a circuit simulation. Each row gives the failing case, how bad it is,
+R2-4). Neither round ran a circuit simulation. A third reading, of the design as built with
+its netlists, logic, model and trial runs, added five (R3-1 to R3-5). Each row gives the failing case, how bad it is,
 the fix, and the test or run that covers it. Where that test comes with a later part, the row
 says so; the part is listed in ``signoff/pending``. Every figure in the table is from the
 schematic. Unless a row names a bench of this repository, it comes from a short block bench run
@@ -110,7 +111,9 @@ pending.
      - degrades static phase error, spur
      - 2 % worst mismatch of 20 seeds, 5 ps systematic and 10 ps of skew. Current sources
        near gm/ID = 5 with large area.
-     - Detector-and-pump bench with its mismatch run (not built yet).
+     - The detector-and-pump bench (``benches/pdcp.sh``) prints the lock point without mismatch
+       split into its systematic and skew parts at every corner, and the largest offset over the
+       window and 20 seeds (``static_phase_error``, open, see R3-1).
    * - DR-10
      - The whole-loop deck with the kit's extracted flops would take 20 to 33 min a corner.
      - degrades the CI aim
@@ -156,3 +159,55 @@ pending.
        ff, each at 0 and 105 C (at most 1.21 %, at ff 105 C, in the runs of the README). An
        acquire time-out in bands 1 to 14 returns to the VMID wait and a new search
        (``pll_seq``), which the logic bench checks.
+   * - R3-1
+     - The pump's sources copy half-scale replicas at gm/ID 8.5 to 9, and the replica servo has a
+       2-fin pair with 1-fin loads, so sigma(Idn/Iup) is about 3 % and the worst of 20 seeds
+       about 100 ps of static phase error.
+     - blocks static_phase_error, spur
+     - sigma(Idn/Iup) at most 1 % over the whole window, with sources and replicas near gm/ID 5
+       to 6, a servo pair sized for a few mV and its tail in saturation down to the window's
+       bottom at ss.
+     - The detector-and-pump bench finds the lock point at the window's bottom, middle and top
+       over 20 seeds at every corner, and the spur of the worst seed at ss. It confirms the
+       case (worst 282 ps at ss, seed 17, sigma(Idn/Iup) 3.6 %). A resized pump and bias (design
+       failures: matching of the current paths) reached 0.9 to 1.3 % but was not adopted, so
+       ``static_phase_error`` is open.
+   * - R3-2
+     - Icp passes five small copies, two in weak inversion, and the FD pump's 4-fin references are
+       copied 12 and 11 times, so sigma(Icp) is about 15 % and sigma(FD charge) 20 to 28 %; the
+       worst seed takes the bandwidth under 6 MHz.
+     - blocks bandwidth_low, bandwidth_high, fd_step under mismatch
+     - sigma(Icp) at most 4 % and sigma(FD charge) at most 6 %, with few copies near 1:1 in
+       moderate or strong inversion, and the trim's bandwidth target near 9 MHz.
+     - The model bench characterises the pump, FD pump and bias of each of 20 seeds in short
+       decks and judges bandwidth, phase margin and cold lock on the worst seed as well as on
+       nominal devices, printing the seed. It confirms the case (sigma(Icp) 15.9 %, FD charge
+       27.8 % at ss, 0 C), and ``bandwidth_low`` is open with the resizing attempt of R3-1.
+   * - R3-3
+     - The VMID amplifier's 2-fin pair with 1-fin loads gives about 20 mV sigma of offset, which
+       comes off a band's reach above the search point.
+     - blocks cold lock at the window's top for a few % of parts
+     - sigma(VMID) at most 6 mV, and the reach rule carries three sigma of VMID's offset.
+     - The model bench runs the search and lock of every seed at that seed's own VMID (sigma
+       21.4 mV at ss, 0 C); the cold lock of every seed stays within 10 us there. The resized
+       VMID amplifier of the R3-1 attempt reached 5.7 to 6.6 mV and was not adopted.
+   * - R3-4
+     - Ten acquisition cases from a ring 15 or 20 % slow in a forced band fail because the band
+       cannot reach the target inside the window, and while they fail the logic fault aimed at
+       the same row can never be judged.
+     - leaves the logic fault unjudged, logic_bench unmet
+     - The cases stay. The logic fault is aimed at a row that the bench meets without it, and the
+       ring's span, VMID's place and reach are attempted on the circuit.
+     - The logic bench counts its band search cases apart (``logic_search``), which the search
+       fault fails and the design meets. Three ring attempts are recorded in the design failures
+       (acquisition from 15 and 20 % slow); the last cut the ten failures to six but lost the
+       bandwidth at ff, 0 C and was not adopted, so ``logic_bench`` is open.
+   * - R3-5
+     - A fresh-clone CI run took 15,300 s of CPU, over what a 2-core machine finishes in CI's
+       120 minutes.
+     - blocks landing
+     - The whole of CI stays within about 12,000 s of CPU, and every bench prints its CPU time.
+     - The characterisation simulates only what the model uses, the ring decks drop the loads
+       that are not the ring's next stage, the loop bench characterises only what the model's
+       step reads, and the mismatch runs are short decks. The README gives the CI run's CPU
+       total.

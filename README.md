@@ -75,7 +75,12 @@ handling in acquire and added the logic bench; the model bench, run again on the
 and temperature, gave the same figures. The ring and loop benches simulate the
 transistor netlists with 0.15 fF on every local net (schematic). The model bench measures every
 block at the run's corner and temperature and runs the loop model on those figures (model). The
-ring and model rows hold at 0 and 105 C at each process corner.
+ring and model rows hold at 0 and 105 C at each process corner. The benches were cut for CPU time
+after that run. The ring bench run again at ss, 105 C and ff, 0 C, the model bench at tt, 0 C,
+ss, 105 C and ff, 0 and 105 C, and the loop bench at tt and ss gave the same figures within 0.1 %
+(`signoff sim`), except model_peak at ss, 1.56 % against 1.11 %. The bandwidth, phase margin and
+cold-lock rows of this table are on nominal devices; the model bench now also judges them on 20
+mismatch seeds (below).
 
 | row | limit | tt 0 C | tt 105 C | ss 0 C | ss 105 C | ff 0 C | ff 105 C | source |
 |---|---|---|---|---|---|---|---|---|
@@ -83,7 +88,7 @@ ring and model rows hold at 0 and 105 C at each process corner.
 | range_high: fastest band, window top | >= 7.0 GHz | 12.80 | 11.91 | 10.65 | 9.98 | 14.74 | 13.65 | schematic, ring |
 | band_overlap | >= 10 % | 61.1 | 59.0 | 53.1 | 53.7 | 69.3 | 66.3 | schematic, ring |
 | fd_step: one FD pulse, worst band | <= 1.5 % | 0.665 | 0.809 | 0.470 | 0.591 | 1.022 | 1.206 | schematic, ring |
-| bandwidth_low, over N after trim | >= 6 MHz | 7.68 | 8.91 | 6.96 | 8.71 | 8.27 | 9.09 | model |
+| bandwidth_low_nominal, over N after trim | >= 6 MHz | 7.68 | 8.91 | 6.96 | 8.71 | 8.27 | 9.09 | model |
 | bandwidth_high, over N after trim | <= 14 MHz | 7.96 | 9.60 | 7.71 | 9.73 | 9.56 | 10.78 | model |
 | phase_margin, over N after trim | >= 55 deg | 66.99 | 66.98 | 66.88 | 65.56 | 64.35 | 65.10 | model |
 | cold_lock, worst N | <= 10 us | 3.01 | 2.82 | 3.32 | 3.15 | 2.49 | 2.25 | model |
@@ -93,6 +98,48 @@ The window is VMID +- 0.125 V, where the pump stays in saturation. Each band rea
 (`reach_min_ratio`, worst at ss 105 C). The model bench also runs at tt, 25 C (8.06 to 8.36 MHz,
 67.06 deg, 2.98 us). Icp x R from the characterisation rises from 75.6 mV at 0 C to 106.1 mV at
 105 C at tt, which is what the bias is for.
+
+The model bench characterises the pump, FD pump and bias of seeds 1 to 20 in short decks (a
+delvtrand on every device of pll_qpdcp, pll_bias and pll_fdcp, 15 mV for one fin) and runs the
+loop model on each seed. The rows bandwidth_low, bandwidth_high, phase_margin and cold_lock take
+the worst of nominal devices and every seed, and the bench prints the seed that set each figure.
+The figures below come from `signoff sim` model runs on the present circuits (model).
+
+| worst of nominal and seeds 1 to 20 | limit | tt 0 C | ss 0 C | ss 105 C | ff 0 C | ff 105 C |
+|---|---|---|---|---|---|---|
+| bandwidth_low | >= 6 MHz | 5.95 (seed 9) | 3.76 (seed 9) | 5.67 (seed 9) | 5.96 (seed 9) | 6.66 (seed 9) |
+| bandwidth_high | <= 14 MHz | | 10.16 (seed 15) | 11.66 | 13.31 (seed 15) | 13.04 (seed 15) |
+| phase_margin | >= 55 deg | 65.84 | 65.24 (seed 15) | 63.98 | 60.08 (seed 9) | 61.81 (seed 9) |
+| cold_lock | <= 10 us | 3.47 | 8.69 (seed 1) | 3.72 | 2.75 (seed 8) | 2.51 (seed 3) |
+
+Over the seeds the pump current at code 16 has a sigma of 9.5 to 15.9 %, the FD charge 17.7 to
+27.8 %, Idn/Iup at code 16 3.1 to 4.0 % and VMID 20.9 to 23.1 mV, against the plan's 4 %, 6 %,
+1 % and 6 mV, so bandwidth_low is missed on the worst seed and listed in `signoff/pending`. The
+tt, 0 C and ss, 105 C figures come from runs whose seed decks were 10 ps and 5 ps of step apart
+from the committed ones, and the tt, 0 C run judged only the seeds.
+
+The detector-and-pump bench (`benches/pdcp.sh`) runs pll_qpdcp, pll_filter and pll_bias, with
+pll_fdcp disabled and the stopped ring on VCTRL, with REF, CK_i and CK_q through 200 ohm and
+20 ps edges. It finds the lock point (the REF to CK_i offset where a cycle's net charge is zero)
+at the bottom, middle and top of the control window at code 16 and at codes 0 and 31 at VMID, on
+nominal devices and on seeds 1 to 20. At ss it tunes the ring to 7 GHz with a short run, takes
+the table's code and the ring's gain, and estimates the reference spur of the worst seed from
+its VCTRL ripple at 250 MHz (narrowband FM). Figures from `signoff sim` pdcp runs (schematic):
+
+| row or figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| static_phase_error: largest offset over window and seeds | <= 50 ps | 185.1 ps | 281.9 ps | 129.8 ps |
+| worst seed, point, Idn/Iup | | 17, top, 0.815 | 17, top, 0.718 | 17, top, 0.871 |
+| sigma(Idn/Iup) at VMID | | 3.43 % | 3.60 % | 3.47 % |
+| nominal lock point, bottom / middle / top | | 0.2 / -0.4 / -0.4 ps | 5.2 / -1.1 / 2.5 ps | 0.7 / 0.7 / -0.4 ps |
+| nominal middle, systematic / skew | | 0.0 / -0.5 ps | 1.7 / -2.8 ps | -0.1 / 0.8 ps |
+| nominal lock point, code 0 / 31 | | -7.3 / 4.7 ps | -10.3 / 11.8 ps | -4.2 / 4.7 ps |
+| spur, spur_stretch | <= -32, -38 dBc | | -41.3 dBc | |
+| mismatch_seeds, mismatch_sigma | >= 20, >= 15 mV | 20, 15 | 20, 15 | 20, 15 |
+
+static_phase_error is listed in `signoff/pending`. A resized pump and bias reached 28.6 ps at tt
+and 51.9 ps at ss on the same bench but broke the whole-loop comparison and the bias start at ss,
+0 C, so it was not adopted (failure notes: matching of the current paths).
 
 The whole-loop bench runs each corner at its own temperature.
 
@@ -122,14 +169,17 @@ Steps of 2.8 ps (50 a cycle at 7 GHz) took 1025 s at tt, but they shrank the pha
 from 21.5 to 13.5 ps at tt and from 13.6 to 5.6 ps at ss, where the model then differed from
 the transistor run by 21.5 %, so the deck keeps steps of 2 ps.
 
-The logic bench (`pll_logic_bench`, the Verilated logic around the model with the parameter sets
-of the model bench at tt, ss and ff and 105 C) runs 264 checks, and a lock counts as clean only
-with the settled VCTRL inside the measured control window, since past it the model extends the
-ring's end slope and keeps the pumps' currents. Ten fail and are listed in `signoff/pending`:
-acquisition at N = 28 with the nearest band forced, from a ring 15 or 20 % slow at VMID at tt and
-ff and 20 % slow at ss. The target then lies 17.6 or 25 % above the band's VMID frequency, past
-what the window reaches there, so those runs settle above the window top or time out (ss). The
-failure notes (acquisition from 15 and 20 % slow) give the cause and three attempts in the model.
+The logic bench (`pll_logic_bench`, the Verilated logic around the model) runs its cases on the
+parameter sets of the model bench at tt, ss and ff, each at 0 and 105 C, and on the set of the
+seed that set bandwidth_low at ss, 105 C (seed 9). It runs 352 checks, and a lock counts as clean
+only with the settled VCTRL inside the measured control window, since past it the model extends
+the ring's end slope and keeps the pumps' currents. 23 fail and are listed in `signoff/pending`,
+all of them acquisition at N = 28 with the nearest band forced: from a ring 15 or 20 % slow at
+VMID on the 105 C sets at tt and ff and 20 % slow at ss (ten), the same starts on the 0 C and
+seed sets, and one start 20 % fast at ss, 0 C. The target then lies 17.6 or 25 % above the band's
+VMID frequency, past what the window reaches there, so those runs settle above the window top or
+time out. The failure notes (acquisition from 15 and 20 % slow) give the cause, three attempts in
+the model and three on the ring.
 The Icarus reset test finds no unknown output after a reset in any state. The bench also counts
 the failures among its band search cases apart (`logic_search`: search direction, nearer band,
 end bands, the search that cannot succeed, the VMID wait and cold lock, 179 checks), and none of
@@ -147,12 +197,14 @@ project's 1.2 ns row (restart_up). A lead of 300 ps would give 1.3 ns in a healt
 the UP pulse runs to the CK_q edge 1 ns after CK_i, so the bench holds the lead at 100 ps.
 
 Two circuit faults are planted by patches in `tests/faults/`. A UP reference mirror drawn at half
-size (`pump_mirror_half.patch`) gave bandwidth_low 3.64 MHz at ss, 0 C in a `signoff sim` model
-run on a patched copy, and a reset gate without its enable (`reset_without_enable.patch`) gave a
+size (`pump_mirror_half.patch`) is aimed at bandwidth_low_nominal, since bandwidth_low itself is
+missed on the worst seed. In a `signoff sim` model run at ss, 0 C on a patched copy it gave
+3.62 MHz on nominal devices, and the bench then stopped on seed 1, whose loop no longer locked in
+the model. A reset gate without its enable a reset gate without its enable (`reset_without_enable.patch`) gave a
 first UP pulse of 9.12 ns at ss in the restart bench.
 
-Still pending (`signoff/pending`): the detector-and-pump bench with its mismatch run (static
-phase error, spur), the pump mismatch in the model, the jitter estimate, standby and relock, the
+Still pending (`signoff/pending`): the static phase error and the bandwidth floor under mismatch,
+the acquisition cases above, the jitter estimate, standby and relock, the
 OpenROAD flow, the layout fault, the crossings and doubled-wire runs and the datasheet.
 
 ![Ring tuning curves at tt](doc/tuning_curves.png)
@@ -185,11 +237,12 @@ neighbours, band 15, the pump at the table's code and at code 16, the dividers a
 charge and the samplers) take about 110 s of it. The whole of `.ci/run` took 2685 s on 8 cores in
 the run above, most of it the three whole-loop runs, and it has not been run on a 2-core machine.
 
-In CPU time the benches of a fresh-clone `.ci/run` now come to about 7,900 s. The model bench
-takes about 180 s a condition (tt 0 C and ss 105 C) and runs 13 times with the fault's reruns,
-the ring bench about 150 s at each of six (ss 105 C and ff 0 C), the whole-loop bench about
-1400 s at each corner (1350 s at tt, 1411 s at ss), the restart bench 36 s at each of 12 and
-the logic bench 21 s.
+In CPU time a fresh-clone `.ci/run` comes to about 10,500 s by the benches' own `cpu_s`: the model
+bench about 300 s at each of seven conditions (180 s of characterisation, 110 to 130 s for the 20
+seeds) and again at six for the pump fault, the whole-loop bench about 1400 s at each corner, the
+detector-and-pump bench about 300 s at each, the ring bench about 115 s at each of six, the
+restart bench 36 s at each of twelve with its fault, and the logic bench 27 s twice. The closing
+run's own total is given with each landing; it has not been run on a 2-core machine.
 
 Tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Icarus Verilog, Verilator,
 g++ and cmake, gnuplot (for the plots only) and signoff.

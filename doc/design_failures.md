@@ -80,6 +80,42 @@ current at code 16 has a sigma of 15.9 % (worst +33.3 %), the FD charge 27.8 %, 
 copies, two of them in weak inversion (the design review's R3-2), so the fix lies in the bias and
 the pump's mirrors. The resizing attempt is recorded below (matching of the current paths).
 
+**Matching of the current paths, first resizing (pll_qpdcp, pll_bias, pll_fdcp, not adopted).**
+The current paths were resized for matching and judged over seeds 1 to 20 in a DC deck of the
+three cells (schematic, not kept). IB arrived as a current into a sixteen-high nMOS diode in the
+pump, whose copies formed the trim DAC straight into the UP reference. The UP and DN sources went
+to sixteen in series (128 and 80 fins), the steering devices to 48 fins and the replica cascodes
+to 24, because a 3 mV step on one of those moved Idn/Iup by 1.3 to 1.4 %. The servo pair went to
+64-fin slvt devices, two in series, and the beta multiplier's mirror to twelve in series with a
+96 and 768-fin nMOS pair. The VMID pair got 128 fins a side, and the FD pump took IB into an
+eight-high nMOS diode that its DN source copied directly.
+
+| seeds 1 to 20, schematic | as built, tt | resized, tt | resized, ss 105 C | plan |
+|---|---|---|---|---|
+| sigma(Icp), code 16 | 13.1 % | 3.3 % | 1.7 % | 4 % |
+| sigma(Idn/Iup), window and codes 0/16/31 | 2.8 to 8.1 % | 0.9 to 1.2 % | 0.9 to 1.3 % | 1 % |
+| sigma(FD up / down current) | 16.1 / 24.1 % | 4.4 / 3.3 % | 2.3 / 2.2 % | 6 % |
+| sigma(VMID) | 21.5 mV | 6.6 mV | 5.7 mV | 6 mV |
+| pdcp.spe_ps, worst seed (`signoff sim` pdcp) | 185 ps | 28.6 ps | 51.9 ps | 50 ps |
+| pdcp.spur_dbc at ss | -41.3 dBc | | -66.6 dBc | -32 dBc |
+
+The restart rows held (first UP pulse 1.111 to 1.119 ns), and the model bench at ss, 105 C gave
+7.04 to 9.95 MHz on nominal devices. It was not adopted for three reasons. The bias start-up deck
+of the characterisation stopped at its operating point at ss, 0 C ("Timestep too small" on the
+beta multiplier's ng node), so the model bench gave no figures there. In the whole-loop run at tt
+the lock rows held (2.87 ps, 0.847 mW), but the transistor step overshot 48.5 ps against the
+model's 20.0 ps and settled in 28 cycles against 11 (model_peak 58.8 %, model_settle 60.7 %).
+The pump current was settled by then (68 to 72 uA from the fourth cycle against 71.8 uA
+characterised) and the trim codes agreed, but a current of about 7 uA flowed 0.3 to 1.1 ns after
+each REF edge outside the pump pulses and, just past the zero crossing, cancelled most of each DN
+pulse, so the loop's gain there fell to 3 to 20 uA. Its source (the pump's output or cascode
+nodes, the FD pump's switches on VINT, or the ring's kickback) was not found, because the run kept
+only VINT and VCTRL. The transistor deck also took 2192 s of CPU against about 1250 s, which the
+CI budget cannot carry at three corners. At the top of the window at ss the servo cannot pull NB
+low enough (its tail sits about 0.1 V under VCTRL), which left a nominal skew of -21 ps there and
+the 51.9 ps. A servo whose output swings below its input pair, a loop run that saves the pump's
+inner nodes, and a bias start that is checked at ss, 0 C come first in the next attempt.
+
 ## Oscillator and output buffer
 
 **Stacked inverters too slow (pll_ring).** With two 20 nm devices in series the bare ring ran at
