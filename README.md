@@ -116,7 +116,10 @@ Over the seeds the pump current at code 16 has a sigma of 9.5 to 15.9 %, the FD 
 27.8 %, Idn/Iup at code 16 3.1 to 4.0 % and VMID 20.9 to 23.1 mV, against the plan's 4 %, 6 %,
 1 % and 6 mV, so bandwidth_low is missed on the worst seed and listed in `signoff/pending`. The
 tt, 0 C and ss, 105 C figures come from runs whose seed decks were 10 ps and 5 ps of step apart
-from the committed ones, and the tt, 0 C run judged only the seeds.
+from the committed ones, and the tt, 0 C run judged only the seeds. The ss, 0 C column comes from
+a run before the characterisation was shortened. In the closing CI run of this stop's code, the
+loop model of seed 1 at ss, 0 C did not lock at all, so the model bench stops there and its rows
+at ss, 0 C are listed in `signoff/pending`; the other conditions gave the figures above.
 
 The detector-and-pump bench (`benches/pdcp.sh`) runs pll_qpdcp, pll_filter and pll_bias, with
 pll_fdcp disabled and the stopped ring on VCTRL, with REF, CK_i and CK_q through 200 ohm and
