@@ -1,5 +1,6 @@
 #include "model/command.hpp"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
@@ -98,6 +99,7 @@ int run_rows(const Params& params, const Options& options, std::ostream& out, st
 
     std::vector<double> bandwidths, margins, locks;
     std::vector<int> ns;
+    std::vector<bool> unlocked;
     for (int nsel = 0; nsel < 4; ++nsel) {
         const int n = 16 + 4 * nsel;
         const std::string suffix = "_n" + std::to_string(n);
@@ -118,9 +120,12 @@ int run_rows(const Params& params, const Options& options, std::ostream& out, st
         print(out, "fd_pulses" + suffix, run.fd_pulses, 0);
         print(out, "outside_curves_ns" + suffix, run.outside_curves_s * 1e9, 3);
 
+        // A run that does not lock is a figure, not an error: its lower bound fails the row.
         const LockTime lock = lock_time(run, n, fref, setup.rst_release, LockCriteria{});
         print(out, "coldlock_us" + suffix, lock.time_s * 1e6, 4);
-        print(out, "settled_offset_ps" + suffix, lock.settled_offset_s * 1e12, 3);
+        print(out, "coldlock_locked" + suffix, lock.locked, 0);
+        if (lock.locked) print(out, "settled_offset_ps" + suffix, lock.settled_offset_s * 1e12, 3);
+        else log << "# no lock at N = " << n << " within the run; cold lock exceeds " << lock.time_s * 1e6 << " us\n";
 
         LoopSpec spec;
         spec.icp = pump.icp(last.icp);
@@ -146,12 +151,13 @@ int run_rows(const Params& params, const Options& options, std::ostream& out, st
         bandwidths.push_back(figures.bandwidth_hz * 1e-6);
         margins.push_back(figures.phase_margin_deg);
         locks.push_back(lock.time_s * 1e6);
+        unlocked.push_back(!lock.locked);
     }
 
     const Worst bw_low = lowest(bandwidths);
     const Worst bw_high = highest(bandwidths);
     const Worst pm_low = lowest(margins);
-    const Worst lock_high = highest(locks);
+    const Worst lock_high = longest_lock(locks, unlocked);
     print(out, "bw_min_mhz", bw_low.value, 4);
     print(out, "bw_min_n", ns[bw_low.index], 0);
     print(out, "bw_max_mhz", bw_high.value, 4);
@@ -160,6 +166,7 @@ int run_rows(const Params& params, const Options& options, std::ostream& out, st
     print(out, "pm_min_n", ns[pm_low.index], 0);
     print(out, "coldlock_us", lock_high.value, 4);
     print(out, "coldlock_n", ns[lock_high.index], 0);
+    print(out, "coldlock_unlocked", static_cast<double>(std::count(unlocked.begin(), unlocked.end(), true)), 0);
     print(out, "model_cpu_s", cpu_seconds() - start, 3);
     return 0;
 }

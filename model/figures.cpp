@@ -2,7 +2,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <limits>
 
 namespace model {
@@ -20,6 +19,16 @@ Worst highest(const std::vector<double>& values) {
     Worst worst{values[0], 0};
     for (std::size_t k = 1; k < values.size(); ++k)
         if (values[k] > worst.value) worst = {values[k], k};
+    return worst;
+}
+
+Worst longest_lock(const std::vector<double>& times, const std::vector<bool>& unlocked) {
+    if (times.empty() || times.size() != unlocked.size()) throw Error("cold lock times and lock flags differ in number");
+    Worst worst{times[0], 0};
+    for (std::size_t k = 1; k < times.size(); ++k) {
+        const bool outranks = unlocked[k] != unlocked[worst.index] ? unlocked[k] : times[k] > worst.value;
+        if (outranks) worst = {times[k], k};
+    }
     return worst;
 }
 
@@ -44,10 +53,22 @@ LockTime lock_time(const Run& run, int n, double fref_hz, double release_s, cons
         throw Error("the run is too short to judge lock");
 
     const auto offsets = nearest_offsets(run.ref_edges, run.cki_edges, 1.0 / fref_hz);
+    auto result = [&](bool locked, std::size_t first, double settled) {
+        LockTime lock;
+        lock.locked = locked;
+        lock.first_good_cycle = static_cast<int>(first);
+        lock.time_s = run.ref_edges[std::min(first, count - 1)] - release_s;
+        lock.settled_offset_s = settled;
+        return lock;
+    };
+
+    // A REF edge without a CK_i edge is a miss, and with one near the end there is no settled point.
     double sum = 0.0;
-    for (std::size_t k = count - criteria.settle_cycles; k < count; ++k) {
-        if (std::isnan(offsets[k])) throw Error("a REF edge near the end of the run has no CK_i edge: no lock");
-        sum += offsets[k];
+    for (std::size_t k = count - criteria.settle_cycles; k < count; ++k) sum += offsets[k];
+    if (std::isnan(sum)) {
+        std::size_t last_miss = count - 1;
+        while (!std::isnan(offsets[last_miss])) --last_miss;
+        return result(false, last_miss + 1, sum);
     }
     const double settled = sum / criteria.settle_cycles;
 
@@ -66,19 +87,8 @@ LockTime lock_time(const Run& run, int n, double fref_hz, double release_s, cons
 
     std::size_t first = count;
     while (first > 0 && good(first - 1)) --first;
-    if (first == count) throw Error("the loop is not within the lock window at the end of the run");
-    if (count - first < static_cast<std::size_t>(criteria.hold_cycles)) {
-        char text[160];
-        std::snprintf(text, sizeof text, "the loop holds lock for only the last %zu cycles of the run, %d needed",
-                      count - first, criteria.hold_cycles);
-        throw Error(text);
-    }
-
-    LockTime result;
-    result.first_good_cycle = static_cast<int>(first);
-    result.time_s = run.ref_edges[first] - release_s;
-    result.settled_offset_s = settled;
-    return result;
+    const bool held = count - first >= static_cast<std::size_t>(criteria.hold_cycles);
+    return result(held, first, settled);
 }
 
 }  // namespace model

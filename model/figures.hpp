@@ -15,6 +15,8 @@ struct Worst {
 
 Worst lowest(const std::vector<double>& values);
 Worst highest(const std::vector<double>& values);
+// The longest cold lock, where any run without lock outranks every locked one
+Worst longest_lock(const std::vector<double>& times, const std::vector<bool>& unlocked);
 
 struct LockCriteria {
     double ppm = 50.0;
@@ -23,8 +25,11 @@ struct LockCriteria {
     int hold_cycles = 1024;  // the condition must hold this long at the end of the run
 };
 
+// Without lock, time_s is a lower bound: the REF edge after the last miss, or the run's last REF
+// edge when the last cycle missed. The settled offset is NaN when the last cycles lack a CK_i edge.
 struct LockTime {
-    double time_s = 0.0;       // from reset release to the first cycle after the last miss
+    bool locked = false;
+    double time_s = 0.0;  // from reset release to the first cycle after the last miss
     double settled_offset_s = 0.0;
     int first_good_cycle = 0;
 };

@@ -4,6 +4,7 @@
 #include <sstream>
 
 #include "check.hpp"
+#include "model/command.hpp"
 #include "model/curve.hpp"
 #include "model/figures.hpp"
 #include "model/filter.hpp"
@@ -254,10 +255,92 @@ TEST_CASE("model: cold lock time from the last miss, around a non-zero lock poin
     late.cycles[150].ring_hz = n * 250e6;
     CHECK(model::lock_time(late, n, 250e6, 1e-9, model::LockCriteria{}).first_good_cycle == 151);
 
+    // no lock: the REF edge after the last miss, or the last REF edge, is a lower bound
     const auto never = build([&](int k) { return n * 250e6 * (k < 100 || k == 1999 ? 1.001 : 1.00001); });
-    CHECK_THROWS(model::lock_time(never, n, 250e6, 1e-9, model::LockCriteria{}));
+    const auto never_lock = model::lock_time(never, n, 250e6, 1e-9, model::LockCriteria{});
+    CHECK(!never_lock.locked);
+    CHECK_NEAR(never_lock.time_s, 2e-9 + 1999 * tref - 1e-9, 1e-15);
     const auto brief = build([&](int k) { return n * 250e6 * (k < 100 || k == 1500 ? 1.001 : 1.00001); });
-    CHECK_THROWS(model::lock_time(brief, n, 250e6, 1e-9, model::LockCriteria{}));
+    const auto brief_lock = model::lock_time(brief, n, 250e6, 1e-9, model::LockCriteria{});
+    CHECK(!brief_lock.locked);
+    CHECK(brief_lock.first_good_cycle == 1501);
+    CHECK_NEAR(brief_lock.time_s, 2e-9 + 1501 * tref - 1e-9, 1e-15);
+    CHECK(lock.locked);
+
+    // a CK_i edge missing near the end leaves no settled point, and the cycle after it bounds the time
+    auto gap = run;
+    gap.cki_edges.erase(gap.cki_edges.begin() + 1990);
+    const auto gap_lock = model::lock_time(gap, n, 250e6, 1e-9, model::LockCriteria{});
+    CHECK(!gap_lock.locked);
+    CHECK(std::isnan(gap_lock.settled_offset_s));
+    CHECK_NEAR(gap_lock.time_s, 2e-9 + 1991 * tref - 1e-9, 1e-15);
+
+    // too short to judge, or records that do not match, are still errors
+    auto short_run = run;
+    short_run.cycles.resize(1000);
+    short_run.ref_edges.resize(1000);
+    CHECK_THROWS(model::lock_time(short_run, n, 250e6, 1e-9, model::LockCriteria{}));
+    auto uneven = run;
+    uneven.ref_edges.pop_back();
+    CHECK_THROWS(model::lock_time(uneven, n, 250e6, 1e-9, model::LockCriteria{}));
+}
+
+TEST_CASE("model: the longest cold lock puts a run without lock first, in either order") {
+    const auto unlocked_last = model::longest_lock({3.0, 5.0, 4.0}, {false, false, true});
+    CHECK(unlocked_last.index == 2);
+    CHECK_NEAR(unlocked_last.value, 4.0, 1e-12);
+    const auto unlocked_first = model::longest_lock({4.0, 5.0, 3.0}, {true, false, false});
+    CHECK(unlocked_first.index == 0);
+    CHECK(model::longest_lock({3.0, 5.0}, {false, false}).index == 1);
+    CHECK(model::longest_lock({5.0, 3.0}, {false, false}).index == 0);
+    CHECK(model::longest_lock({6.0, 7.0}, {true, true}).index == 1);
+    CHECK_THROWS(model::longest_lock({3.0, 5.0}, {false}));
+}
+
+// The band forced far below the target: acquisition times out again and again, and the run
+// gives a lower bound instead of an error.
+TEST_CASE("model: a cold start held in a band far from the target does not lock") {
+    const auto params = model::read_params(model_case("tt_example.params"));
+    model::Setup setup;
+    setup.nsel = 3;
+    setup.band_override = true;
+    setup.band = 0;
+    setup.cycles = 1100;
+    std::ostream quiet(nullptr);
+    const auto run = model::simulate(params, setup, quiet);
+    CHECK(!run.locked_seen);
+    const auto lock = model::lock_time(run, 28, 250e6, setup.rst_release, model::LockCriteria{});
+    CHECK(!lock.locked);
+    CHECK(lock.time_s >= 1100 * 4e-9 - 1024 * 4e-9);
+}
+
+// Seed 1 at ss, 0 C does not lock at N = 24: the rows carry the lower bound and the flag, and
+// the bandwidth and phase margin are still given at every N.
+TEST_CASE("model: rows of a parameter set whose loop does not lock at one N") {
+    std::ostringstream out, err;
+    CHECK(model::run_command({"--params", model_case("unlocked_ss0_seed1.params"), "--log", "/dev/null", "rows",
+                              "--cycles", "3000"},
+                             out, err) == 0);
+    const std::string text = out.str();
+    CHECK(text.find("coldlock_locked_n24 = 0\n") != std::string::npos);
+    CHECK(text.find("coldlock_us_n24 = 11.9970\n") != std::string::npos);
+    CHECK(text.find("settled_offset_ps_n24") == std::string::npos);
+    CHECK(text.find("coldlock_locked_n16 = 1\n") != std::string::npos);
+    CHECK(text.find("coldlock_us = 11.9970\ncoldlock_n = 24\ncoldlock_unlocked = 1\n") != std::string::npos);
+    CHECK(text.find("bw_mhz_n24 = ") != std::string::npos);
+    CHECK(text.find("pm_deg_n24 = ") != std::string::npos);
+    CHECK(text.find("pm_min_deg = ") != std::string::npos);
+
+    // a garbled set still fails
+    const std::string garbled = (std::filesystem::temp_directory_path() / "buttress_garbled.params").string();
+    {
+        std::ofstream file(garbled);
+        file << with_line("filter.r_ohm", "filter.r_ohm = 1.2k");
+    }
+    std::ostringstream none, reason;
+    CHECK(model::run_command({"--params", garbled, "--log", "/dev/null", "rows"}, none, reason) == 1);
+    CHECK(none.str().empty());
+    std::filesystem::remove(garbled);
 }
 
 // The preset start of the whole-loop bench: dividers released on a REF edge, the first CK_i

@@ -1,4 +1,5 @@
 #include <filesystem>
+#include <fstream>
 #include <sstream>
 
 #include "check.hpp"
@@ -80,4 +81,63 @@ TEST_CASE("seeds: a garbled, missing or short rows file fails the command") {
     CHECK(run_command({"worst", "--nominal", seeds_case("nominal.txt"), "--seed-rows",
                        "1=" + seeds_case("seed_1.txt") + " 1=" + seeds_case("seed_2.txt")},
                       out, err) != 0);
+}
+
+TEST_CASE("seeds: a seed without lock sets the cold lock in both orders, even against a longer locked one") {
+    const LoopRows nominal = rows(7.0, 8.0, 66.0, 3.0);
+    LoopRows unlocked = rows(4.0, 7.0, 65.0, 12.0);
+    unlocked.coldlock_unlocked = 1;
+    const LoopRows slow = rows(6.5, 8.5, 64.0, 30.0);
+    for (const auto& order :
+         {std::vector<SeedRows>{{1, unlocked}, {5, slow}}, std::vector<SeedRows>{{5, slow}, {1, unlocked}}}) {
+        const SeedWorst worst = worst_over_seeds(nominal, order);
+        CHECK(worst.coldlock.seed == 1);
+        CHECK(worst.coldlock.unlocked);
+        CHECK_NEAR(worst.coldlock.value, 12.0, 1e-12);
+        CHECK(worst.unlocked.size() == 1 && worst.unlocked.front().seed == 1);
+        CHECK_NEAR(worst.bw_min.value, 4.0, 1e-12);
+        CHECK(worst.bw_min.seed == 1);
+        CHECK(worst.pm_min.seed == 5);
+    }
+    LoopRows longer = unlocked;
+    longer.coldlock_us = 40.0;
+    for (const auto& order :
+         {std::vector<SeedRows>{{1, unlocked}, {2, longer}}, std::vector<SeedRows>{{2, longer}, {1, unlocked}}}) {
+        CHECK(worst_over_seeds(nominal, order).coldlock.seed == 2);
+        CHECK(worst_over_seeds(nominal, order).unlocked.size() == 2);
+    }
+    CHECK(!worst_over_seeds(nominal, {{5, slow}}).coldlock.unlocked);
+}
+
+TEST_CASE("seeds: the count of N without lock is read, and a garbled count fails") {
+    const std::string base = "bw_min_mhz = 4\nbw_min_n = 24\nbw_max_mhz = 7\nbw_max_n = 16\npm_min_deg = 65\n"
+                             "pm_min_n = 24\ncoldlock_us = 39.997\ncoldlock_n = 24\n";
+    std::istringstream counted(base + "coldlock_unlocked = 1\n");
+    CHECK(parse_rows(counted, "counted").coldlock_unlocked == 1);
+    std::istringstream plain(base);
+    CHECK(parse_rows(plain, "plain").coldlock_unlocked == 0);
+    for (const char* count : {"0.5", "5", "-1", "many"}) {
+        std::istringstream garbled(base + "coldlock_unlocked = " + count + "\n");
+        CHECK_THROWS(parse_rows(garbled, "garbled"));
+    }
+
+    // the command names the seed and N without lock on a line of its own
+    const auto folder = std::filesystem::temp_directory_path() / "buttress_seeds_unlocked";
+    std::filesystem::create_directories(folder);
+    const std::string unlocked = (folder / "seed_1.txt").string();
+    {
+        std::ofstream file(unlocked);
+        file << base << "coldlock_unlocked = 1\n";
+    }
+    std::ostringstream out, err;
+    CHECK(run_command({"worst", "--nominal", seeds_case("nominal.txt"), "--seed-rows",
+                       "1=" + unlocked + " 2=" + seeds_case("seed_2.txt")},
+                      out, err) == 0);
+    const std::string text = out.str();
+    CHECK(text.find("coldlock_us = 39.9970\ncoldlock_n = 24\ncoldlock_seed = 1\ncoldlock_unlocked_runs = 1\n") !=
+          std::string::npos);
+    CHECK(text.find("\nno lock: seed 1 at N 24, cold lock beyond 40.00 us, 1 of 4 N without lock\n") !=
+          std::string::npos);
+    CHECK(text.find("bw_min_mhz = 4.0000\nbw_min_n = 24\nbw_min_seed = 1\n") != std::string::npos);
+    std::filesystem::remove_all(folder);
 }

@@ -2,6 +2,7 @@
 
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <map>
@@ -29,7 +30,13 @@ int to_count(double value, const std::string& where) {
 }
 
 void keep(Worst& worst, double value, int n, int seed, bool lower) {
-    if (lower ? value < worst.value : value > worst.value) worst = {value, n, seed};
+    if (lower ? value < worst.value : value > worst.value) worst = {value, n, seed, false};
+}
+
+void keep_coldlock(Worst& worst, const LoopRows& rows, int seed) {
+    const bool unlocked = rows.coldlock_unlocked > 0;
+    if (unlocked != worst.unlocked ? unlocked : rows.coldlock_us > worst.value)
+        worst = {rows.coldlock_us, rows.coldlock_n, seed, unlocked};
 }
 
 }  // namespace
@@ -64,6 +71,12 @@ LoopRows parse_rows(std::istream& in, const std::string& source) {
     rows.pm_min_n = to_count(get("pm_min_n"), source + " pm_min_n");
     rows.coldlock_us = get("coldlock_us");
     rows.coldlock_n = to_count(get("coldlock_n"), source + " coldlock_n");
+    const auto unlocked = values.find("coldlock_unlocked");
+    if (unlocked != values.end()) {
+        if (unlocked->second != std::floor(unlocked->second) || unlocked->second < 0 || unlocked->second > 4)
+            throw Error(source + " coldlock_unlocked is not a count of N");
+        rows.coldlock_unlocked = static_cast<int>(unlocked->second);
+    }
     return rows;
 }
 
@@ -78,14 +91,16 @@ SeedWorst worst_over_seeds(const LoopRows& nominal, const std::vector<SeedRows>&
     worst.bw_min = {nominal.bw_min_mhz, nominal.bw_min_n, 0};
     worst.bw_max = {nominal.bw_max_mhz, nominal.bw_max_n, 0};
     worst.pm_min = {nominal.pm_min_deg, nominal.pm_min_n, 0};
-    worst.coldlock = {nominal.coldlock_us, nominal.coldlock_n, 0};
+    worst.coldlock = {nominal.coldlock_us, nominal.coldlock_n, 0, nominal.coldlock_unlocked > 0};
+    if (nominal.coldlock_unlocked > 0) worst.unlocked.push_back({0, nominal});
     for (const auto& seed : seeds) {
         if (seed.seed <= 0) throw Error("seed " + std::to_string(seed.seed) + " is not a mismatch seed");
         const LoopRows& rows = seed.rows;
         keep(worst.bw_min, rows.bw_min_mhz, rows.bw_min_n, seed.seed, true);
         keep(worst.bw_max, rows.bw_max_mhz, rows.bw_max_n, seed.seed, false);
         keep(worst.pm_min, rows.pm_min_deg, rows.pm_min_n, seed.seed, true);
-        keep(worst.coldlock, rows.coldlock_us, rows.coldlock_n, seed.seed, false);
+        keep_coldlock(worst.coldlock, rows, seed.seed);
+        if (rows.coldlock_unlocked > 0) worst.unlocked.push_back(seed);
     }
     return worst;
 }
@@ -123,11 +138,21 @@ int run_worst(const std::vector<std::string>& args, std::ostream& out, std::ostr
     print_figure(out, "coldlock_us", worst.coldlock.value, 4);
     print_figure(out, "coldlock_n", worst.coldlock.n, 0);
     print_figure(out, "coldlock_seed", worst.coldlock.seed, 0);
+    print_figure(out, "coldlock_unlocked_runs", static_cast<double>(worst.unlocked.size()), 0);
     print_figure(out, "bw_min_nominal_mhz", nominal.bw_min_mhz, 4);
     print_figure(out, "bw_max_nominal_mhz", nominal.bw_max_mhz, 4);
     print_figure(out, "pm_min_nominal_deg", nominal.pm_min_deg, 3);
     print_figure(out, "coldlock_nominal_us", nominal.coldlock_us, 4);
     print_figure(out, "seeds", static_cast<double>(seeds.size()), 0);
+
+    // one line for each run without lock, with no equals sign so that it reads as text, not a figure
+    for (const auto& run : worst.unlocked) {
+        const std::string who = run.seed ? "seed " + std::to_string(run.seed) : "nominal devices";
+        char line[200];
+        std::snprintf(line, sizeof line, "no lock: %s at N %d, cold lock beyond %.2f us, %d of 4 N without lock\n",
+                      who.c_str(), run.rows.coldlock_n, run.rows.coldlock_us, run.rows.coldlock_unlocked);
+        out << line;
+    }
     return 0;
 }
 

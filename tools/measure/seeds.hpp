@@ -16,8 +16,9 @@ struct LoopRows {
     int bw_max_n = 0;
     double pm_min_deg = 0.0;
     int pm_min_n = 0;
-    double coldlock_us = 0.0;
+    double coldlock_us = 0.0;  // a lower bound where some N did not lock
     int coldlock_n = 0;
+    int coldlock_unlocked = 0;  // how many N did not lock; rows files from before the count give 0
 };
 
 // "name = value" lines; every line must parse and every row above must be there exactly once
@@ -33,16 +34,18 @@ struct Worst {
     double value = 0.0;
     int n = 0;
     int seed = 0;
+    bool unlocked = false;
 };
 
 struct SeedWorst {
     Worst bw_min;    // lowest
     Worst bw_max;    // highest
     Worst pm_min;    // lowest
-    Worst coldlock;  // longest
+    Worst coldlock;  // longest, and any run without lock before every locked one
+    std::vector<SeedRows> unlocked;  // every run in which some N did not lock, nominal first
 };
 
-// Over the nominal run and every seed; on a tie the nominal run, then the lowest seed, is kept.
+// Over the nominal run and every seed; on a tie the nominal run, then the first seed given, is kept.
 SeedWorst worst_over_seeds(const LoopRows& nominal, const std::vector<SeedRows>& seeds);
 
 // "worst" command of pll_measure

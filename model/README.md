@@ -76,5 +76,10 @@ without a continuous approximation, and the closed loop's first -3 dB point is t
 
 Cold lock is the time from reset release to the first REF edge after which the ring's mean
 frequency over every reference cycle stays within 50 ppm of N x fref and the REF to CK_i offset
-within 20 ps of the settled offset (the mean of the last 32 cycles) to the end of the run. A run
-that is not in that window for its last 1024 cycles is an error, not a figure.
+within 20 ps of the settled offset (the mean of the last 32 cycles) to the end of the run, for at
+least the last 1024 cycles. A run that does not lock is a result, not an error. Its cold lock is a
+lower bound, the REF edge after its last miss (about the run's length, 40 us), which fails the
+10 us row, and `coldlock_locked_nN = 0` and `coldlock_unlocked` (the count of such N) flag it. The
+bandwidth and phase margin are still given at the band and code that the run ends on. A run
+shorter than 1024 cycles is an error. `pll_measure worst` ranks any run without lock above every
+locked one for the cold-lock row and prints a `no lock:` line naming its seed and N.
