@@ -2,7 +2,8 @@
 # Block characterisation at the run's corner and temperature, written as the loop model's parameters
 set -euo pipefail
 
-fail() { echo "characterise: $*" >&2; exit 1; }
+bench=characterise
+source "$(dirname "${BASH_SOURCE[0]}")/ngspice.sh"
 
 # The whole-loop bench's step needs only the preset band and its neighbours, the pump at the trim
 # code in use and at code 16, and the dividers at its M, so --step leaves out everything else.
@@ -19,10 +20,8 @@ if [ "${1:-}" = --step ]; then
   [[ $step_m =~ ^[4-7]$ ]] || fail "M must be 4 to 7, not '$step_m'"
 fi
 [ $# -eq 1 ] || fail "$usage"
-for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_RFACTOR \
-  SIGNOFF_CFACTOR; do
-  [ -n "${!name:-}" ] || fail "$name is not set; run this through a signoff bench"
-done
+require SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_RFACTOR \
+  SIGNOFF_CFACTOR
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 measure=${PLL_MEASURE:-$root/build/cmake/tools/measure/pll_measure}
 [ -x "$measure" ] || fail "$measure is missing; run make first"
@@ -34,67 +33,9 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
-# deck NAME TITLE < body: the header, the netlist and the body
-deck() {
-  {
-    echo "* $2 at $SIGNOFF_CORNER, $SIGNOFF_TEMP C"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    cat
-    echo ".end"
-  } > "$1.sp"
-}
-
-# ngspice runs, at most $slots at once; each leaves NAME.log, NAME.cpu and NAME.status
-run_deck() {
-  local name=$1 status=0 TIMEFORMAT='%U %S'
-  { time ngspice -b "$name.sp" > "$name.log" 2>&1 ; } 2> "$name.cpu" || status=$?
-  echo "$status" > "$name.status"
-}
-start() {
-  while [ "$(jobs -rp | wc -l)" -ge "$slots" ]; do wait -n || true; done
-  run_deck "$1" &
-}
-cpu_total=0
-finish() {
-  wait
-  local name
-  for name in "$@"; do
-    [ -s "$name.status" ] || fail "$name never ran"
-    if [ "$(cat "$name.status")" != 0 ] || grep -qiE "aborted|timestep too small|unable to open|simulation interrupted|^error" "$name.log"; then
-      tail -n 20 "$name.log" >&2
-      fail "ngspice failed on $name (exit $(cat "$name.status")); see $work/$name.log"
-    fi
-    cpu_total=$(awk -v total="$cpu_total" '{ print total + $1 + $2 }' "$name.cpu")
-  done
-}
-
-# figure NAME FILE: the value of "NAME = value" in a measurement's output
-figure() {
-  local value
-  value=$(awk -v key="$1" '$1 == key && $2 == "=" { print $3 }' "$2")
-  [ -n "$value" ] || fail "no $1 in $2"
-  echo "$value"
-}
-
 # filter values as the netlist has them, with the run's spread
-read -r r_ohm c_f c1_f < <(awk -v rf="$SIGNOFF_RFACTOR" -v cf="$SIGNOFF_CFACTOR" '
-  function si(text,   scale) {
-    scale = 1
-    if (text ~ /meg$/) { scale = 1e6; sub(/meg$/, "", text) }
-    else if (text ~ /k$/) { scale = 1e3; sub(/k$/, "", text) }
-    else if (text ~ /p$/) { scale = 1e-12; sub(/p$/, "", text) }
-    else if (text ~ /f$/) { scale = 1e-15; sub(/f$/, "", text) }
-    else if (text ~ /n$/) { scale = 1e-9; sub(/n$/, "", text) }
-    if (text !~ /^[0-9.]+([eE][+-]?[0-9]+)?$/) return -1
-    return text * scale
-  }
-  tolower($1) == ".subckt" && tolower($2) == "pll_filter" {
-    for (i = 3; i <= NF; i++) if (split($i, kv, "=") == 2) value[kv[1]] = si(kv[2])
-  }
-  END { if (value["r"] > 0 && value["c"] > 0 && value["c1"] > 0) print value["r"] * rf, value["c"] * cf, value["c1"] * cf }
-' "$SIGNOFF_NETLIST")
-[ -n "${c1_f:-}" ] || fail "cannot read r, c and c1 of pll_filter from $SIGNOFF_NETLIST"
+filter=$(filter_values)
+read -r r_ohm c_f c1_f <<< "$filter"
 
 vdd=$SIGNOFF_VDD
 vmid=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", vdd / 2 }')

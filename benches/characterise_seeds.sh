@@ -2,12 +2,11 @@
 # Threshold mismatch of the bias, detector and pump and FD pump: one loop model parameter file a seed
 set -euo pipefail
 
-fail() { echo "characterise_seeds: $*" >&2; exit 1; }
+bench=characterise_seeds
+source "$(dirname "${BASH_SOURCE[0]}")/ngspice.sh"
 
 [ $# -eq 2 ] || fail "usage: characterise_seeds.sh NOMINAL_PARAMS OUT_FOLDER"
-for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_VTSIGMA; do
-  [ -n "${!name:-}" ] || fail "$name is not set; run this through a signoff bench"
-done
+require SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_VTSIGMA
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 measure=${PLL_MEASURE:-$root/build/cmake/tools/measure/pll_measure}
 [ -x "$measure" ] || fail "$measure is missing; run make first"
@@ -24,43 +23,8 @@ rm -rf "$work"
 mkdir -p "$work" "$out"
 cd "$work"
 
-# run_deck NAME: one ngspice run at a time; a failed or aborted run fails the script
-cpu_total=0
-run_deck() {
-  local name=$1 status=0 TIMEFORMAT='%U %S'
-  { time ngspice -b "$name.sp" > "$name.log" 2>&1 ; } 2> "$name.cpu" || status=$?
-  if [ "$status" != 0 ] || grep -qiE "aborted|timestep too small|unable to open|simulation interrupted|^error" "$name.log"; then
-    tail -n 20 "$name.log" >&2
-    fail "ngspice failed on $name (exit $status); see $work/$name.log"
-  fi
-  cpu_total=$(awk -v total="$cpu_total" '{ print total + $1 + $2 }' "$name.cpu")
-}
-
-# deck NAME NETLIST TEMPLATE: the header, the seed's netlist and the body
-deck() {
-  {
-    echo "* $1 at $SIGNOFF_CORNER, $SIGNOFF_TEMP C"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $2"
-    cat
-    echo ".end"
-  } > "$1.sp"
-}
-
-figure() {
-  local value
-  value=$(awk -v key="$1" '$1 == key && $2 == "=" { print $3 }' "$2")
-  [ -n "$value" ] || fail "no $1 in $2"
-  echo "$value"
-}
-
 # nominal parameter by name, as one line of words
-param() {
-  local value
-  value=$(awk -v key="$1" '$1 == key && $2 == "=" { $1 = ""; $2 = ""; sub(/^ +/, ""); print }' "$nominal")
-  [ -n "$value" ] || fail "$nominal has no $1"
-  echo "$value"
-}
+param() { words "$1" "$nominal"; }
 [ "$(param pump.codes)" = "$codes" ] || fail "$nominal has pump codes '$(param pump.codes)', not '$codes'"
 
 # Seed 0 is the netlist without mismatch. The short decks differ from the characterisation's
@@ -78,8 +42,8 @@ for seed in 0 $seeds; do
   fi
 
   # FD pulse and VMID, then the pump at VCTRL = VMID
-  sed -e "s/@OUT@/fd_$seed/" "$root/benches/decks/seeds_fd.sp" | deck "fd_$seed" "$netlist"
-  run_deck "fd_$seed"
+  sed -e "s/@OUT@/fd_$seed/" "$root/benches/decks/seeds_fd.sp" | deck "fd_$seed" "FD pulse and VMID, seed $seed" "$netlist"
+  run "fd_$seed"
   "$measure" fd --wave "fd_$seed.txt" --current 'i(vvint)' --from 0.8e-9 --to 2.8e-9 --sign -1 > "fd_$seed.fig" \
     2> "fd_$seed.err" || { cat "fd_$seed.fig" "fd_$seed.err" >&2; fail "no single FD DN pulse at seed $seed"; }
   vmid=$(awk 'NR == 2 { print $4 }' "fd_$seed.txt")
@@ -87,8 +51,8 @@ for seed in 0 $seeds; do
     || fail "VMID is '$vmid' at seed $seed; see $work/fd_$seed.txt"
 
   sed -e "s/@OUT@/pump_$seed/" -e "s/@VDD@/$vdd/" -e "s/@VMID@/$vmid/" "$root/benches/decks/seeds_pump.sp" \
-    | deck "pump_$seed" "$netlist"
-  run_deck "pump_$seed"
+    | deck "pump_$seed" "detector and pump, seed $seed" "$netlist"
+  run "pump_$seed"
   line="$seed $vmid $(figure fd_charge_pc "fd_$seed.fig")"
   for code in $codes; do
     "$measure" char pump --wave "pump_${seed}_$code.txt" --vdd "$vdd" --ref 'v(ref)' --cki 'v(cki)' --ckq 'v(ckq)' \

@@ -2,11 +2,11 @@
 # Whole-loop bench: the transistor PLL at N = 28 with pll_ctrl in co-simulation
 set -euo pipefail
 
-fail() { echo "loop: $*" >&2; exit 1; }
+bench=loop
+source "$(dirname "${BASH_SOURCE[0]}")/ngspice.sh"
 
-for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CFACTOR SIGNOFF_CORNER; do
-  [ -n "${!name:-}" ] || fail "$name is not set; run this bench through signoff"
-done
+require SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_RFACTOR SIGNOFF_CFACTOR SIGNOFF_CORNER \
+  SIGNOFF_TEMP
 root=$(pwd)
 measure="$root/build/cmake/tools/measure/pll_measure"
 model="$root/build/cmake/model/pll_model"
@@ -20,67 +20,12 @@ n=28
 msel=3
 tstop=${LOOP_TSTOP:-320n}
 # filter capacitors as the netlist has them, for the pump charge of each cycle
-filter_params=$(sed -n 's/^\.subckt pll_filter .*params: *//p' "$root/analog/pll_filter.sp")
-read -r c_main c_shunt < <(awk -v f="$SIGNOFF_CFACTOR" -v p="$filter_params" 'BEGIN {
-  n = split(p, pair, " ")
-  for (i = 1; i <= n; i++) {
-    split(pair[i], kv, "=")
-    if (kv[2] ~ /p$/) value[kv[1]] = substr(kv[2], 1, length(kv[2]) - 1) * 1e-12 * f
-  }
-  if (("c" in value) && ("c1" in value)) print value["c"], value["c1"]
-}')
-[ -n "${c_shunt:-}" ] || fail "cannot read c and c1 from the parameters of pll_filter"
-
-# ngspice in batch mode; its CPU seconds are added to cpu_total
-cpu_total=0
-run_ngspice() {
-  local deck=$1 log=$2 status=0 TIMEFORMAT='%U %S'
-  { time ngspice -b "$deck" > "$log" 2>&1 ; } 2> "$deck.cpu" || status=$?
-  if [ $status -ne 0 ] || grep -qiE "aborted|timestep too small|unable to open|simulation interrupted|^error" "$log"; then
-    tail -n 20 "$log" >&2
-    fail "ngspice failed on $deck (exit $status); see $SIGNOFF_DIR/$log"
-  fi
-  cpu_total=$(awk -v total="$cpu_total" '{ print total + $1 + $2 }' "$deck.cpu")
-}
+filter=$(filter_values)
+read -r _ c_main c_shunt <<< "$filter"
 
 # ring tuning: the band nearest 7 GHz at VMID, then VCTRL for 7 GHz in that band
-tuning() {
-  local name=$1 bands=$2 vctrls=$3 td=$4 tstop=$5
-  {
-    echo "* ring tuning at $SIGNOFF_CORNER: bands $bands, VCTRL $vctrls"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    sed -e "s/@BANDS@/$bands/" -e "s/@VCTRLS@/$vctrls/" -e "s/@TD@/$td/" -e "s/@TSTOP@/$tstop/" \
-      "$root/benches/ring_tuning.sp"
-    echo ".end"
-  } > "$name.sp"
-  run_ngspice "$name.sp" "$name.log"
-  grep '^tuning ' "$name.log" > "$name.txt" || true
-  local expected=$(( $(wc -w <<< "$bands") * $(wc -w <<< "$vctrls") ))
-  [ "$(wc -l < "$name.txt")" -eq "$expected" ] || fail "$name gave $(wc -l < "$name.txt") of $expected points; see $name.log"
-  awk '$4 !~ /^[0-9.]+[eE][+-]?[0-9]+$/ || $4 <= 0 { exit 1 }' "$name.txt" || fail "$name has a point with no frequency; see $name.log"
-}
-
 vmid=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", vdd / 2 }')
-# binary search on the band at VMID, as frequency rises with the code
-frequency_of_band() {
-  [ -s "band$1.txt" ] || tuning "band$1" "$1" "$vmid" 1n 4.5n
-  frequency=$(awk '{ print $4 }' "band$1.txt")
-}
-low=0
-high=15
-while [ $low -lt $high ]; do
-  middle=$(( (low + high + 1) / 2 ))
-  frequency_of_band $middle
-  if awk -v f="$frequency" 'BEGIN { exit !(f <= 7e9) }'; then low=$middle; else high=$(( middle - 1 )); fi
-done
-band=$low
-if [ $band -lt 15 ]; then
-  frequency_of_band $band
-  below=$frequency
-  frequency_of_band $(( band + 1 ))
-  band=$(awk -v below="$below" -v above="$frequency" -v b=$band 'BEGIN { print (7e9 - below <= above - 7e9) ? b : b + 1 }')
-fi
+band_nearest 7e9
 cp "band$band.txt" bands.txt
 first=$(awk -v b="$band" -v target=7e9 -v vmid="$vmid" '$2 == b { printf "%.4f", vmid + ($4 < target ? 0.02 : -0.02) }' bands.txt)
 tuning preset "$band" "$vmid $first" 6n 9.5n
@@ -106,18 +51,14 @@ char_cpu=$(awk '$1 == "char_cpu_s" { print $3 }' char.txt)
 
 # whole loop
 {
-  echo "* whole loop at $SIGNOFF_CORNER, N = $n, band $band, VCTRL preset $vpre V"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
   echo ".include $root/analog/pll_core.sp"
   echo ".include $root/benches/cosim/pll_ctrl_cosim.inc"
   echo ".param vpre=$vpre tref0=2n"
   echo "Vrstn RSTN 0 PWL(0 0 1n 0 1.02n {vdd})"
   echo "Vpdn PDN 0 0"
   sed "s/^\.tran 1p 320n/.tran 1p $tstop/" "$root/benches/loop_tb.sp"
-  echo ".end"
-} > loop.sp
-run_ngspice loop.sp loop.log
+} | deck loop "whole loop, N = $n, band $band, VCTRL preset $vpre V"
+run loop
 [ -s loop.txt ] || fail "the loop run wrote no waveforms"
 
 "$measure" loop --wave loop.txt --ref 'v(ref)' --cki 'v(cki)' --out 'v(clkout)' \
@@ -144,15 +85,9 @@ first_offset=$(awk -v k="$enable_cycle" '!/^#/ && $1 == k - 1 { print $3 }' offs
 model_vctrl=$(awk -v lock="$(awk '{ print $3 }' model_lock.txt)" -v end="$(awk '{ print $3 }' vint_end.txt)" -v pre="$vpre" \
   'BEGIN { printf "%.6f", lock - (end - pre) }')
 
-model_status=0
-TIMEFORMAT='%U %S'
-{ time "$model" --params params.txt --log model_step.log step --nsel "$msel" --band "$band" --vctrl "$model_vctrl" \
-    --vint "$model_vctrl" --first-offset-ps "$first_offset" --cycles 80 --offsets model_offsets.txt \
-    > model_step.txt 2> model_step.err ; } 2> model_step.cpu || model_status=$?
-if [ $model_status -ne 0 ]; then
-  cat model_step.err >&2
-  fail "pll_model failed on the step (exit $model_status); see $SIGNOFF_DIR/model_step.err"
-fi
+run_tool model_step "pll_model on the step" "$model" --params params.txt --log model_step.log step --nsel "$msel" \
+  --band "$band" --vctrl "$model_vctrl" --vint "$model_vctrl" --first-offset-ps "$first_offset" --cycles 80 \
+  --offsets model_offsets.txt
 sed -e 's/^model_//' -e 's/^/model_/' model_step.txt
 awk -v v="$model_vctrl" -v p="$vpre" 'BEGIN { printf "model_preset_shift_mv = %.3f\n", (v - p) * 1e3 }'
 
@@ -161,4 +96,4 @@ awk -v v="$model_vctrl" -v p="$vpre" 'BEGIN { printf "model_preset_shift_mv = %.
   > compare.txt || fail "the comparison with the model failed"
 cat compare.txt
 
-awk -v spice="$cpu_total" -v char="$char_cpu" '{ printf "cpu_s = %.1f\n", spice + char + $1 + $2 }' model_step.cpu
+awk -v total="$cpu_total" -v char="$char_cpu" 'BEGIN { printf "cpu_s = %.1f\n", total + char }'

@@ -2,9 +2,10 @@
 # Model bench: the blocks characterised at the run's corner, then the loop model's rows
 set -euo pipefail
 
-fail() { echo "model: $*" >&2; exit 1; }
+bench=model
+source "$(dirname "${BASH_SOURCE[0]}")/ngspice.sh"
 
-[ -n "${SIGNOFF_DIR:-}" ] || fail "SIGNOFF_DIR is not set; run this bench through signoff"
+require SIGNOFF_DIR
 root=$(pwd)
 model="$root/build/cmake/model/pll_model"
 [ -x "$model" ] || fail "$model is missing; run make first"
@@ -14,13 +15,7 @@ bash "$root/benches/characterise.sh" "$SIGNOFF_DIR/params.txt" > "$SIGNOFF_DIR/c
 cat "$SIGNOFF_DIR/char.txt"
 cd "$SIGNOFF_DIR"
 
-status=0
-TIMEFORMAT='%U %S'
-{ time "$model" --params params.txt --log model.log rows > model.txt 2> model.err ; } 2> model.cpu || status=$?
-if [ $status -ne 0 ]; then
-  cat model.err >&2
-  fail "pll_model failed (exit $status); see $SIGNOFF_DIR/model.err"
-fi
+run_tool model pll_model "$model" --params params.txt --log model.log rows
 for name in bw_min_mhz bw_max_mhz pm_min_deg coldlock_us; do
   grep -q "^$name = " model.txt || fail "pll_model printed no $name; see $SIGNOFF_DIR/model.txt"
 done
@@ -32,5 +27,5 @@ grep -vE '^(bw_min_(mhz|n)|bw_max_(mhz|n)|pm_min_(deg|n)|coldlock_(us|n)) = ' mo
 cat seeds.txt
 
 awk -v char="$(awk '$1 == "char_cpu_s" { print $3 }' char.txt)" -v seeds="$(awk '$1 == "seeds_cpu_s" { print $3 }' seeds.txt)" \
-  '{ total = char + seeds + $1 + $2 }
-  END { printf "cpu_s = %.1f\n", total }' model.cpu
+  -v model="$cpu_total" 'BEGIN { if (char == "" || seeds == "") exit 1; printf "cpu_s = %.1f\n", char + seeds + model }' \
+  || fail "no CPU time from the characterisation or the seeds"

@@ -3,10 +3,11 @@
 # then the worst of those and the nominal run under the rows' own names
 set -euo pipefail
 
-fail() { echo "model_seeds: $*" >&2; exit 1; }
+bench=model_seeds
+source "$(dirname "${BASH_SOURCE[0]}")/ngspice.sh"
 
 [ $# -eq 2 ] || fail "usage: model_seeds.sh NOMINAL_PARAMS NOMINAL_ROWS"
-[ -n "${SIGNOFF_DIR:-}" ] || fail "SIGNOFF_DIR is not set; run this bench through signoff"
+require SIGNOFF_DIR
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 model="$root/build/cmake/model/pll_model"
 measure=${PLL_MEASURE:-$root/build/cmake/tools/measure/pll_measure}
@@ -29,17 +30,8 @@ seeds=$(seq "$first_seed" "$last_seed")
 # loop model on each seed
 cd "$folder"
 rows=""
-model_cpu=0
 for seed in $seeds; do
-  status=0
-  TIMEFORMAT='%U %S'
-  { time "$model" --params "seed_$seed.params" --log "model_$seed.log" rows > "model_$seed.txt" 2> "model_$seed.err" ; } \
-    2> "model_$seed.cpu" || status=$?
-  if [ $status -ne 0 ]; then
-    cat "model_$seed.err" >&2
-    fail "pll_model failed on seed $seed (exit $status); see $folder/model_$seed.err"
-  fi
-  model_cpu=$(awk -v total="$model_cpu" '{ print total + $1 + $2 }' "model_$seed.cpu")
+  run_tool "model_$seed" "pll_model on seed $seed" "$model" --params "seed_$seed.params" --log "model_$seed.log" rows
   rows="$rows $seed=$folder/model_$seed.txt"
 done
 
@@ -47,5 +39,5 @@ done
   || { cat worst.err >&2; fail "cannot take the worst over the seeds"; }
 cat worst.txt
 grep -v '^seeds_char_cpu_s = ' char.txt
-awk -v char="$(awk '$1 == "seeds_char_cpu_s" { print $3 }' char.txt)" -v model="$model_cpu" \
+awk -v char="$(awk '$1 == "seeds_char_cpu_s" { print $3 }' char.txt)" -v model="$cpu_total" \
   'BEGIN { if (char == "") exit 1; printf "seeds_cpu_s = %.1f\n", char + model }' || fail "no CPU time from the seeds"

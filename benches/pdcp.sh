@@ -2,11 +2,10 @@
 # Detector and pump at lock over the control window and 20 mismatch seeds, and the reference spur at ss
 set -euo pipefail
 
-fail() { echo "pdcp: $*" >&2; exit 1; }
+bench=pdcp
+source "$(dirname "${BASH_SOURCE[0]}")/ngspice.sh"
 
-for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VTSIGMA; do
-  [ -n "${!name:-}" ] || fail "$name is not set; run this bench through signoff"
-done
+require SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VTSIGMA
 root=$(pwd)
 measure="$root/build/cmake/tools/measure/pll_measure"
 [ -x "$measure" ] || fail "$measure is missing; run make first"
@@ -17,51 +16,6 @@ seeds=$(seq 1 20)
 cells="pll_qpdcp pll_filter pll_bias pll_fdcp pll_ring"
 vdd=$SIGNOFF_VDD
 vmid=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", vdd / 2 }')
-
-# deck NAME TITLE NETLIST < body: the header, the netlist and the body
-deck() {
-  {
-    echo "* $2 at $SIGNOFF_CORNER, $SIGNOFF_TEMP C"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $3"
-    cat
-    echo ".end"
-  } > "$1.sp"
-}
-
-# ngspice runs, at most $slots at once; each leaves NAME.log, NAME.cpu and NAME.status
-run_deck() {
-  local name=$1 status=0 TIMEFORMAT='%U %S'
-  { time ngspice -b "$name.sp" > "$name.log" 2>&1 ; } 2> "$name.cpu" || status=$?
-  echo "$status" > "$name.status"
-}
-start() {
-  while [ "$(jobs -rp | wc -l)" -ge "$slots" ]; do wait -n || true; done
-  rm -f "$1.status"
-  run_deck "$1" &
-}
-cpu_total=0
-finish() {
-  wait
-  local name
-  for name in "$@"; do
-    [ -s "$name.status" ] || fail "$name never ran"
-    if [ "$(cat "$name.status")" != 0 ] \
-      || grep -qiE "aborted|timestep too small|unable to open|simulation interrupted|error|no such vector|cannot" "$name.log"; then
-      tail -n 20 "$name.log" >&2
-      fail "ngspice failed on $name (exit $(cat "$name.status")); see $SIGNOFF_DIR/$name.log"
-    fi
-    cpu_total=$(awk -v total="$cpu_total" '{ print total + $1 + $2 }' "$name.cpu")
-  done
-}
-
-# waves NAME...: each wrdata table holds a header and at least ten rows
-check_waves() {
-  local wave
-  for wave in "$@"; do
-    [ -s "$wave" ] && [ "$(wc -l < "$wave")" -gt 10 ] || fail "$wave is missing or short"
-  done
-}
 
 # points: name, VCTRL and trim code
 points=$(awk -v m="$vmid" 'BEGIN {
@@ -114,45 +68,9 @@ echo "vtsigma_mv = $vtsigma_mv"
 echo "first_seed = $(echo $seeds | awk '{ print $1 }')"
 echo "last_seed = $(echo $seeds | awk '{ print $NF }')"
 
-# figure NAME FILE: the value of "NAME = value"
-figure() {
-  local value
-  value=$(awk -v key="$1" '$1 == key && $2 == "=" { print $3 }' "$2")
-  [ -n "$value" ] || fail "no $1 in $2"
-  echo "$value"
-}
-
 if [ "$SIGNOFF_CORNER" = ss ]; then
   # ring tuning as in the loop bench: the band nearest 7 GHz at VMID, then two points in it
-  tuning() {
-    local name=$1 bands=$2 vctrls=$3 td=$4 tstop=$5
-    sed -e "s/@BANDS@/$bands/" -e "s/@VCTRLS@/$vctrls/" -e "s/@TD@/$td/" -e "s/@TSTOP@/$tstop/" \
-      "$root/benches/ring_tuning.sp" | deck "$name" "ring tuning: bands $bands, VCTRL $vctrls" "$SIGNOFF_NETLIST"
-    start "$name"
-    finish "$name"
-    grep '^tuning ' "$name.log" > "$name.txt" || true
-    local expected=$(( $(wc -w <<< "$bands") * $(wc -w <<< "$vctrls") ))
-    [ "$(wc -l < "$name.txt")" -eq "$expected" ] || fail "$name gave $(wc -l < "$name.txt") of $expected points"
-    awk '$4 !~ /^[0-9.]+[eE][+-]?[0-9]+$/ || $4 <= 0 { exit 1 }' "$name.txt" || fail "$name has a point with no frequency"
-  }
-  frequency_of_band() {
-    [ -s "band$1.txt" ] || tuning "band$1" "$1" "$vmid" 1n 4.5n
-    frequency=$(awk '{ print $4 }' "band$1.txt")
-  }
-  low=0
-  high=15
-  while [ $low -lt $high ]; do
-    middle=$(( (low + high + 1) / 2 ))
-    frequency_of_band $middle
-    if awk -v f="$frequency" 'BEGIN { exit !(f <= 7e9) }'; then low=$middle; else high=$(( middle - 1 )); fi
-  done
-  band=$low
-  if [ $band -lt 15 ]; then
-    frequency_of_band $band
-    below=$frequency
-    frequency_of_band $(( band + 1 ))
-    band=$(awk -v below="$below" -v above="$frequency" -v b=$band 'BEGIN { print (7e9 - below <= above - 7e9) ? b : b + 1 }')
-  fi
+  band_nearest 7e9
   # The gain comes from a second short run 20 mV towards 7 GHz. Both points carry the same early
   # drift of the bank nodes, which the slope cancels, and the lock VCTRL is only needed to a few mV.
   frequency_of_band "$band"
@@ -197,8 +115,7 @@ if [ "$SIGNOFF_CORNER" = ss ]; then
     -e "s/@B0@/$(( band & 1 ))/" -e "s/@B1@/$(( (band >> 1) & 1 ))/" -e "s/@B2@/$(( (band >> 2) & 1 ))/" \
     -e "s/@B3@/$(( (band >> 3) & 1 ))/" "$root/benches/decks/pdcp_spur.sp" \
     | deck spur "reference spur, seed $worst, band $band, code $code" "$netlist"
-  start spur
-  finish spur
+  run spur
   check_waves spur.txt
   "$measure" spur --wave spur.txt --vctrl 'v(vctrl)' --fref 250e6 --kvco "$kvco" --from "$from" --cycles 3 \
     > spur_figures.txt 2> spur_figures.err || { cat spur_figures.err >&2; fail "the spur measurement failed"; }

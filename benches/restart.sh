@@ -2,11 +2,10 @@
 # Detector restart: the first window after PD_EN rises, with REF ahead of CK_i and behind it
 set -euo pipefail
 
-fail() { echo "restart: $*" >&2; exit 1; }
+bench=restart
+source "$(dirname "${BASH_SOURCE[0]}")/ngspice.sh"
 
-for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_TEMP; do
-  [ -n "${!name:-}" ] || fail "$name is not set; run this bench through signoff"
-done
+require SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_TEMP
 root=$(pwd)
 measure="$root/build/cmake/tools/measure/pll_measure"
 [ -x "$measure" ] || fail "$measure is missing; run make first"
@@ -17,25 +16,13 @@ cd "$SIGNOFF_DIR"
 # detector.
 declare -A first_cki=([ref_first]=9.1n [cki_first]=8.7n)
 
-cpu_total=0
 waves=""
 for order in ref_first cki_first; do
-  {
-    echo "* detector restart, $order, at $SIGNOFF_CORNER, $SIGNOFF_TEMP C"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    sed -e "s/@CKI@/${first_cki[$order]}/g" -e "s/@OUT@/restart_$order.txt/" "$root/benches/decks/restart_pdcp.sp"
-    echo ".end"
-  } > "restart_$order.sp"
-  status=0
   rm -f "restart_$order.txt"
-  { TIMEFORMAT='%U %S'; time ngspice -b "restart_$order.sp" > "restart_$order.log" 2>&1 ; } 2> "restart_$order.cpu" || status=$?
-  if [ $status -ne 0 ] || grep -qiE "aborted|timestep too small|unable to open|simulation interrupted|^error" "restart_$order.log" \
-    || [ ! -s "restart_$order.txt" ]; then
-    tail -n 20 "restart_$order.log" >&2
-    fail "ngspice failed on restart_$order.sp (exit $status); see $SIGNOFF_DIR/restart_$order.log"
-  fi
-  cpu_total=$(awk -v total="$cpu_total" '{ print total + $1 + $2 }' "restart_$order.cpu")
+  sed -e "s/@CKI@/${first_cki[$order]}/g" -e "s/@OUT@/restart_$order.txt/" "$root/benches/decks/restart_pdcp.sp" \
+    | deck "restart_$order" "detector restart, $order"
+  run "restart_$order"
+  check_waves "restart_$order.txt"
   waves="$waves restart_$order.txt"
 done
 

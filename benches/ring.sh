@@ -2,57 +2,19 @@
 # Ring bench: tuning curves of every band with the ring's real load, and the FD step a pulse
 set -euo pipefail
 
-fail() { echo "ring: $*" >&2; exit 1; }
+bench=ring
+source "$(dirname "${BASH_SOURCE[0]}")/ngspice.sh"
 
-for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CFACTOR SIGNOFF_CORNER SIGNOFF_TEMP; do
-  [ -n "${!name:-}" ] || fail "$name is not set; run this bench through signoff"
-done
+require SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_RFACTOR SIGNOFF_CFACTOR SIGNOFF_CORNER SIGNOFF_TEMP
 root=$(pwd)
 measure="$root/build/cmake/tools/measure/pll_measure"
 [ -x "$measure" ] || fail "$measure is missing; run make first"
 cd "$SIGNOFF_DIR"
+slots=${RING_JOBS:-3}
 
 # filter capacitors as the netlist has them
-read -r c_main c_shunt < <(awk -v f="$SIGNOFF_CFACTOR" 'tolower($1) == ".subckt" && tolower($2) == "pll_filter" {
-  for (i = 3; i <= NF; i++) if (split($i, kv, "=") == 2 && kv[2] ~ /p$/) value[kv[1]] = substr(kv[2], 1, length(kv[2]) - 1) * 1e-12 * f
-}
-END { if (("c" in value) && ("c1" in value)) print value["c"], value["c1"] }' "$SIGNOFF_NETLIST")
-[ -n "${c_shunt:-}" ] || fail "cannot read c and c1 of pll_filter from $SIGNOFF_NETLIST"
-
-# ngspice in batch mode, at most $slots at once; start DECK runs one, which leaves DECK.log,
-# DECK.cpu and DECK.status, and finish DECK... checks them and adds their CPU seconds
-slots=${RING_JOBS:-3}
-cpu_total=0
-run_ngspice() {
-  local status=0 TIMEFORMAT='%U %S'
-  { time ngspice -b "$1.sp" > "$1.log" 2>&1 ; } 2> "$1.cpu" || status=$?
-  echo "$status" > "$1.status"
-}
-start() {
-  while [ "$(jobs -rp | wc -l)" -ge "$slots" ]; do wait -n || true; done
-  run_ngspice "$1" &
-}
-finish() {
-  wait
-  local name
-  for name in "$@"; do
-    [ -s "$name.status" ] || fail "$name never ran"
-    if [ "$(cat "$name.status")" != 0 ] || grep -qiE "aborted|timestep too small|unable to open|simulation interrupted|^error" "$name.log"; then
-      tail -n 20 "$name.log" >&2
-      fail "ngspice failed on $name (exit $(cat "$name.status")); see $SIGNOFF_DIR/$name.log"
-    fi
-    cpu_total=$(awk -v total="$cpu_total" '{ print total + $1 + $2 }' "$name.cpu")
-  done
-}
-deck() {
-  {
-    echo "* $2 at $SIGNOFF_CORNER, $SIGNOFF_TEMP C"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    cat
-    echo ".end"
-  } > "$1.sp"
-}
+filter=$(filter_values)
+read -r _ c_main c_shunt <<< "$filter"
 
 # control window: VMID +- 0.125 V, the pump's saturated range
 vmid=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", vdd / 2 }')
@@ -100,15 +62,8 @@ awk '!/^#/ && $1 == band && $3 <= last { exit 1 } !/^#/ { band = $1; last = $3 }
   || fail "a band's frequency does not rise with VCTRL; see ring_curves.txt"
 
 # FD pulse charge on a known beat
-{
-  echo "* fd beat at $SIGNOFF_CORNER, $SIGNOFF_TEMP C"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  cat "$root/benches/decks/fd_beat.sp"
-  echo ".end"
-} > fd_beat.sp
-start fd_beat
-finish fd_beat
+deck fd_beat "fd beat" < "$root/benches/decks/fd_beat.sp"
+run fd_beat
 read -r fd_from fd_to < <(awk '$1 == "fd_window" { print $2, $3 }' fd_beat.log)
 [ -n "${fd_to:-}" ] || fail "the fd run printed no window; see fd_beat.log"
 "$measure" fd --wave fd_beat.txt --current 'i(vvint)' --from "$fd_from" --to "$fd_to" --sign -1 > fd.txt \
