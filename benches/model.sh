@@ -23,7 +23,7 @@ done
 # the same rows on every mismatch seed; the worst of nominal and seeds stands for each row
 bash "$root/benches/model_seeds.sh" params.txt model.txt > seeds.txt \
   || fail "the mismatch seeds failed; see $SIGNOFF_DIR/seed_runs"
-grep -vE '^(bw_min_(mhz|n)|bw_max_(mhz|n)|pm_min_(deg|n)|coldlock_(us|n)) = ' model.txt
+grep -vE '^(bw_min_(mhz|n)|bw_max_(mhz|n)|pm_min_(deg|n)|coldlock_(us|n|unlocked)) = ' model.txt
 cat seeds.txt
 
 awk -v char="$(awk '$1 == "char_cpu_s" { print $3 }' char.txt)" -v seeds="$(awk '$1 == "seeds_cpu_s" { print $3 }' seeds.txt)" \

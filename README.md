@@ -117,9 +117,12 @@ Over the seeds the pump current at code 16 has a sigma of 9.5 to 15.9 %, the FD 
 1 % and 6 mV, so bandwidth_low is missed on the worst seed and listed in `signoff/pending`. The
 tt, 0 C and ss, 105 C figures come from runs whose seed decks were 10 ps and 5 ps of step apart
 from the committed ones, and the tt, 0 C run judged only the seeds. The ss, 0 C column comes from
-a run before the characterisation was shortened. In the closing CI run of this stop's code, the
-loop model of seed 1 at ss, 0 C did not lock at all, so the model bench stops there and its rows
-at ss, 0 C are listed in `signoff/pending`; the other conditions gave the figures above.
+a run before the characterisation was shortened. At ss, 0 C the loop model of seed 1 does not
+lock at N = 24 within its 40 us run. The bench goes on and prints a `no lock:` line with the seed
+and N, and the cold-lock row takes the run's length (39.997 us) as a lower bound, so it fails
+there. The other rows of a `signoff sim` model run at ss, 0 C were bandwidth_low 3.76 MHz
+(seed 9), bandwidth_high 10.20 MHz (seed 15), phase_margin 65.21 deg (seed 15) and
+bandwidth_low_nominal 6.92 MHz (model).
 
 The detector-and-pump bench (`benches/pdcp.sh`) runs pll_qpdcp, pll_filter and pll_bias, with
 pll_fdcp disabled and the stopped ring on VCTRL, with REF, CK_i and CK_q through 200 ohm and
