@@ -47,7 +47,7 @@ set noaskquit
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option noinit
+option noinit klu
 run
 echo fd_window $&fd_from $&fd_to
 wrdata fd_beat.txt v(REF) v(EN) i(Vvint) v(SI) v(SQ)

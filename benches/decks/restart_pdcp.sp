@@ -41,10 +41,11 @@ set noaskquit
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option noinit
+option noinit klu
 op
 let vmid_value = v(vmid)
 alter vvctrl dc = $&vmid_value
-tran 1p 12.5n 0 1p
+* A 5 ps step limit moves the first UP pulse by 0.5 ps against 1 ps (ff, 0 C) at a quarter of the CPU.
+tran 1p 12.5n 0 5p
 wrdata @OUT@ v(en) v(xqpdcp.up) v(xqpdcp.dn) v(ref) v(cki) v(ckq)
 .endc
