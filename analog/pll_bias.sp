@@ -1,26 +1,80 @@
-* pll_bias: weak-inversion beta multiplier, pump bias sinks and the VMID buffer
+* pll_bias: weak-inversion beta multiplier, pump bias sources and the VMID buffer
 .subckt pll_bias VDD VSS PDN IB_CP IB_FD VMID
 
 * beta multiplier core
-Np1a ng pg p1 VDD pmos_lvt l=20n nfin=8 ; two in series: 10 uA at 0.32 V source-gate (pmos_lvt two-in-series table at tt), halves the DIBL error between branches
-Np1b p1 pg VDD VDD pmos_lvt l=20n nfin=8 ; upper half
-Np2a pg pg p2 VDD pmos_lvt l=20n nfin=8 ; matches Np1a
-Np2b p2 pg VDD VDD pmos_lvt l=20n nfin=8 ; matches Np1b
-Nn1 ng ng VSS VSS nmos_lvt l=20n nfin=24 ; 24 fins: 0.44 uA a fin, gm/ID 31.5 (weak inversion), from the nmos_lvt table at tt
-Nn2 pg ng nr VSS nmos_lvt l=20n nf=8 nfin=24 ; K = 8 copies of Nn1
+* The pMOS devices are long stacks in moderate inversion and the nMOS pair is wide, so the
+* current holds to about 2 % under mismatch. Every pMOS copy below is the same stack.
+Np1_1 ng pg p1_1 VDD pmos_lvt l=20n nfin=16 ; 16 fins, 12 in series: 10 uA, 3.8 uA a fin in the two-in-series pmos_lvt row (gm/ID 9.5 at tt)
+Np1_2 p1_1 pg p1_2 VDD pmos_lvt l=20n nfin=16 ; as above
+Np1_3 p1_2 pg p1_3 VDD pmos_lvt l=20n nfin=16 ; as above
+Np1_4 p1_3 pg p1_4 VDD pmos_lvt l=20n nfin=16 ; as above
+Np1_5 p1_4 pg p1_5 VDD pmos_lvt l=20n nfin=16 ; as above
+Np1_6 p1_5 pg p1_6 VDD pmos_lvt l=20n nfin=16 ; as above
+Np1_7 p1_6 pg p1_7 VDD pmos_lvt l=20n nfin=16 ; as above
+Np1_8 p1_7 pg p1_8 VDD pmos_lvt l=20n nfin=16 ; as above
+Np1_9 p1_8 pg p1_9 VDD pmos_lvt l=20n nfin=16 ; as above
+Np1_10 p1_9 pg p1_10 VDD pmos_lvt l=20n nfin=16 ; as above
+Np1_11 p1_10 pg p1_11 VDD pmos_lvt l=20n nfin=16 ; as above
+Np1_12 p1_11 pg VDD VDD pmos_lvt l=20n nfin=16 ; as above
+Np2_1 pg pg p2_1 VDD pmos_lvt l=20n nfin=16 ; matches Np1
+Np2_2 p2_1 pg p2_2 VDD pmos_lvt l=20n nfin=16 ; as above
+Np2_3 p2_2 pg p2_3 VDD pmos_lvt l=20n nfin=16 ; as above
+Np2_4 p2_3 pg p2_4 VDD pmos_lvt l=20n nfin=16 ; as above
+Np2_5 p2_4 pg p2_5 VDD pmos_lvt l=20n nfin=16 ; as above
+Np2_6 p2_5 pg p2_6 VDD pmos_lvt l=20n nfin=16 ; as above
+Np2_7 p2_6 pg p2_7 VDD pmos_lvt l=20n nfin=16 ; as above
+Np2_8 p2_7 pg p2_8 VDD pmos_lvt l=20n nfin=16 ; as above
+Np2_9 p2_8 pg p2_9 VDD pmos_lvt l=20n nfin=16 ; as above
+Np2_10 p2_9 pg p2_10 VDD pmos_lvt l=20n nfin=16 ; as above
+Np2_11 p2_10 pg p2_11 VDD pmos_lvt l=20n nfin=16 ; as above
+Np2_12 p2_11 pg VDD VDD pmos_lvt l=20n nfin=16 ; as above
+Nn1 ng ng nn1 VSS nmos_lvt l=20n nf=4 nfin=24 ; 96 fins, two in series: 0.1 uA a fin, gm/ID 36 (weak inversion) in the two-in-series nmos_lvt row at tt
+Nn1b nn1 ng VSS VSS nmos_lvt l=20n nf=4 nfin=24 ; as above
+Nn2 pg ng nn2 VSS nmos_lvt l=20n nf=32 nfin=24 ; K = 8 copies of Nn1
+Nn2b nn2 ng nr VSS nmos_lvt l=20n nf=32 nfin=24 ; as above
 Rb nr VSS {6.7k*rfactor}
 
-* copy into a stacked diode
-Np3a nd pg p3 VDD pmos_lvt l=20n nfin=8 ; matches Np1a, 10 uA
-Np3b p3 pg VDD VDD pmos_lvt l=20n nfin=8 ; matches Np1b
+* copy into a stacked diode for the VMID amplifier and the start-up
+Np3_1 nd pg p3_1 VDD pmos_lvt l=20n nfin=16 ; matches Np1, 10 uA
+Np3_2 p3_1 pg p3_2 VDD pmos_lvt l=20n nfin=16 ; as above
+Np3_3 p3_2 pg p3_3 VDD pmos_lvt l=20n nfin=16 ; as above
+Np3_4 p3_3 pg p3_4 VDD pmos_lvt l=20n nfin=16 ; as above
+Np3_5 p3_4 pg p3_5 VDD pmos_lvt l=20n nfin=16 ; as above
+Np3_6 p3_5 pg p3_6 VDD pmos_lvt l=20n nfin=16 ; as above
+Np3_7 p3_6 pg p3_7 VDD pmos_lvt l=20n nfin=16 ; as above
+Np3_8 p3_7 pg p3_8 VDD pmos_lvt l=20n nfin=16 ; as above
+Np3_9 p3_8 pg p3_9 VDD pmos_lvt l=20n nfin=16 ; as above
+Np3_10 p3_9 pg p3_10 VDD pmos_lvt l=20n nfin=16 ; as above
+Np3_11 p3_10 pg p3_11 VDD pmos_lvt l=20n nfin=16 ; as above
+Np3_12 p3_11 pg VDD VDD pmos_lvt l=20n nfin=16 ; as above
 Nd1 nd nd nds VSS nmos_lvt l=20n nfin=4 ; two in series against DIBL, 10 uA in moderate inversion at nd 0.34 V, from the nmos_lvt two-in-series table at tt
 Nd2 nds nd VSS VSS nmos_lvt l=20n nfin=4 ; lower half of the stack
 
-* pump bias sinks
-Ncp1 IB_CP nd ncp VSS nmos_lvt l=20n nfin=4 ; copy of the diode stack, 10 uA
-Ncp2 ncp nd VSS VSS nmos_lvt l=20n nfin=4 ; lower half
-Nfd1 IB_FD nd nfd VSS nmos_lvt l=20n nfin=4 ; copy of the diode stack, 10 uA
-Nfd2 nfd nd VSS VSS nmos_lvt l=20n nfin=4 ; lower half
+* pump bias sources, each into the diode at its pump's IB
+Ncp1 IB_CP pg cp1 VDD pmos_lvt l=20n nfin=16 ; matches Np1, 10 uA
+Ncp2 cp1 pg cp2 VDD pmos_lvt l=20n nfin=16 ; as above
+Ncp3 cp2 pg cp3 VDD pmos_lvt l=20n nfin=16 ; as above
+Ncp4 cp3 pg cp4 VDD pmos_lvt l=20n nfin=16 ; as above
+Ncp5 cp4 pg cp5 VDD pmos_lvt l=20n nfin=16 ; as above
+Ncp6 cp5 pg cp6 VDD pmos_lvt l=20n nfin=16 ; as above
+Ncp7 cp6 pg cp7 VDD pmos_lvt l=20n nfin=16 ; as above
+Ncp8 cp7 pg cp8 VDD pmos_lvt l=20n nfin=16 ; as above
+Ncp9 cp8 pg cp9 VDD pmos_lvt l=20n nfin=16 ; as above
+Ncp10 cp9 pg cp10 VDD pmos_lvt l=20n nfin=16 ; as above
+Ncp11 cp10 pg cp11 VDD pmos_lvt l=20n nfin=16 ; as above
+Ncp12 cp11 pg VDD VDD pmos_lvt l=20n nfin=16 ; as above
+Nfd1 IB_FD pg fd1 VDD pmos_lvt l=20n nfin=16 ; matches Np1, 10 uA
+Nfd2 fd1 pg fd2 VDD pmos_lvt l=20n nfin=16 ; as above
+Nfd3 fd2 pg fd3 VDD pmos_lvt l=20n nfin=16 ; as above
+Nfd4 fd3 pg fd4 VDD pmos_lvt l=20n nfin=16 ; as above
+Nfd5 fd4 pg fd5 VDD pmos_lvt l=20n nfin=16 ; as above
+Nfd6 fd5 pg fd6 VDD pmos_lvt l=20n nfin=16 ; as above
+Nfd7 fd6 pg fd7 VDD pmos_lvt l=20n nfin=16 ; as above
+Nfd8 fd7 pg fd8 VDD pmos_lvt l=20n nfin=16 ; as above
+Nfd9 fd8 pg fd9 VDD pmos_lvt l=20n nfin=16 ; as above
+Nfd10 fd9 pg fd10 VDD pmos_lvt l=20n nfin=16 ; as above
+Nfd11 fd10 pg fd11 VDD pmos_lvt l=20n nfin=16 ; as above
+Nfd12 fd11 pg VDD VDD pmos_lvt l=20n nfin=16 ; as above
 
 * start-up
 Nsp1 sa PDN VDD VDD pmos_rvt l=20n nfin=1 ; cuts the sense path in power-down
@@ -45,13 +99,26 @@ Nvb vb pdnb VSS VSS nmos_lvt l=20n nfin=1 ; 0.35 uA, its drop is under 1 mV
 * VMID error amplifier
 Nta tail nd ts VSS nmos_lvt l=20n nfin=1 ; quarter of the diode stack, 2.5 uA
 Ntb ts nd VSS VSS nmos_lvt l=20n nfin=1 ; lower half
-Nia oa vref tail VSS nmos_slvt l=20n nfin=2 ; slvt keeps the tail in saturation at VMID 0.33 V
-Nib x VMID tail VSS nmos_slvt l=20n nfin=2 ; matches Nia
-Nla oa oa VDD VDD pmos_lvt l=20n nfin=1 ; mirror load, 1.25 uA
-Nlb x oa VDD VDD pmos_lvt l=20n nfin=1 ; mirror load, drives x up when VMID is low
+Nia oa vref tail VSS nmos_slvt l=20n nf=8 nfin=16 ; 128 fins: 10 nA a fin, gm/ID 37 in the nmos_slvt table at tt, 1.3 mV of offset a side
+Nib x VMID tail VSS nmos_slvt l=20n nf=8 nfin=16 ; matches Nia
+Nla oa oa la VDD pmos_lvt l=20n nf=8 nfin=16 ; 128 fins, two in series: mirror load, 1.25 uA in weak inversion, 0.9 mV a side
+Nla2 la oa VDD VDD pmos_lvt l=20n nf=8 nfin=16 ; as above
+Nlb x oa lb VDD pmos_lvt l=20n nf=8 nfin=16 ; matches Nla, drives x up when VMID is low
+Nlb2 lb oa VDD VDD pmos_lvt l=20n nf=8 nfin=16 ; as above
 
 * class-AB output
-Nst gn pg VDD VDD pmos_lvt l=20n nfin=1 ; about 2.7 uA (pmos_lvt table at tt), single so that gn can reach within 0.1 V of VDD
+Nst1 gn pg st_1 VDD pmos_lvt l=20n nfin=4 ; 4 fins, 12 in series: a quarter of Np1, 2.5 uA
+Nst2 st_1 pg st_2 VDD pmos_lvt l=20n nfin=4 ; as above
+Nst3 st_2 pg st_3 VDD pmos_lvt l=20n nfin=4 ; as above
+Nst4 st_3 pg st_4 VDD pmos_lvt l=20n nfin=4 ; as above
+Nst5 st_4 pg st_5 VDD pmos_lvt l=20n nfin=4 ; as above
+Nst6 st_5 pg st_6 VDD pmos_lvt l=20n nfin=4 ; as above
+Nst7 st_6 pg st_7 VDD pmos_lvt l=20n nfin=4 ; as above
+Nst8 st_7 pg st_8 VDD pmos_lvt l=20n nfin=4 ; as above
+Nst9 st_8 pg st_9 VDD pmos_lvt l=20n nfin=4 ; as above
+Nst10 st_9 pg st_10 VDD pmos_lvt l=20n nfin=4 ; as above
+Nst11 st_10 pg st_11 VDD pmos_lvt l=20n nfin=4 ; as above
+Nst12 st_11 pg VDD VDD pmos_lvt l=20n nfin=4 ; as above
 Ndn gn gn x VSS nmos_slvt l=20n nfin=4 ; level shift up, weak inversion at 2.5 uA
 Ndp gp gp x VDD pmos_slvt l=20n nfin=4 ; level shift down, weak inversion at 2.5 uA
 Nsb1 gp nd nsb VSS nmos_lvt l=20n nfin=1 ; quarter of the diode stack, 2.5 uA
@@ -61,7 +128,18 @@ Nop VSS gp VMID VDD pmos_slvt l=20n nfin=24 ; 6 x Ndp
 
 * slew boost
 Nup_sense bp x VMID VSS nmos_slvt l=20n nfin=2 ; slvt: takes over from Non once x runs 0.1 V above VMID
-Nup_load bp pg VDD VDD pmos_lvt l=20n nfin=1 ; about 2.7 uA (pmos_lvt table at tt), holds the boost off at rest
+Nup_load1 bp pg ul1 VDD pmos_lvt l=20n nfin=4 ; as Nst, 2.5 uA, holds the boost off at rest
+Nup_load2 ul1 pg ul2 VDD pmos_lvt l=20n nfin=4 ; as above
+Nup_load3 ul2 pg ul3 VDD pmos_lvt l=20n nfin=4 ; as above
+Nup_load4 ul3 pg ul4 VDD pmos_lvt l=20n nfin=4 ; as above
+Nup_load5 ul4 pg ul5 VDD pmos_lvt l=20n nfin=4 ; as above
+Nup_load6 ul5 pg ul6 VDD pmos_lvt l=20n nfin=4 ; as above
+Nup_load7 ul6 pg ul7 VDD pmos_lvt l=20n nfin=4 ; as above
+Nup_load8 ul7 pg ul8 VDD pmos_lvt l=20n nfin=4 ; as above
+Nup_load9 ul8 pg ul9 VDD pmos_lvt l=20n nfin=4 ; as above
+Nup_load10 ul9 pg ul10 VDD pmos_lvt l=20n nfin=4 ; as above
+Nup_load11 ul10 pg ul11 VDD pmos_lvt l=20n nfin=4 ; as above
+Nup_load12 ul11 pg VDD VDD pmos_lvt l=20n nfin=4 ; as above
 Nboost_up VMID bp VDD VDD pmos_lvt l=20n nf=4 nfin=16 ; 64 fins: about 1.2 mA at full drive, from the pmos_lvt table at ss
 Ndn_sense bn x VMID VDD pmos_slvt l=20n nfin=2 ; slvt: takes over from Nop once x runs 0.1 V below VMID
 Ndn_load bn nd VSS VSS nmos_lvt l=20n nfin=1 ; about 5.2 uA (nmos_lvt table at tt), holds the boost off at rest
@@ -79,13 +157,8 @@ Npd_bn bn PDN VSS VSS nmos_lvt l=20n nfin=1 ; turns Nboost_dn off
 Cw_ng ng VSS {cwire}
 Cw_pg pg VSS {cwire}
 Cw_nr nr VSS {cwire}
-Cw_p1 p1 VSS {cwire}
-Cw_p2 p2 VSS {cwire}
-Cw_p3 p3 VSS {cwire}
 Cw_nd nd VSS {cwire}
 Cw_nds nds VSS {cwire}
-Cw_ncp ncp VSS {cwire}
-Cw_nfd nfd VSS {cwire}
 Cw_sa sa VSS {cwire}
 Cw_sb sb VSS {cwire}
 Cw_st st VSS {cwire}
@@ -101,4 +174,85 @@ Cw_gp gp VSS {cwire}
 Cw_nsb nsb VSS {cwire}
 Cw_bp bp VSS {cwire}
 Cw_bn bn VSS {cwire}
+Cw_p1_1 p1_1 VSS {cwire}
+Cw_p1_2 p1_2 VSS {cwire}
+Cw_p1_3 p1_3 VSS {cwire}
+Cw_p1_4 p1_4 VSS {cwire}
+Cw_p1_5 p1_5 VSS {cwire}
+Cw_p1_6 p1_6 VSS {cwire}
+Cw_p1_7 p1_7 VSS {cwire}
+Cw_p1_8 p1_8 VSS {cwire}
+Cw_p1_9 p1_9 VSS {cwire}
+Cw_p1_10 p1_10 VSS {cwire}
+Cw_p1_11 p1_11 VSS {cwire}
+Cw_p2_1 p2_1 VSS {cwire}
+Cw_p2_2 p2_2 VSS {cwire}
+Cw_p2_3 p2_3 VSS {cwire}
+Cw_p2_4 p2_4 VSS {cwire}
+Cw_p2_5 p2_5 VSS {cwire}
+Cw_p2_6 p2_6 VSS {cwire}
+Cw_p2_7 p2_7 VSS {cwire}
+Cw_p2_8 p2_8 VSS {cwire}
+Cw_p2_9 p2_9 VSS {cwire}
+Cw_p2_10 p2_10 VSS {cwire}
+Cw_p2_11 p2_11 VSS {cwire}
+Cw_nn1 nn1 VSS {cwire}
+Cw_nn2 nn2 VSS {cwire}
+Cw_p3_1 p3_1 VSS {cwire}
+Cw_p3_2 p3_2 VSS {cwire}
+Cw_p3_3 p3_3 VSS {cwire}
+Cw_p3_4 p3_4 VSS {cwire}
+Cw_p3_5 p3_5 VSS {cwire}
+Cw_p3_6 p3_6 VSS {cwire}
+Cw_p3_7 p3_7 VSS {cwire}
+Cw_p3_8 p3_8 VSS {cwire}
+Cw_p3_9 p3_9 VSS {cwire}
+Cw_p3_10 p3_10 VSS {cwire}
+Cw_p3_11 p3_11 VSS {cwire}
+Cw_cp1 cp1 VSS {cwire}
+Cw_cp2 cp2 VSS {cwire}
+Cw_cp3 cp3 VSS {cwire}
+Cw_cp4 cp4 VSS {cwire}
+Cw_cp5 cp5 VSS {cwire}
+Cw_cp6 cp6 VSS {cwire}
+Cw_cp7 cp7 VSS {cwire}
+Cw_cp8 cp8 VSS {cwire}
+Cw_cp9 cp9 VSS {cwire}
+Cw_cp10 cp10 VSS {cwire}
+Cw_cp11 cp11 VSS {cwire}
+Cw_fd1 fd1 VSS {cwire}
+Cw_fd2 fd2 VSS {cwire}
+Cw_fd3 fd3 VSS {cwire}
+Cw_fd4 fd4 VSS {cwire}
+Cw_fd5 fd5 VSS {cwire}
+Cw_fd6 fd6 VSS {cwire}
+Cw_fd7 fd7 VSS {cwire}
+Cw_fd8 fd8 VSS {cwire}
+Cw_fd9 fd9 VSS {cwire}
+Cw_fd10 fd10 VSS {cwire}
+Cw_fd11 fd11 VSS {cwire}
+Cw_la la VSS {cwire}
+Cw_lb lb VSS {cwire}
+Cw_st_1 st_1 VSS {cwire}
+Cw_st_2 st_2 VSS {cwire}
+Cw_st_3 st_3 VSS {cwire}
+Cw_st_4 st_4 VSS {cwire}
+Cw_st_5 st_5 VSS {cwire}
+Cw_st_6 st_6 VSS {cwire}
+Cw_st_7 st_7 VSS {cwire}
+Cw_st_8 st_8 VSS {cwire}
+Cw_st_9 st_9 VSS {cwire}
+Cw_st_10 st_10 VSS {cwire}
+Cw_st_11 st_11 VSS {cwire}
+Cw_ul1 ul1 VSS {cwire}
+Cw_ul2 ul2 VSS {cwire}
+Cw_ul3 ul3 VSS {cwire}
+Cw_ul4 ul4 VSS {cwire}
+Cw_ul5 ul5 VSS {cwire}
+Cw_ul6 ul6 VSS {cwire}
+Cw_ul7 ul7 VSS {cwire}
+Cw_ul8 ul8 VSS {cwire}
+Cw_ul9 ul9 VSS {cwire}
+Cw_ul10 ul10 VSS {cwire}
+Cw_ul11 ul11 VSS {cwire}
 .ends pll_bias

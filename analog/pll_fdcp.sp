@@ -85,15 +85,52 @@ Nhs4n hnext busy VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum
 Xsqp VDD VSS hnext ck ckb sqp sqpb pll_fdcp_dff
 
 * pump bias
-Nbias IB IB VDD VDD pmos_lvt l=20n nfin=4 ; 4 fins: 2.5 uA a fin, gm/ID 16 in the pmos_lvt table at tt, so the sources stay saturated at 0.15 V
-Nbcopy bn IB VDD VDD pmos_lvt l=20n nfin=4 ; 4 fins: copies 10 uA into the nMOS diode
-Nbdiode bn bn VSS VSS nmos_lvt l=20n nfin=4 ; 4 fins: 2.5 uA a fin, gm/ID 20, from the nmos_lvt table at tt
+* IB arrives as a current from the bias into an nMOS diode, which the DN source copies
+* directly and the UP source through one pMOS diode.
+Nbias1 IB IB bi1 VSS nmos_lvt l=20n nfin=8 ; 8 fins, eight in series: 10 uA, 5 uA a fin in the two-in-series nmos_lvt row (gm/ID 9.7 at tt)
+Nbias2 bi1 IB bi2 VSS nmos_lvt l=20n nfin=8 ; as above
+Nbias3 bi2 IB bi3 VSS nmos_lvt l=20n nfin=8 ; as above
+Nbias4 bi3 IB bi4 VSS nmos_lvt l=20n nfin=8 ; as above
+Nbias5 bi4 IB bi5 VSS nmos_lvt l=20n nfin=8 ; as above
+Nbias6 bi5 IB bi6 VSS nmos_lvt l=20n nfin=8 ; as above
+Nbias7 bi6 IB bi7 VSS nmos_lvt l=20n nfin=8 ; as above
+Nbias8 bi7 IB VSS VSS nmos_lvt l=20n nfin=8 ; as above
+Nbcopy1 bp IB bc1 VSS nmos_lvt l=20n nfin=8 ; matches Nbias, 10 uA into the pMOS diode
+Nbcopy2 bc1 IB bc2 VSS nmos_lvt l=20n nfin=8 ; as above
+Nbcopy3 bc2 IB bc3 VSS nmos_lvt l=20n nfin=8 ; as above
+Nbcopy4 bc3 IB bc4 VSS nmos_lvt l=20n nfin=8 ; as above
+Nbcopy5 bc4 IB bc5 VSS nmos_lvt l=20n nfin=8 ; as above
+Nbcopy6 bc5 IB bc6 VSS nmos_lvt l=20n nfin=8 ; as above
+Nbcopy7 bc6 IB bc7 VSS nmos_lvt l=20n nfin=8 ; as above
+Nbcopy8 bc7 IB VSS VSS nmos_lvt l=20n nfin=8 ; as above
+Nbdiode1 bp bp bd1 VDD pmos_lvt l=20n nfin=8 ; 8 fins, eight in series: 10 uA, 5 uA a fin in the two-in-series pmos_lvt row (gm/ID 7.8 at tt)
+Nbdiode2 bd1 bp bd2 VDD pmos_lvt l=20n nfin=8 ; as above
+Nbdiode3 bd2 bp bd3 VDD pmos_lvt l=20n nfin=8 ; as above
+Nbdiode4 bd3 bp bd4 VDD pmos_lvt l=20n nfin=8 ; as above
+Nbdiode5 bd4 bp bd5 VDD pmos_lvt l=20n nfin=8 ; as above
+Nbdiode6 bd5 bp bd6 VDD pmos_lvt l=20n nfin=8 ; as above
+Nbdiode7 bd6 bp bd7 VDD pmos_lvt l=20n nfin=8 ; as above
+Nbdiode8 bd7 bp VDD VDD pmos_lvt l=20n nfin=8 ; as above
 
 * pump
-Nupsrc upd IB VDD VDD pmos_lvt l=20n nfin=4 nf=12 ; 48 fins: 114 uA at VINT = 0.35 V tt, 0.45 pC in one REF period (one finger more than DN for its lower VSD)
+Nupsrc1 upd bp us1 VDD pmos_lvt l=20n nf=12 nfin=8 ; 96 fins, eight in series: 12 x the diode, about 114 uA at VINT = 0.35 V tt (one finger more than DN for its lower VSD)
+Nupsrc2 us1 bp us2 VDD pmos_lvt l=20n nf=12 nfin=8 ; as above
+Nupsrc3 us2 bp us3 VDD pmos_lvt l=20n nf=12 nfin=8 ; as above
+Nupsrc4 us3 bp us4 VDD pmos_lvt l=20n nf=12 nfin=8 ; as above
+Nupsrc5 us4 bp us5 VDD pmos_lvt l=20n nf=12 nfin=8 ; as above
+Nupsrc6 us5 bp us6 VDD pmos_lvt l=20n nf=12 nfin=8 ; as above
+Nupsrc7 us6 bp us7 VDD pmos_lvt l=20n nf=12 nfin=8 ; as above
+Nupsrc8 us7 bp VDD VDD pmos_lvt l=20n nf=12 nfin=8 ; as above
 Nupsw VINT slowb upd VDD pmos_rvt l=20n nfin=4 nf=6 ; 24 fins rvt: 0.11 V drop at 114 uA tt, a sixth of the lvt leakage into VINT at 105 C (pmos tables at ss)
 Ndnsw VINT dn dnd VSS nmos_rvt l=20n nfin=4 nf=6 ; 24 fins rvt: as the UP switch
-Ndnsrc dnd bn VSS VSS nmos_lvt l=20n nfin=4 nf=11 ; 44 fins: 11 x the diode, 114 uA at VINT = 0.35 V tt
+Ndnsrc1 dnd IB ds1 VSS nmos_lvt l=20n nf=11 nfin=8 ; 88 fins, eight in series: 11 x the diode, about 114 uA at VINT = 0.35 V tt
+Ndnsrc2 ds1 IB ds2 VSS nmos_lvt l=20n nf=11 nfin=8 ; as above
+Ndnsrc3 ds2 IB ds3 VSS nmos_lvt l=20n nf=11 nfin=8 ; as above
+Ndnsrc4 ds3 IB ds4 VSS nmos_lvt l=20n nf=11 nfin=8 ; as above
+Ndnsrc5 ds4 IB ds5 VSS nmos_lvt l=20n nf=11 nfin=8 ; as above
+Ndnsrc6 ds5 IB ds6 VSS nmos_lvt l=20n nf=11 nfin=8 ; as above
+Ndnsrc7 ds6 IB ds7 VSS nmos_lvt l=20n nf=11 nfin=8 ; as above
+Ndnsrc8 ds7 IB VSS VSS nmos_lvt l=20n nf=11 nfin=8 ; as above
 
 Cw_ckb ckb VSS {cwire}
 Cw_ck ck VSS {cwire}
@@ -121,7 +158,42 @@ Cw_hs3 hs3 VSS {cwire}
 Cw_hnext hnext VSS {cwire}
 Cw_sqp sqp VSS {cwire}
 Cw_sqpb sqpb VSS {cwire}
-Cw_bn bn VSS {cwire}
+Cw_bp bp VSS {cwire}
+Cw_bi1 bi1 VSS {cwire}
+Cw_bi2 bi2 VSS {cwire}
+Cw_bi3 bi3 VSS {cwire}
+Cw_bi4 bi4 VSS {cwire}
+Cw_bi5 bi5 VSS {cwire}
+Cw_bi6 bi6 VSS {cwire}
+Cw_bi7 bi7 VSS {cwire}
+Cw_bc1 bc1 VSS {cwire}
+Cw_bc2 bc2 VSS {cwire}
+Cw_bc3 bc3 VSS {cwire}
+Cw_bc4 bc4 VSS {cwire}
+Cw_bc5 bc5 VSS {cwire}
+Cw_bc6 bc6 VSS {cwire}
+Cw_bc7 bc7 VSS {cwire}
+Cw_bd1 bd1 VSS {cwire}
+Cw_bd2 bd2 VSS {cwire}
+Cw_bd3 bd3 VSS {cwire}
+Cw_bd4 bd4 VSS {cwire}
+Cw_bd5 bd5 VSS {cwire}
+Cw_bd6 bd6 VSS {cwire}
+Cw_bd7 bd7 VSS {cwire}
+Cw_us1 us1 VSS {cwire}
+Cw_us2 us2 VSS {cwire}
+Cw_us3 us3 VSS {cwire}
+Cw_us4 us4 VSS {cwire}
+Cw_us5 us5 VSS {cwire}
+Cw_us6 us6 VSS {cwire}
+Cw_us7 us7 VSS {cwire}
+Cw_ds1 ds1 VSS {cwire}
+Cw_ds2 ds2 VSS {cwire}
+Cw_ds3 ds3 VSS {cwire}
+Cw_ds4 ds4 VSS {cwire}
+Cw_ds5 ds5 VSS {cwire}
+Cw_ds6 ds6 VSS {cwire}
+Cw_ds7 ds7 VSS {cwire}
 Cw_upd upd VSS {cwire}
 Cw_dnd dnd VSS {cwire}
 .ends pll_fdcp
