@@ -268,7 +268,8 @@ Nav2 av VCTRL tail VSS nmos_slvt l=20n nf=4 nfin=16 ; lower half of Nav
 * The capacitor goes across the replica DN stack, not from NB to VSS. The loop bandwidth is
 * then the amplifier's gm over it and no longer follows the replica's gain, which falls
 * fourfold or more at ss and at the window edges.
-Cmiller NB X {30f*cfactor} ; 30 fF: 46 uS / 30 fF is 1.5 Grad/s at tt, and 20 fF still settles without ringing at ff
+Cmiller NB mz {120f*cfactor} ; 120 fF: the 16-high DN gates load NB with about 0.1 pF, and the second pole gm2 x Cmiller / (C_NB x C_X + Cmiller x (C_NB + C_X)) must sit well above gm1 / Cmiller
+Rzero mz X {5k*rfactor} ; 5 kohm: above 1/gm of the replica DN stack (3.7 kohm at tt), so the zero moves into the left half-plane
 
 * UP and DN sources
 Nsu1 sup PG su1 VDD pmos_lvt l=20n nf=8 nfin=16 ; 128 fins, sixteen in series: 70 uA, 4.4 uA a fin in the two-in-series pmos_lvt row (gm/ID 8.6 at tt)
@@ -308,24 +309,39 @@ Nsd16 sd15 NB VSS VSS nmos_lvt l=20n nf=5 nfin=16 ; as above
 * (its on level is VCP or VCN, not the rail), so sup and sdn stay put and the stack
 * is two devices deep, which leaves headroom for the window at 0.665 V.
 Nsupon VCTRL gupon sup VDD pmos_lvt l=20n nf=2 nfin=24 ; 48 fins: 1.5 uA a fin at 70 uA, gm/ID about 20 (pmos_lvt table at tt), wide because its threshold offset against the replica's moves sup
-Nsupoff VSS gupoff sup VDD pmos_lvt l=20n nf=2 nfin=24 ; 48 fins: the same as the output side so sup does not move
+Nsupoff DUMP gupoff sup VDD pmos_lvt l=20n nf=2 nfin=24 ; 48 fins: the same as the output side so sup does not move
 Nsdnon VCTRL gdnon sdn VSS nmos_lvt l=20n nf=2 nfin=24 ; 48 fins: 1.5 uA a fin at 70 uA, gm/ID about 22 (nmos_lvt table at tt), wide for the same reason as Nsupon
-Nsdnoff VDD gdnoff sdn VSS nmos_lvt l=20n nf=2 nfin=24 ; 48 fins: the same as the output side so sdn does not move
+Nsdnoff DUMP gdnoff sdn VSS nmos_lvt l=20n nf=2 nfin=24 ; 48 fins: the same as the output side so sdn does not move
+
+* dump level
+* The off sides drain into DUMP, which a follower holds at VCTRL. With the rails as the dump,
+* sup and sdn moved by 10 to 90 mV at every steering edge (most at the window ends at ss),
+* and their charge went into VCTRL as a lock offset. Outside the windows both sides dump
+* at once, so the follower supplies only their difference and the capacitor takes the pulses.
+Ndt DUMP_T IB dt1 VSS nmos_lvt l=20n nfin=4 ; 4 fins, two in series: about 16 uA at the IB diode's gate voltage
+Ndt2 dt1 IB VSS VSS nmos_lvt l=20n nfin=4 ; as above
+Ndi dm VCTRL DUMP_T VSS nmos_slvt l=20n nfin=16 ; 16 fins: weak inversion like the servo pair, a few mV of offset is harmless here
+Ndo DUMP DUMP DUMP_T VSS nmos_slvt l=20n nfin=16 ; as above
+Ndld dm dm dl1 VDD pmos_lvt l=20n nfin=8 ; 8 fins, two in series: mirror load
+Ndld2 dl1 dm VDD VDD pmos_lvt l=20n nfin=8 ; as above
+Ndlo DUMP dm dl2 VDD pmos_lvt l=20n nfin=8 ; as Ndld
+Ndlo2 dl2 dm VDD VDD pmos_lvt l=20n nfin=8 ; as above
+Cdump DUMP VSS {2p*cfactor}
 
 * UP's off side is driven from up inverted again rather than from upb. Both pairs then
 * overlap at turn-on and leave a gap at turn-off, where the source node's charge goes to
 * the dump, instead of UP alone dumping it into VCTRL at turn-on.
-Nulp upl up VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins: drives one driver
-Nuln upl up VSS VSS nmos_lvt l=20n nfin=2 ; as above
+Nulp upl up VDD VDD pmos_lvt l=20n nfin=4 ; 4 fins: drives one driver
+Nuln upl up VSS VSS nmos_lvt l=20n nfin=4 ; as above
 
 * steering drivers, swinging between a rail and a cascode level
 Ngupp gupon up VDD VDD pmos_lvt l=20n nfin=4 ; 4 fins: 48-fin gate in about 10 ps
-Ngupn gupon up VCP VSS nmos_lvt l=20n nfin=4 ; 4 fins: as above
+Ngupn gupon up VCP VSS nmos_lvt l=20n nfin=8 ; 8 fins: its pull to VCP has less drive than the pull-up, and the two gates must cross near the middle
 Ngufp gupoff upl VDD VDD pmos_lvt l=20n nfin=4 ; 4 fins: as above
-Ngufn gupoff upl VCP VSS nmos_lvt l=20n nfin=4 ; 4 fins: as above
-Ngdnp gdnon dnb VCN VDD pmos_lvt l=20n nfin=8 ; 8 fins: DN's turn-on is its slow edge, and 8 fins bring the DN window to the UP window's length at tt
+Ngufn gupoff upl VCP VSS nmos_lvt l=20n nfin=8 ; as Ngupn
+Ngdnp gdnon dnb VCN VDD pmos_lvt l=20n nfin=16 ; 16 fins: the pull to VCN has little drive, and the two DN gates must cross near the middle
 Ngdnn gdnon dnb VSS VSS nmos_lvt l=20n nfin=4 ; 4 fins: 48-fin gate in about 10 ps
-Ngdfp gdnoff dn VCN VDD pmos_lvt l=20n nfin=4 ; 4 fins: as above
+Ngdfp gdnoff dn VCN VDD pmos_lvt l=20n nfin=16 ; as Ngdnp
 Ngdfn gdnoff dn VSS VSS nmos_lvt l=20n nfin=4 ; 4 fins: as above
 
 Cw_d1 d1 VSS {cwire}
@@ -352,9 +368,16 @@ Cw_sur sur VSS {cwire}
 Cw_X X VSS {cwire}
 Cw_sdr sdr VSS {cwire}
 Cw_NB NB VSS {cwire}
+Cw_mz mz VSS {cwire}
 Cw_tail tail VSS {cwire}
 Cw_ad ad VSS {cwire}
 Cw_sup sup VSS {cwire}
+Cw_DUMP DUMP VSS {cwire}
+Cw_DUMP_T DUMP_T VSS {cwire}
+Cw_dt1 dt1 VSS {cwire}
+Cw_dm dm VSS {cwire}
+Cw_dl1 dl1 VSS {cwire}
+Cw_dl2 dl2 VSS {cwire}
 Cw_sdn sdn VSS {cwire}
 Cw_gupon gupon VSS {cwire}
 Cw_gupoff gupoff VSS {cwire}
