@@ -116,6 +116,34 @@ low enough (its tail sits about 0.1 V under VCTRL), which left a nominal skew of
 the 51.9 ps. A servo whose output swings below its input pair, a loop run that saves the pump's
 inner nodes, and a bias start that is checked at ss, 0 C come first in the next attempt.
 
+**Replica servo ringing after the resizing (pll_qpdcp).** The sixteen-high DN sources and their
+replica put about 0.1 pF of gate on NB. That pulled the servo's second pole, gm2 x Cm / (C_NB x
+C_X + Cm x (C_NB + C_X)) for the replica's gm2, down to about 1.2 Grad/s, under the 1.5 Grad/s
+that the amplifier's gm sets with 30 fF. In a 100 ns loop deck at tt with fixed logic codes and
+FD_EN high (schematic, not kept), X swung +-5 mV about VCTRL and NB +-2.5 mV with a 2 ns period
+for the whole run. With VCTRL held, X still rang from -6.9 to +3.9 mV after each reset edge. The
+Miller capacitor is now 120 fF with 5 kohm in series, which puts the zero in the left half-plane.
+X then settles to within 0.4 mV after the reset edge, and the same loop deck shows no ringing.
+We first lengthened the servo's pair and loads to four in series for more gain. The 128-fin
+loads then put the mirror pole near the crossover, and in the loop deck X oscillated at +-43 mV,
+so that change was taken back.
+
+**Source nodes moving at every steering edge (pll_qpdcp).** The off sides of the steering pairs
+drained into VSS and VDD, so sup and sdn sat at different levels in the dump and in the output.
+At the top of the window at ss, sup sat at 0.39 V in the dump and had to climb above VCTRL
+(0.4575 V) whenever UP turned on. The charge on those nodes set the nominal lock point at
+-25.4 ps at the top and +24.2 ps at the bottom of the window (`signoff sim` pdcp at ss,
+schematic), which had been put down to the servo's range. The servo's own error there was 3.6 mV
+(operating point, X against VCTRL), and the four-in-series servo of the note above, with 2.1 mV
+there, left the skew at the top at -21.4 ps against -21 ps. The off sides now drain into DUMP,
+which a five-transistor follower holds at VCTRL with 2 pF. In the same bench the nominal lock point is 2.8, 5.7 and -3.1 ps at the bottom, middle
+and top. At the steering edges the DN off gate also fell about 10 ps before the on gate rose, so
+sdn dipped by 70 mV and kicked NB by 14 mV. The pull-ups to VCN and the pull-downs to VCP, which
+have the least drive, are now wider so that the gates of each pair cross near the middle. In a
+three-cycle deck at tt with VCTRL held (schematic, not kept), the slope of a cycle's net charge
+against the REF offset is now 67 to 72 uA over +-10 ps, against 43 to 87 uA before, when the
+lowest slope sat right at the lock point.
+
 ## Oscillator and output buffer
 
 **Stacked inverters too slow (pll_ring).** With two 20 nm devices in series the bare ring ran at
