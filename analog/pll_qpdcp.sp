@@ -322,16 +322,16 @@ Ndt DUMP_T IB dt1 VSS nmos_lvt l=20n nfin=4 ; 4 fins, two in series: about 16 uA
 Ndt2 dt1 IB VSS VSS nmos_lvt l=20n nfin=4 ; as above
 Ndi dm VCTRL DUMP_T VSS nmos_slvt l=20n nfin=16 ; 16 fins: weak inversion like the servo pair, a few mV of offset is harmless here
 Ndo DUMP DUMP DUMP_T VSS nmos_slvt l=20n nfin=16 ; as above
-Ndld dm dm dl1 VDD pmos_lvt l=20n nfin=8 ; 8 fins, two in series: mirror load
+Ndld dm dm dl1 VDD pmos_lvt l=20n nfin=8 ; 8 fins, two in series: mirror load, 8 uA a side leaves it 0.2 V under VDD at tt
 Ndld2 dl1 dm VDD VDD pmos_lvt l=20n nfin=8 ; as above
 Ndlo DUMP dm dl2 VDD pmos_lvt l=20n nfin=8 ; as Ndld
 Ndlo2 dl2 dm VDD VDD pmos_lvt l=20n nfin=8 ; as above
-Cdump DUMP VSS {2p*cfactor}
+Cdump DUMP VSS {2p*cfactor} ; 2 pF: a 20 ps net pulse of 70 uA moves DUMP by 0.7 mV
 
 * UP's off side is driven from up inverted again rather than from upb. Both pairs then
 * overlap at turn-on and leave a gap at turn-off, where the source node's charge goes to
 * the dump, instead of UP alone dumping it into VCTRL at turn-on.
-Nulp upl up VDD VDD pmos_lvt l=20n nfin=4 ; 4 fins: drives one driver
+Nulp upl up VDD VDD pmos_lvt l=20n nfin=4 ; 4 fins: drives the 12 fins of the off-side driver
 Nuln upl up VSS VSS nmos_lvt l=20n nfin=4 ; as above
 
 * steering drivers, swinging between a rail and a cascode level

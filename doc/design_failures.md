@@ -129,20 +129,31 @@ loads then put the mirror pole near the crossover, and in the loop deck X oscill
 so that change was taken back.
 
 **Source nodes moving at every steering edge (pll_qpdcp).** The off sides of the steering pairs
-drained into VSS and VDD, so sup and sdn sat at different levels in the dump and in the output.
-At the top of the window at ss, sup sat at 0.39 V in the dump and had to climb above VCTRL
-(0.4575 V) whenever UP turned on. The charge on those nodes set the nominal lock point at
--25.4 ps at the top and +24.2 ps at the bottom of the window (`signoff sim` pdcp at ss,
-schematic), which had been put down to the servo's range. The servo's own error there was 3.6 mV
-(operating point, X against VCTRL), and the four-in-series servo of the note above, with 2.1 mV
-there, left the skew at the top at -21.4 ps against -21 ps. The off sides now drain into DUMP,
-which a five-transistor follower holds at VCTRL with 2 pF. In the same bench the nominal lock point is 2.8, 5.7 and -3.1 ps at the bottom, middle
-and top. At the steering edges the DN off gate also fell about 10 ps before the on gate rose, so
-sdn dipped by 70 mV and kicked NB by 14 mV. The pull-ups to VCN and the pull-downs to VCP, which
-have the least drive, are now wider so that the gates of each pair cross near the middle. In a
-three-cycle deck at tt with VCTRL held (schematic, not kept), the slope of a cycle's net charge
-against the REF offset is now 67 to 72 uA over +-10 ps, against 43 to 87 uA before, when the
-lowest slope sat right at the lock point.
+drained into VSS and VDD, so sup and sdn sat at different levels in the dump and in the output. At
+the top of the window at ss, sup sat at 0.39 V in the dump and had to climb above VCTRL (0.4575 V)
+whenever UP turned on. The charge on those nodes set the nominal lock point at -25.4 ps at the top
+and +24.2 ps at the bottom of the window (`signoff sim` pdcp at ss, schematic), which had been put
+down to the servo's range. The servo's own error there was 3.6 mV (operating point, X against
+VCTRL), and the four-in-series servo of the note above, with 2.1 mV there, left the skew at the top
+at -21.4 ps against -21 ps. The off sides now drain into DUMP, which a five-transistor follower
+holds at VCTRL with 2 pF. In the same bench the nominal lock point is 2.8, 5.7 and -3.1 ps at the
+bottom, middle and top. At the steering edges the DN off gate also fell about 10 ps before the on
+gate rose, so sdn dipped by 70 mV and kicked NB by 14 mV. The pull-ups to VCN and the pull-downs to
+VCP, which have the least drive, are now wider so that the gates of each pair cross near the
+middle. In a three-cycle deck at tt with VCTRL held (schematic, not kept), the slope of a cycle's
+net charge against the REF offset is now 67 to 72 uA over +-10 ps, against 43 to 87 uA before, when
+the lowest slope sat right at the lock point.
+
+| seeds 1 to 20, `signoff sim` pdcp and restart (schematic) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| pdcp.spe_ps, worst seed | 25.8 ps (20) | 31.7 ps (20) | 21.1 ps (20) | 50 ps |
+| nominal lock point, bottom / middle / top | 3.4 / 5.0 / 3.0 ps | 2.8 / 5.7 / -3.1 ps | 1.3 / 2.7 / 2.6 ps | |
+| sigma(Idn/Iup) | 0.97 % | 0.98 % | 0.99 % | 1 % |
+| spur | | -49.5 dBc | | -32 dBc |
+| restart_up, 0 and 105 C | 1.115 ns | 1.119 ns | 1.113 ns | 1.2 ns |
+
+Since the two dumps now pass one current from VDD through DUMP to VSS, the pump's static supply
+current at tt fell from 222 to 165 uA (operating point, code 16, VCTRL at VMID).
 
 ## Oscillator and output buffer
 
@@ -434,6 +445,21 @@ spur run keeps the ring stopped too; at 28 periods a reference cycle it adds not
 **Mismatch decks aborted at 10 ps steps (model bench).** The short decks of the seed
 characterisation stopped with "Timestep too small" at 10 ps (the pump deck at tt, 0 C, the FD deck
 at ff, 0 C). They run at 5 ps.
+
+**Transistor step against the model after the resizing (loop bench).** The first resizing's
+whole-loop run at tt overshot 48.5 ps against the model's 20.0 ps, with a current of about 7 uA
+inferred from VINT and VCTRL 0.3 to 1.1 ns after each REF edge. We ran a 100 ns loop deck of
+our own on that circuit (tt, fixed logic codes, FD_EN high, schematic, not kept) that saves the
+pump's inner nodes and its current into VCTRL. There the slope of a cycle's charge against the
+offset was 72 uA and no 7 uA current appeared (0.5 uA at most), but the replica servo rang by
++-5 mV at X for the whole run (detector note on the servo's ringing). With the servo compensated
+and the off sides dumping at VCTRL, the `signoff sim` loop run at tt gave a peak of 22.7 ps
+against the model's 20.8 ps (model_peak 8.31 %) and settled in 10 cycles against 11
+(model_settle 10 %), with lock 10.7 ps, drift 0.94 ps and 0.821 mW. Which of the two changes
+brought the step back was not separated. The transistor deck took 2201 s of CPU (cpu_s 2382),
+so the loop's CPU time is still over its share (open). The pump's sources and replicas need
+their sixteen-high stacks for sigma(Idn/Iup), since a shorter stack of the same area runs at a
+higher gm/ID, and the other stacks are in the trim DAC, the bias and the FD pump.
 
 ## Logic and tables
 
