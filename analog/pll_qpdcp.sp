@@ -322,7 +322,7 @@ Ndt DUMP_T IB dt1 VSS nmos_lvt l=20n nfin=4 ; 4 fins, two in series: about 16 uA
 Ndt2 dt1 IB VSS VSS nmos_lvt l=20n nfin=4 ; as above
 Ndi dm VCTRL DUMP_T VSS nmos_slvt l=20n nfin=16 ; 16 fins: weak inversion like the servo pair, a few mV of offset is harmless here
 Ndo DUMP DUMP DUMP_T VSS nmos_slvt l=20n nfin=16 ; as above
-Ndld dm dm dl1 VDD pmos_lvt l=20n nfin=8 ; 8 fins, two in series: mirror load, 8 uA a side leaves it 0.2 V under VDD at tt
+Ndld dm dm dl1 VDD pmos_lvt l=20n nfin=8 ; 8 fins, two in series: mirror load, 8 uA a side, 0.31 V under VDD at tt
 Ndld2 dl1 dm VDD VDD pmos_lvt l=20n nfin=8 ; as above
 Ndlo DUMP dm dl2 VDD pmos_lvt l=20n nfin=8 ; as Ndld
 Ndlo2 dl2 dm VDD VDD pmos_lvt l=20n nfin=8 ; as above
