@@ -4,6 +4,9 @@
 * beta multiplier core
 * The pMOS devices are long stacks in moderate inversion and the nMOS pair is wide, so the
 * current holds to about 2 % under mismatch. Every pMOS copy below is the same stack.
+* The pg stacks hang from switched supplies. In power-down the headers open and pg goes to
+* VSS, so every stack conducts with no voltage across it instead of holding the supply across
+* twelve off devices, whose inner nodes the simulator cannot solve at ss, 0 C.
 Np1_1 ng pg p1_1 VDD pmos_lvt l=20n nfin=16 ; 16 fins, 12 in series: 10 uA, 3.8 uA a fin in the two-in-series pmos_lvt row (gm/ID 9.5 at tt)
 Np1_2 p1_1 pg p1_2 VDD pmos_lvt l=20n nfin=16 ; as above
 Np1_3 p1_2 pg p1_3 VDD pmos_lvt l=20n nfin=16 ; as above
@@ -15,7 +18,7 @@ Np1_8 p1_7 pg p1_8 VDD pmos_lvt l=20n nfin=16 ; as above
 Np1_9 p1_8 pg p1_9 VDD pmos_lvt l=20n nfin=16 ; as above
 Np1_10 p1_9 pg p1_10 VDD pmos_lvt l=20n nfin=16 ; as above
 Np1_11 p1_10 pg p1_11 VDD pmos_lvt l=20n nfin=16 ; as above
-Np1_12 p1_11 pg VDD VDD pmos_lvt l=20n nfin=16 ; as above
+Np1_12 p1_11 pg vsw VDD pmos_lvt l=20n nfin=16 ; as above
 Np2_1 pg pg p2_1 VDD pmos_lvt l=20n nfin=16 ; matches Np1
 Np2_2 p2_1 pg p2_2 VDD pmos_lvt l=20n nfin=16 ; as above
 Np2_3 p2_2 pg p2_3 VDD pmos_lvt l=20n nfin=16 ; as above
@@ -27,7 +30,7 @@ Np2_8 p2_7 pg p2_8 VDD pmos_lvt l=20n nfin=16 ; as above
 Np2_9 p2_8 pg p2_9 VDD pmos_lvt l=20n nfin=16 ; as above
 Np2_10 p2_9 pg p2_10 VDD pmos_lvt l=20n nfin=16 ; as above
 Np2_11 p2_10 pg p2_11 VDD pmos_lvt l=20n nfin=16 ; as above
-Np2_12 p2_11 pg VDD VDD pmos_lvt l=20n nfin=16 ; as above
+Np2_12 p2_11 pg vsw VDD pmos_lvt l=20n nfin=16 ; as above
 Nn1 ng ng nn1 VSS nmos_lvt l=20n nf=4 nfin=24 ; 96 fins, two in series: 0.1 uA a fin, gm/ID 36 (weak inversion) in the two-in-series nmos_lvt row at tt
 Nn1b nn1 ng VSS VSS nmos_lvt l=20n nf=4 nfin=24 ; as above
 Nn2 pg ng nn2 VSS nmos_lvt l=20n nf=32 nfin=24 ; K = 8 copies of Nn1
@@ -46,11 +49,13 @@ Np3_8 p3_7 pg p3_8 VDD pmos_lvt l=20n nfin=16 ; as above
 Np3_9 p3_8 pg p3_9 VDD pmos_lvt l=20n nfin=16 ; as above
 Np3_10 p3_9 pg p3_10 VDD pmos_lvt l=20n nfin=16 ; as above
 Np3_11 p3_10 pg p3_11 VDD pmos_lvt l=20n nfin=16 ; as above
-Np3_12 p3_11 pg VDD VDD pmos_lvt l=20n nfin=16 ; as above
+Np3_12 p3_11 pg vsw VDD pmos_lvt l=20n nfin=16 ; as above
 Nd1 nd nd nds VSS nmos_lvt l=20n nfin=4 ; two in series against DIBL, 10 uA in moderate inversion at nd 0.34 V, from the nmos_lvt two-in-series table at tt
 Nd2 nds nd VSS VSS nmos_lvt l=20n nfin=4 ; lower half of the stack
 
 * pump bias sources, each into the diode at its pump's IB
+* Each source has its own header, so that in power-down the keep-alive current below
+* cannot flow back through the conducting stack into the core.
 Ncp1 IB_CP pg cp1 VDD pmos_lvt l=20n nfin=16 ; matches Np1, 10 uA
 Ncp2 cp1 pg cp2 VDD pmos_lvt l=20n nfin=16 ; as above
 Ncp3 cp2 pg cp3 VDD pmos_lvt l=20n nfin=16 ; as above
@@ -62,7 +67,7 @@ Ncp8 cp7 pg cp8 VDD pmos_lvt l=20n nfin=16 ; as above
 Ncp9 cp8 pg cp9 VDD pmos_lvt l=20n nfin=16 ; as above
 Ncp10 cp9 pg cp10 VDD pmos_lvt l=20n nfin=16 ; as above
 Ncp11 cp10 pg cp11 VDD pmos_lvt l=20n nfin=16 ; as above
-Ncp12 cp11 pg VDD VDD pmos_lvt l=20n nfin=16 ; as above
+Ncp12 cp11 pg vsw_cp VDD pmos_lvt l=20n nfin=16 ; as above
 Nfd1 IB_FD pg fd1 VDD pmos_lvt l=20n nfin=16 ; matches Np1, 10 uA
 Nfd2 fd1 pg fd2 VDD pmos_lvt l=20n nfin=16 ; as above
 Nfd3 fd2 pg fd3 VDD pmos_lvt l=20n nfin=16 ; as above
@@ -74,22 +79,36 @@ Nfd8 fd7 pg fd8 VDD pmos_lvt l=20n nfin=16 ; as above
 Nfd9 fd8 pg fd9 VDD pmos_lvt l=20n nfin=16 ; as above
 Nfd10 fd9 pg fd10 VDD pmos_lvt l=20n nfin=16 ; as above
 Nfd11 fd10 pg fd11 VDD pmos_lvt l=20n nfin=16 ; as above
-Nfd12 fd11 pg VDD VDD pmos_lvt l=20n nfin=16 ; as above
+Nfd12 fd11 pg vsw_fd VDD pmos_lvt l=20n nfin=16 ; as above
 
 * start-up
 Nsp1 sa PDN VDD VDD pmos_rvt l=20n nfin=1 ; cuts the sense path in power-down
 Nsp2 sb nd sa VDD pmos_rvt l=20n nfin=1 ; weak pull-up, two in series to keep it under 1 uA once nd is up (0.9 uA in the pmos_rvt two-in-series table at tt)
 Nsp3 st nd sb VDD pmos_rvt l=20n nfin=1 ; lower half
 Nsn st nd VSS VSS nmos_slvt l=20n nfin=2 ; outpulls Nsp2 once nd passes 0.22 V, from the nmos_slvt and pmos_rvt two-in-series tables at tt
-Nsoff st PDN VSS VSS nmos_lvt l=20n nfin=1 ; holds st low in power-down
-Nsinj pg st ng VSS nmos_lvt l=20n nfin=2 ; pulls pg down and ng up while st is high
+Nsoff st PDN VSS VSS nmos_lvt l=20n nfin=2 ; holds st low in power-down
+Nsinj pg st VSS VSS nmos_lvt l=20n nfin=2 ; pulls pg down while st is high
+
+* switched supplies
+Nhd vsw PDN VDD VDD pmos_lvt l=20n nf=4 nfin=16 ; 64 fins for the 32.5 uA of Np1, Np2, Np3 and Nst: 0.5 uA a fin, 3 mV of drop at tt
+Nhd_cp vsw_cp PDN VDD VDD pmos_lvt l=20n nfin=20 ; 20 fins for 10 uA: 0.5 uA a fin as Nhd, so the copy sees the core's drop
+Nhd_fd vsw_fd PDN VDD VDD pmos_lvt l=20n nfin=20 ; as Nhd_cp
+
+* pump keep-alive
+* In power-down each pump's IB takes about 0.25 uA through a resistor, so every stack in the
+* pumps keeps a defined bias. At zero current they have no operating point that the
+* simulator can find, and the pumps wake from a few percent of their current.
+Nka_cp ka_cp pdnb VDD VDD pmos_rvt l=20n nfin=1 ; rvt: its leakage into IB_CP in operation stays under 0.1 % of IB
+Nka_fd ka_fd pdnb VDD VDD pmos_rvt l=20n nfin=1 ; as Nka_cp
+Rka_cp ka_cp IB_CP {2meg*rfactor}
+Rka_fd ka_fd IB_FD {2meg*rfactor}
 
 * power-down
 Npi pdnb PDN VDD VDD pmos_lvt l=20n nfin=1 ; logic inverter, no load
 Nni pdnb PDN VSS VSS nmos_lvt l=20n nfin=1 ; logic inverter, no load
-Npd_ng ng PDN VSS VSS nmos_lvt l=20n nfin=1 ; discharges ng
-Npd_pg pg pdnb VDD VDD pmos_lvt l=20n nfin=1 ; lifts pg
-Npd_nd nd PDN VSS VSS nmos_lvt l=20n nfin=1 ; discharges nd
+Npd_ng ng PDN VSS VSS nmos_lvt l=20n nfin=2 ; discharges ng
+Npd_pg pg PDN VSS VSS nmos_lvt l=20n nfin=2 ; discharges pg, so every pg stack conducts
+Npd_nd nd PDN VSS VSS nmos_lvt l=20n nfin=2 ; discharges nd
 
 * VMID reference
 Rt VDD vref {1meg*rfactor}
@@ -118,7 +137,7 @@ Nst8 st_7 pg st_8 VDD pmos_lvt l=20n nfin=4 ; as above
 Nst9 st_8 pg st_9 VDD pmos_lvt l=20n nfin=4 ; as above
 Nst10 st_9 pg st_10 VDD pmos_lvt l=20n nfin=4 ; as above
 Nst11 st_10 pg st_11 VDD pmos_lvt l=20n nfin=4 ; as above
-Nst12 st_11 pg VDD VDD pmos_lvt l=20n nfin=4 ; as above
+Nst12 st_11 pg vsw VDD pmos_lvt l=20n nfin=4 ; as above
 Ndn gn gn x VSS nmos_slvt l=20n nfin=4 ; level shift up, weak inversion at 2.5 uA
 Ndp gp gp x VDD pmos_slvt l=20n nfin=4 ; level shift down, weak inversion at 2.5 uA
 Nsb1 gp nd nsb VSS nmos_lvt l=20n nfin=1 ; quarter of the diode stack, 2.5 uA
@@ -147,11 +166,11 @@ Nboost_dn VMID bn VSS VSS nmos_lvt l=20n nf=4 nfin=16 ; 64 fins, as Nboost_up
 
 * output off in power-down
 * VMID is left floating here, so the preset switches see almost no drain-source voltage and the held filter voltage does not leak into a grounded VMID.
-Npd_gn gn PDN VSS VSS nmos_lvt l=20n nfin=1 ; turns Non off in power-down
-Npd_gp gp pdnb VDD VDD pmos_lvt l=20n nfin=1 ; turns Nop off in power-down
-Npd_x x PDN VSS VSS nmos_lvt l=20n nfin=1 ; keeps both boost senses off
-Npd_bp bp pdnb VDD VDD pmos_lvt l=20n nfin=1 ; turns Nboost_up off
-Npd_bn bn PDN VSS VSS nmos_lvt l=20n nfin=1 ; turns Nboost_dn off
+Npd_gn gn PDN VSS VSS nmos_lvt l=20n nfin=2 ; turns Non off in power-down
+Npd_gp gp pdnb VDD VDD pmos_lvt l=20n nfin=2 ; turns Nop off in power-down
+Npd_x x PDN VSS VSS nmos_lvt l=20n nfin=2 ; keeps both boost senses off
+Npd_bp bp pdnb VDD VDD pmos_lvt l=20n nfin=2 ; turns Nboost_up off
+Npd_bn bn PDN VSS VSS nmos_lvt l=20n nfin=2 ; turns Nboost_dn off
 
 * wire loads
 Cw_ng ng VSS {cwire}
@@ -174,6 +193,11 @@ Cw_gp gp VSS {cwire}
 Cw_nsb nsb VSS {cwire}
 Cw_bp bp VSS {cwire}
 Cw_bn bn VSS {cwire}
+Cw_vsw vsw VSS {cwire}
+Cw_vsw_cp vsw_cp VSS {cwire}
+Cw_vsw_fd vsw_fd VSS {cwire}
+Cw_ka_cp ka_cp VSS {cwire}
+Cw_ka_fd ka_fd VSS {cwire}
 Cw_p1_1 p1_1 VSS {cwire}
 Cw_p1_2 p1_2 VSS {cwire}
 Cw_p1_3 p1_3 VSS {cwire}
