@@ -192,6 +192,43 @@ leakage (28 nA with VMID at 0 V, 0.11 nA with VMID at 0.7 V, at ss 105 C). VMID 
 power-down so that the switch never sees 0 V on its far side. The band-search wait that depends
 on it is not built yet.
 
+**Bias start with the matched stacks (pll_bias, pll_qpdcp, pll_fdcp, fixed).** With the current
+paths resized for matching, the characterisation's bias-start deck stopped at ss, 0 C with
+"Timestep too small" on ng. Its transient operating point is the power-down state, and in that
+state no method of ngspice (gmin, source stepping, the transient operating point) found a
+solution, for three reasons found in scratch decks at ss, 0 C (schematic):
+
+- A stack of six or more off pMOS devices with the supply across it has inner nodes that only
+  leakage defines. Alone, six in series failed Newton and gmin stepping, and true gmin stepping
+  returned a node at -9 kV. Power-down held the supply across every twelve-high pg stack.
+- The pump has no operating point that the simulator finds at exactly zero IB, even with its
+  stacks cut to two high and PG, NB, VCP and VCN held by sources. At 0.1 uA it solves in under a second.
+- The start-up leg shorted pg to ng. With pg discharged in power-down (below), it fired after
+  PDN while the core was already starting from above (nd lags), and the step control gave up
+  at 1.035 ns at tt, 25 C.
+
+The pg stacks now hang from switched supplies (Nhd, Nhd_cp, Nhd_fd, 3 mV of drop at tt), and
+power-down opens them and discharges pg, so every stack conducts with no voltage across it. Each
+pump's IB takes about 0.25 uA through 2 Mohm in power-down, and the start-up leg pulls pg to VSS
+only. The deck then starts at every corner and temperature (scratch runs of the characterisation's
+own deck, schematic):
+
+| corner, temperature | IB from the ramp | IB after PDN | PDN release to within 5 % |
+|---|---|---|---|
+| ss, 0 C | 6.43 uA | 6.42 uA | 4.3 ns |
+| ss, 105 C | 8.69 uA | 8.68 uA | 3.3 ns |
+| tt, 0 C | 7.82 uA | 7.82 uA | 3.1 ns |
+| tt, 25 C | 8.53 uA | 8.53 uA | 2.9 ns |
+| tt, 105 C | 10.77 uA | 10.77 uA | 2.4 ns |
+| ff, 0 C | 9.89 uA | 9.89 uA | 2.1 ns |
+| ff, 105 C | 13.70 uA | 13.70 uA | 1.6 ns |
+
+The power-down switches were tried at 8 fins, which made the operating point solve faster but
+stopped the ramp at 63.5 ns at tt, 0 C and the release at ff, 0 C. At 2 fins every run above
+passes, so the start is still sensitive to the step control and the keep-alive and the discharged
+pg matter more than the switch size. Without the keep-alive the operating point fails again at
+ss, 0 C.
+
 ## Loop bench and measurement
 
 **Pump bias too slow from a zero start.** Started with every node at 0 V (uic), the pump's bias
