@@ -211,23 +211,38 @@ The pg stacks now hang from switched supplies (Nhd, Nhd_cp, Nhd_fd, 3 mV of drop
 power-down opens them and discharges pg, so every stack conducts with no voltage across it. Each
 pump's IB takes about 0.25 uA through 2 Mohm in power-down, and the start-up leg pulls pg to VSS
 only. The deck then starts at every corner and temperature (scratch runs of the characterisation's
-own deck, schematic):
+own deck on the committed bias, schematic):
 
 | corner, temperature | IB from the ramp | IB after PDN | PDN release to within 5 % |
 |---|---|---|---|
-| ss, 0 C | 6.43 uA | 6.42 uA | 4.3 ns |
-| ss, 105 C | 8.69 uA | 8.68 uA | 3.3 ns |
+| ss, 0 C | 6.43 uA | 6.43 uA | 4.3 ns |
+| ss, 105 C | 8.68 uA | 8.68 uA | 3.3 ns |
 | tt, 0 C | 7.82 uA | 7.82 uA | 3.1 ns |
 | tt, 25 C | 8.53 uA | 8.53 uA | 2.9 ns |
 | tt, 105 C | 10.77 uA | 10.77 uA | 2.4 ns |
 | ff, 0 C | 9.89 uA | 9.89 uA | 2.1 ns |
-| ff, 105 C | 13.70 uA | 13.70 uA | 1.6 ns |
+| ff, 105 C | 13.69 uA | 13.69 uA | 1.6 ns |
 
 The power-down switches were tried at 8 fins, which made the operating point solve faster but
 stopped the ramp at 63.5 ns at tt, 0 C and the release at ff, 0 C. At 2 fins every run above
 passes, so the start is still sensitive to the step control and the keep-alive and the discharged
 pg matter more than the switch size. Without the keep-alive the operating point fails again at
 ss, 0 C.
+
+**VMID spread from the gp sink (pll_bias, open).** The model bench's seeds gave sigma(VMID) of
+6.84 mV at ss, 0 C and 7.22 mV at ff, 0 C against the plan's 6 mV. We stepped the VT of each
+device group by 10 mV in an operating point at ss, 0 C (schematic) and scaled each step by its
+mismatch sigma. The 1-fin two-high Nsb, which sinks the 2.5 uA under gp, gave 7.1 mV of the
+8.4 mV total and the Nd diode that sets its gate 3.9 mV, because any difference between the Nst
+and Nsb currents flows into x and must be taken up by the VMID pair. The pair and its loads
+gave about 1 mV each. The same current difference also raises VMID systematically, by 8 mV at
+tt, 25 C and 29 mV at ff, 105 C, since Nst is a pMOS copy of pg and Nsb an nMOS copy of nd.
+With Nd as 16 fins eight high (the same W/L) and Nsb as 4 fins eight high, the estimate fell to
+3.0 mV, and the bias started at every corner and temperature. A `signoff sim` model run at ff,
+0 C gave sigma(VMID) 2.82 mV with every row met, but at ss, 0 C the seeds' pump deck found no
+operating point for seed 8 ("Timestep too small" on ng at its first point), so that change was
+taken back. A gp sink that copies Nst's own current, so that the two cannot differ, is the next
+thing to try.
 
 ## Loop bench and measurement
 
