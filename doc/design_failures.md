@@ -235,8 +235,8 @@ device group by 10 mV in an operating point at ss, 0 C (schematic) and scaled ea
 mismatch sigma. The 1-fin two-high Nsb, which sinks the 2.5 uA under gp, gave 7.1 mV of the
 8.4 mV total and the Nd diode that sets its gate 3.9 mV, because any difference between the Nst
 and Nsb currents flows into x and must be taken up by the VMID pair. The pair and its loads
-gave about 1 mV each. The same current difference also raises VMID systematically, by 8 mV at
-tt, 25 C and 29 mV at ff, 105 C, since Nst is a pMOS copy of pg and Nsb an nMOS copy of nd.
+gave about 1 mV each. In the bias-start deck VMID also sits 10 mV above VDD/2 at tt, 25 C and
+29 mV above it at ff, 105 C on nominal devices, a systematic offset whose cause was not looked at.
 With Nd as 16 fins eight high (the same W/L) and Nsb as 4 fins eight high, the estimate fell to
 3.0 mV, and the bias started at every corner and temperature. A `signoff sim` model run at ff,
 0 C gave sigma(VMID) 2.82 mV with every row met, but at ss, 0 C the seeds' pump deck found no
