@@ -192,7 +192,7 @@ leakage (28 nA with VMID at 0 V, 0.11 nA with VMID at 0.7 V, at ss 105 C). VMID 
 power-down so that the switch never sees 0 V on its far side. The band-search wait that depends
 on it is not built yet.
 
-**Bias start with the matched stacks (pll_bias, pll_qpdcp, pll_fdcp, fixed).** With the current
+**Bias start with the matched stacks (pll_bias, fixed).** With the current
 paths resized for matching, the characterisation's bias-start deck stopped at ss, 0 C with
 "Timestep too small" on ng. Its transient operating point is the power-down state, and in that
 state no method of ngspice (gmin, source stepping, the transient operating point) found a
@@ -202,7 +202,8 @@ solution, for three reasons found in scratch decks at ss, 0 C (schematic):
   leakage defines. Alone, six in series failed Newton and gmin stepping, and true gmin stepping
   returned a node at -9 kV. Power-down held the supply across every twelve-high pg stack.
 - The pump has no operating point that the simulator finds at exactly zero IB, even with its
-  stacks cut to two high and PG, NB, VCP and VCN held by sources. At 0.1 uA it solves in under a second.
+  stacks cut to two high and PG, NB, VCP and VCN held by sources. At 0.1 uA it solves in under
+  a second.
 - The start-up leg shorted pg to ng. With pg discharged in power-down (below), it fired after
   PDN while the core was already starting from above (nd lags), and the step control gave up
   at 1.035 ns at tt, 25 C.
