@@ -231,6 +231,59 @@ leakage (28 nA with VMID at 0 V, 0.11 nA with VMID at 0.7 V, at ss 105 C). VMID 
 power-down so that the switch never sees 0 V on its far side. The band-search wait that depends
 on it is not built yet.
 
+**Bias start with the matched stacks (pll_bias, fixed).** With the current
+paths resized for matching, the characterisation's bias-start deck stopped at ss, 0 C with
+"Timestep too small" on ng. Its transient operating point is the power-down state, and in that
+state no method of ngspice (gmin, source stepping, the transient operating point) found a
+solution, for three reasons found in scratch decks at ss, 0 C (schematic):
+
+- A stack of six or more off pMOS devices with the supply across it has inner nodes that only
+  leakage defines. Alone, six in series failed Newton and gmin stepping, and true gmin stepping
+  returned a node at -9 kV. Power-down held the supply across every twelve-high pg stack.
+- The pump has no operating point that the simulator finds at exactly zero IB, even with its
+  stacks cut to two high and PG, NB, VCP and VCN held by sources. At 0.1 uA it solves in under
+  a second.
+- The start-up leg shorted pg to ng. With pg discharged in power-down (below), it fired after
+  PDN while the core was already starting from above (nd lags), and the step control gave up
+  at 1.035 ns at tt, 25 C.
+
+The pg stacks now hang from switched supplies (Nhd, Nhd_cp, Nhd_fd, 3 mV of drop at tt), and
+power-down opens them and discharges pg, so every stack conducts with no voltage across it. Each
+pump's IB takes about 0.25 uA through 2 Mohm in power-down, and the start-up leg pulls pg to VSS
+only. The deck then starts at every corner and temperature (scratch runs of the characterisation's
+own deck on the committed bias, schematic):
+
+| corner, temperature | IB from the ramp | IB after PDN | PDN release to within 5 % |
+|---|---|---|---|
+| ss, 0 C | 6.43 uA | 6.43 uA | 4.3 ns |
+| ss, 105 C | 8.68 uA | 8.68 uA | 3.3 ns |
+| tt, 0 C | 7.82 uA | 7.82 uA | 3.1 ns |
+| tt, 25 C | 8.53 uA | 8.53 uA | 2.9 ns |
+| tt, 105 C | 10.77 uA | 10.77 uA | 2.4 ns |
+| ff, 0 C | 9.89 uA | 9.89 uA | 2.1 ns |
+| ff, 105 C | 13.69 uA | 13.69 uA | 1.6 ns |
+
+The power-down switches were tried at 8 fins, which made the operating point solve faster but
+stopped the ramp at 63.5 ns at tt, 0 C and the release at ff, 0 C. At 2 fins every run above
+passes, so the start is still sensitive to the step control and the keep-alive and the discharged
+pg matter more than the switch size. Without the keep-alive the operating point fails again at
+ss, 0 C.
+
+**VMID spread from the gp sink (pll_bias, open).** The model bench's seeds gave sigma(VMID) of
+6.84 mV at ss, 0 C and 7.22 mV at ff, 0 C against the plan's 6 mV. We stepped the VT of each
+device group by 10 mV in an operating point at ss, 0 C (schematic) and scaled each step by its
+mismatch sigma. The 1-fin two-high Nsb, which sinks the 2.5 uA under gp, gave 7.1 mV of the
+8.4 mV total and the Nd diode that sets its gate 3.9 mV, because any difference between the Nst
+and Nsb currents flows into x and must be taken up by the VMID pair. The pair and its loads
+gave about 1 mV each. In the bias-start deck VMID also sits 10 mV above VDD/2 at tt, 25 C and
+29 mV above it at ff, 105 C on nominal devices, a systematic offset whose cause was not looked at.
+With Nd as 16 fins eight high (the same W/L) and Nsb as 4 fins eight high, the estimate fell to
+3.0 mV, and the bias started at every corner and temperature. A `signoff sim` model run at ff,
+0 C gave sigma(VMID) 2.82 mV with every row met, but at ss, 0 C the seeds' pump deck found no
+operating point for seed 8 ("Timestep too small" on ng at its first point), so that change was
+taken back. A gp sink that copies Nst's own current, so that the two cannot differ, is the next
+thing to try.
+
 ## Loop bench and measurement
 
 **Pump bias too slow from a zero start.** Started with every node at 0 V (uic), the pump's bias
