@@ -116,6 +116,45 @@ low enough (its tail sits about 0.1 V under VCTRL), which left a nominal skew of
 the 51.9 ps. A servo whose output swings below its input pair, a loop run that saves the pump's
 inner nodes, and a bias start that is checked at ss, 0 C come first in the next attempt.
 
+**Replica servo ringing after the resizing (pll_qpdcp).** The sixteen-high DN sources and their
+replica put about 0.1 pF of gate on NB. That pulled the servo's second pole, gm2 x Cm / (C_NB x
+C_X + Cm x (C_NB + C_X)) for the replica's gm2, down to about 1.2 Grad/s, under the 1.5 Grad/s
+that the amplifier's gm sets with 30 fF. In a 100 ns loop deck at tt with fixed logic codes and
+FD_EN high (schematic, not kept), X swung +-5 mV about VCTRL and NB +-2.5 mV with a 2 ns period
+for the whole run. With VCTRL held, X still rang from -6.9 to +3.9 mV after each reset edge. The
+Miller capacitor is now 120 fF with 5 kohm in series, which puts the zero in the left half-plane.
+X then settles to within 0.4 mV after the reset edge, and the same loop deck shows no ringing.
+We first lengthened the servo's pair and loads to four in series for more gain. The 128-fin
+loads then put the mirror pole near the crossover, and in the loop deck X oscillated at +-43 mV,
+so that change was taken back.
+
+**Source nodes moving at every steering edge (pll_qpdcp).** The off sides of the steering pairs
+drained into VSS and VDD, so sup and sdn sat at different levels in the dump and in the output. At
+the top of the window at ss, sup sat at 0.39 V in the dump and had to climb above VCTRL (0.4575 V)
+whenever UP turned on. The charge on those nodes set the nominal lock point at -25.4 ps at the top
+and +24.2 ps at the bottom of the window (`signoff sim` pdcp at ss, schematic), which had been put
+down to the servo's range. The servo's own error there was 3.6 mV (operating point, X against
+VCTRL), and the four-in-series servo of the note above, with 2.1 mV there, left the skew at the top
+at -21.4 ps against -21 ps. The off sides now drain into DUMP, which a five-transistor follower
+holds at VCTRL with 2 pF. In the same bench the nominal lock point is 2.8, 5.7 and -3.1 ps at the
+bottom, middle and top. At the steering edges the DN off gate also fell about 10 ps before the on
+gate rose, so sdn dipped by 70 mV and kicked NB by 14 mV. The pull-ups to VCN and the pull-downs to
+VCP, which have the least drive, are now wider so that the gates of each pair cross near the
+middle. In a three-cycle deck at tt with VCTRL held (schematic, not kept), the slope of a cycle's
+net charge against the REF offset is now 67 to 72 uA over +-10 ps, against 43 to 87 uA before, when
+the lowest slope sat right at the lock point.
+
+| seeds 1 to 20, `signoff sim` pdcp and restart (schematic) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| pdcp.spe_ps, worst seed | 25.8 ps (20) | 31.7 ps (20) | 21.1 ps (20) | 50 ps |
+| nominal lock point, bottom / middle / top | 3.4 / 5.0 / 3.0 ps | 2.8 / 5.7 / -3.1 ps | 1.3 / 2.7 / 2.6 ps | |
+| sigma(Idn/Iup) | 0.97 % | 0.98 % | 0.99 % | 1 % |
+| spur | | -49.5 dBc | | -32 dBc |
+| restart_up, 0 and 105 C | 1.115 ns | 1.119 ns | 1.113 ns | 1.2 ns |
+
+Since the two dumps now pass one current from VDD through DUMP to VSS, the pump's static supply
+current at tt fell from 222 to 165 uA (operating point, code 16, VCTRL at VMID).
+
 ## Oscillator and output buffer
 
 **Stacked inverters too slow (pll_ring).** With two 20 nm devices in series the bare ring ran at
@@ -191,6 +230,59 @@ and the class-AB string runs out of headroom at 0.665 V. A larger switch trades 
 leakage (28 nA with VMID at 0 V, 0.11 nA with VMID at 0.7 V, at ss 105 C). VMID floats in
 power-down so that the switch never sees 0 V on its far side. The band-search wait that depends
 on it is not built yet.
+
+**Bias start with the matched stacks (pll_bias, fixed).** With the current
+paths resized for matching, the characterisation's bias-start deck stopped at ss, 0 C with
+"Timestep too small" on ng. Its transient operating point is the power-down state, and in that
+state no method of ngspice (gmin, source stepping, the transient operating point) found a
+solution, for three reasons found in scratch decks at ss, 0 C (schematic):
+
+- A stack of six or more off pMOS devices with the supply across it has inner nodes that only
+  leakage defines. Alone, six in series failed Newton and gmin stepping, and true gmin stepping
+  returned a node at -9 kV. Power-down held the supply across every twelve-high pg stack.
+- The pump has no operating point that the simulator finds at exactly zero IB, even with its
+  stacks cut to two high and PG, NB, VCP and VCN held by sources. At 0.1 uA it solves in under
+  a second.
+- The start-up leg shorted pg to ng. With pg discharged in power-down (below), it fired after
+  PDN while the core was already starting from above (nd lags), and the step control gave up
+  at 1.035 ns at tt, 25 C.
+
+The pg stacks now hang from switched supplies (Nhd, Nhd_cp, Nhd_fd, 3 mV of drop at tt), and
+power-down opens them and discharges pg, so every stack conducts with no voltage across it. Each
+pump's IB takes about 0.25 uA through 2 Mohm in power-down, and the start-up leg pulls pg to VSS
+only. The deck then starts at every corner and temperature (scratch runs of the characterisation's
+own deck on the committed bias, schematic):
+
+| corner, temperature | IB from the ramp | IB after PDN | PDN release to within 5 % |
+|---|---|---|---|
+| ss, 0 C | 6.43 uA | 6.43 uA | 4.3 ns |
+| ss, 105 C | 8.68 uA | 8.68 uA | 3.3 ns |
+| tt, 0 C | 7.82 uA | 7.82 uA | 3.1 ns |
+| tt, 25 C | 8.53 uA | 8.53 uA | 2.9 ns |
+| tt, 105 C | 10.77 uA | 10.77 uA | 2.4 ns |
+| ff, 0 C | 9.89 uA | 9.89 uA | 2.1 ns |
+| ff, 105 C | 13.69 uA | 13.69 uA | 1.6 ns |
+
+The power-down switches were tried at 8 fins, which made the operating point solve faster but
+stopped the ramp at 63.5 ns at tt, 0 C and the release at ff, 0 C. At 2 fins every run above
+passes, so the start is still sensitive to the step control and the keep-alive and the discharged
+pg matter more than the switch size. Without the keep-alive the operating point fails again at
+ss, 0 C.
+
+**VMID spread from the gp sink (pll_bias, open).** The model bench's seeds gave sigma(VMID) of
+6.84 mV at ss, 0 C and 7.22 mV at ff, 0 C against the plan's 6 mV. We stepped the VT of each
+device group by 10 mV in an operating point at ss, 0 C (schematic) and scaled each step by its
+mismatch sigma. The 1-fin two-high Nsb, which sinks the 2.5 uA under gp, gave 7.1 mV of the
+8.4 mV total and the Nd diode that sets its gate 3.9 mV, because any difference between the Nst
+and Nsb currents flows into x and must be taken up by the VMID pair. The pair and its loads
+gave about 1 mV each. In the bias-start deck VMID also sits 10 mV above VDD/2 at tt, 25 C and
+29 mV above it at ff, 105 C on nominal devices, a systematic offset whose cause was not looked at.
+With Nd as 16 fins eight high (the same W/L) and Nsb as 4 fins eight high, the estimate fell to
+3.0 mV, and the bias started at every corner and temperature. A `signoff sim` model run at ff,
+0 C gave sigma(VMID) 2.82 mV with every row met, but at ss, 0 C the seeds' pump deck found no
+operating point for seed 8 ("Timestep too small" on ng at its first point), so that change was
+taken back. A gp sink that copies Nst's own current, so that the two cannot differ, is the next
+thing to try.
 
 ## Loop bench and measurement
 
@@ -406,6 +498,21 @@ spur run keeps the ring stopped too; at 28 periods a reference cycle it adds not
 **Mismatch decks aborted at 10 ps steps (model bench).** The short decks of the seed
 characterisation stopped with "Timestep too small" at 10 ps (the pump deck at tt, 0 C, the FD deck
 at ff, 0 C). They run at 5 ps.
+
+**Transistor step against the model after the resizing (loop bench).** The first resizing's
+whole-loop run at tt overshot 48.5 ps against the model's 20.0 ps, with a current of about 7 uA
+inferred from VINT and VCTRL 0.3 to 1.1 ns after each REF edge. We ran a 100 ns loop deck of
+our own on that circuit (tt, fixed logic codes, FD_EN high, schematic, not kept) that saves the
+pump's inner nodes and its current into VCTRL. There the slope of a cycle's charge against the
+offset was 72 uA and no 7 uA current appeared (0.5 uA at most), but the replica servo rang by
++-5 mV at X for the whole run (detector note on the servo's ringing). With the servo compensated
+and the off sides dumping at VCTRL, the `signoff sim` loop run at tt gave a peak of 22.7 ps
+against the model's 20.8 ps (model_peak 8.31 %) and settled in 10 cycles against 11
+(model_settle 10 %), with lock 10.7 ps, drift 0.94 ps and 0.821 mW. Which of the two changes
+brought the step back was not separated. The transistor deck took 2201 s of CPU (cpu_s 2382),
+so the loop's CPU time is still over its share (open). The pump's sources and replicas need
+their sixteen-high stacks for sigma(Idn/Iup), since a shorter stack of the same area runs at a
+higher gm/ID, and the other stacks are in the trim DAC, the bias and the FD pump.
 
 ## Logic and tables
 
