@@ -41,8 +41,19 @@ for seed in 0 $seeds; do
       || { cat "mismatch_$seed.err" >&2; fail "cannot draw the mismatch of seed $seed"; }
   fi
 
+  # Seed 0 prints its operating points, which every later seed takes as nodesets. Without
+  # them each run starts with gmin stepping, which took most of the CPU time.
+  if [ "$seed" = 0 ]; then
+    nodeset=""
+    op='option noopiter\nop\nprint all > @OUT@_op.txt'
+  else
+    nodeset='.include @OUT@_nodeset.sp'
+    op=""
+  fi
+
   # FD pulse and VMID, then the pump at VCTRL = VMID
-  sed -e "s/@OUT@/fd_$seed/" "$root/benches/decks/seeds_fd.sp" | deck "fd_$seed" "FD pulse and VMID, seed $seed" "$netlist"
+  sed -e "s|@NODESET@|${nodeset//@OUT@/fd_0}|" -e "s|@OP@|${op//@OUT@/fd_0}|" -e "s/@OUT@/fd_$seed/" \
+    "$root/benches/decks/seeds_fd.sp" | deck "fd_$seed" "FD pulse and VMID, seed $seed" "$netlist"
   run "fd_$seed"
   "$measure" fd --wave "fd_$seed.txt" --current 'i(vvint)' --from 0.8e-9 --to 2.8e-9 --sign -1 > "fd_$seed.fig" \
     2> "fd_$seed.err" || { cat "fd_$seed.fig" "fd_$seed.err" >&2; fail "no single FD DN pulse at seed $seed"; }
@@ -50,9 +61,17 @@ for seed in 0 $seeds; do
   awk -v v="$vmid" -v vdd="$vdd" 'BEGIN { exit !(v > 0.25 * vdd && v < 0.75 * vdd) }' \
     || fail "VMID is '$vmid' at seed $seed; see $work/fd_$seed.txt"
 
-  sed -e "s/@OUT@/pump_$seed/" -e "s/@VDD@/$vdd/" -e "s/@VMID@/$vmid/" "$root/benches/decks/seeds_pump.sp" \
+  sed -e "s|@NODESET@|${nodeset//@OUT@/pump_0}|" -e "s|@OP@|${op//@OUT@/pump_0}|" -e "s/@OUT@/pump_$seed/" \
+    -e "s/@VDD@/$vdd/" -e "s/@VMID@/$vmid/" "$root/benches/decks/seeds_pump.sp" \
     | deck "pump_$seed" "detector and pump, seed $seed" "$netlist"
   run "pump_$seed"
+  if [ "$seed" = 0 ]; then
+    for name in fd_0 pump_0; do
+      awk '$2 == "=" && $1 !~ /#/ && $3 ~ /^-?[0-9.]+([eE][+-]?[0-9]+)?$/ { printf ".nodeset v(%s)=%s\n", $1, $3; n++ }
+        END { exit !(n > 100) }' "${name}_op.txt" > "${name}_nodeset.sp" 2> /dev/null \
+        || fail "no operating point of seed 0 in $work/${name}_op.txt"
+    done
+  fi
   line="$seed $vmid $(figure fd_charge_pc "fd_$seed.fig")"
   for code in $codes; do
     "$measure" char pump --wave "pump_${seed}_$code.txt" --vdd "$vdd" --ref 'v(ref)' --cki 'v(cki)' --ckq 'v(ckq)' \
