@@ -41,8 +41,7 @@ for seed in 0 $seeds; do
       || { cat "mismatch_$seed.err" >&2; fail "cannot draw the mismatch of seed $seed"; }
   fi
 
-  # Seed 0 prints its operating points, which every later seed takes as nodesets. Without
-  # them each run starts with gmin stepping, which took most of the CPU time.
+  # Seed 0 prints its operating points, which every later seed takes as nodesets
   if [ "$seed" = 0 ]; then
     nodeset=""
     op='option noopiter\nop\nprint all > @OUT@_op.txt'
@@ -61,12 +60,16 @@ for seed in 0 $seeds; do
   awk -v v="$vmid" -v vdd="$vdd" 'BEGIN { exit !(v > 0.25 * vdd && v < 0.75 * vdd) }' \
     || fail "VMID is '$vmid' at seed $seed; see $work/fd_$seed.txt"
 
-  sed -e "s|@NODESET@|${nodeset//@OUT@/pump_0}|" -e "s|@OP@|${op//@OUT@/pump_0}|" -e "s/@OUT@/pump_$seed/" \
-    -e "s/@VDD@/$vdd/" -e "s/@VMID@/$vmid/" "$root/benches/decks/seeds_pump.sp" \
-    | deck "pump_$seed" "detector and pump, seed $seed" "$netlist"
-  run "pump_$seed"
+  for code in $codes; do
+    name="pump_${seed}_$code"
+    sed -e "s|@NODESET@|${nodeset//@OUT@/pump_0_$code}|" -e "s|@OP@|${op//@OUT@/pump_0_$code}|" -e "s/@OUT@/$name/" \
+      -e "s/@T0@/$(( code & 1 ))/" -e "s/@T1@/$(( code >> 1 & 1 ))/" -e "s/@T2@/$(( code >> 2 & 1 ))/" \
+      -e "s/@T3@/$(( code >> 3 & 1 ))/" -e "s/@T4@/$(( code >> 4 & 1 ))/" -e "s/@VMID@/$vmid/" \
+      "$root/benches/decks/seeds_pump.sp" | deck "$name" "detector and pump at code $code, seed $seed" "$netlist"
+    run "$name"
+  done
   if [ "$seed" = 0 ]; then
-    for name in fd_0 pump_0; do
+    for name in fd_0 $(for code in $codes; do echo "pump_0_$code"; done); do
       awk '$2 == "=" && $1 !~ /#/ && $3 ~ /^-?[0-9.]+([eE][+-]?[0-9]+)?$/ { printf ".nodeset v(%s)=%s\n", $1, $3; n++ }
         END { exit !(n > 100) }' "${name}_op.txt" > "${name}_nodeset.sp" 2> /dev/null \
         || fail "no operating point of seed 0 in $work/${name}_op.txt"

@@ -1,10 +1,10 @@
-* Detector and pump for the mismatch seeds: one cycle at each trim code, each from its own operating point
+* Detector and pump for the mismatch seeds: one cycle at one trim code
 * The including script puts the header and a seed's netlist ahead of this deck and fills in the
-* names of the output files, VDD and VMID, from the FD deck of the same seed. The code's mirror (PG with its 1 pF) takes tens of ns to follow a
-* new code, so each code starts from an operating point instead of switching within one run.
-* Seed 0 prints its operating point at code 16, and every later seed starts its operating
-* points from it as nodesets, which saves the gmin stepping of the sixteen-high stacks at
-* most codes.
+* name of the output file, the code's bits and VMID from the FD deck of the same seed. The code's
+* mirror (PG with its 1 pF) takes tens of ns to follow a new code, so each code is a run of its
+* own from its own operating point. Seed 0 prints that operating point, and every later seed
+* starts from it as nodesets. Without them every run began with gmin stepping of the
+* sixteen-high stacks, which took more CPU time than the transient.
 @NODESET@
 Vdd VDD 0 {vdd}
 Vpdn PDN 0 0
@@ -16,12 +16,12 @@ Vcki CKI 0 PWL(0 0 0.45n 0 0.47n {vdd})
 Vckq CKQ 0 PWL(0 0 0.95n 0 0.97n {vdd})
 Ven EN 0 PWL(0 0 0.03n 0 0.05n {vdd})
 
-* trim code, set by the control block before each run
-Vt0 T0 0 0
-Vt1 T1 0 0
-Vt2 T2 0 0
-Vt3 T3 0 0
-Vt4 T4 0 {vdd}
+* trim code
+Vt0 T0 0 {@T0@*vdd}
+Vt1 T1 0 {@T1@*vdd}
+Vt2 T2 0 {@T2@*vdd}
+Vt3 T3 0 {@T3@*vdd}
+Vt4 T4 0 {@T4@*vdd}
 
 * bias, detector and pump; IB_FD goes into a copy of the FD pump's bias diode
 xbias VDD 0 PDN IB_CP IB_FD VMID pll_bias
@@ -53,26 +53,7 @@ set wr_singlescale
 set wr_vecnames
 option noinit
 @OP@
-
-* codes 16, 24, 31, then 8 and 0
 * At 10 ps the step was too coarse for the reset pulse at tt and 0 C (timestep too small)
 tran 1p 1.0n 0 5p
-wrdata @OUT@_16.txt v(ref) v(cki) v(ckq) i(vvctrl)
-alter vt3 dc = @VDD@
-tran 1p 1.0n 0 5p
-wrdata @OUT@_24.txt v(ref) v(cki) v(ckq) i(vvctrl)
-alter vt0 dc = @VDD@
-alter vt1 dc = @VDD@
-alter vt2 dc = @VDD@
-tran 1p 1.0n 0 5p
-wrdata @OUT@_31.txt v(ref) v(cki) v(ckq) i(vvctrl)
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt4 dc = 0
-tran 1p 1.0n 0 5p
-wrdata @OUT@_8.txt v(ref) v(cki) v(ckq) i(vvctrl)
-alter vt3 dc = 0
-tran 1p 1.0n 0 5p
-wrdata @OUT@_0.txt v(ref) v(cki) v(ckq) i(vvctrl)
+wrdata @OUT@.txt v(ref) v(cki) v(ckq) i(vvctrl)
 .endc
