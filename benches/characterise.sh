@@ -86,17 +86,17 @@ ref_pwl() {
 codes="0 8 16 24 31"
 [ -z "$step_band" ] || codes=$(printf '%s\n' "$step_trim" 16 | sort -n -u | tr '\n' ' ')
 pump_deck() {
-  local code=$1 edges=$2 stop=$3
-  sed -e "s/@REF@/$(ref_pwl "$edges")/" -e "s/@TSTOP@/$stop/" -e "s/@OUT@/pump_$code.txt/" \
+  local code=$1 edges=$2 stop=$3 step=$4
+  sed -e "s/@REF@/$(ref_pwl "$edges")/" -e "s/@TSTOP@/$stop/" -e "s/@TMAX@/$step/" -e "s/@OUT@/pump_$code.txt/" \
     -e "s/@T0@/$(( code & 1 ))/" -e "s/@T1@/$(( (code >> 1) & 1 ))/" -e "s/@T2@/$(( (code >> 2) & 1 ))/" \
     -e "s/@T3@/$(( (code >> 3) & 1 ))/" -e "s/@T4@/$(( (code >> 4) & 1 ))/" \
     "$root/benches/decks/char_pump.sp" | deck "pump_$code" "detector and pump, code $code"
 }
 for code in $codes; do
   if [ "$code" = 16 ]; then
-    pump_deck "$code" "1.0e-9 5.46e-9 9.485e-9 13.515e-9 17.54e-9" 20.5n
+    pump_deck "$code" "1.0e-9 5.46e-9 9.485e-9 13.515e-9 17.54e-9" 20.5n 1.5p
   else
-    pump_deck "$code" "1.0e-9" 3.3n
+    pump_deck "$code" "1.0e-9" 3.3n 5p
   fi
 done
 

@@ -1,6 +1,6 @@
 * detector and pump: pll_qpdcp biased by pll_bias, VCTRL held at VMID by the measuring source
 * The including bench puts the header and netlist ahead of this deck and fills in the PWL of REF,
-* the trim code's bits, the stop time and the output file.
+* the trim code's bits, the stop time, the largest step and the output file.
 Vdd VDD 0 {vdd}
 Vpdn PDN 0 0
 
@@ -45,7 +45,8 @@ option noinit
 op
 let vmid_value = v(vmid)
 alter vvctrl dc = $&vmid_value
-* Steps of 1.5 ps: with 2 ps the run at code 16 stopped on "Timestep too small" at tt, 25 C
-tran 1.5p @TSTOP@ 0 1.5p
+* Steps of 1.5 ps at code 16: with 2 ps it stopped on "Timestep too small" at tt, 25 C. The
+* other codes give only the currents, which move by under 0.04 % with steps of 5 ps.
+tran 1.5p @TSTOP@ 0 @TMAX@
 wrdata @OUT@ v(ref) v(cki) v(ckq) i(vvctrl)
 .endc
