@@ -41,17 +41,20 @@ for seed in 0 $seeds; do
       || { cat "mismatch_$seed.err" >&2; fail "cannot draw the mismatch of seed $seed"; }
   fi
 
-  # Seed 0 prints its operating points, which every later seed takes as nodesets
+  # Seed 0 saves every run, whose first point is the operating point that the same run of
+  # every later seed takes as nodesets
   if [ "$seed" = 0 ]; then
     nodeset=""
-    op='option noopiter\nop\nprint all > @OUT@_op.txt'
+    option="option noopiter"
+    save='set filetype=ascii\nwrite @OUT@_op.raw all'
   else
     nodeset='.include @OUT@_nodeset.sp'
-    op=""
+    option=""
+    save=""
   fi
 
   # FD pulse and VMID, then the pump at VCTRL = VMID
-  sed -e "s|@NODESET@|${nodeset//@OUT@/fd_0}|" -e "s|@OP@|${op//@OUT@/fd_0}|" -e "s/@OUT@/fd_$seed/" \
+  sed -e "s|@NODESET@|${nodeset//@OUT@/fd_0}|" -e "s|@OPTION@|$option|" -e "s|@SAVE@|${save//@OUT@/fd_0}|" -e "s/@OUT@/fd_$seed/" \
     "$root/benches/decks/seeds_fd.sp" | deck "fd_$seed" "FD pulse and VMID, seed $seed" "$netlist"
   run "fd_$seed"
   "$measure" fd --wave "fd_$seed.txt" --current 'i(vvint)' --from 0.8e-9 --to 2.8e-9 --sign -1 > "fd_$seed.fig" \
@@ -62,7 +65,8 @@ for seed in 0 $seeds; do
 
   for code in $codes; do
     name="pump_${seed}_$code"
-    sed -e "s|@NODESET@|${nodeset//@OUT@/pump_0_$code}|" -e "s|@OP@|${op//@OUT@/pump_0_$code}|" -e "s/@OUT@/$name/" \
+    sed -e "s|@NODESET@|${nodeset//@OUT@/pump_0_$code}|" -e "s|@OPTION@|$option|" -e "s|@SAVE@|${save//@OUT@/$name}|" \
+      -e "s/@OUT@/$name/" \
       -e "s/@T0@/$(( code & 1 ))/" -e "s/@T1@/$(( code >> 1 & 1 ))/" -e "s/@T2@/$(( code >> 2 & 1 ))/" \
       -e "s/@T3@/$(( code >> 3 & 1 ))/" -e "s/@T4@/$(( code >> 4 & 1 ))/" -e "s/@VMID@/$vmid/" \
       "$root/benches/decks/seeds_pump.sp" | deck "$name" "detector and pump at code $code, seed $seed" "$netlist"
@@ -70,9 +74,15 @@ for seed in 0 $seeds; do
   done
   if [ "$seed" = 0 ]; then
     for name in fd_0 $(for code in $codes; do echo "pump_0_$code"; done); do
-      awk '$2 == "=" && $1 !~ /#/ && $3 ~ /^-?[0-9.]+([eE][+-]?[0-9]+)?$/ { printf ".nodeset v(%s)=%s\n", $1, $3; n++ }
-        END { exit !(n > 100) }' "${name}_op.txt" > "${name}_nodeset.sp" 2> /dev/null \
-        || fail "no operating point of seed 0 in $work/${name}_op.txt"
+      awk '/^Variables:/ { names = 1; next } /^Values:/ { names = 0; values = 1; next }
+        names { name[$1] = $2; type[$1] = $3; n++; next }
+        values {
+          value = k == 0 ? $2 : $1
+          if (type[k] == "voltage" && name[k] ~ /^v\(/ && name[k] !~ /#/) { printf ".nodeset %s=%s\n", name[k], value; m++ }
+          if (++k == n) exit
+        }
+        END { exit !(m > 100) }' "${name}_op.raw" > "${name}_nodeset.sp" 2> /dev/null \
+        || fail "no operating point of seed 0 in $work/${name}_op.raw"
     done
   fi
   line="$seed $vmid $(figure fd_charge_pc "fd_$seed.fig")"

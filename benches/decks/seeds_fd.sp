@@ -5,7 +5,7 @@
 * takes as a fast clock. The first edge clears the history that the operating point leaves. The
 * pulse ends at the next REF edge, 1 ns later instead of a reference period, since only its ratio
 * to the same deck without mismatch is used. VINT is held at VDD/2 as in the fd beat deck.
-* Seed 0 prints its operating point, and every later seed starts from it as nodesets.
+* Seed 0 saves its operating point, and every later seed starts from it as nodesets.
 @NODESET@
 Vdd VDD 0 {vdd}
 Vpdn PDN 0 0
@@ -69,8 +69,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-@OP@
+@OPTION@
 * At 10 ps the step was too coarse for the REF edges at ff and 0 C (timestep too small)
 tran 1p 2.9n 0 5p
 wrdata @OUT@.txt v(ref) i(vvint) v(vmid)
+@SAVE@
 .endc

@@ -2,7 +2,7 @@
 * The including script puts the header and a seed's netlist ahead of this deck and fills in the
 * name of the output file, the code's bits and VMID from the FD deck of the same seed. The code's
 * mirror (PG with its 1 pF) takes tens of ns to follow a new code, so each code is a run of its
-* own from its own operating point. Seed 0 prints that operating point, and every later seed
+* own from its own operating point. Seed 0 saves that operating point, and every later seed
 * starts from it as nodesets. Without them every run began with gmin stepping of the
 * sixteen-high stacks, which took more CPU time than the transient.
 @NODESET@
@@ -52,8 +52,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-@OP@
+@OPTION@
 * At 10 ps the step was too coarse for the reset pulse at tt and 0 C (timestep too small)
 tran 1p 1.0n 0 5p
 wrdata @OUT@.txt v(ref) v(cki) v(ckq) i(vvctrl)
+@SAVE@
 .endc
