@@ -41,8 +41,21 @@ for seed in 0 $seeds; do
       || { cat "mismatch_$seed.err" >&2; fail "cannot draw the mismatch of seed $seed"; }
   fi
 
+  # Seed 0 saves every run, whose first point is the operating point that the same run of
+  # every later seed takes as nodesets
+  if [ "$seed" = 0 ]; then
+    nodeset=""
+    option="option noopiter"
+    save='set filetype=ascii\nwrite @OUT@_op.raw all'
+  else
+    nodeset='.include @OUT@_nodeset.sp'
+    option=""
+    save=""
+  fi
+
   # FD pulse and VMID, then the pump at VCTRL = VMID
-  sed -e "s/@OUT@/fd_$seed/" "$root/benches/decks/seeds_fd.sp" | deck "fd_$seed" "FD pulse and VMID, seed $seed" "$netlist"
+  sed -e "s|@NODESET@|${nodeset//@OUT@/fd_0}|" -e "s|@OPTION@|$option|" -e "s|@SAVE@|${save//@OUT@/fd_0}|" -e "s/@OUT@/fd_$seed/" \
+    "$root/benches/decks/seeds_fd.sp" | deck "fd_$seed" "FD pulse and VMID, seed $seed" "$netlist"
   run "fd_$seed"
   "$measure" fd --wave "fd_$seed.txt" --current 'i(vvint)' --from 0.8e-9 --to 2.8e-9 --sign -1 > "fd_$seed.fig" \
     2> "fd_$seed.err" || { cat "fd_$seed.fig" "fd_$seed.err" >&2; fail "no single FD DN pulse at seed $seed"; }
@@ -50,9 +63,28 @@ for seed in 0 $seeds; do
   awk -v v="$vmid" -v vdd="$vdd" 'BEGIN { exit !(v > 0.25 * vdd && v < 0.75 * vdd) }' \
     || fail "VMID is '$vmid' at seed $seed; see $work/fd_$seed.txt"
 
-  sed -e "s/@OUT@/pump_$seed/" -e "s/@VDD@/$vdd/" -e "s/@VMID@/$vmid/" "$root/benches/decks/seeds_pump.sp" \
-    | deck "pump_$seed" "detector and pump, seed $seed" "$netlist"
-  run "pump_$seed"
+  for code in $codes; do
+    name="pump_${seed}_$code"
+    sed -e "s|@NODESET@|${nodeset//@OUT@/pump_0_$code}|" -e "s|@OPTION@|$option|" -e "s|@SAVE@|${save//@OUT@/$name}|" \
+      -e "s/@OUT@/$name/" \
+      -e "s/@T0@/$(( code & 1 ))/" -e "s/@T1@/$(( code >> 1 & 1 ))/" -e "s/@T2@/$(( code >> 2 & 1 ))/" \
+      -e "s/@T3@/$(( code >> 3 & 1 ))/" -e "s/@T4@/$(( code >> 4 & 1 ))/" -e "s/@VMID@/$vmid/" \
+      "$root/benches/decks/seeds_pump.sp" | deck "$name" "detector and pump at code $code, seed $seed" "$netlist"
+    run "$name"
+  done
+  if [ "$seed" = 0 ]; then
+    for name in fd_0 $(for code in $codes; do echo "pump_0_$code"; done); do
+      awk '/^Variables:/ { names = 1; next } /^Values:/ { names = 0; values = 1; next }
+        names { name[$1] = $2; type[$1] = $3; n++; next }
+        values {
+          value = k == 0 ? $2 : $1
+          if (type[k] == "voltage" && name[k] ~ /^v\(/ && name[k] !~ /#/) { printf ".nodeset %s=%s\n", name[k], value; m++ }
+          if (++k == n) exit
+        }
+        END { exit !(m > 100) }' "${name}_op.raw" > "${name}_nodeset.sp" 2> /dev/null \
+        || fail "no operating point of seed 0 in $work/${name}_op.raw"
+    done
+  fi
   line="$seed $vmid $(figure fd_charge_pc "fd_$seed.fig")"
   for code in $codes; do
     "$measure" char pump --wave "pump_${seed}_$code.txt" --vdd "$vdd" --ref 'v(ref)' --cki 'v(cki)' --ckq 'v(ckq)' \
