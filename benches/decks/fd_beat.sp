@@ -24,7 +24,37 @@ xfdcp VDD 0 REF CKI CKQ EN IB_FD VINT SI SQ pll_fdcp
 Vvint VINT 0 {vdd/2}
 
 * loads: the main pump's bias diode, the logic's sampler inputs
-Nib_cp IB_CP IB_CP VDD VDD pmos_lvt l=20n nf=8 nfin=8 ; as the bias input of pll_qpdcp
+Ncp1 IB_CP IB_CP cp1 0 nmos_lvt l=20n nfin=15 ; as the bias diode of pll_qpdcp, sixteen in series
+Ncp2 cp1 IB_CP cp2 0 nmos_lvt l=20n nfin=15 ; as above
+Ncp3 cp2 IB_CP cp3 0 nmos_lvt l=20n nfin=15 ; as above
+Ncp4 cp3 IB_CP cp4 0 nmos_lvt l=20n nfin=15 ; as above
+Ncp5 cp4 IB_CP cp5 0 nmos_lvt l=20n nfin=15 ; as above
+Ncp6 cp5 IB_CP cp6 0 nmos_lvt l=20n nfin=15 ; as above
+Ncp7 cp6 IB_CP cp7 0 nmos_lvt l=20n nfin=15 ; as above
+Ncp8 cp7 IB_CP cp8 0 nmos_lvt l=20n nfin=15 ; as above
+Ncp9 cp8 IB_CP cp9 0 nmos_lvt l=20n nfin=15 ; as above
+Ncp10 cp9 IB_CP cp10 0 nmos_lvt l=20n nfin=15 ; as above
+Ncp11 cp10 IB_CP cp11 0 nmos_lvt l=20n nfin=15 ; as above
+Ncp12 cp11 IB_CP cp12 0 nmos_lvt l=20n nfin=15 ; as above
+Ncp13 cp12 IB_CP cp13 0 nmos_lvt l=20n nfin=15 ; as above
+Ncp14 cp13 IB_CP cp14 0 nmos_lvt l=20n nfin=15 ; as above
+Ncp15 cp14 IB_CP cp15 0 nmos_lvt l=20n nfin=15 ; as above
+Ncp16 cp15 IB_CP 0 0 nmos_lvt l=20n nfin=15 ; as above
+Cw_cp1 cp1 0 {cwire}
+Cw_cp2 cp2 0 {cwire}
+Cw_cp3 cp3 0 {cwire}
+Cw_cp4 cp4 0 {cwire}
+Cw_cp5 cp5 0 {cwire}
+Cw_cp6 cp6 0 {cwire}
+Cw_cp7 cp7 0 {cwire}
+Cw_cp8 cp8 0 {cwire}
+Cw_cp9 cp9 0 {cwire}
+Cw_cp10 cp10 0 {cwire}
+Cw_cp11 cp11 0 {cwire}
+Cw_cp12 cp12 0 {cwire}
+Cw_cp13 cp13 0 {cwire}
+Cw_cp14 cp14 0 {cwire}
+Cw_cp15 cp15 0 {cwire}
 Csi SI 0 1f
 Csq SQ 0 1f
 Cw_ib_cp IB_CP 0 {cwire}

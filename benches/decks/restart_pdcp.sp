@@ -22,10 +22,24 @@ Vt2 T2 0 0
 Vt3 T3 0 0
 Vt4 T4 0 {vdd}
 
-* bias, detector and pump; the FD pump's bias input loads IB_FD
+* bias, detector and pump; IB_FD goes into a copy of the FD pump's bias diode
 xbias VDD 0 PDN IB_CP IB_FD VMID pll_bias
 xqpdcp VDD 0 REF CKI CKQ EN IB_CP T0 T1 T2 T3 T4 VCTRL pll_qpdcp
-Nib_fd IB_FD IB_FD VDD VDD pmos_lvt l=20n nfin=4 ; as the bias input of pll_fdcp
+Nfd1 IB_FD IB_FD fd1 0 nmos_lvt l=20n nfin=8 ; as the bias diode of pll_fdcp, eight in series
+Nfd2 fd1 IB_FD fd2 0 nmos_lvt l=20n nfin=8 ; as above
+Nfd3 fd2 IB_FD fd3 0 nmos_lvt l=20n nfin=8 ; as above
+Nfd4 fd3 IB_FD fd4 0 nmos_lvt l=20n nfin=8 ; as above
+Nfd5 fd4 IB_FD fd5 0 nmos_lvt l=20n nfin=8 ; as above
+Nfd6 fd5 IB_FD fd6 0 nmos_lvt l=20n nfin=8 ; as above
+Nfd7 fd6 IB_FD fd7 0 nmos_lvt l=20n nfin=8 ; as above
+Nfd8 fd7 IB_FD 0 0 nmos_lvt l=20n nfin=8 ; as above
+Cw_fd1 fd1 0 {cwire}
+Cw_fd2 fd2 0 {cwire}
+Cw_fd3 fd3 0 {cwire}
+Cw_fd4 fd4 0 {cwire}
+Cw_fd5 fd5 0 {cwire}
+Cw_fd6 fd6 0 {cwire}
+Cw_fd7 fd7 0 {cwire}
 Vvctrl VCTRL 0 {vdd/2}
 Cw_ref REF 0 {cwire}
 Cw_cki CKI 0 {cwire}
