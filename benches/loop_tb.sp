@@ -20,7 +20,8 @@ Cload CLKOUT 0 20f
 set wr_singlescale
 set wr_vecnames
 * KLU instead of the default sparse solver: the same steps and waveforms at a fifth less CPU
-* on this netlist.
+* on this netlist. The shorter decks keep the default, because KLU lost the operating point of
+* the bias and pump at ss, 0 C.
 option noinit klu
 run
 wrdata loop.txt v(REF) v(CKI) v(CKQ) v(CLKOUT) v(xpll.VINT) v(xpll.VCTRL) i(Vdd) v(PD_EN) v(LOCKED)

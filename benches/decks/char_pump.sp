@@ -54,7 +54,7 @@ set noaskquit
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option noinit klu
+option noinit
 * VCTRL goes to the VMID that the bias gives
 op
 let vmid_value = v(vmid)

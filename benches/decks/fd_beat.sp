@@ -77,7 +77,7 @@ set noaskquit
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option noinit klu
+option noinit
 run
 echo fd_window $&fd_from $&fd_to
 wrdata fd_beat.txt v(REF) v(EN) i(Vvint) v(SI) v(SQ)

@@ -62,6 +62,6 @@ set noaskquit
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option noinit rshunt=1e12 klu
+option noinit rshunt=1e12
 @POINTS@
 .endc

@@ -57,7 +57,7 @@ set noaskquit
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option noinit rshunt=1e12 klu
+option noinit rshunt=1e12
 tran 1p @TSTOP@ 0 5p
 wrdata @OUT@ v(vctrl) v(ref) v(cki) v(cko)
 .endc

@@ -55,7 +55,7 @@ set noaskquit
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option noinit klu
+option noinit
 op
 let vmid_value = v(vmid)
 alter vvctrl dc = $&vmid_value

@@ -68,7 +68,7 @@ set noaskquit
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option noinit klu
+option noinit
 @OPTION@
 * At 10 ps the step was too coarse for the REF edges at ff and 0 C (timestep too small)
 tran 1p 2.9n 0 5p
