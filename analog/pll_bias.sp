@@ -50,8 +50,14 @@ Np3_9 p3_8 pg p3_9 VDD pmos_lvt l=20n nfin=16 ; as above
 Np3_10 p3_9 pg p3_10 VDD pmos_lvt l=20n nfin=16 ; as above
 Np3_11 p3_10 pg p3_11 VDD pmos_lvt l=20n nfin=16 ; as above
 Np3_12 p3_11 pg vsw VDD pmos_lvt l=20n nfin=16 ; as above
-Nd1 nd nd nds VSS nmos_lvt l=20n nfin=4 ; two in series against DIBL, 10 uA in moderate inversion at nd 0.34 V, from the nmos_lvt two-in-series table at tt
-Nd2 nds nd VSS VSS nmos_lvt l=20n nfin=4 ; lower half of the stack
+Nd1 nd nd nd1 VSS nmos_lvt l=20n nfin=16 ; 16 fins, eight in series: the W/L of a two-high 4-fin diode, so 10 uA at nd 0.34 V as before, on sixteen times the area for the copies in Nsb
+Nd2 nd1 nd nd2 VSS nmos_lvt l=20n nfin=16 ; as above
+Nd3 nd2 nd nd3 VSS nmos_lvt l=20n nfin=16 ; as above
+Nd4 nd3 nd nd4 VSS nmos_lvt l=20n nfin=16 ; as above
+Nd5 nd4 nd nd5 VSS nmos_lvt l=20n nfin=16 ; as above
+Nd6 nd5 nd nd6 VSS nmos_lvt l=20n nfin=16 ; as above
+Nd7 nd6 nd nd7 VSS nmos_lvt l=20n nfin=16 ; as above
+Nd8 nd7 nd VSS VSS nmos_lvt l=20n nfin=16 ; as above
 
 * pump bias sources, each into the diode at its pump's IB
 * Each source has its own header, so that in power-down the keep-alive current below
@@ -140,8 +146,17 @@ Nst11 st_10 pg st_11 VDD pmos_lvt l=20n nfin=4 ; as above
 Nst12 st_11 pg vsw VDD pmos_lvt l=20n nfin=4 ; as above
 Ndn gn gn x VSS nmos_slvt l=20n nfin=4 ; level shift up, weak inversion at 2.5 uA
 Ndp gp gp x VDD pmos_slvt l=20n nfin=4 ; level shift down, weak inversion at 2.5 uA
-Nsb1 gp nd nsb VSS nmos_lvt l=20n nfin=1 ; quarter of the diode stack, 2.5 uA
-Nsb2 nsb nd VSS VSS nmos_lvt l=20n nfin=1 ; lower half
+* Any difference between the Nst and Nsb currents flows into x and must be taken up by the
+* VMID pair, so it sets VMID. Nsb and the Nd stack therefore get area: with a 1-fin two-high
+* Nsb they gave 7.1 and 3.9 mV of the 8.4 mV sigma of VMID at ss, 0 C (VT steps, schematic).
+Nsb1 gp nd nsb1 VSS nmos_lvt l=20n nfin=4 ; 4 fins, eight in series: a quarter of the Nd stack, 2.5 uA
+Nsb2 nsb1 nd nsb2 VSS nmos_lvt l=20n nfin=4 ; as above
+Nsb3 nsb2 nd nsb3 VSS nmos_lvt l=20n nfin=4 ; as above
+Nsb4 nsb3 nd nsb4 VSS nmos_lvt l=20n nfin=4 ; as above
+Nsb5 nsb4 nd nsb5 VSS nmos_lvt l=20n nfin=4 ; as above
+Nsb6 nsb5 nd nsb6 VSS nmos_lvt l=20n nfin=4 ; as above
+Nsb7 nsb6 nd nsb7 VSS nmos_lvt l=20n nfin=4 ; as above
+Nsb8 nsb7 nd VSS VSS nmos_lvt l=20n nfin=4 ; as above
 Non VDD gn VMID VSS nmos_slvt l=20n nfin=24 ; 6 x Ndn: 15 uA quiescent, 1.0 mA at full gate drive (nmos_slvt table at tt)
 Nop VSS gp VMID VDD pmos_slvt l=20n nfin=24 ; 6 x Ndp
 
@@ -177,7 +192,13 @@ Cw_ng ng VSS {cwire}
 Cw_pg pg VSS {cwire}
 Cw_nr nr VSS {cwire}
 Cw_nd nd VSS {cwire}
-Cw_nds nds VSS {cwire}
+Cw_nd1 nd1 VSS {cwire}
+Cw_nd2 nd2 VSS {cwire}
+Cw_nd3 nd3 VSS {cwire}
+Cw_nd4 nd4 VSS {cwire}
+Cw_nd5 nd5 VSS {cwire}
+Cw_nd6 nd6 VSS {cwire}
+Cw_nd7 nd7 VSS {cwire}
 Cw_sa sa VSS {cwire}
 Cw_sb sb VSS {cwire}
 Cw_st st VSS {cwire}
@@ -190,7 +211,13 @@ Cw_oa oa VSS {cwire}
 Cw_x x VSS {cwire}
 Cw_gn gn VSS {cwire}
 Cw_gp gp VSS {cwire}
-Cw_nsb nsb VSS {cwire}
+Cw_sb1 nsb1 VSS {cwire}
+Cw_sb2 nsb2 VSS {cwire}
+Cw_sb3 nsb3 VSS {cwire}
+Cw_sb4 nsb4 VSS {cwire}
+Cw_sb5 nsb5 VSS {cwire}
+Cw_sb6 nsb6 VSS {cwire}
+Cw_sb7 nsb7 VSS {cwire}
 Cw_bp bp VSS {cwire}
 Cw_bn bn VSS {cwire}
 Cw_vsw vsw VSS {cwire}
