@@ -211,13 +211,13 @@ Cw_oa oa VSS {cwire}
 Cw_x x VSS {cwire}
 Cw_gn gn VSS {cwire}
 Cw_gp gp VSS {cwire}
-Cw_sb1 nsb1 VSS {cwire}
-Cw_sb2 nsb2 VSS {cwire}
-Cw_sb3 nsb3 VSS {cwire}
-Cw_sb4 nsb4 VSS {cwire}
-Cw_sb5 nsb5 VSS {cwire}
-Cw_sb6 nsb6 VSS {cwire}
-Cw_sb7 nsb7 VSS {cwire}
+Cw_nsb1 nsb1 VSS {cwire}
+Cw_nsb2 nsb2 VSS {cwire}
+Cw_nsb3 nsb3 VSS {cwire}
+Cw_nsb4 nsb4 VSS {cwire}
+Cw_nsb5 nsb5 VSS {cwire}
+Cw_nsb6 nsb6 VSS {cwire}
+Cw_nsb7 nsb7 VSS {cwire}
 Cw_bp bp VSS {cwire}
 Cw_bn bn VSS {cwire}
 Cw_vsw vsw VSS {cwire}
