@@ -39,9 +39,10 @@ module pll_seq (
   // Codes 7 (standby) and 8 (relock) are kept free for those states.
 
   localparam logic [9:0] BIAS_LAST    = 10'd31;
-  // VMID settles VINT from 0 V in 168 ns at ss; 64 cycles are 256 ns, 1.52
-  // times that, and the first search step adds its settle cycles on top.
-  localparam logic [9:0] VMID_LAST    = 10'd63;
+  // With the bias start, VMID settles VINT from 0 V to 1 % in at most 386 ns
+  // (model sets of the six corner and temperature runs); 128 cycles are 512 ns,
+  // 1.33 times that, and the first search step adds its settle cycles on top.
+  localparam logic [9:0] VMID_LAST    = 10'd127;
   // 3 us
   localparam logic [9:0] ACQUIRE_LAST = 10'd749;
   localparam logic [9:0] PHASE_LAST   = 10'd511;

@@ -231,7 +231,7 @@ module reset_tb;
     check_start(BIAS_WAIT, "in bias wait");
     reach_and_reset(VMID_WAIT, 40, "in VMID wait");
     check_start(BIAS_WAIT, "in VMID wait");
-    reach_and_reset(BAND_SEARCH, 110, "in band search");
+    reach_and_reset(BAND_SEARCH, 200, "in band search");
     check_start(BIAS_WAIT, "in band search");
     reach_and_reset(ACQUIRE, 500, "in acquire");
     check_start(BIAS_WAIT, "in acquire");
@@ -266,7 +266,7 @@ module reset_tb;
     check_start(BIAS_WAIT, "with band 15 forced");
     begin
       bit reached;
-      wait_state(ACQUIRE, 120, reached);
+      wait_state(ACQUIRE, 200, reached);
       check(reached && band === 4'd15, "acquire reached at band 15");
       repeat (760) @(posedge clk_ref);
       check(cal_fail === 1'b1 && !locked, "CAL_FAIL after the acquire time-out at band 15");

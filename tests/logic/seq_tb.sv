@@ -165,7 +165,7 @@ module seq_tb;
     if (nearest > 0) second = distance_of(nearest - 1);
     if (nearest < 15 && distance_of(nearest + 1) < second) second = distance_of(nearest + 1);
     cold_start();
-    wait_state(BAND_SEARCH, 120, reached);
+    wait_state(BAND_SEARCH, 200, reached);
     wait_state(ACQUIRE, 6 * SEARCH_STEP, reached);
     // Each count is good to one cycle, so a case within 2.5 counts in 64 of
     // a tie would test the count's resolution, not the search.
@@ -201,8 +201,8 @@ module seq_tb;
     wait_state(VMID_WAIT, 40, reached);
     check(reached && state_cycles[BIAS_WAIT] == 32, $sformatf("bias wait of 32 cycles (%0d)", state_cycles[BIAS_WAIT]));
     check(preset && div_rstn && !pd_en && !fd_en, "VMID wait: PRESET high, dividers running");
-    wait_state(BAND_SEARCH, 80, reached);
-    check(reached && state_cycles[VMID_WAIT] == 64, $sformatf("VMID wait of 64 cycles (%0d)", state_cycles[VMID_WAIT]));
+    wait_state(BAND_SEARCH, 140, reached);
+    check(reached && state_cycles[VMID_WAIT] == 128, $sformatf("VMID wait of 128 cycles (%0d)", state_cycles[VMID_WAIT]));
     check(preset && !pd_en && !fd_en, "band search at VMID with the detectors off");
     wait_state(ACQUIRE, 6 * SEARCH_STEP, reached);
     check(reached && band == 4'd8, $sformatf("search ends on band 8 (%0d)", band));
@@ -229,8 +229,8 @@ module seq_tb;
     @(negedge clk_ref);
     #1;
     check(!pd_en && !fd_en, "N change: detectors off on the next falling REF edge");
-    wait_state(BAND_SEARCH, 80, reached);
-    check(reached && state_cycles[VMID_WAIT] == 64, "VMID wait of 64 cycles after an N change");
+    wait_state(BAND_SEARCH, 140, reached);
+    check(reached && state_cycles[VMID_WAIT] == 128, "VMID wait of 128 cycles after an N change");
     wait_state(LOCKED, 6 * SEARCH_STEP + 250, reached);
     check(reached && band == 4'd8, "locked again at N = 24");
 
@@ -238,7 +238,7 @@ module seq_tb;
     write_register(CONFIG, 16'h1800 | (16'd9 << 6) | (16'd8 << 2) | 16'd3);
     wait_state(VMID_WAIT, 3, reached);
     check(reached, "band override restarts from the VMID wait");
-    wait_state(ACQUIRE, 80, reached);
+    wait_state(ACQUIRE, 140, reached);
     check(reached && state_cycles[BAND_SEARCH] == 1 && band == 4'd8 && icp == 5'd9,
           "band override skips the search; trim override sets the code");
     read_register(CODES, data);
@@ -248,7 +248,7 @@ module seq_tb;
     check(reached, "a new band override value restarts from the VMID wait");
 
     // Acquire time-out inside the range: a new search, no CAL_FAIL
-    wait_state(ACQUIRE, 80, reached);
+    wait_state(ACQUIRE, 140, reached);
     check(reached && band == 4'd5, "acquire on the override band 5");
     wait_state(VMID_WAIT, 760, reached);
     check(reached && state_cycles[ACQUIRE] == 750 && !cal_fail,
@@ -256,7 +256,7 @@ module seq_tb;
 
     // Acquire time-out at an end band sets CAL_FAIL
     write_register(CONFIG, 16'h0800 | (16'd15 << 2) | 16'd3);
-    wait_state(ACQUIRE, 80, reached);
+    wait_state(ACQUIRE, 140, reached);
     wait_state(VMID_WAIT, 760, reached);
     check(reached && cal_fail, "acquire time-out at band 15 sets CAL_FAIL");
     read_register(STATUS, data);

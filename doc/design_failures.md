@@ -42,9 +42,13 @@ whole-loop run at ss showed cycles whose charge had the wrong sign while the loo
 30 fF capacitor from NB across the replica DN stack replaces the 2 pF, so the bandwidth is the
 amplifier's gm over 30 fF at every corner. A 10 mV step settles in 2.5 ns at ss instead of 17.
 
-**Lock point at the ends of the trim range (pll_qpdcp, open).** A fixed residual edge charge of
-0.3 to 0.5 fC gives +8 ps at code 0 and -5 ps at code 31. The block also draws 0.21 to 0.23 mW at
-code 31, over its 0.2 mW budget, because the replica carries Icp/2.
+**Lock point at the ends of the trim range (pll_qpdcp, fixed).** A fixed residual edge charge of
+0.3 to 0.5 fC gave +8 ps at code 0 and -5 ps at code 31. The block also drew 0.21 to 0.23 mW at
+code 31, over its 0.2 mW budget, because the replica carried Icp/2 and both dumps went to the
+rails. With the matched pump (off sides dumping into the follower at VCTRL, note below) the
+nominal lock point at ff is 5.6 ps at code 0 and 1.9 ps at code 31 (`signoff sim` pdcp), and the
+block draws 145 uW at tt, 0 C and 180 uW at tt, 105 C over a cycle at lock at code 31 (a short
+deck of the bias and pump, schematic, not kept).
 
 **UP current sag at the top of the window (pll_fdcp).** An 8-fin switch dropped 0.2 V and
 starved the source at ss (66 uA at 0.475 V against 110 uA). The switches are now 24 fins.
@@ -71,14 +75,16 @@ from code 0 to 16 the pump current settles with a time constant of about 15 ns a
 outputs low, and the code arrives at 2 ns, so the first detector cycles at 18 ns run at about
 80 % of Icp. The model takes Icp as settled; at tt the comparison still agrees within 6 %.
 
-**The pump current's spread under mismatch takes the bandwidth below its floor (open).** The model
+**The pump current's spread under mismatch takes the bandwidth below its floor (fixed).** The model
 bench now characterises the pump, FD pump and bias of every seed (1 to 20) in short decks and runs
 the loop model on each. At ss, 0 C (`signoff sim` model run, model) the worst seed, 9, takes
 bandwidth_low to 3.76 MHz at N = 28 against 6.96 MHz on nominal devices. Over the seeds the pump
 current at code 16 has a sigma of 15.9 % (worst +33.3 %), the FD charge 27.8 %, Idn/Iup at code 16
 4.0 % and VMID 21.4 mV, against the plan's 4 %, 6 %, 1 % and 6 mV. The current passes five small
 copies, two of them in weak inversion (the design review's R3-2), so the fix lies in the bias and
-the pump's mirrors. The resizing attempt is recorded below (matching of the current paths).
+the pump's mirrors. The first resizing is recorded below (matching of the current paths), and
+the second, adopted, in the notes after it. On the matched blocks the worst seed gives 6.78 to
+7.42 MHz over the six conditions and sigma(Icp) is 1.7 to 3.8 % (`signoff sim` model runs).
 
 **Matching of the current paths, first resizing (pll_qpdcp, pll_bias, pll_fdcp, not adopted).**
 The current paths were resized for matching and judged over seeds 1 to 20 in a DC deck of the
@@ -475,13 +481,14 @@ ring staircase moved the points by up to 0.2 %, which the model's lock VCTRL and
 comparison feel, so the settling times stay and only the windows were cut to three periods of each
 band's own slowest point plus a tenth.
 
-**Static phase error under mismatch (pll_qpdcp, open).** The detector-and-pump bench over seeds 1
+**Static phase error under mismatch (pll_qpdcp, fixed).** The detector-and-pump bench over seeds 1
 to 20 gave a largest lock offset of 185 ps at tt, 282 ps at ss and 130 ps at ff (`signoff sim`
 pdcp runs, schematic), every time seed 17 at the top of the control window, where Idn/Iup fell to
 0.815, 0.718 and 0.871. The sigma of Idn/Iup at VMID was 3.4 to 3.6 %. On nominal devices the lock
 point stays within 5.2 ps over the window and 11.8 ps at codes 0 and 31, so the error is the
 mismatch of the half-scale replica and its servo (the cause given in the design review, R3-1), not
-the detector's timing. The resizing attempt is recorded below (matching of the current paths).
+the detector's timing. On the matched pump the worst seed gives 25.8, 31.7 and 21.1 ps at tt, ss
+and ff (detector notes: matching of the current paths; source nodes moving at every steering edge).
 
 **Replica servo still moving after a VCTRL step (pdcp bench).** The first pdcp deck stepped VCTRL
 through the three window points in one transient. 1.5 ns after a step the servo had not settled,
@@ -510,9 +517,17 @@ and the off sides dumping at VCTRL, the `signoff sim` loop run at tt gave a peak
 against the model's 20.8 ps (model_peak 8.31 %) and settled in 10 cycles against 11
 (model_settle 10 %), with lock 10.7 ps, drift 0.94 ps and 0.821 mW. Which of the two changes
 brought the step back was not separated. The transistor deck took 2201 s of CPU (cpu_s 2382),
-so the loop's CPU time is still over its share (open). The pump's sources and replicas need
+over the loop's share. The pump's sources and replicas need
 their sixteen-high stacks for sigma(Idn/Iup), since a shorter stack of the same area runs at a
-higher gm/ID, and the other stacks are in the trim DAC, the bias and the FD pump.
+higher gm/ID, and the other stacks are in the trim DAC, the bias and the FD pump. The whole-loop
+deck now uses ngspice's KLU solver, which takes the same steps to the same waveforms on this
+netlist (16 ns of the tt deck, schematic) at 20 % less CPU (74.1 s against 92.6 s).
+
+**Operating points lost with KLU (characterisation).** KLU also cut the restart deck's CPU by 12 %
+with an identical result, but in the characterisation's pump deck at ss, 0 C and in the pump
+bench's deck it lost the operating point of the bias and pump ("Timestep too small" on REF at the
+first time point), which the default solver finds. The short decks keep the default solver; the
+whole-loop deck, whose operating point solved with KLU at tt, ss and ff, uses KLU.
 
 ## Logic and tables
 
