@@ -113,7 +113,7 @@ pending.
        near gm/ID = 5 with large area.
      - The detector-and-pump bench (``benches/pdcp.sh``) prints the lock point without mismatch
        split into its systematic and skew parts at every corner, and the largest offset over the
-       window and 20 seeds (``static_phase_error``, open, see R3-1).
+       window and 20 seeds (``static_phase_error``, see R3-1).
    * - DR-10
      - The whole-loop deck with the kit's extracted flops would take 20 to 33 min a corner.
      - degrades the CI aim
@@ -168,10 +168,12 @@ pending.
        to 6, a servo pair sized for a few mV and its tail in saturation down to the window's
        bottom at ss.
      - The detector-and-pump bench finds the lock point at the window's bottom, middle and top
-       over 20 seeds at every corner, and the spur of the worst seed at ss. It confirms the
-       case (worst 282 ps at ss, seed 17, sigma(Idn/Iup) 3.6 %). A resized pump and bias (design
-       failures: matching of the current paths) reached 0.9 to 1.3 % but was not adopted, so
-       ``static_phase_error`` is open.
+       over 20 seeds at every corner, and the spur of the worst seed at ss. It confirmed the
+       case on the first pump (worst 282 ps at ss, seed 17, sigma(Idn/Iup) 3.6 %). On the
+       matched pump (sixteen-high sources and replicas, off sides dumping into a follower at
+       VCTRL, the servo compensated for its load) the worst seed gives 25.8, 31.7 and 21.1 ps
+       at tt, ss and ff and sigma(Idn/Iup) is 0.97 to 0.99 % (`signoff sim` pdcp). The model
+       bench's seeds give 1.00 to 1.10 % at code 16 at 0 C, listed as ``ratio_sigma_cold``.
    * - R3-2
      - Icp passes five small copies, two in weak inversion, and the FD pump's 4-fin references are
        copied 12 and 11 times, so sigma(Icp) is about 15 % and sigma(FD charge) 20 to 28 %; the
@@ -181,16 +183,23 @@ pending.
        moderate or strong inversion, and the trim's bandwidth target near 9 MHz.
      - The model bench characterises the pump, FD pump and bias of each of 20 seeds in short
        decks and judges bandwidth, phase margin and cold lock on the worst seed as well as on
-       nominal devices, printing the seed. It confirms the case (sigma(Icp) 15.9 %, FD charge
-       27.8 % at ss, 0 C), and ``bandwidth_low`` is open with the resizing attempt of R3-1.
+       nominal devices, printing the seed. It confirmed the case on the first blocks (sigma(Icp)
+       15.9 %, FD charge 27.8 % at ss, 0 C). IB now arrives as a current into a sixteen-high
+       diode whose copies form the DAC, and the FD pump copies its own eight-high diode. On the
+       matched blocks sigma(Icp) is 1.7 to 3.8 % and sigma(FD charge) 1.7 to 3.4 %, and the
+       worst seed keeps ``bandwidth_low`` at 6.8 MHz or more. The nominal bandwidth spans 7.4 to
+       10.2 MHz over the corners around the 9 MHz target. A short pump bench holds Icp at code
+       16 against IB (``pump_scale``), which the pump fault fails.
    * - R3-3
      - The VMID amplifier's 2-fin pair with 1-fin loads gives about 20 mV sigma of offset, which
        comes off a band's reach above the search point.
      - blocks cold lock at the window's top for a few % of parts
      - sigma(VMID) at most 6 mV, and the reach rule carries three sigma of VMID's offset.
      - The model bench runs the search and lock of every seed at that seed's own VMID (sigma
-       21.4 mV at ss, 0 C); the cold lock of every seed stays within 10 us there. The resized
-       VMID amplifier of the R3-1 attempt reached 5.7 to 6.6 mV and was not adopted.
+       21.4 mV at ss, 0 C on the first bias). The matched amplifier (128-fin pair and loads, the
+       sink under its level shift and the diode that sets it as eight-high stacks) gives 2.2 to
+       2.7 mV, and every seed locks. VMID still sits up to 28 mV above VDD/2 at 105 C on nominal
+       devices, and its slower settling lengthened the VMID wait to 128 cycles.
    * - R3-4
      - Ten acquisition cases from a ring 15 or 20 % slow in a forced band fail because the band
        cannot reach the target inside the window, and while they fail the logic fault aimed at
@@ -209,5 +218,8 @@ pending.
      - The whole of CI stays within about 12,000 s of CPU, and every bench prints its CPU time.
      - The characterisation simulates only what the model uses, the ring decks drop the loads
        that are not the ring's next stage, the loop bench characterises only what the model's
-       step reads, and the mismatch runs are short decks. The README gives the CI run's CPU
-       total.
+       step reads, and the mismatch runs are short decks that start from seed 0's operating
+       point. The matched blocks' sixteen-high stacks raised the whole-loop deck to about
+       2400 s a corner, and KLU brings that back by a fifth; the restart deck runs at a 5 ps
+       step limit, and the pump fault is judged on a short bench. The README gives the CI
+       run's CPU total.
