@@ -74,15 +74,7 @@ for seed in 0 $seeds; do
   done
   if [ "$seed" = 0 ]; then
     for name in fd_0 $(for code in $codes; do echo "pump_0_$code"; done); do
-      awk '/^Variables:/ { names = 1; next } /^Values:/ { names = 0; values = 1; next }
-        names { name[$1] = $2; type[$1] = $3; n++; next }
-        values {
-          value = k == 0 ? $2 : $1
-          if (type[k] == "voltage" && name[k] ~ /^v\(/ && name[k] !~ /#/) { printf ".nodeset %s=%s\n", name[k], value; m++ }
-          if (++k == n) exit
-        }
-        END { exit !(m > 100) }' "${name}_op.raw" > "${name}_nodeset.sp" 2> /dev/null \
-        || fail "no operating point of seed 0 in $work/${name}_op.raw"
+      nodesets "${name}_op.raw" > "${name}_nodeset.sp"
     done
   fi
   line="$seed $vmid $(figure fd_charge_pc "fd_$seed.fig")"

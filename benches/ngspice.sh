@@ -161,3 +161,17 @@ band_nearest() {
       'BEGIN { print (target - below <= above - target) ? b : b + 1 }')
   fi
 }
+
+# nodesets FILE: .nodeset lines for every node voltage of the first point of an ASCII raw file
+# that "write FILE all" made, for a later run of the same circuit to start its operating point
+# from. Internal nodes of the compact model (a # in the name) are left out.
+nodesets() {
+  awk '/^Variables:/ { names = 1; next } /^Values:/ { names = 0; values = 1; next }
+    names { name[$1] = $2; type[$1] = $3; n++; next }
+    values {
+      value = k == 0 ? $2 : $1
+      if (type[k] == "voltage" && name[k] ~ /^v\(/ && name[k] !~ /#/) { printf ".nodeset %s=%s\n", name[k], value; m++ }
+      if (++k == n) exit
+    }
+    END { exit !(m > 100) }' "$1" 2> /dev/null || fail "no operating point in $(pwd)/$1"
+}

@@ -22,21 +22,19 @@ points=$(awk -v m="$vmid" 'BEGIN {
   printf "bottom %.4f 16\nmid %.4f 16\ntop %.4f 16\ncode0 %.4f 0\ncode31 %.4f 31\n", m - 0.125, m, m + 0.125, m, m
 }')
 
-# lock_deck SEED NETLIST: one transient for each point, each writing lock_SEED_POINT.txt
+# point_sources VCTRL CODE: the control lines that set one point
+point_sources() {
+  echo "alter vvctrl dc = $1"
+  for bit in 0 1 2 3 4; do
+    if (( ($2 >> bit) & 1 )); then echo "alter vt$bit dc = $vdd"; else echo "alter vt$bit dc = 0"; fi
+  done
+}
+
+# lock_deck NAME TITLE NETLIST NODESET CONTROL: the lock deck with its nodeset line and control lines
 lock_deck() {
-  local seed=$1 control
-  control=$(while read -r point vctrl code; do
-    echo "alter vvctrl dc = $vctrl"
-    for bit in 0 1 2 3 4; do
-      if (( (code >> bit) & 1 )); then echo "alter vt$bit dc = $vdd"; else echo "alter vt$bit dc = 0"; fi
-    done
-    echo "tran 1p 2.9n 0 5p"
-    echo "wrdata lock_${seed}_$point.txt v(ref) v(cki) v(ckq) i(vpump)"
-    echo "destroy all"
-    echo "$seed $point $vctrl $code lock_${seed}_$point.txt" >> runs.txt
-  done <<< "$points")
-  CONTROL=$control awk '$0 == "@POINTS@" { print ENVIRON["CONTROL"]; next } { print }' \
-    "$root/benches/decks/pdcp_lock.sp" | deck "lock_$seed" "detector and pump at lock, seed $seed" "$2"
+  NODESET=$4 CONTROL=$5 awk '$0 == "@NODESET@" { print ENVIRON["NODESET"]; next }
+    $0 == "@POINTS@" { print ENVIRON["CONTROL"]; next } { print }' "$root/benches/decks/pdcp_lock.sp" \
+    | deck "$1" "$2" "$3"
 }
 
 # mismatch netlists, every device of the simulated blocks with its own draw
@@ -51,12 +49,32 @@ for seed in $seeds; do
   vtsigma_mv=$sigma
 done
 
-# lock points without mismatch and at every seed
+# seed 0's operating point at each point, as nodesets for every lock run at that point
+control=$(echo "set filetype=ascii"
+  while read -r point vctrl code; do
+    point_sources "$vctrl" "$code"
+    echo "op"
+    echo "write op_$point.raw all"
+    echo "destroy all"
+  done <<< "$points")
+lock_deck op "detector and pump operating points" "$SIGNOFF_NETLIST" "" "$control"
+run op
+while read -r point vctrl code; do nodesets "op_$point.raw" > "op_$point.sp"; done <<< "$points"
+
+# lock points without mismatch and at every seed, one run a point
 rm -f runs.txt lock_*.txt
-lock_deck 0 "$SIGNOFF_NETLIST"
-for seed in $seeds; do lock_deck "$seed" "mismatch_$seed.spice"; done
-names="lock_0"
-for seed in $seeds; do names="$names lock_$seed"; done
+names=""
+for seed in 0 $seeds; do
+  netlist=$SIGNOFF_NETLIST
+  [ "$seed" = 0 ] || netlist=mismatch_$seed.spice
+  while read -r point vctrl code; do
+    name=lock_${seed}_$point
+    lock_deck "$name" "detector and pump at lock, seed $seed, $point" "$netlist" ".include op_$point.sp" \
+      "$(point_sources "$vctrl" "$code"; echo "tran 1p 2.9n 0 5p"; echo "wrdata $name.txt v(ref) v(cki) v(ckq) i(vpump)")"
+    echo "$seed $point $vctrl $code $name.txt" >> runs.txt
+    names="$names $name"
+  done <<< "$points"
+done
 for name in $names; do start "$name"; done
 finish $names
 check_waves $(awk '{ print $5 }' runs.txt)
