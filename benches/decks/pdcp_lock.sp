@@ -1,5 +1,5 @@
 * detector and pump at lock: pll_qpdcp with pll_bias, pll_filter, pll_fdcp disabled and pll_ring stopped
-* The including bench puts the header and netlist ahead of this deck and fills in the points.
+* The including bench puts the header and netlist ahead of this deck and fills in the nodesets and the points.
 Vdd VDD 0 {vdd}
 Vpdn PDN 0 0
 
@@ -54,9 +54,12 @@ Cw_cko CKO 0 {cwire}
 
 * Each point is a transient of its own from its operating point. A step of VCTRL needs a whole
 * cycle for the replica servo to settle and a step of the code several tens of ns for the pump
-* bias, while an operating point costs about a second. The 1 Tohm shunt on every node removes
-* the singular rows of the ring's MOS capacitors, which otherwise cost a long gmin stepping in
-* every operating point. At a 10 ps step limit the REF edges end in "timestep too small".
+* bias. Every operating point starts from seed 0's at the same point, because from scratch it
+* costs about 1.7 s at ss, most of it in gmin stepping. The 1 Tohm shunt on every node removes
+* singular rows of the ring's MOS capacitors and of nodes that the disabled FD pump leaves floating. At a 10 ps
+* step limit the REF edges end in "timestep too small", and at 7 ps the lock points at ss move
+* by up to 0.45 ps against 5 ps.
+@NODESET@
 .control
 set noaskquit
 set num_threads=1
