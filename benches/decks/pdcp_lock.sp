@@ -56,9 +56,9 @@ Cw_cko CKO 0 {cwire}
 * cycle for the replica servo to settle and a step of the code several tens of ns for the pump
 * bias. Every operating point starts from seed 0's at the same point, because from scratch it
 * costs about 1.7 s at ss, most of it in gmin stepping. The 1 Tohm shunt on every node removes
-* singular rows of the ring's MOS capacitors and of nodes that the disabled FD pump leaves floating. At a 10 ps
-* step limit the REF edges end in "timestep too small", and at 7 ps the lock points at ss move
-* by up to 0.45 ps against 5 ps.
+* singular rows of the ring's MOS capacitors and of nodes that the disabled FD pump leaves
+* floating. At a 10 ps step limit the REF edges end in "timestep too small", and at 7 ps the lock
+* points at ss move by up to 0.45 ps against 5 ps.
 @NODESET@
 .control
 set noaskquit
