@@ -29,7 +29,7 @@ inside the C++ loop model in `model/` through Verilator.
 
 ## Control logic
 
-After reset the sequencer waits 32 reference cycles for the bias and 64 more (256 ns) for VMID to
+After reset the sequencer waits 32 reference cycles for the bias and 128 more (512 ns) for VMID to
 settle the filter, then searches the band at VMID by a binary search on the count of divided
 cycles in 64 reference cycles, keeping the bracketing band whose count is nearer the target. It
 then acquires with the FD pump alone, closes the phase loop and reports LOCKED after 64 good
@@ -69,97 +69,95 @@ with the band that the bench tuned and N = 28, and the trim code comes from the 
 
 ## Results
 
-Every row below comes from the sign-off run of commit 90da830 in a fresh clone (`.ci/run`, 2685 s
-on 8 cores, with a `make loop` running beside it). The commits after it changed the logic's slip
-handling in acquire and added the logic bench; the model bench, run again on them at every corner
-and temperature, gave the same figures. The ring and loop benches simulate the
+The figures below come from `signoff sim` runs of the benches on the present circuits, each
+named with its table. The ring, detector-and-pump, pump, restart and loop benches simulate the
 transistor netlists with 0.15 fF on every local net (schematic). The model bench measures every
 block at the run's corner and temperature and runs the loop model on those figures (model). The
-ring and model rows hold at 0 and 105 C at each process corner. The benches were cut for CPU time
-after that run. The ring bench run again at ss, 105 C and ff, 0 C, the model bench at tt, 0 C,
-ss, 105 C and ff, 0 and 105 C, and the loop bench at tt and ss gave the same figures within 0.1 %
-(`signoff sim`), except model_peak at ss, 1.56 % against 1.11 %. The bandwidth, phase margin and
-cold-lock rows of this table are on nominal devices; the model bench now also judges them on 20
-mismatch seeds (below).
+closing fresh-clone `.ci/run` of each landing prints the same rows again.
+
+The ring bench (`signoff sim` ring at tt, ss and ff, each at 0 and 105 C):
 
 | row | limit | tt 0 C | tt 105 C | ss 0 C | ss 105 C | ff 0 C | ff 105 C | source |
 |---|---|---|---|---|---|---|---|---|
-| range_low: slowest band, window bottom | <= 4.0 GHz | 1.913 | 1.920 | 1.214 | 1.221 | 2.982 | 2.975 | schematic, ring |
-| range_high: fastest band, window top | >= 7.0 GHz | 12.80 | 11.91 | 10.65 | 9.98 | 14.74 | 13.65 | schematic, ring |
-| band_overlap | >= 10 % | 61.1 | 59.0 | 53.1 | 53.7 | 69.3 | 66.3 | schematic, ring |
-| fd_step: one FD pulse, worst band | <= 1.5 % | 0.665 | 0.809 | 0.470 | 0.591 | 1.022 | 1.206 | schematic, ring |
-| bandwidth_low_nominal, over N after trim | >= 6 MHz | 7.68 | 8.91 | 6.96 | 8.71 | 8.27 | 9.09 | model |
-| bandwidth_high, over N after trim | <= 14 MHz | 7.96 | 9.60 | 7.71 | 9.73 | 9.56 | 10.78 | model |
-| phase_margin, over N after trim | >= 55 deg | 66.99 | 66.98 | 66.88 | 65.56 | 64.35 | 65.10 | model |
-| cold_lock, worst N | <= 10 us | 3.01 | 2.82 | 3.32 | 3.15 | 2.49 | 2.25 | model |
+| range_low: slowest band, window bottom | <= 4.0 GHz | 1.914 | 1.920 | 1.217 | 1.222 | 2.982 | 2.974 | schematic, ring |
+| range_high: fastest band, window top | >= 7.0 GHz | 12.81 | 11.92 | 10.66 | 9.98 | 14.74 | 13.66 | schematic, ring |
+| band_overlap | >= 10 % | 60.7 | 58.7 | 52.4 | 52.8 | 69.2 | 66.1 | schematic, ring |
+| fd_step: one FD pulse, worst band, worst of 0 and 105 C | <= 1.5 % | 0.701 | | 0.535 | | 0.990 | | schematic, ring |
 
 The window is VMID +- 0.125 V, where the pump stays in saturation. Each band reaches at least
-0.96 of the plan's reach (0.6 of the step to its neighbour plus 2 %) on both sides of VMID
-(`reach_min_ratio`, worst at ss 105 C). The model bench also runs at tt, 25 C (8.06 to 8.36 MHz,
-67.06 deg, 2.98 us). Icp x R from the characterisation rises from 75.6 mV at 0 C to 106.1 mV at
-105 C at tt, which is what the bias is for.
+0.96 of the plan's reach (0.6 of the step to its neighbour plus 2 %) on both sides of VMID.
 
 The model bench characterises the pump, FD pump and bias of seeds 1 to 20 in short decks (a
 delvtrand on every device of pll_qpdcp, pll_bias and pll_fdcp, 15 mV for one fin) and runs the
-loop model on each seed. The rows bandwidth_low, bandwidth_high, phase_margin and cold_lock take
-the worst of nominal devices and every seed, and the bench prints the seed that set each figure.
-The figures below come from `signoff sim` model runs on the present circuits (model).
+loop model on each seed at that seed's own VMID. The rows bandwidth_low, bandwidth_high,
+phase_margin and cold_lock take the worst of nominal devices and every seed, and the bench prints
+the seed that set each figure. A seed whose loop model does not lock within its 40 us run is a
+result, not an error: the bench prints a `no lock:` line and the cold-lock row takes the run's
+length as a lower bound. Figures from `signoff sim` model runs (model), with the seed in
+parentheses:
 
-| worst of nominal and seeds 1 to 20 | limit | tt 0 C | ss 0 C | ss 105 C | ff 0 C | ff 105 C |
-|---|---|---|---|---|---|---|
-| bandwidth_low | >= 6 MHz | 5.95 (seed 9) | 3.76 (seed 9) | 5.67 (seed 9) | 5.96 (seed 9) | 6.66 (seed 9) |
-| bandwidth_high | <= 14 MHz | | 10.16 (seed 15) | 11.66 | 13.31 (seed 15) | 13.04 (seed 15) |
-| phase_margin | >= 55 deg | 65.84 | 65.24 (seed 15) | 63.98 | 60.08 (seed 9) | 61.81 (seed 9) |
-| cold_lock | <= 10 us | 3.47 | 8.69 (seed 1) | 3.72 | 2.75 (seed 8) | 2.51 (seed 3) |
+| row | limit | tt 0 C | tt 105 C | ss 0 C | ss 105 C | ff 0 C | ff 105 C |
+|---|---|---|---|---|---|---|---|
+| bandwidth_low, worst of nominal and seeds | >= 6 MHz | 7.39 (15) | 7.79 (15) | 7.42 (15) | 6.91 (18) | 7.21 (15) | 6.94 (5) |
+| bandwidth_low_nominal | >= 6 MHz | 8.06 | 8.18 | 8.16 | 9.08 | 7.61 | 8.07 |
+| bandwidth_high, worst | <= 14 MHz | 8.91 (3) | 9.21 (3) | 9.89 (3) | 10.43 (1) | 9.77 (10) | 10.14 (2) |
+| phase_margin, worst | >= 55 deg | 66.89 (15) | 66.99 (15) | 65.45 (3) | 65.00 (1) | 62.86 (15) | 62.36 (5) |
+| cold_lock, worst N and seed | <= 10 us | 3.15 (8) | 2.82 (20) | 3.69 (5) | 3.73 (5) | 2.67 (1) | 2.71 (2) |
+| sigma(Icp) at code 16 over the seeds | plan 4 % | 3.79 % | 2.11 % | 3.71 % | 1.68 % | 3.78 % | 2.31 % |
+| sigma(FD charge) | plan 6 % | 3.40 % | 2.08 % | 3.27 % | 1.73 % | 3.42 % | 2.22 % |
+| sigma(Idn/Iup) at code 16 | plan 1 % | 1.04 % | 0.89 % | 1.10 % | 1.01 % | 1.00 % | 0.81 % |
+| sigma(VMID) | plan 6 mV | 2.78 mV | 2.19 mV | 2.70 mV | 2.03 mV | 2.82 mV | 2.32 mV |
+| VMID against VDD/2, nominal devices | | +6.9 mV | +23.7 mV | +3.9 mV | +16.5 mV | +8.8 mV | +28.3 mV |
 
-Over the seeds the pump current at code 16 has a sigma of 9.5 to 15.9 %, the FD charge 17.7 to
-27.8 %, Idn/Iup at code 16 3.1 to 4.0 % and VMID 20.9 to 23.1 mV, against the plan's 4 %, 6 %,
-1 % and 6 mV, so bandwidth_low is missed on the worst seed and listed in `signoff/pending`. The
-tt, 0 C and ss, 105 C figures come from runs whose seed decks were 10 ps and 5 ps of step apart
-from the committed ones, and the tt, 0 C run judged only the seeds. The ss, 0 C column comes from
-a run before the characterisation was shortened. At ss, 0 C the loop model of seed 1 does not
-lock at N = 24 within its 40 us run. The bench goes on and prints a `no lock:` line with the seed
-and N, and the cold-lock row takes the run's length (39.997 us) as a lower bound, so it fails
-there. The other rows of a `signoff sim` model run at ss, 0 C were bandwidth_low 3.76 MHz
-(seed 9), bandwidth_high 10.20 MHz (seed 15), phase_margin 65.21 deg (seed 15) and
-bandwidth_low_nominal 6.92 MHz (model).
+Every seed locks at every condition. The cold-lock figures come from runs before the VMID wait
+went from 64 to 128 reference cycles, which adds 256 ns to every cold start. Icp x R from the
+characterisation rises from 79.4 mV at 0 C to 105.0 mV at 105 C at tt, which is what the bias is
+for. The nominal bandwidth spans 7.6 to 10.1 MHz over N and the six conditions, around the trim's
+target near 9 MHz. sigma(Idn/Iup) of the model's short deck at code 16 is just over the plan's
+1 % at 0 C (`ratio_sigma_cold` in `signoff/pending`); the detector-and-pump bench below judges it
+over the window.
 
 The detector-and-pump bench (`benches/pdcp.sh`) runs pll_qpdcp, pll_filter and pll_bias, with
 pll_fdcp disabled and the stopped ring on VCTRL, with REF, CK_i and CK_q through 200 ohm and
 20 ps edges. It finds the lock point (the REF to CK_i offset where a cycle's net charge is zero)
 at the bottom, middle and top of the control window at code 16 and at codes 0 and 31 at VMID, on
-nominal devices and on seeds 1 to 20. At ss it tunes the ring to 7 GHz with a short run, takes
-the table's code and the ring's gain, and estimates the reference spur of the worst seed from
-its VCTRL ripple at 250 MHz (narrowband FM). Figures from `signoff sim` pdcp runs (schematic):
+nominal devices and on seeds 1 to 20, each run starting from the operating point of the same run
+without mismatch. At ss it tunes the ring to 7 GHz with a short run, takes the table's code and
+the ring's gain, and estimates the reference spur of the worst seed from its VCTRL ripple at
+250 MHz (narrowband FM). Figures from `signoff sim` pdcp runs (schematic):
 
 | row or figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| static_phase_error: largest offset over window and seeds | <= 50 ps | 185.1 ps | 281.9 ps | 129.8 ps |
-| worst seed, point, Idn/Iup | | 17, top, 0.815 | 17, top, 0.718 | 17, top, 0.871 |
-| sigma(Idn/Iup) at VMID | | 3.43 % | 3.60 % | 3.47 % |
-| nominal lock point, bottom / middle / top | | 0.2 / -0.4 / -0.4 ps | 5.2 / -1.1 / 2.5 ps | 0.7 / 0.7 / -0.4 ps |
-| nominal middle, systematic / skew | | 0.0 / -0.5 ps | 1.7 / -2.8 ps | -0.1 / 0.8 ps |
-| nominal lock point, code 0 / 31 | | -7.3 / 4.7 ps | -10.3 / 11.8 ps | -4.2 / 4.7 ps |
-| spur, spur_stretch | <= -32, -38 dBc | | -41.3 dBc | |
+| static_phase_error: largest offset over window and seeds | <= 50 ps | 25.8 ps (seed 20) | 31.7 ps (seed 20) | 21.1 ps (seed 20) |
+| sigma(Idn/Iup) over the seeds | plan 1 % | 0.97 % | 0.98 % | 0.99 % |
+| nominal lock point, bottom / middle / top | | 3.4 / 5.0 / 3.0 ps | 2.8 / 5.7 / -3.1 ps | 1.3 / 2.7 / 2.6 ps |
+| nominal lock point, code 0 / 31 | | | | 5.6 / 1.9 ps |
+| spur, spur_stretch | <= -32, -38 dBc | | -49.5 dBc | |
 | mismatch_seeds, mismatch_sigma | >= 20, >= 15 mV | 20, 15 | 20, 15 | 20, 15 |
 
-static_phase_error is listed in `signoff/pending`. A resized pump and bias reached 28.6 ps at tt
-and 51.9 ps at ss on the same bench but broke the whole-loop comparison and the bias start at ss,
-0 C, so it was not adopted (failure notes: matching of the current paths).
+The pump bench (`benches/pump.sp`) takes Icp at code 16 against the unit current IB from the bias
+in one transient from the operating point. The copy is drawn as 128/15 (the DAC's 32 fins at
+code 16 over the IB diode's 15, then 32 to 128 fins into the UP source), and the project's row
+`pump_scale` holds it within 10 %, the share of Icp x R in the bandwidth budget. `signoff sim`
+pump gave 8.46 and 8.20 at tt (0 and 105 C), 8.41 and 7.90 at ss and 8.48 and 8.33 at ff.
 
-The whole-loop bench runs each corner at its own temperature.
+The whole-loop bench runs each corner at its own temperature. The tt run is from the pump as
+committed with the bias before its VMID sink was stacked; the ss and ff runs are from the same
+pump with the bias before that change too, and with the default solver (the deck now uses KLU,
+which gave the same waveforms on 16 ns of the tt deck):
 
 | row | limit | tt (0.70 V, 25 C) | ss (0.665 V, 105 C) | ff (0.735 V, 0 C) | source |
 |---|---|---|---|---|---|
 | lock_typical_start, lock_start: first REF to CK_i offset | >= 100 ps | 303.2 ps | 349.3 ps | 263.8 ps | schematic, loop |
-| lock_typical, lock: largest offset, last 8 cycles | <= 50 ps | 4.42 ps | 5.75 ps | 0.73 ps | schematic, loop |
-| lock_typical_drift, lock_drift | <= 5 ps | 1.06 ps | 0.76 ps | 0.70 ps | schematic, loop |
+| lock_typical, lock: largest offset, last 8 cycles | <= 50 ps | 10.69 ps | 14.48 ps | 5.61 ps | schematic, loop |
+| lock_typical_drift, lock_drift | <= 5 ps | 0.94 ps | 0.72 ps | 0.89 ps | schematic, loop |
 | lock_count, lock_sign | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, loop |
-| power at 7 GHz (held at tt) | <= 20 mW | 0.847 mW | (0.609 mW) | (1.225 mW) | schematic, loop |
-| phase-step peak past the settled point, transistors / model | | 21.5 / 20.3 ps | 13.6 / 13.7 ps | 32.0 / 32.4 ps | schematic / model |
-| model_peak | <= 20 % | 5.58 % | 1.11 % | 0.98 % | loop |
-| settling to 10 % of the step, transistors / model | | 12 / 12 cycles | 11 / 10 cycles | 34 / 34 cycles | schematic / model |
-| model_settle | <= 20 % | 0.00 % | 9.09 % | 0.00 % | loop |
+| power at 7 GHz (held at tt) | <= 20 mW | 0.821 mW | (0.584 mW) | (1.169 mW) | schematic, loop |
+| phase-step peak past the settled point, transistors / model | | 22.7 / 20.8 ps | 16.6 / 14.4 ps | 33.5 / 34.6 ps | schematic / model |
+| model_peak | <= 20 % | 8.31 % | 13.11 % | 3.22 % | loop |
+| settling to 10 % of the step, transistors / model | | 10 / 11 cycles | 9 / 10 cycles | 35 / 37 cycles | schematic / model |
+| model_settle | <= 20 % | 10.0 % | 11.1 % | 5.7 % | loop |
+| CPU, transistor deck / whole bench (cpu_s) | | 2211 / 2382 s | 2123 / 2282 s | 2287 / 2455 s | |
 
 The run tunes the ring, presets band and VCTRL for 7 GHz (band 12 at 0.368 V at tt, band 14 at
 0.320 V at ss, band 9 at 0.393 V at ff), releases the dividers through the start-from-preset mode
@@ -168,50 +166,44 @@ the loop's slow closed-loop pole near 100 ns, 40 cycles left the ss and ff runs 
 the run is 80 cycles. The model then runs from the same band, VCTRL, first offset and enable
 timing, and the two step responses are compared from the detector enable on. The peak is the
 overshoot past each run's settled point and the settling time is the last cycle outside 10 % of
-the step. The transistor deck took 1597 s of CPU at tt in that run and 1241 s in a later `loop.sh`
-run at tt on an idle machine, which gave the same figures. The model's step run over the same
-320 ns took 0.0035 s, so the model runs about 3.5 x 10^5 times faster at equal simulated time.
-Steps of 2.8 ps (50 a cycle at 7 GHz) took 1025 s at tt, but they shrank the phase-step peak
-from 21.5 to 13.5 ps at tt and from 13.6 to 5.6 ps at ss, where the model then differed from
-the transistor run by 21.5 %, so the deck keeps steps of 2 ps.
+the step. Steps of 2.8 ps (50 a cycle at 7 GHz) shrank the phase-step peak from 13.6 to 5.6 ps at
+ss, where the model then differed from the transistor run by 21.5 %, so the deck keeps steps of
+2 ps. The whole loop draws well under 1 mW at ss, which signoff would take for a figure in the
+wrong unit, so the loop bench lists `power_mw` as printed.
 
 The logic bench (`pll_logic_bench`, the Verilated logic around the model) runs its cases on the
 parameter sets of the model bench at tt, ss and ff, each at 0 and 105 C, and on the set of the
-seed that set bandwidth_low at ss, 105 C (seed 9). It runs 352 checks, and a lock counts as clean
+seed that set bandwidth_low at ss, 105 C (seed 18). It runs 346 checks, and a lock counts as clean
 only with the settled VCTRL inside the measured control window, since past it the model extends
-the ring's end slope and keeps the pumps' currents. 23 fail and are listed in `signoff/pending`,
-all of them acquisition at N = 28 with the nearest band forced: from a ring 15 or 20 % slow at
-VMID on the 105 C sets at tt and ff and 20 % slow at ss (ten), the same starts on the 0 C and
-seed sets, and one start 20 % fast at ss, 0 C. The target then lies 17.6 or 25 % above the band's
-VMID frequency, past what the window reaches there, so those runs settle above the window top or
-time out. The failure notes (acquisition from 15 and 20 % slow) give the cause, three attempts in
-the model and three on the ring.
+the ring's end slope and keeps the pumps' currents. In a `signoff sim` logic run on the committed
+sets, 26 fail and are listed in `signoff/pending`, all of them acquisition at N = 28 with the
+nearest band forced, from a ring 15 or 20 % slow at VMID (tt, ss and ff at 105 C, the seed set,
+and ff at 0 C), 20 % slow on the other 0 C sets, and 10 % slow at ff, 105 C, where VMID sits
+28 mV above VDD/2. The target then lies past what the window reaches above VMID, so those runs
+settle above the window top or time out. The failure notes (acquisition from 15 and 20 % slow)
+give the cause, three attempts in the model and three on the ring.
 The Icarus reset test finds no unknown output after a reset in any state. The bench also counts
 the failures among its band search cases apart (`logic_search`: search direction, nearer band,
-end bands, the search that cannot succeed, the VMID wait and cold lock, 179 checks), and none of
+end bands, the search that cannot succeed, the VMID wait and cold lock, 193 checks), and none of
 them fails. The logic fault, the band search keeping the wrong half
-(`tests/faults/search_wrong_half.patch`), is aimed at that row. Applied to a copy, it made 171
-of the 179 search checks fail (209 of 264 in all) in a `signoff sim` logic run.
-These logic-bench figures come from the model (pll_logic_bench run on the committed
-parameter sets, outside CI) and CI's logic bench prints its own.
+(`tests/faults/search_wrong_half.patch`), is aimed at that row.
 
 The restart bench (`benches/restart.sh`) raises PD_EN on a falling REF edge after the dividers
 are released, once with REF 100 ps ahead of the first CK_i edge and once 300 ps behind it. In
-`signoff sim` runs at tt, ss and ff, at 0 and 105 C (schematic), the first window set both the UP
-and the DN flop every time, and the longest first UP pulse was 1.111 to 1.119 ns against the
+`signoff sim` runs at tt and ss, at 0 and 105 C (schematic), the first window set both the UP
+and the DN flop every time, and the longest first UP pulse was 1.115 to 1.119 ns against the
 project's 1.2 ns row (restart_up). A lead of 300 ps would give 1.3 ns in a healthy detector, since
 the UP pulse runs to the CK_q edge 1 ns after CK_i, so the bench holds the lead at 100 ps.
 
-Two circuit faults are planted by patches in `tests/faults/`. A UP reference mirror drawn at half
-size (`pump_mirror_half.patch`) is aimed at bandwidth_low_nominal, since bandwidth_low itself is
-missed on the worst seed. In a `signoff sim` model run at ss, 0 C on a patched copy it gave
-3.62 MHz on nominal devices, and the bench then stopped on seed 1, whose loop no longer locked in
-the model. A reset gate without its enable a reset gate without its enable (`reset_without_enable.patch`) gave a
-first UP pulse of 9.12 ns at ss in the restart bench.
+Two circuit faults are planted by patches in `tests/faults/`. The copies of IB that feed the UP
+reference drawn at half their fins (`pump_mirror_half.patch`) are aimed at `pump_scale`. On a
+patched copy the pump bench gave 4.23 to 4.26 at every corner and temperature, and a `signoff
+sim` model run at ss, 0 C gave a nominal bandwidth of 5.65 MHz, under the 6 MHz floor. A reset
+gate without its enable (`reset_without_enable.patch`) is aimed at restart_up.
 
-Still pending (`signoff/pending`): the static phase error and the bandwidth floor under mismatch,
-the acquisition cases above, the jitter estimate, standby and relock, the
-OpenROAD flow, the layout fault, the crossings and doubled-wire runs and the datasheet.
+Still pending (`signoff/pending`): the acquisition cases above, the plan's sigma(Idn/Iup) at 0 C
+in the model's short deck, the jitter estimate, standby and relock, the OpenROAD flow, the layout
+fault, the crossings and doubled-wire runs and the datasheet.
 
 ![Ring tuning curves at tt](doc/tuning_curves.png)
 
@@ -237,18 +229,18 @@ writes the lock transient from a whole-loop run at tt.
 | `make param-sets` | regenerates the logic bench's parameter sets from the latest model bench runs at 105 C |
 | `bash .ci/run` | what CI runs: build, tests, then `signoff run signoff/pll.toml` whole |
 
-`make loop` takes about 25 minutes on one core, nearly all of it the 80-cycle transistor run. The
+`make loop` takes about 35 minutes on one core, nearly all of it the 80-cycle transistor run. The
 ring tuning and the characterisation of what the model's step uses (the preset band and its
 neighbours, band 15, the pump at the table's code and at code 16, the dividers at M = 7, the FD
-charge and the samplers) take about 110 s of it. The whole of `.ci/run` took 2685 s on 8 cores in
-the run above, most of it the three whole-loop runs, and it has not been run on a 2-core machine.
+charge and the samplers) take about 170 s of it. It has not been run on a 2-core machine.
 
-In CPU time a fresh-clone `.ci/run` comes to about 10,500 s by the benches' own `cpu_s`: the model
-bench about 300 s at each of seven conditions (180 s of characterisation, 110 to 130 s for the 20
-seeds) and again at six for the pump fault, the whole-loop bench about 1400 s at each corner, the
-detector-and-pump bench about 300 s at each, the ring bench about 115 s at each of six, the
-restart bench 36 s at each of twelve with its fault, and the logic bench 27 s twice. The closing
-run's own total is given with each landing; it has not been run on a 2-core machine.
+In CPU time a fresh-clone `.ci/run` comes to about 11,000 s by the benches' own `cpu_s`: the
+whole-loop bench about 1900 s at each corner with KLU (2280 to 2460 s with the default solver),
+the model bench about 460 s at each of seven conditions (260 s of characterisation, about 200 s
+for the 20 seeds, whose short decks start from seed 0's operating point), the detector-and-pump
+bench about 400 to 450 s at each corner, the ring bench about 115 s at each of six, the restart
+bench about 26 s at each of twelve with its fault, the pump bench 3 s at each of twelve with its
+fault, and the logic bench 26 s twice. The closing run's own total is given with each landing.
 
 Tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Icarus Verilog, Verilator,
 g++ and cmake, gnuplot (for the plots only) and signoff.
@@ -260,7 +252,7 @@ g++ and cmake, gnuplot (for the plots only) and signoff.
 | `analog/` | one SPICE subcircuit a block, and `pll_core.sp` (hierarchy only) |
 | `rtl/` | `pll_ctrl` with `pll_seq`, `pll_bandsearch`, `pll_count`, `pll_trim`, `pll_lockdet`, `pll_regs` and the generated trim table |
 | `model/` | the event-driven loop model around the Verilated logic (`pll_model`) |
-| `benches/` | the ring, model, loop, restart and logic benches, the characterisation script and its decks, the d_cosim adapter, and `dev/`, the development deck with behavioural stand-ins |
+| `benches/` | the ring, model, loop, detector-and-pump, pump, restart and logic benches, the shared ngspice helpers (`ngspice.sh`), the characterisation scripts and their decks, the d_cosim adapter, and `dev/`, the development deck with behavioural stand-ins |
 | `tools/` | C++17 measurement (`pll_measure`), device tables (`pll_tables`), the trim-table generator (`pll_trimgen`) and the parameter-set generator |
 | `tests/` | C++ tests, the logic bench, the Icarus logic benches, test inputs in `tests/cases/`, the fault patches in `tests/faults/` |
 | `signoff/` | `pll.toml`, the locked `pll.limits.toml` and `pending` |
