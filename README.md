@@ -85,7 +85,8 @@ The ring bench (`signoff sim` ring at tt, ss and ff, each at 0 and 105 C):
 | fd_step: one FD pulse, worst band, worst of 0 and 105 C | <= 1.5 % | 0.701 | | 0.535 | | 0.990 | | schematic, ring |
 
 The window is VMID +- 0.125 V, where the pump stays in saturation. Each band reaches at least
-0.96 of the plan's reach (0.6 of the step to its neighbour plus 2 %) on both sides of VMID.
+0.946 of the plan's reach (0.6 of the step to its neighbour plus 2 %) on both sides of VMID
+(`reach_min_ratio`, worst at ss, 0 C).
 
 The model bench characterises the pump, FD pump and bias of seeds 1 to 20 in short decks (a
 delvtrand on every device of pll_qpdcp, pll_bias and pll_fdcp, 15 mV for one fin) and runs the
@@ -190,8 +191,8 @@ them fails. The logic fault, the band search keeping the wrong half
 
 The restart bench (`benches/restart.sh`) raises PD_EN on a falling REF edge after the dividers
 are released, once with REF 100 ps ahead of the first CK_i edge and once 300 ps behind it. In
-`signoff sim` runs at tt and ss, at 0 and 105 C (schematic), the first window set both the UP
-and the DN flop every time, and the longest first UP pulse was 1.115 to 1.119 ns against the
+`signoff sim` runs at tt, ss and ff, at 0 and 105 C (schematic), the first window set both the UP
+and the DN flop every time, and the longest first UP pulse was 1.111 to 1.119 ns against the
 project's 1.2 ns row (restart_up). A lead of 300 ps would give 1.3 ns in a healthy detector, since
 the UP pulse runs to the CK_q edge 1 ns after CK_i, so the bench holds the lead at 100 ps.
 
