@@ -275,7 +275,7 @@ passes, so the start is still sensitive to the step control and the keep-alive a
 pg matter more than the switch size. Without the keep-alive the operating point fails again at
 ss, 0 C.
 
-**VMID spread from the gp sink (pll_bias, open).** The model bench's seeds gave sigma(VMID) of
+**VMID spread from the gp sink (pll_bias, fixed).** The model bench's seeds gave sigma(VMID) of
 6.84 mV at ss, 0 C and 7.22 mV at ff, 0 C against the plan's 6 mV. We stepped the VT of each
 device group by 10 mV in an operating point at ss, 0 C (schematic) and scaled each step by its
 mismatch sigma. The 1-fin two-high Nsb, which sinks the 2.5 uA under gp, gave 7.1 mV of the
@@ -287,8 +287,17 @@ With Nd as 16 fins eight high (the same W/L) and Nsb as 4 fins eight high, the e
 3.0 mV, and the bias started at every corner and temperature. A `signoff sim` model run at ff,
 0 C gave sigma(VMID) 2.82 mV with every row met, but at ss, 0 C the seeds' pump deck found no
 operating point for seed 8 ("Timestep too small" on ng at its first point), so that change was
-taken back. A gp sink that copies Nst's own current, so that the two cannot differ, is the next
-thing to try.
+taken back at first. Once the seeds' decks started from seed 0's operating point (nodesets), every
+seed solved at ss, 0 C with the stacked sink, and the change went back in: sigma(VMID) is 2.0 to
+2.8 mV over the six conditions (`signoff sim` model runs). The systematic offset stayed (VMID 24
+and 28 mV above VDD/2 at tt and ff, 105 C), so it does not come from the sink.
+
+**VMID wait shorter than VMID's settling (pll_seq, fixed).** With the matched VMID amplifier the
+logic bench's VMID-wait cases failed at every set: the worst set needs 386 ns from PRESET for VINT
+to come within 1 % of VMID (bias start plus the settling curve of the model's characterisation),
+and the search started at 384 ns (`signoff sim` logic). The 128-fin pair and loads slow the
+amplifier's last approach. The wait is now 128 reference cycles (512 ns) instead of 64, which adds
+256 ns to a cold start against the row's 10 us, and the search cases pass.
 
 ## Loop bench and measurement
 
