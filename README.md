@@ -132,7 +132,7 @@ the ring's gain, and estimates the reference spur of the worst seed from its VCT
 | static_phase_error: largest offset over window and seeds | <= 50 ps | 25.8 ps (seed 20) | 31.7 ps (seed 20) | 21.1 ps (seed 20) |
 | sigma(Idn/Iup) over the seeds | plan 1 % | 0.97 % | 0.98 % | 0.99 % |
 | nominal lock point, bottom / middle / top | | 3.4 / 5.0 / 3.0 ps | 2.8 / 5.7 / -3.1 ps | 1.3 / 2.7 / 2.6 ps |
-| nominal lock point, code 0 / 31 | | | | 5.6 / 1.9 ps |
+| nominal lock point, code 0 / 31 | | | 7.9 / 6.3 ps | 5.6 / 1.9 ps |
 | spur, spur_stretch | <= -32, -38 dBc | | -49.5 dBc | |
 | mismatch_seeds, mismatch_sigma | >= 20, >= 15 mV | 20, 15 | 20, 15 | 20, 15 |
 
@@ -239,7 +239,7 @@ In CPU time a fresh-clone `.ci/run` comes to about 11,000 s by the benches' own 
 whole-loop bench about 1900 s at each corner with KLU (2280 to 2460 s with the default solver),
 the model bench about 460 s at each of seven conditions (260 s of characterisation, about 200 s
 for the 20 seeds, whose short decks start from seed 0's operating point), the detector-and-pump
-bench about 400 to 450 s at each corner, the ring bench about 115 s at each of six, the restart
+bench about 520 s at each corner, the ring bench about 115 s at each of six, the restart
 bench about 26 s at each of twelve with its fault, the pump bench 3 s at each of twelve with its
 fault, and the logic bench 26 s twice. The closing run's own total is given with each landing.
 
