@@ -46,7 +46,8 @@ amplifier's gm over 30 fF at every corner. A 10 mV step settles in 2.5 ns at ss 
 0.3 to 0.5 fC gave +8 ps at code 0 and -5 ps at code 31. The block also drew 0.21 to 0.23 mW at
 code 31, over its 0.2 mW budget, because the replica carried Icp/2 and both dumps went to the
 rails. With the matched pump (off sides dumping into the follower at VCTRL, note below) the
-nominal lock point at ff is 5.6 ps at code 0 and 1.9 ps at code 31 (`signoff sim` pdcp), and the
+nominal lock point is 7.9 and 6.3 ps at ss and 5.6 and 1.9 ps at ff at codes 0 and 31 (`signoff
+sim` pdcp), and the
 block draws 145 uW at tt, 0 C and 180 uW at tt, 105 C over a cycle at lock at code 31 (a short
 deck of the bias and pump, schematic, not kept).
 
