@@ -94,26 +94,27 @@ loop model on each seed at that seed's own VMID. The rows bandwidth_low, bandwid
 phase_margin and cold_lock take the worst of nominal devices and every seed, and the bench prints
 the seed that set each figure. A seed whose loop model does not lock within its 40 us run is a
 result, not an error: the bench prints a `no lock:` line and the cold-lock row takes the run's
-length as a lower bound. Figures from `signoff sim` model runs (model), with the seed in
-parentheses:
+length as a lower bound. Figures from the model bench of the closing fresh-clone `.ci/run` of
+commit 53d3f8c (model), with the seed in parentheses; the VMID offsets come from `signoff sim`
+model runs of the same circuits:
 
 | row | limit | tt 0 C | tt 105 C | ss 0 C | ss 105 C | ff 0 C | ff 105 C |
 |---|---|---|---|---|---|---|---|
-| bandwidth_low, worst of nominal and seeds | >= 6 MHz | 7.39 (15) | 7.79 (15) | 7.42 (15) | 6.91 (18) | 7.21 (15) | 6.94 (5) |
-| bandwidth_low_nominal | >= 6 MHz | 8.06 | 8.18 | 8.16 | 9.08 | 7.61 | 8.07 |
+| bandwidth_low, worst of nominal and seeds | >= 6 MHz | 7.39 (15) | 7.79 (15) | 7.42 (15) | 6.94 (7) | 7.21 (15) | 6.78 (15) |
+| bandwidth_low_nominal | >= 6 MHz | 8.06 | 8.18 | 8.16 | 9.08 | 7.61 | 7.42 |
 | bandwidth_high, worst | <= 14 MHz | 8.91 (3) | 9.21 (3) | 9.89 (3) | 10.43 (1) | 9.77 (10) | 10.14 (2) |
-| phase_margin, worst | >= 55 deg | 66.89 (15) | 66.99 (15) | 65.45 (3) | 65.00 (1) | 62.86 (15) | 62.36 (5) |
-| cold_lock, worst N and seed | <= 10 us | 3.15 (8) | 2.82 (20) | 3.69 (5) | 3.73 (5) | 2.67 (1) | 2.71 (2) |
+| phase_margin, worst | >= 55 deg | 66.89 (15) | 66.99 (15) | 65.45 (3) | 65.00 (1) | 62.86 (15) | 62.04 (15) |
+| cold_lock, worst N and seed | <= 10 us | 3.43 (8) | 3.01 (18) | 3.94 (5) | 3.94 (16) | 2.95 (8) | 2.97 (2) |
 | sigma(Icp) at code 16 over the seeds | plan 4 % | 3.79 % | 2.11 % | 3.71 % | 1.68 % | 3.78 % | 2.31 % |
 | sigma(FD charge) | plan 6 % | 3.40 % | 2.08 % | 3.27 % | 1.73 % | 3.42 % | 2.22 % |
 | sigma(Idn/Iup) at code 16 | plan 1 % | 1.04 % | 0.89 % | 1.10 % | 1.01 % | 1.00 % | 0.81 % |
 | sigma(VMID) | plan 6 mV | 2.78 mV | 2.19 mV | 2.70 mV | 2.03 mV | 2.82 mV | 2.32 mV |
 | VMID against VDD/2, nominal devices | | +6.9 mV | +23.7 mV | +3.9 mV | +16.5 mV | +8.8 mV | +28.3 mV |
 
-Every seed locks at every condition. The cold-lock figures come from runs before the VMID wait
-went from 64 to 128 reference cycles, which adds 256 ns to every cold start. Icp x R from the
+Every seed locks at every condition. At tt and 25 C the worst seed gives 7.66 to 9.25 MHz,
+66.96 deg and 3.34 us. Icp x R from the
 characterisation rises from 79.4 mV at 0 C to 105.0 mV at 105 C at tt, which is what the bias is
-for. The nominal bandwidth spans 7.6 to 10.1 MHz over N and the six conditions, around the trim's
+for. The nominal bandwidth spans 7.4 to 10.1 MHz over N and the six conditions, around the trim's
 target near 9 MHz. sigma(Idn/Iup) of the model's short deck at code 16 is just over the plan's
 1 % at 0 C (`ratio_sigma_cold` in `signoff/pending`); the detector-and-pump bench below judges it
 over the window.
@@ -159,6 +160,10 @@ which gave the same waveforms on 16 ns of the tt deck):
 | settling to 10 % of the step, transistors / model | | 10 / 11 cycles | 9 / 10 cycles | 35 / 37 cycles | schematic / model |
 | model_settle | <= 20 % | 10.0 % | 11.1 % | 5.7 % | loop |
 | CPU, transistor deck / whole bench (cpu_s) | | 2211 / 2382 s | 2123 / 2282 s | 2287 / 2455 s | |
+
+The closing `.ci/run` of commit 53d3f8c ran the deck with KLU and gave the same rows at every
+corner (lock 10.69, 14.48 and 5.61 ps, model_peak 8.31, 13.07 and 3.21 %), with 1858, 1776 and
+1869 s of CPU for the deck and 2029, 1947 and 2053 s for the bench at tt, ss and ff.
 
 The run tunes the ring, presets band and VCTRL for 7 GHz (band 12 at 0.368 V at tt, band 14 at
 0.320 V at ss, band 9 at 0.393 V at ff), releases the dividers through the start-from-preset mode
@@ -235,13 +240,14 @@ ring tuning and the characterisation of what the model's step uses (the preset b
 neighbours, band 15, the pump at the table's code and at code 16, the dividers at M = 7, the FD
 charge and the samplers) take about 170 s of it. It has not been run on a 2-core machine.
 
-In CPU time a fresh-clone `.ci/run` comes to about 11,000 s by the benches' own `cpu_s`: the
-whole-loop bench about 1900 s at each corner with KLU (2280 to 2460 s with the default solver),
-the model bench about 460 s at each of seven conditions (260 s of characterisation, about 200 s
-for the 20 seeds, whose short decks start from seed 0's operating point), the detector-and-pump
-bench about 520 s at each corner, the ring bench about 115 s at each of six, the restart
-bench about 26 s at each of twelve with its fault, the pump bench 3 s at each of twelve with its
-fault, and the logic bench 26 s twice. The closing run's own total is given with each landing.
+The closing fresh-clone `.ci/run` of commit 53d3f8c (empty HOME) took 2781 s on 8 cores and
+12,156 s of CPU (user and system, builds included). By the benches' own `cpu_s` the whole-loop
+bench took 6028 s over three corners, the model bench 3236 s over seven conditions (about 260 s
+of characterisation and 200 s for the 20 seeds, whose short decks start from seed 0's operating
+point), the detector-and-pump bench 1429 s over three corners, the ring bench 785 s over six, the
+restart bench 166 s over six and 186 s again for its fault, and the logic bench 26 s and 18 s
+for its fault. The pump bench and its fault take a few seconds. It has not been run on a 2-core
+machine, where 12,156 s would need about 101 minutes of CI's 120.
 
 Tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Icarus Verilog, Verilator,
 g++ and cmake, gnuplot (for the plots only) and signoff.
