@@ -85,7 +85,8 @@ current at code 16 has a sigma of 15.9 % (worst +33.3 %), the FD charge 27.8 %, 
 copies, two of them in weak inversion (the design review's R3-2), so the fix lies in the bias and
 the pump's mirrors. The first resizing is recorded below (matching of the current paths), and
 the second, adopted, in the notes after it. On the matched blocks the worst seed gives 6.78 to
-7.42 MHz over the six conditions and sigma(Icp) is 1.7 to 3.8 % (`signoff sim` model runs).
+7.79 MHz over the six conditions and sigma(Icp) is 1.7 to 3.8 % (model bench of the closing
+`.ci/run` of commit 53d3f8c).
 
 **Matching of the current paths, first resizing (pll_qpdcp, pll_bias, pll_fdcp, not adopted).**
 The current paths were resized for matching and judged over seeds 1 to 20 in a DC deck of the
