@@ -9,11 +9,13 @@
 #include <fstream>
 #include <map>
 #include <memory>
+#include <sstream>
 
 #include "measure/loop.hpp"
 #include "measure/wave.hpp"
 #include "model/figures.hpp"
 #include "model/loop_gain.hpp"
+#include "model/noise.hpp"
 
 namespace model {
 
@@ -21,6 +23,8 @@ namespace {
 
 const char* usage =
     "usage: pll_model --params FILE [--log FILE] rows [--cycles COUNT]\n"
+    "       pll_model --params FILE [--log FILE] jitter --nsel S --band B --trim T --noise FILE[,FILE]\n"
+    "                 [--table FILE]\n"
     "       pll_model --params FILE [--log FILE] step --nsel S --band B [--trim T] --vctrl VOLTS\n"
     "                 --vint VOLTS --first-offset-ps PS --cycles COUNT --offsets FILE\n";
 
@@ -89,6 +93,22 @@ void print_derived(std::ostream& log, const Params& params) {
     log << text;
 }
 
+// the small-signal loop at the band and trim code that the logic ends on
+LoopSpec trimmed_loop(const Params& params, const Ring& ring, const PumpModel& pump, int nsel, int band, int trim) {
+    const int n = 16 + 4 * nsel;
+    LoopSpec spec;
+    spec.icp = pump.icp(trim);
+    spec.kvco = ring.gain(band, ring.vctrl_for(band, n * params.fref_hz));
+    spec.n = n;
+    spec.r = params.r_ohm;
+    spec.c = params.c_f;
+    spec.c1 = params.c1_f;
+    spec.tref = params.tref();
+    // the divided edge trails the ring by the divider's delay and the charge trails that edge
+    spec.delay = params.pump_delay_s + params.div_delay_s[nsel];
+    return spec;
+}
+
 // rows: cold lock at every N, then the sampled loop's figures at the band and trim it ends on
 int run_rows(const Params& params, const Options& options, std::ostream& out, std::ostream& log) {
     const int cycles = options.count("cycles") ? integer(options, "cycles", 1024, 1000000) : 10000;
@@ -127,16 +147,7 @@ int run_rows(const Params& params, const Options& options, std::ostream& out, st
         if (lock.locked) print(out, "settled_offset_ps" + suffix, lock.settled_offset_s * 1e12, 3);
         else log << "# no lock at N = " << n << " within the run; cold lock exceeds " << lock.time_s * 1e6 << " us\n";
 
-        LoopSpec spec;
-        spec.icp = pump.icp(last.icp);
-        spec.kvco = ring.gain(last.band, ring.vctrl_for(last.band, n * fref));
-        spec.n = n;
-        spec.r = params.r_ohm;
-        spec.c = params.c_f;
-        spec.c1 = params.c1_f;
-        spec.tref = params.tref();
-        // the divided edge trails the ring by the divider's delay and the charge trails that edge
-        spec.delay = params.pump_delay_s + params.div_delay_s[nsel];
+        const LoopSpec spec = trimmed_loop(params, ring, pump, nsel, last.band, last.icp);
         const LoopFigures figures = loop_figures(spec);
 
         print(out, "icp_ua" + suffix, spec.icp * 1e6, 3);
@@ -168,6 +179,75 @@ int run_rows(const Params& params, const Options& options, std::ostream& out, st
     print(out, "coldlock_n", ns[lock_high.index], 0);
     print(out, "coldlock_unlocked", static_cast<double>(std::count(unlocked.begin(), unlocked.end(), true)), 0);
     print(out, "model_cpu_s", cpu_seconds() - start, 3);
+    return 0;
+}
+
+// jitter: every noise source through the loop at one N, band and trim code, 100 kHz to 100 MHz
+int run_jitter(const Params& params, const Options& options, std::ostream& out, std::ostream& log) {
+    const int nsel = integer(options, "nsel", 0, 3);
+    const int band = integer(options, "band", 0, band_count - 1);
+    const int trim = integer(options, "trim", 0, 31);
+    std::vector<std::string> paths;
+    std::istringstream list(option(options, "noise"));
+    for (std::string path; std::getline(list, path, ',');)
+        if (!path.empty()) paths.push_back(path);
+    const NoiseSet noise = read_noise(paths);
+
+    const Ring ring(params);
+    const PumpModel pump = pump_model(params);
+    const LoopSpec spec = trimmed_loop(params, ring, pump, nsel, band, trim);
+    const double output_hz = spec.n / spec.tref;
+    bool has_ring = false;
+    for (const auto& source : noise.sources) has_ring = has_ring || source.kind == NoiseKind::vco_time;
+    if (!has_ring) throw Error("no ring noise among the noise files");
+    if (!(noise.ring_frequency_hz > 0.0)) throw Error("the noise files do not give the ring's frequency");
+    if (std::fabs(noise.ring_frequency_hz / output_hz - 1.0) > 0.05)
+        throw Error("the ring's noise was taken at " + std::to_string(noise.ring_frequency_hz * 1e-9) +
+                    " GHz, more than 5 % from the output frequency");
+
+    constexpr double low_hz = 1e5;
+    constexpr double high_hz = 1e8;
+    const JitterFigures figures = integrate_jitter(spec, noise, low_hz, high_hz);
+    log << "# jitter: an estimate from the ring's impulse sensitivity and the devices' .noise, shaped by the "
+           "loop at N = "
+        << spec.n << ", band " << band << ", trim " << trim << "; never the jitter of a noiseless run\n";
+
+    print(out, "jitter_ps", figures.total_s * 1e12, 4);
+    const double total = figures.total_s * figures.total_s;
+    for (const auto& source : figures.sources) {
+        print(out, "jitter_" + source.name + "_ps", std::sqrt(source.variance_s2) * 1e12, 4);
+        print(out, "jitter_share_" + source.name + "_pct", 100.0 * source.variance_s2 / total, 2);
+    }
+    print(out, "jitter_bw_mhz", loop_figures(spec).bandwidth_hz * 1e-6, 4);
+    print(out, "ring_pn_1mhz_dbc", phase_noise_dbc(free_running_psd(noise, 1e6), output_hz), 2);
+    print(out, "ring_pn_10mhz_dbc", phase_noise_dbc(free_running_psd(noise, 1e7), output_hz), 2);
+    print(out, "pll_pn_1mhz_dbc", phase_noise_dbc([&] {
+        double sum = 0.0;
+        for (const auto& source : noise.sources) sum += output_psd(spec, source, 1e6);
+        return sum;
+    }(), output_hz), 2);
+
+    if (options.count("table")) {
+        std::ofstream table(option(options, "table"));
+        if (!table) throw Error("cannot write " + option(options, "table"));
+        table << "# closed-loop phase noise at " << output_hz * 1e-9
+              << " GHz in dBc/Hz by source, and the free-running ring (model)\n";
+        table << "frequency_hz total ring_free_running";
+        for (const auto& source : noise.sources) table << " " << source.name;
+        table << "\n";
+        for (double frequency = 1e4; frequency <= 1e8 * 1.0001; frequency *= std::pow(10.0, 0.05)) {
+            double sum = 0.0;
+            std::ostringstream each;
+            for (const auto& source : noise.sources) {
+                const double value = output_psd(spec, source, frequency);
+                sum += value;
+                each << " " << phase_noise_dbc(value, output_hz);
+            }
+            table << frequency << " " << phase_noise_dbc(sum, output_hz) << " "
+                  << phase_noise_dbc(free_running_psd(noise, frequency), output_hz) << each.str() << "\n";
+        }
+        if (!table) throw Error("cannot write " + option(options, "table"));
+    }
     return 0;
 }
 
@@ -268,6 +348,9 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
         print_derived(*log, params);
 
         if (command == "rows") return run_rows(params, parse_options(args, k + 1, {"cycles"}), out, *log);
+        if (command == "jitter")
+            return run_jitter(params, parse_options(args, k + 1, {"nsel", "band", "trim", "noise", "table"}), out,
+                              *log);
         if (command == "step")
             return run_step(params,
                             parse_options(args, k + 1,
