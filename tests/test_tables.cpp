@@ -1,5 +1,6 @@
 #include <cmath>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -20,6 +21,33 @@ constexpr double thermal_voltage = 0.025693;
 constexpr double slope_factor = 1.3;
 
 double weak_current(double vgs) { return 2e-9 * std::exp(vgs / (slope_factor * thermal_voltage)); }
+
+// Message of the limits error that the text raises for corner tt, empty when it reads cleanly
+std::string limits_error(const std::string& text) {
+    std::istringstream input(text);
+    try {
+        tables::parse_corner(input, "inline", "tt");
+    } catch (const tables::LimitsError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+// A whole tt entry with one line swapped
+std::string tt_entry(const std::string& from, const std::string& to) {
+    std::string text =
+        "[[corner]]\n"
+        "name = \"tt\"\n"
+        "process = \"tt\"\n"
+        "vdd = 0.70\n"
+        "temp = 25\n"
+        "params = {rfactor = 1.0, cfactor = 1.0, cwire = 0.15e-15, vtsigma = 0.015}\n";
+    size_t at = text.find(from);
+    if (at == std::string::npos) throw std::logic_error("no line '" + from + "' in the tt entry");
+    return text.replace(at, from.size(), to);
+}
 
 }  // namespace
 
@@ -52,10 +80,35 @@ TEST_CASE("tables: unknown corner fails") {
 
 TEST_CASE("tables: garbled line fails") {
     CHECK_THROWS(tables::load_corner(case_file("garbled.toml"), "tt"));
+    std::string message = limits_error("[[corner]]\nname = \"tt\"\nvdd = 0.70 V\n");
+    CHECK(contains(message, "inline:3: "));
+    CHECK(contains(message, "in: vdd = 0.70 V"));
 }
 
 TEST_CASE("tables: missing key fails") {
     CHECK_THROWS(tables::load_corner(case_file("missing_key.toml"), "tt"));
+    CHECK(contains(limits_error(tt_entry("temp = 25\n", "")), "missing key 'temp'"));
+}
+
+TEST_CASE("tables: value of the wrong type fails") {
+    CHECK_THROWS(tables::load_corner(case_file("wrong_type.toml"), "tt"));
+    CHECK(limits_error(tt_entry("temp = 25", "temp = 25.0")).empty());
+    CHECK(contains(limits_error(tt_entry("vdd = 0.70", "vdd = \"0.70\"")), "key 'vdd' must be a number"));
+    CHECK(contains(limits_error(tt_entry("temp = 25", "temp = true")), "key 'temp' must be a number"));
+    CHECK(contains(limits_error(tt_entry("temp = 25", "temp = 12:00:00")), "key 'temp' must be a number"));
+    CHECK(contains(limits_error(tt_entry("name = \"tt\"", "name = 1")), "key 'name' must be a string"));
+    CHECK(contains(limits_error(tt_entry("process = \"tt\"", "process = [\"tt\"]")), "key 'process' must be a string"));
+    CHECK(contains(limits_error(tt_entry("rfactor = 1.0", "rfactor = \"1.0\"")), "key 'rfactor' must be a number"));
+    CHECK(contains(limits_error(tt_entry("params = {rfactor = 1.0, cfactor = 1.0, cwire = 0.15e-15, vtsigma = 0.015}",
+                                         "params = 1.0")),
+                   "key 'params' must be a table"));
+    CHECK(contains(limits_error("corner = [1, 2]\n"), "[[corner]] entries"));
+}
+
+TEST_CASE("tables: non-finite numbers fail") {
+    CHECK(contains(limits_error(tt_entry("temp = 25", "temp = nan")), "key 'temp' must be finite"));
+    CHECK(contains(limits_error(tt_entry("cwire = 0.15e-15", "cwire = inf")), "key 'cwire' must be finite"));
+    CHECK(contains(limits_error(tt_entry("vdd = 0.70", "vdd = -inf")), "key 'vdd' must be finite"));
 }
 
 TEST_CASE("tables: missing limits file fails") {
@@ -70,10 +123,7 @@ TEST_CASE("tables: bad inline values fail") {
         "[[corner]]\nparams = {rfactor = 1.0, cfactor}\n",
         "[[corner]]\nvdd = 0.7.1\n",
     };
-    for (const char* text : broken) {
-        std::istringstream input(text);
-        CHECK_THROWS(tables::parse_corner(input, "inline", "tt"));
-    }
+    for (const char* text : broken) CHECK(!limits_error(text).empty());
 }
 
 TEST_CASE("tables: model card by process") {
