@@ -250,7 +250,8 @@ for its fault. The pump bench and its fault take a few seconds. It has not been 
 machine, where 12,156 s would need about 101 minutes of CI's 120.
 
 Tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Icarus Verilog, Verilator,
-g++ and cmake, gnuplot (for the plots only) and signoff.
+g++ and cmake, toml++ 3.4 (Debian's libtomlplusplus-dev, which `.ci/run` installs when it is
+missing), gnuplot (for the plots only) and signoff.
 
 ## Repository
 
