@@ -9,6 +9,7 @@
 #include "measure/char.hpp"
 #include "measure/compare.hpp"
 #include "measure/fd.hpp"
+#include "measure/isf.hpp"
 #include "measure/loop.hpp"
 #include "measure/mismatch.hpp"
 #include "measure/pdcp.hpp"
@@ -34,7 +35,13 @@ const char* usage =
     "                            [--draws FILE]\n"
     "       pll_measure spur|restart --wave FILE ...\n"
     "       pll_measure pdcp --runs FILE --vdd VOLTS [--table FILE]\n"
-    "       pll_measure worst --nominal FILE --seed-rows 'SEED=FILE ...'\n";
+    "       pll_measure worst --nominal FILE --seed-rows 'SEED=FILE ...'\n"
+    "       pll_measure isf-plan --reference FILE --clock VEC --vdd VOLTS --phases K --spacing CYCLES\n"
+    "                            --start SECONDS --slots FILE [--hold 'VEC ...']\n"
+    "       pll_measure isf --reference FILE --kicked FILE --clock VEC --vdd VOLTS --plan FILE --deck NAME\n"
+    "                       --charges 'LABEL=COULOMBS ...' --out FILE [--window EDGES]\n"
+    "       pll_measure isf-linearity --isf 'FILE ...' --label LABEL --half LABEL\n"
+    "       pll_measure ring-noise --isf 'FILE ...' --devices FILE --noise DIR --frequency HZ --out FILE\n";
 
 struct Usage : Error {
     using Error::Error;
@@ -132,6 +139,9 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
         if (args.front() == "mismatch") return run_mismatch(args, out, err);
         if (args.front() == "pdcp") return run_pdcp(args, out, err);
         if (args.front() == "worst") return run_worst(args, out, err);
+        if (args.front() == "isf" || args.front() == "isf-plan" || args.front() == "isf-linearity" ||
+            args.front() == "ring-noise")
+            return run_isf(args, out, err);
         if (args.front() == "spur" || args.front() == "restart") return run_detector(args, out, err);
         if (args.front() != "loop") throw Usage("unknown command '" + args.front() + "'");
         return run_loop(args, out, err);
