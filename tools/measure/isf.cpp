@@ -600,6 +600,13 @@ int run_ring_noise(const std::vector<std::string>& args, std::ostream& out) {
         for (const NoiseTable& table : tables.at(device.drain)) {
             noise.white.push_back(table.column("w_" + device.name));
             noise.flicker.push_back(table.column("f_" + device.name));
+
+            // the white part is the device's total less its flicker part, so rounding can leave it
+            // a hair below zero where flicker is all there is
+            for (std::size_t i = 0; i < grid.size(); ++i) {
+                double& white = noise.white.back()[i];
+                if (white < 0.0 && -white <= 1e-9 * noise.flicker.back()[i]) white = 0.0;
+            }
         }
         const auto spectrum = timing_noise(h, noise, grid, device.count);
         auto& sum = groups[device.group];
@@ -619,7 +626,8 @@ int run_ring_noise(const std::vector<std::string>& args, std::ostream& out) {
     // noise file
     std::ofstream file(options.text("out"));
     if (!file) throw Error("cannot write " + options.text("out"));
-    file << "# free-running ring's timing noise from its ISF and .noise at " << phases << " bias points (schematic)\n";
+    file << "# free-running ring's timing noise, an estimate from its ISF and .noise at " << phases
+         << " bias points (schematic)\n";
     file << "noise.frequency_hz =";
     for (double f : grid) file << " " << format(f);
     file << "\n";
