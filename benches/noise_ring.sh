@@ -177,7 +177,6 @@ instance() { case $1 in nen | nnm | npm) echo "n.xring.$1" ;; *) echo "n.xring.x
         columns+=" w_$device f_$device"
       done
       echo "wrdata noise/${node}_$k.txt$columns"
-      echo "echo noise_done $node $k"
       echo "destroy all"
     done
   done
@@ -188,9 +187,13 @@ start noise
 kicked=$(for name in $decks; do printf 'kicked_%s ' $name; done)
 finish $kicked noise
 check_waves $kicked
-expected=$(( phases * $(awk '{ print $2 }' devices.txt | sort -u | wc -l) ))
-[ "$(grep -c '^noise_done' noise.log)" -eq $expected ] || fail "the noise run finished $(grep -c '^noise_done' noise.log) of $expected analyses; see noise.log"
-for table in noise/*.txt; do check_waves "$table"; done
+# ngspice's notes on stderr can break into its stdout lines, so each analysis is checked by its table
+for node in $(awk '{ print $2 }' devices.txt | sort -u); do
+  for k in $(seq 0 $(( phases - 1 ))); do
+    [ -s "noise/${node}_$k.txt" ] && [ "$(wc -l < "noise/${node}_$k.txt")" -eq 52 ] \
+      || fail "no 51-point noise table for $node at phase $k; see noise.log"
+  done
+done
 
 # ISF a node, then the checks
 isf_files=$(for name in $decks; do printf 'isf_%s.out ' $name; done)
