@@ -12,6 +12,7 @@
 #include "measure/loop.hpp"
 #include "measure/mismatch.hpp"
 #include "measure/pdcp.hpp"
+#include "measure/pdcp_noise.hpp"
 #include "measure/ring.hpp"
 #include "measure/seeds.hpp"
 #include "measure/spur.hpp"
@@ -34,6 +35,10 @@ const char* usage =
     "                            [--draws FILE]\n"
     "       pll_measure spur|restart --wave FILE ...\n"
     "       pll_measure pdcp --runs FILE --vdd VOLTS [--table FILE]\n"
+    "       pll_measure pdcp-noise current --inside FILE --outside FILE --window FILE --up VEC --dn VEC\n"
+    "                              --vdd VOLTS --fref HZ --r OHMS --c FARADS --temp C --out FILE\n"
+    "       pll_measure pdcp-noise edges --name SOURCE --edges 'NOISE:WAVE:VEC ...' --vdd VOLTS --fref HZ\n"
+    "                              --after SECONDS --append FILE\n"
     "       pll_measure worst --nominal FILE --seed-rows 'SEED=FILE ...'\n";
 
 struct Usage : Error {
@@ -131,6 +136,7 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
         if (args.front() == "fd") return run_fd(args, out, err);
         if (args.front() == "mismatch") return run_mismatch(args, out, err);
         if (args.front() == "pdcp") return run_pdcp(args, out, err);
+        if (args.front() == "pdcp-noise") return run_pdcp_noise(args, out, err);
         if (args.front() == "worst") return run_worst(args, out, err);
         if (args.front() == "spur" || args.front() == "restart") return run_detector(args, out, err);
         if (args.front() != "loop") throw Usage("unknown command '" + args.front() + "'");
