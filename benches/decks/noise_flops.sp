@@ -22,8 +22,9 @@ Cw_vmid VMID 0 {cwire}
 
 * The source holds QB of both flops, the input of each output inverter, at the trip point
 * that the divider stage deck finds on a flop of its own. The flop is regenerative, so Q has
-* no stable DC point at VDD/2, and the held inverter alone sets the output noise. The 0 V
-* sources keep the two outputs' noise apart.
+* no stable DC point at VDD/2, and the held inverter alone sets the output noise. Both QB
+* nodes hang from the one ideal source through 0 V sources, so neither flop's noise reaches
+* the other.
 Vhold HOLD 0 @TRIP@ AC 1
 Vhold_up xqpdcp.upb HOLD 0
 Vhold_dn xqpdcp.dnb HOLD 0
