@@ -13,6 +13,7 @@
 #include "measure/loop.hpp"
 #include "measure/mismatch.hpp"
 #include "measure/pdcp.hpp"
+#include "measure/pdcp_noise.hpp"
 #include "measure/ring.hpp"
 #include "measure/seeds.hpp"
 #include "measure/spur.hpp"
@@ -35,6 +36,10 @@ const char* usage =
     "                            [--draws FILE]\n"
     "       pll_measure spur|restart --wave FILE ...\n"
     "       pll_measure pdcp --runs FILE --vdd VOLTS [--table FILE]\n"
+    "       pll_measure pdcp-noise current --inside FILE --outside FILE --window FILE --up VEC --dn VEC\n"
+    "                              --vdd VOLTS --fref HZ --r OHMS --c FARADS --temp C --out FILE\n"
+    "       pll_measure pdcp-noise edges --name SOURCE --edges 'NOISE:WAVE:VEC ...' --vdd VOLTS --fref HZ\n"
+    "                              --after SECONDS --append FILE\n"
     "       pll_measure worst --nominal FILE --seed-rows 'SEED=FILE ...'\n"
     "       pll_measure isf-plan --reference FILE --clock VEC --vdd VOLTS --phases K --spacing CYCLES\n"
     "                            --start SECONDS --slots FILE [--hold 'VEC ...']\n"
@@ -138,6 +143,7 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
         if (args.front() == "fd") return run_fd(args, out, err);
         if (args.front() == "mismatch") return run_mismatch(args, out, err);
         if (args.front() == "pdcp") return run_pdcp(args, out, err);
+        if (args.front() == "pdcp-noise") return run_pdcp_noise(args, out, err);
         if (args.front() == "worst") return run_worst(args, out, err);
         if (args.front() == "isf" || args.front() == "isf-plan" || args.front() == "isf-linearity" ||
             args.front() == "ring-noise")
