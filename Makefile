@@ -5,7 +5,7 @@ BUILD := build
 CMAKE_DIR := $(BUILD)/cmake
 SIGNOFF_CONFIG := signoff/pll.toml
 
-.PHONY: all tools test tables loop signoff clean plot-tools tuning trim-table
+.PHONY: all tools test tables loop signoff clean plot-tools tuning trim-table phase-noise
 
 all: tools rtl
 
@@ -37,6 +37,12 @@ RING_RUN := $(BUILD)/signoff/pll.sim.ring/spec/ring/tt_temp_25.0
 tuning: tools plot-tools
 	signoff sim $(SIGNOFF_CONFIG) ring --corner tt --at temp=25
 	gnuplot -e "curves='$(RING_RUN)/ring_curves.txt'; out='doc/tuning_curves.png'; run='ring bench, tt, 25 C'" doc/plots/tuning.gp
+
+# phase noise at 7 GHz by source from the model bench at tt, 25 C, plotted
+NOISE_RUN := $(BUILD)/signoff/pll.sim.model/spec/model/tt_temp_25.0
+phase-noise: all plot-tools
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt --at temp=25
+	gnuplot -e "table='$(NOISE_RUN)/phase_noise.txt'; out='doc/phase_noise.png'; run='model bench, tt, 25 C'" doc/plots/phase_noise.gp
 
 # pump trim table from the committed tt curves (copy a new run's ring_curves.txt there first)
 trim-table: tools

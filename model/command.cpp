@@ -11,6 +11,7 @@
 #include <memory>
 #include <sstream>
 
+#include "measure/isf.hpp"
 #include "measure/loop.hpp"
 #include "measure/wave.hpp"
 #include "model/figures.hpp"
@@ -219,9 +220,9 @@ int run_jitter(const Params& params, const Options& options, std::ostream& out, 
         print(out, "jitter_share_" + source.name + "_pct", 100.0 * source.variance_s2 / total, 2);
     }
     print(out, "jitter_bw_mhz", loop_figures(spec).bandwidth_hz * 1e-6, 4);
-    print(out, "ring_pn_1mhz_dbc", phase_noise_dbc(free_running_psd(noise, 1e6), output_hz), 2);
-    print(out, "ring_pn_10mhz_dbc", phase_noise_dbc(free_running_psd(noise, 1e7), output_hz), 2);
-    print(out, "pll_pn_1mhz_dbc", phase_noise_dbc([&] {
+    print(out, "ring_pn_1mhz_dbc", measure::phase_noise_dbc(free_running_psd(noise, 1e6), output_hz), 2);
+    print(out, "ring_pn_10mhz_dbc", measure::phase_noise_dbc(free_running_psd(noise, 1e7), output_hz), 2);
+    print(out, "pll_pn_1mhz_dbc", measure::phase_noise_dbc([&] {
         double sum = 0.0;
         for (const auto& source : noise.sources) sum += output_psd(spec, source, 1e6);
         return sum;
@@ -241,10 +242,10 @@ int run_jitter(const Params& params, const Options& options, std::ostream& out, 
             for (const auto& source : noise.sources) {
                 const double value = output_psd(spec, source, frequency);
                 sum += value;
-                each << " " << phase_noise_dbc(value, output_hz);
+                each << " " << measure::phase_noise_dbc(value, output_hz);
             }
-            table << frequency << " " << phase_noise_dbc(sum, output_hz) << " "
-                  << phase_noise_dbc(free_running_psd(noise, frequency), output_hz) << each.str() << "\n";
+            table << frequency << " " << measure::phase_noise_dbc(sum, output_hz) << " "
+                  << measure::phase_noise_dbc(free_running_psd(noise, frequency), output_hz) << each.str() << "\n";
         }
         if (!table) throw Error("cannot write " + option(options, "table"));
     }

@@ -170,11 +170,6 @@ double free_running_psd(const NoiseSet& noise, double frequency_hz) {
     return total;
 }
 
-double phase_noise_dbc(double time_psd, double output_hz) {
-    const double phase = 2.0 * pi * output_hz;
-    return 10.0 * std::log10(phase * phase * time_psd / 2.0);
-}
-
 JitterFigures integrate_jitter(const LoopSpec& spec, const NoiseSet& noise, double low_hz, double high_hz) {
     if (!(low_hz > 0.0 && high_hz > low_hz)) throw Error("the jitter band must be positive and rising");
     if (noise.sources.empty()) throw Error("no noise source to integrate");

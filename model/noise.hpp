@@ -49,7 +49,4 @@ JitterFigures integrate_jitter(const LoopSpec& spec, const NoiseSet& noise, doub
 double output_psd(const LoopSpec& spec, const NoiseSource& source, double frequency_hz);
 double free_running_psd(const NoiseSet& noise, double frequency_hz);
 
-// single-sideband phase noise in dBc/Hz of a timing spectrum at the output frequency
-double phase_noise_dbc(double time_psd, double output_hz);
-
 }  // namespace model

@@ -93,13 +93,6 @@ TEST_CASE("noise: free-running ring noise of A over f squared integrates to A ti
                1e-40);
 }
 
-TEST_CASE("noise: phase noise in dBc/Hz from a timing spectrum") {
-    const double output = 7e9;
-    const double time_psd = 2.0 * 1e-9 / std::pow(2.0 * pi * output, 2);
-    CHECK_NEAR(model::phase_noise_dbc(time_psd, output), -90.0, 1e-9);
-    CHECK_NEAR(model::phase_noise_dbc(2.0 * time_psd, output), -90.0 + 10.0 * std::log10(2.0), 1e-9);
-}
-
 TEST_CASE("noise: noise files of the ring and the pump read together") {
     const auto set = model::read_noise({noise_case("ring.noise"), noise_case("pump.noise")});
     CHECK(set.sources.size() == 3);

@@ -351,45 +351,6 @@ std::vector<double> timing_noise(const std::vector<double>& h, const DeviceNoise
     return result;
 }
 
-const std::vector<double>& NoiseTable::column(const std::string& name) const {
-    for (std::size_t i = 0; i < names.size(); ++i)
-        if (lower(names[i]) == lower(name)) return columns[i];
-    throw Error("no column '" + name + "' in the noise table");
-}
-
-NoiseTable parse_noise_table(std::istream& in, const std::string& source) {
-    NoiseTable table;
-    std::string line;
-    int line_number = 0;
-    while (std::getline(in, line)) {
-        ++line_number;
-        const auto tokens = split(line);
-        if (tokens.empty()) continue;
-        const std::string where = source + ":" + std::to_string(line_number) + ": ";
-        if (table.names.empty()) {
-            if (lower(tokens.front()) != "frequency") throw Error(where + "expected a header starting with frequency");
-            table.names = tokens;
-            table.columns.assign(tokens.size(), {});
-            continue;
-        }
-        if (tokens.size() != table.names.size())
-            throw Error(where + std::to_string(tokens.size()) + " values, expected " + std::to_string(table.names.size()));
-        for (std::size_t i = 0; i < tokens.size(); ++i) table.columns[i].push_back(to_number(tokens[i], where));
-    }
-    if (in.bad()) throw Error("read error in " + source);
-    if (table.names.empty() || table.columns.front().size() < 2) throw Error(source + ": empty noise table");
-    const auto& grid = table.columns.front();
-    for (std::size_t i = 1; i < grid.size(); ++i)
-        if (!(grid[i] > grid[i - 1])) throw Error(source + ": frequency does not rise");
-    return table;
-}
-
-NoiseTable read_noise_table(const std::string& path) {
-    std::ifstream file(path);
-    if (!file) throw Error("cannot open noise table " + path);
-    return parse_noise_table(file, path);
-}
-
 double phase_noise_dbc(double timing_psd, double f_out) {
     if (!(timing_psd > 0.0) || !(f_out > 0.0)) throw Error("phase noise needs a positive spectrum and carrier");
     const double omega = 2.0 * pi * f_out;

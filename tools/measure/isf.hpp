@@ -7,6 +7,8 @@
 #include <string>
 #include <vector>
 
+#include "measure/noise_table.hpp"
+
 namespace measure {
 
 // one kick of the plan: a label names the node and charge, the phase index k gives phase k / phases
@@ -97,14 +99,6 @@ struct DeviceNoise {
 std::vector<double> timing_noise(const std::vector<double>& h, const DeviceNoise& noise,
                                  const std::vector<double>& frequency, int count);
 
-// a noise table of ngspice's wrdata: frequency first, then named columns
-struct NoiseTable {
-    std::vector<std::string> names;
-    std::vector<std::vector<double>> columns;
-    const std::vector<double>& column(const std::string& name) const;
-};
-NoiseTable parse_noise_table(std::istream& in, const std::string& source);
-NoiseTable read_noise_table(const std::string& path);
 
 // one-sided phase noise of timing noise S_t at carrier f_out, dBc/Hz
 double phase_noise_dbc(double timing_psd, double f_out);

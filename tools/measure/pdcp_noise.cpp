@@ -42,56 +42,6 @@ std::string line_of(const std::string& key, const std::vector<double>& values) {
 
 }  // namespace
 
-const std::vector<double>& NoiseTable::vector(const std::string& name) const {
-    for (std::size_t i = 0; i < names.size(); ++i)
-        if (names[i] == name) return columns[i];
-    throw Error("no vector '" + name + "' in the noise table");
-}
-
-NoiseTable read_noise_table(const std::string& path) {
-    std::ifstream file(path);
-    if (!file) throw Error("cannot open noise table " + path);
-    return parse_noise_table(file, path);
-}
-
-NoiseTable parse_noise_table(std::istream& in, const std::string& source) {
-    NoiseTable table;
-    std::string line;
-    int line_number = 0;
-    while (std::getline(in, line)) {
-        ++line_number;
-        std::istringstream words(line);
-        std::vector<std::string> tokens;
-        for (std::string word; words >> word;) tokens.push_back(word);
-        if (tokens.empty()) continue;
-        const std::string where = source + ":" + std::to_string(line_number) + ": ";
-
-        // header
-        if (table.names.empty()) {
-            if (tokens.front() != "frequency") throw Error(where + "expected a header starting with frequency");
-            if (tokens.size() < 2) throw Error(where + "no vector besides frequency");
-            table.names = tokens;
-            table.columns.assign(tokens.size(), {});
-            continue;
-        }
-
-        // data row
-        if (tokens.size() != table.names.size())
-            throw Error(where + std::to_string(tokens.size()) + " values, expected " +
-                        std::to_string(table.names.size()));
-        for (std::size_t i = 0; i < tokens.size(); ++i) {
-            double value = 0.0;
-            if (!parse_value(tokens[i], value)) throw Error(where + "cannot read '" + tokens[i] + "' as a number");
-            table.columns[i].push_back(value);
-        }
-        const auto& f = table.columns.front();
-        if (!(f.back() > 0.0) || (f.size() > 1 && !(f.back() > f[f.size() - 2])))
-            throw Error(where + "the frequency does not rise");
-    }
-    if (table.names.empty()) throw Error(source + ": empty noise table");
-    if (table.frequency().size() < 2) throw Error(source + ": fewer than two frequencies");
-    return table;
-}
 
 std::map<std::string, GroupNoise> group_noise(const NoiseTable& table,
                                               const std::vector<std::pair<std::string, std::string>>& groups) {
@@ -100,7 +50,7 @@ std::map<std::string, GroupNoise> group_noise(const NoiseTable& table,
     for (const auto& group : groups) result[group.first] = {std::vector<double>(points), std::vector<double>(points)};
     result["other"] = {std::vector<double>(points), std::vector<double>(points)};
 
-    const std::vector<double>& spectrum = table.vector("onoise_spectrum");
+    const std::vector<double>& spectrum = table.column("onoise_spectrum");
     std::vector<double> sum(points, 0.0);
     int devices = 0;
     for (std::size_t i = 0; i < table.names.size(); ++i) {
@@ -364,7 +314,7 @@ int run_edges(const std::vector<std::string>& args, std::ostream& out, std::ostr
         if (first == std::string::npos || second == std::string::npos)
             throw Error("an edge is NOISE:WAVE:VECTOR, not '" + spec + "'");
         const NoiseTable table = read_noise_table(spec.substr(0, first));
-        const std::vector<double>& density = table.vector("onoise_spectrum");
+        const std::vector<double>& density = table.column("onoise_spectrum");
         std::vector<double> power(density.size());
         for (std::size_t k = 0; k < density.size(); ++k) power[k] = density[k] * density[k];
         const double vrms = std::sqrt(integrate_power(table.frequency(), power));

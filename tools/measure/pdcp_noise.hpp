@@ -7,19 +7,10 @@
 #include <string>
 #include <vector>
 
+#include "measure/noise_table.hpp"
+
 namespace measure {
 
-// a wrdata table of a noise1 plot: frequency first, then densities in V/sqrt(Hz)
-struct NoiseTable {
-    std::vector<std::string> names;
-    std::vector<std::vector<double>> columns;
-
-    const std::vector<double>& frequency() const { return columns.front(); }
-    const std::vector<double>& vector(const std::string& name) const;
-};
-
-NoiseTable read_noise_table(const std::string& path);
-NoiseTable parse_noise_table(std::istream& in, const std::string& source);
 
 // power densities of a group of devices, white and flicker apart
 struct GroupNoise {
