@@ -33,6 +33,7 @@ if awk -v t="$SIGNOFF_TEMP" 'BEGIN { exit !(t == 0 || t == 105) }'; then
 else
   echo "# $SIGNOFF_TEMP C: nominal devices only; the mismatch seeds run at 0 and 105 C, where the loop rows are judged"
   cat model.txt
+  echo "bw_min_nominal_mhz = $(figure bw_min_mhz model.txt)"
 fi
 
 # jitter at 7 GHz: the ring's impulse sensitivity and every block's .noise, shaped by the loop
@@ -41,6 +42,9 @@ if [ "$SIGNOFF_CORNER" = tt ] && awk -v t="$SIGNOFF_TEMP" 'BEGIN { exit !(t == 2
   band=$(figure band_n28 model.txt)
   trim=$(figure trim_n28 model.txt)
   vctrl=$(figure vctrl_lock_v_n28 model.txt)
+  # each part's own checks and its sources at 1 MHz; the full lists stay in its output file
+  summary_ring='ring_frequency_hz|isf_linearity_pct|isf_zero_ratio_pct|ring_[a-z]+_1mhz_fs2_per_hz'
+  summary_pdcp='window_duty|filter_r_check_1mhz|filter_r_check_100mhz|[a-z_]+_a2_per_hz_1mhz|detector_flops_sigma_fs|dividers_sigma_fs'
   for part in ring pdcp; do
     case $part in
       ring) setting=$band ;;
@@ -48,7 +52,8 @@ if [ "$SIGNOFF_CORNER" = tt ] && awk -v t="$SIGNOFF_TEMP" 'BEGIN { exit !(t == 2
     esac
     (cd "$root" && bash benches/noise_$part.sh "$setting" "$vctrl" "$SIGNOFF_DIR/noise_$part.txt") > "noise_$part.out" \
       || fail "the $part noise estimate failed; see $SIGNOFF_DIR/noise_$part"
-    cat "noise_$part.out"
+    summary=summary_$part
+    grep -E "^(${!summary}|${part}_noise_cpu_s) = " "noise_$part.out" || fail "noise_$part.out holds no summary; see $SIGNOFF_DIR/noise_$part"
     part_cpu=$(figure "${part}_noise_cpu_s" "noise_$part.out")
     noise_cpu=$(awk -v total="$noise_cpu" -v part="$part_cpu" 'BEGIN { print total + part }')
   done
