@@ -21,6 +21,8 @@ columns = int(system(sprintf("awk 'NR == 2 { print NF }' '%s'", table)))
 set arrow from 1e5, graph 0 to 1e5, graph 1 nohead dashtype 3 linecolor rgb "gray50"
 set arrow from 1e8, graph 0 to 1e8, graph 1 nohead dashtype 3 linecolor rgb "gray50"
 
+colours = "#1f77b4 #ff7f0e #2ca02c #d62728 #9467bd #8c564b #e377c2 #7f7f7f #bcbd22 #17becf #004c6d #a05195"
+
 plot table using 1:2 with lines linewidth 3 linecolor rgb "black" title columnhead(2) noenhanced, \
      table using 1:3 with lines linewidth 2 dashtype 2 linecolor rgb "gray40" title "ring, free-running", \
-     for [k = 4:columns] table using 1:k with lines linewidth 1.5 linetype (k - 3) title columnhead(k) noenhanced
+     for [k = 4:columns] table using 1:k with lines linewidth 1.5 linecolor rgb word(colours, (k - 4) % 12 + 1) title columnhead(k) noenhanced
