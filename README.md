@@ -119,6 +119,54 @@ target near 9 MHz. sigma(Idn/Iup) of the model's short deck at code 16 is just o
 1 % at 0 C (`ratio_sigma_cold` in `signoff/pending`); the detector-and-pump bench below judges it
 over the window.
 
+At tt and 25 C, where the specification states the jitter, the model bench estimates it at
+7 GHz instead of running the seeds (the loop rows are judged at 0 and 105 C). The estimate comes
+from simulated sensitivities and device noise, never from a noiseless transient, because ngspice's
+devices are silent in a transient:
+
+- the ring (`benches/noise_ring.sh`), free-running in the band and at the VCTRL where the model's
+  loop locks at N = 28, with pll_div2 and pll_obuf as its load. Charge kicks of 1 fC at 20 phases
+  of the cycle (trap, 200 steps a cycle) at stage 1's nodes and the heads' bias node give the
+  impulse sensitivity function (ISF) of each node. `.noise` with stage 1's nodes held at their
+  voltages at the same 20 phases gives every device's white and flicker current, and each device
+  counts with the difference of the ISFs at its drain and source (white through the rms, flicker
+  through the mean). Stages 2 and 3 count as copies of stage 1.
+- the pump, bias and filter R (`benches/noise_pdcp.sh`): `.noise` of the current into VCTRL held
+  at the lock voltage, inside the detector window and outside it, weighted by the window's duty
+  (white by the duty, flicker by its square).
+- the detector flops and the dividers: `.noise` at each output's trip point over the edge's slope,
+  one edge jitter for REF's flop, CK_i's flop and each divider stage.
+
+The model shapes each source by the sampled loop at the band and trim code where its cold lock
+ends at N = 28, and integrates from 100 kHz to 100 MHz. Figures from `signoff sim signoff/pll.toml model
+--corner tt --at temp=25` on commit b736ec1 (model, from the schematic's noise and ISF):
+
+| source | jitter (ps rms) | share of the variance | plan's split |
+|---|---|---|---|
+| ring, heads' bias pair (Nnm, Npm) | 0.83 | 22.9 % | |
+| ring, inverters | 0.70 | 16.4 % | |
+| ring, starving foot and enable | 0.68 | 15.4 % | |
+| ring, pMOS heads | 0.68 | 15.3 % | |
+| ring, band switches | 0.33 | 3.7 % | |
+| ring, all | 1.49 | 73.6 % | 1.5 ps |
+| filter R (1.2 kohm) | 0.64 | 13.7 % | 0.4 ps |
+| pump | 0.61 | 12.2 % | 1.0 ps |
+| dividers | 0.08 | 0.2 % | 0.3 ps |
+| detector flops | 0.07 | 0.2 % | |
+| bias, through the pump | 0.04 | 0.1 % | |
+| jitter: total, 100 kHz to 100 MHz | 1.73 | limit 4 ps, stretch 3 ps | design target 2 ps |
+
+The loop's -3 dB bandwidth there is 8.54 MHz (band 12, trim code 16). The free-running ring gives
+-80.4 dBc/Hz at 1 MHz and -102.1 dBc/Hz at 10 MHz, and the locked loop -97.3 dBc/Hz at 1 MHz.
+`make phase-noise` runs the same bench and draws `doc/phase_noise.png`, the closed-loop phase
+noise of each source and their sum. The heads' bias pair is the largest single source, because its
+noise moves all three heads at once (a flat ISF of 2.8 ps/fC at PB). The filter R exceeds its
+split of the plan by 0.24 ps and the total still meets the 2 ps target. The estimate leaves out the
+reference's own noise (it comes from outside the IP), the FD pump (off between slips), the bank
+switches that are off in the band, and the ring's output buffer. Each edge figure takes the
+output stage at one bias point over the node's whole bandwidth, which is an upper-end estimate
+of a switching gate's noise. The ring part costs about 140 s of CPU and the rest about 25 s.
+
 The detector-and-pump bench (`benches/pdcp.sh`) runs pll_qpdcp, pll_filter and pll_bias, with
 pll_fdcp disabled and the stopped ring on VCTRL, with REF, CK_i and CK_q through 200 ohm and
 20 ps edges. It finds the lock point (the REF to CK_i offset where a cycle's net charge is zero)
