@@ -593,3 +593,26 @@ to phase lock after four cycles with the ring 6.7 % fast, phase lock timed out a
 and the same search repeated it, so the loop never locked. A slip now counts toward a reversal only
 when FD_EN was high at its sample (FD_EN delayed by three REF cycles), and both ring speeds of the
 logic bench's sweep (search_nearer/ss/n24/scale0.8884 and search_nearer/ss/n28/scale1.0364) lock.
+
+## Jitter estimate
+
+**Pump noise four times the hand figure (pll_qpdcp).** The plan expected about 1e-23 A^2/Hz from
+the two output sources in the detector window. `.noise` of the pump with VCTRL held at lock (the
+model bench at tt, 25 C, `signoff sim` model with `--at temp=25`) gives 4.0e-23 A^2/Hz at 1 MHz
+in the window, 1.0e-23 over the cycle. The replica leg carries most of it (1.4e-23 from its DN
+stack, 1.3e-23 from its UP stack, against 0.7e-23 and 0.6e-23 from the output sources), because
+the servo copies the half-scale replica's noise onto NB, and so into the DN source at twice its
+current, up to beyond 10 MHz. The pump still gives 0.61 ps of the 1.73 ps total, inside its 1.0 ps
+split, so the design stays. A servo well below the loop's bandwidth or a full-scale replica would
+remove most of it.
+
+**Filter R over its split (pll_filter).** The 1.2 kohm R gives 0.64 ps against the plan's 0.4 ps
+(the same run). Its noise current into VCTRL is 4kT/R above the zero at 1/(2 pi R C), so at a fixed
+bandwidth a smaller R needs a larger Icp, whose noise grows as well. The total meets the 2 ps
+design target, so R stays.
+
+**Kick runs drifting off their phases (noise_ring.sh).** With every ISF kick of the same sign, the
+shifts of the slow PB node added up to 63 ps over the run, so later kicks landed at the wrong phase
+of the cycle. Kicks now alternate in sign, the run stays within 3.1 ps of the reference, and the
+ISF measurement corrects each kick's phase by the drift so far.
+
