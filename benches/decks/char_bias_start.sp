@@ -2,6 +2,9 @@
 * Both runs hold PRESET low, as in the sequencer's reset state. The start after PDN is over
 * in about a nanosecond and needs steps of 10 ps, or the step control gives up on it. Gear
 * integration, because trapezoidal steps ring by 1 % in the current through the measuring source.
+* On the ramp the start-up fires near 0.3 V within about 0.4 ns. With 0.5 ns steps the step
+* control gave up there at 0 C with the wire loads doubled, so the ramp runs at 0.1 ns steps and
+* ends at 150 ns, some 55 ns after the current settles.
 .param ramp=100n
 Vdd VDD 0 PWL(0 0 {ramp} {vdd})
 Vpdn_source pdn_source 0 0
@@ -16,7 +19,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit method=gear
-tran 0.1n 250n 0 0.5n
+tran 0.1n 150n 0 0.1n
 wrdata bias_ramp.txt i(vib_cp) v(vmid)
 destroy all
 alter @vdd[pwl] = [ 0 $&vdd_value 1e-6 $&vdd_value ]

@@ -232,6 +232,15 @@ gave 53.6 % at 14 GHz. A 1-fin Nn5 gives 50.6 % at 7 GHz.
 
 ## Bias and filter
 
+**Bias start-up abandoned on the supply ramp with doubled wire loads (char_bias_start.sp).** With
+cwire at 0.3 fF, the model bench's bias start deck stopped on "Timestep too small" at node ng of
+the beta multiplier at tt, ss and ff at 0 C (`signoff sim` model with `--at cwire=0.3e-15`). On
+the 100 ns supply ramp the start-up fires near 0.3 V and the current rises from zero to 0.6 uA in
+about 0.4 ns, which gear steps of up to 0.5 ns could not follow. Limits of 0.25 and 0.2 ns failed
+at one corner each, and a larger itl4, gmin, abstol or a 1 Tohm shunt did not help. The ramp now
+runs at 0.1 ns steps and ends at 150 ns, 55 ns after the current settles (settling 78 to 93 ns),
+which passes at all three and costs about 5 s more a condition.
+
 **VMID preset slow at ss (pll_bias, pll_filter, open).** From 0 V into 106 pF the preset settles
 in 168 ns at ss, because the follower and the nMOS switch both see only about 0.33 V of gate drive
 and the class-AB string runs out of headroom at 0.665 V. A larger switch trades against hold
