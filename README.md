@@ -278,6 +278,7 @@ writes the lock transient from a whole-loop run at tt.
 | `make loop` | the main job: the whole-loop bench at tt (`CORNER=ss` or `ff` for the others), writing `doc/lock_transient_tt.png`; it installs gnuplot (Debian's gnuplot-nox) when the machine has none |
 | `make test` | builds the C++ tools, the model and the logic bench, and runs their tests and the Icarus benches of the logic |
 | `make tuning` | the ring bench at tt and 25 C and `doc/tuning_curves.png` (installs gnuplot like `make loop`) |
+| `make phase-noise` | the model bench at tt and 25 C, with the jitter estimate, and `doc/phase_noise.png` (installs gnuplot like `make loop`) |
 | `make tables CORNER=tt` | gm/ID, current, gds and Cgg tables and inverter delays at one corner, in `build/tables/` |
 | `make trim-table` | regenerates `rtl/pll_trim_table.svh` from `tools/trim/ring_curves_tt.txt` |
 | `make param-sets` | regenerates the logic bench's parameter sets from the latest model bench runs at 105 C |
