@@ -5,7 +5,7 @@ BUILD := build
 CMAKE_DIR := $(BUILD)/cmake
 SIGNOFF_CONFIG := signoff/pll.toml
 
-.PHONY: all tools test tables loop signoff clean plot-tools tuning trim-table
+.PHONY: all tools test tables loop signoff clean plot-tools tuning trim-table wire2x
 
 all: tools rtl
 
@@ -45,6 +45,32 @@ trim-table: tools
 # gnuplot is not on a fresh machine
 plot-tools:
 	@command -v gnuplot > /dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox > /dev/null; }
+
+# every bench with the wire load of each local net doubled, then doc/wire_loads.md against a 1x
+# sign-off run (BASE, its values.csv, and BASE_RUN, its commit and command). The benches start
+# up to three ngspice runs of their own, so each is held to one while signoff runs three
+# conditions at once. The pdcp bench always runs two, so it gets one condition at a time.
+# signoff sim exits 1 on a missed row, which is a result here, so the runs go on and the script
+# fails instead on a condition without a 2x figure, after writing the doc with it marked.
+wire2x: WIRE2X := $(BUILD)/wire2x
+wire2x: BASE ?= $(BUILD)/signoff/pll/spec/values.csv
+wire2x: BASE_RUN ?= signoff run $(SIGNOFF_CONFIG) in this tree, commit $(shell git describe --always --dirty) when the doc was written
+wire2x: COMMIT := $(shell git describe --always --dirty)
+wire2x: all $(RTL_BUILD)/reset_tb.vvp
+	@test -s "$(BASE)" || { echo "wire2x: no 1x values at $(BASE); run make signoff or give BASE=" >&2; exit 1; }
+	rm -rf $(WIRE2X)
+	-CHAR_JOBS=1 signoff sim $(SIGNOFF_CONFIG) loop --at cwire=0.3e-15 --out $(WIRE2X)/loop -j 3
+	-CHAR_JOBS=1 signoff sim $(SIGNOFF_CONFIG) model --at cwire=0.3e-15 --out $(WIRE2X)/model -j 3
+	-signoff sim $(SIGNOFF_CONFIG) pdcp --at cwire=0.3e-15 --out $(WIRE2X)/pdcp -j 1
+	-RING_JOBS=1 signoff sim $(SIGNOFF_CONFIG) ring --at cwire=0.3e-15 --out $(WIRE2X)/ring -j 3
+	-signoff sim $(SIGNOFF_CONFIG) restart --at cwire=0.3e-15 --out $(WIRE2X)/restart -j 3
+	-signoff sim $(SIGNOFF_CONFIG) pump --at cwire=0.3e-15 --out $(WIRE2X)/pump -j 3
+	-signoff sim $(SIGNOFF_CONFIG) logic --at cwire=0.3e-15 --out $(WIRE2X)/logic -j 1
+	status=0; bash tools/report/wire_loads.sh --command "make wire2x BASE=$(BASE)" --1x "$(BASE_RUN)" "$(BASE)" \
+	  --2x "commit $(COMMIT), make wire2x (signoff sim $(SIGNOFF_CONFIG) BENCH --at cwire=0.3e-15 --out $(WIRE2X)/BENCH for every bench)" \
+	  $(foreach bench,loop model pdcp ring restart pump logic,$(WIRE2X)/$(bench)/spec/values.csv) \
+	  > $(WIRE2X)/wire_loads.md || status=$$?; \
+	  test -s $(WIRE2X)/wire_loads.md && mv $(WIRE2X)/wire_loads.md doc/wire_loads.md; exit $$status
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
