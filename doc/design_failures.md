@@ -232,6 +232,15 @@ gave 53.6 % at 14 GHz. A 1-fin Nn5 gives 50.6 % at 7 GHz.
 
 ## Bias and filter
 
+**Bias start-up abandoned on the supply ramp with doubled wire loads (char_bias_start.sp).** With
+cwire at 0.3 fF, the model bench's bias start deck stopped on "Timestep too small" at node ng of
+the beta multiplier at tt, ss and ff at 0 C (`signoff sim` model with `--at cwire=0.3e-15`). On
+the 100 ns supply ramp the start-up fires near 0.3 V and the current rises from zero to 0.6 uA in
+about 0.4 ns, which gear steps of up to 0.5 ns could not follow. Limits of 0.25 and 0.2 ns failed
+at one corner each, and a larger itl4, gmin, abstol or a 1 Tohm shunt did not help. The ramp now
+runs at 0.1 ns steps and ends at 150 ns, 55 ns after the current settles (settling 78 to 93 ns),
+which passes at all three and costs about 5 s more a condition.
+
 **VMID preset slow at ss (pll_bias, pll_filter, open).** From 0 V into 106 pF the preset settles
 in 168 ns at ss, because the follower and the nMOS switch both see only about 0.33 V of gate drive
 and the class-AB string runs out of headroom at 0.665 V. A larger switch trades against hold
@@ -593,3 +602,26 @@ to phase lock after four cycles with the ring 6.7 % fast, phase lock timed out a
 and the same search repeated it, so the loop never locked. A slip now counts toward a reversal only
 when FD_EN was high at its sample (FD_EN delayed by three REF cycles), and both ring speeds of the
 logic bench's sweep (search_nearer/ss/n24/scale0.8884 and search_nearer/ss/n28/scale1.0364) lock.
+
+## Jitter estimate
+
+**Pump noise four times the hand figure (pll_qpdcp).** The plan expected about 1e-23 A^2/Hz from
+the two output sources in the detector window. `.noise` of the pump with VCTRL held at lock (the
+model bench at tt, 25 C, `signoff sim` model with `--at temp=25`) gives 4.0e-23 A^2/Hz at 1 MHz
+in the window, 1.0e-23 over the cycle. The replica leg carries most of it (1.4e-23 from its DN
+stack, 1.3e-23 from its UP stack, against 0.7e-23 and 0.6e-23 from the output sources), because
+the servo copies the half-scale replica's noise onto NB, and so into the DN source at twice its
+current, up to beyond 10 MHz. The pump still gives 0.61 ps of the 1.73 ps total, inside its 1.0 ps
+split, so the design stays. A servo well below the loop's bandwidth or a full-scale replica would
+remove most of it.
+
+**Filter R over its split (pll_filter).** The 1.2 kohm R gives 0.64 ps against the plan's 0.4 ps
+(the same run). Its noise current into VCTRL is 4kT/R above the zero at 1/(2 pi R C), so at a fixed
+bandwidth a smaller R needs a larger Icp, whose noise grows as well. The total meets the 2 ps
+design target, so R stays.
+
+**Kick runs drifting off their phases (noise_ring.sh).** With every ISF kick of the same sign, the
+shifts of the slow PB node added up to 63 ps over the run, so later kicks landed at the wrong phase
+of the cycle. Kicks now alternate in sign, the run stays within 3.1 ps of the reference, and the
+ISF measurement corrects each kick's phase by the drift so far.
+
