@@ -70,7 +70,7 @@ function shown(value) {
   if (value == "") return ""
   return sprintf("%.5g", value)
 }
-function signed(value) { return (value >= 0 ? "+" : "") sprintf("%.3g", value) }
+function signed(value) { return value == 0 ? "0" : (value > 0 ? "+" : "") sprintf("%.3g", value) }
 
 # distance to the nearer limit, positive inside; the limit itself in bound[]
 function margin(row, value,    low, high) {
