@@ -66,7 +66,7 @@ wire2x: all $(RTL_BUILD)/reset_tb.vvp
 	@test -s "$(BASE)" || { echo "wire2x: no 1x values at $(BASE); run make signoff or give BASE=" >&2; exit 1; }
 	rm -rf $(WIRE2X)
 	-CHAR_JOBS=1 signoff sim $(SIGNOFF_CONFIG) loop --at cwire=0.3e-15 --out $(WIRE2X)/loop -j 3
-	-CHAR_JOBS=1 signoff sim $(SIGNOFF_CONFIG) model --at cwire=0.3e-15 --out $(WIRE2X)/model -j 3
+	-CHAR_JOBS=1 NOISE_RING_JOBS=1 signoff sim $(SIGNOFF_CONFIG) model --at cwire=0.3e-15 --out $(WIRE2X)/model -j 3
 	-signoff sim $(SIGNOFF_CONFIG) pdcp --at cwire=0.3e-15 --out $(WIRE2X)/pdcp -j 1
 	-RING_JOBS=1 signoff sim $(SIGNOFF_CONFIG) ring --at cwire=0.3e-15 --out $(WIRE2X)/ring -j 3
 	-signoff sim $(SIGNOFF_CONFIG) restart --at cwire=0.3e-15 --out $(WIRE2X)/restart -j 3

@@ -2,14 +2,14 @@
 # Writes doc/wire_loads.md to stdout: every binding row at 1x and 2x wire load, side by side
 set -euo pipefail
 
-usage="usage: wire_loads.sh --command TEXT (--1x|--2x) RUN VALUES.csv... [(--1x|--2x) RUN VALUES.csv...]..."
+usage="usage: wire_loads.sh --command TEXT (--1x|--2x) RUN [--rows NAME,...] VALUES.csv... [(--1x|--2x) RUN ...]..."
 fail() { echo "wire_loads: $*" >&2; exit 1; }
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 limits_files=("$root/signoff/pll.limits.toml" "$root/signoff/pll.toml")
 
-# runs: each group is a side, a description and its values files; an earlier group of a side
-# takes a row at a condition before a later one
+# runs: each group is a side, a description, the rows taken from it (all unless --rows) and its
+# values files; an earlier group of a side takes a row at a condition before a later one
 command=""
 groups=()
 files=()
@@ -26,7 +26,13 @@ while [ $# -gt 0 ]; do
       side=${1#--}
       run=$2
       [ -n "$run" ] || fail "a run needs a description"
-      groups+=("$side	$run")
+      groups+=("$side	$run	")
+      shift 2
+      ;;
+    --rows)
+      [ $# -ge 2 ] && [ -n "$side" ] && [ -n "$2" ] || fail "$usage"
+      last=$(( ${#groups[@]} - 1 ))
+      groups[last]="${groups[last]%	*}	$2"
       shift 2
       ;;
     *)
@@ -44,7 +50,7 @@ for side in 1x 2x; do
   printf '%s\n' "${groups[@]}" | grep -q "^$side	" || fail "no --$side run given"
 done
 for index in $(seq 1 "${#groups[@]}"); do
-  printf '%s\n' "${files[@]}" | grep -q "^$index	" || fail "run '${groups[index - 1]#*	}' has no values file"
+  printf '%s\n' "${files[@]}" | grep -q "^$index	" || fail "run $index has no values file"
 done
 for file in "${limits_files[@]}"; do
   [ -s "$file" ] || fail "$file is missing"
@@ -69,6 +75,16 @@ function number(text) { return text ~ /^[ \t]*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([e
 function shown(value) {
   if (value == "") return ""
   return sprintf("%.5g", value)
+}
+# "temp=25.0" as "temp=25", so that runs with and without --at temp line up
+function tidy(where,    count, token, k, text) {
+  count = split(where, token, " ")
+  for (k = 1; k <= count; k++) {
+    if (token[k] ~ /=/ && number(substr(token[k], index(token[k], "=") + 1)))
+      token[k] = substr(token[k], 1, index(token[k], "=")) (substr(token[k], index(token[k], "=") + 1) + 0)
+    text = text (k > 1 ? " " : "") token[k]
+  }
+  return text
 }
 function signed(value) { return value == 0 ? "0" : (value > 0 ? "+" : "") sprintf("%.3g", value) }
 
@@ -126,6 +142,14 @@ BEGIN {
   groups++
   group_side[groups] = part[2]
   group_run[groups] = part[3]
+  if (part[4] != "") {
+    count = split(part[4], picked, ",")
+    for (k = 1; k <= count; k++) {
+      if (!(picked[k] in row_of)) fail("--rows names " picked[k] ", which is no binding row")
+      group_rows[groups, picked[k]] = 1
+    }
+    group_picks[groups] = part[4]
+  }
   group_label[groups] = substr("ABCDEFGHIJKLMNOPQRSTUVWXYZ", groups, 1)
   next
 }
@@ -192,8 +216,10 @@ mode == "values" {
     if (group_side[group] == "1x") fail(source ": a 1x run with cwire set (" where ")")
     sub(/ ?cwire=[^ ]+/, "", where)
   }
+  where = tidy(where)
   if (!number(field[3])) fail(source ": a value that is not a number: " $0)
   if (!(field[1] in row_of)) next
+  if (group in group_picks && !((group, field[1]) in group_rows)) next
   row = row_of[field[1]]
   side = group_side[group]
   key = row SUBSEP where
@@ -234,8 +260,12 @@ END {
   print ""
   print "| run | wire load | commit and command |"
   print "|---|---|---|"
-  for (g = 1; g <= groups; g++)
-    print "| " group_label[g] " | " group_side[g] " | " group_run[g] (used[g] ? "" : " (no binding row taken from it)") " |"
+  for (g = 1; g <= groups; g++) {
+    picks = group_picks[g]
+    gsub(/,/, ", ", picks)
+    print "| " group_label[g] " | " group_side[g] " | " group_run[g] (picks == "" ? "" : " (only " picks " taken from it)") \
+      (used[g] ? "" : " (no binding row taken from it)") " |"
+  }
   print ""
   print "An earlier run of a side gives a row at a condition before a later one, and the last column"
   print "of the table names the runs that each line comes from."
