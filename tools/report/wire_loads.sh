@@ -350,7 +350,7 @@ END {
     if (conditions[row] != 0) continue
     split(figure[row], part, ".")
     why = (part[1] in bench) ? "the " part[1] " bench printed no " part[2] : "`signoff/pll.toml` has no " part[1] " bench"
-    print "| " row_name(row) " | " figure[row] " | " limit_text(row) " " unit[row] " | " why " |"
+    print "| " row_name(row) " | " figure[row] " | " limit_text(row) (unit[row] == "" ? "" : " " unit[row]) " | " why " |"
   }
 
   # rows that lost most, as a share of the limit
