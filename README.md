@@ -191,6 +191,16 @@ code 16 over the IB diode's 15, then 32 to 128 fins into the UP source), and the
 `pump_scale` holds it within 10 %, the share of Icp x R in the bandwidth budget. `signoff sim`
 pump gave 8.46 and 8.20 at tt (0 and 105 C), 8.41 and 7.90 at ss and 8.48 and 8.33 at ff.
 
+Nothing analog is drawn on this kit, so the layout's share of the margins is judged by doubling
+the wire load on every local net (0.3 fF) and running every bench again. `doc/wire_loads.md`
+sets each binding row at 1x and 2x side by side, with the runs that made them. Every row holds at
+2x, with the jitter included (1.734 ps at 1x, 1.736 ps at 2x). The margins that shrink most are
+the lock offset at ss (14.5 to 17.7 ps against 50 ps), the static phase error (31.7 to 33.2 ps at
+ss), the model's peak agreement at tt (8.3 to 9.3 %) and the nominal bandwidth at tt, 105 C (8.18
+to 7.91 MHz). The first model run at 2x stopped in the bias start deck at every 0 C condition,
+which was the deck's step limit and not the circuit (design failure notes, bias start-up on the
+supply ramp).
+
 The whole-loop bench runs each corner at its own temperature. The tt run is from the pump as
 committed with the bias before its VMID sink was stacked; the ss and ff runs are from the same
 pump with the bias before that change too, and with the default solver (the deck now uses KLU,
@@ -278,6 +288,7 @@ writes the lock transient from a whole-loop run at tt.
 | `make loop` | the main job: the whole-loop bench at tt (`CORNER=ss` or `ff` for the others), writing `doc/lock_transient_tt.png`; it installs gnuplot (Debian's gnuplot-nox) when the machine has none |
 | `make test` | builds the C++ tools, the model and the logic bench, and runs their tests and the Icarus benches of the logic |
 | `make tuning` | the ring bench at tt and 25 C and `doc/tuning_curves.png` (installs gnuplot like `make loop`) |
+| `make wire2x` | every bench at every corner with the wire loads doubled, and `doc/wire_loads.md` against the 1x run in `BASE` (a `values.csv` of `signoff run`); about 95 minutes on three cores |
 | `make phase-noise` | the model bench at tt and 25 C, with the jitter estimate, and `doc/phase_noise.png` (installs gnuplot like `make loop`) |
 | `make tables CORNER=tt` | gm/ID, current, gds and Cgg tables and inverter delays at one corner, in `build/tables/` |
 | `make trim-table` | regenerates `rtl/pll_trim_table.svh` from `tools/trim/ring_curves_tt.txt` |
