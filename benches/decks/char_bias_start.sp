@@ -24,6 +24,9 @@ wrdata bias_ramp.txt i(vib_cp) v(vmid)
 destroy all
 alter @vdd[pwl] = [ 0 $&vdd_value 1e-6 $&vdd_value ]
 alter @vpdn_source[pwl] = [ 0 $&vdd_value 1e-9 $&vdd_value 1.02e-9 0 ]
+* The power-down operating point before the release failed at ss, 0 C with R and C at 0.8, and a
+* 1 Tohm shunt on every node settles it without moving the start (1.6189 ns either way at tt).
+option rshunt=1e12
 tran 5p 10n 0 10p
 wrdata bias_pdn.txt i(vib_cp) v(vmid)
 .endc
