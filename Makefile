@@ -5,7 +5,7 @@ BUILD := build
 CMAKE_DIR := $(BUILD)/cmake
 SIGNOFF_CONFIG := signoff/pll.toml
 
-.PHONY: all tools test tables loop signoff clean plot-tools tuning trim-table
+.PHONY: all tools test tables loop signoff clean plot-tools tuning trim-table crossings
 
 all: tools rtl
 
@@ -45,6 +45,37 @@ trim-table: tools
 # gnuplot is not on a fresh machine
 plot-tools:
 	@command -v gnuplot > /dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox > /dev/null; }
+
+# crossings of the ranges, outside CI: the shortest benches at ss cold, ff hot at the low supply
+# and the passives against the transistors, then doc/crossings.md from those runs
+CROSSINGS := ss_cold ff_hot_low ss_passives ff_passives
+CROSSING_BENCHES := pump restart ring model
+CROSSINGS_DIR := $(BUILD)/crossings
+crossing_ss_cold := --corner ss --at temp=0
+crossing_ff_hot_low := --corner ff --at temp=105 --at vdd=0.665
+crossing_ss_passives := --corner ss --at rfactor=0.8 --at cfactor=0.8
+crossing_ff_passives := --corner ff --at rfactor=1.2 --at cfactor=1.2
+
+# One run: its log, then exit status, wall and CPU seconds and commit in RUN.run. A failed run is
+# a result for the report, so the loop goes on. The ring and characterisation decks run one at a
+# time, as -j 1 alone leaves them three slots.
+define crossing_run
+run=$(CROSSINGS_DIR)/$(1)_$(2); \
+command="RING_JOBS=1 CHAR_JOBS=1 signoff sim $(SIGNOFF_CONFIG) $(1) $(crossing_$(2)) --out $$run -j 1"; \
+echo "$$command"; \
+status=0; TIMEFORMAT="%R %U %S"; \
+{ time env $$command > $$run.log 2>&1; } 2> $$run.time || status=$$?; \
+read -r wall user system < $$run.time; \
+{ echo "command = $$command"; echo "commit = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- analog benches signoff || echo ' (modified)')"; \
+  echo "exit = $$status"; echo "wall_s = $$wall"; echo "cpu_s = $$(echo "$$user $$system" | awk '{ print $$1 + $$2 }')"; } > $$run.run; \
+echo "exit $$status after $$wall s";
+endef
+
+crossings: SHELL := /bin/bash
+crossings: all
+	@mkdir -p $(CROSSINGS_DIR)
+	@$(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(call crossing_run,$(bench),$(crossing))))
+	CROSSINGS="$(CROSSINGS)" CROSSING_BENCHES="$(CROSSING_BENCHES)" bash tools/report/crossings.sh $(CROSSINGS_DIR) doc/crossings.md
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
