@@ -51,10 +51,11 @@ plot-tools:
 CROSSINGS := ss_cold ff_hot_low ss_passives ff_passives
 CROSSING_BENCHES := pump restart ring model
 CROSSINGS_DIR := $(BUILD)/crossings
-# The passive crossings name both temperatures, since rows without temperatures of their own
-# would add a run at the corner's temperature that repeats one of them.
 crossing_ss_cold := --corner ss --at temp=0
 crossing_ff_hot_low := --corner ff --at temp=105 --at vdd=0.665
+
+# The passive crossings name both temperatures, since rows without temperatures of their own
+# would add a run at the corner's temperature that repeats one of them.
 crossing_ss_passives := --corner ss --at rfactor=0.8 --at cfactor=0.8 --at temp=0,105
 crossing_ff_passives := --corner ff --at rfactor=1.2 --at cfactor=1.2 --at temp=0,105
 

@@ -71,6 +71,12 @@ for crossing in $cases; do
           line = $0; sub(/^row /, "", line); sub(/: .*$/, "", line); sub(/,/, "", line)
           list = list (list == "" ? "" : ", ") line }
         END { print list }' "$runs/${bench}_$crossing.log")
+      # a bench that stopped names the step in its own log
+      for file in "$runs/${bench}_$crossing"/spec/"$bench"/*/command.log; do
+        [ -f "$file" ] || continue
+        stop=$(grep -m 1 -E "^[a-z_]+: .*failed" "$file" | sed 's/; see .*//' || true)
+        [ -z "$stop" ] || reason="at $(basename "$(dirname "$file")") the bench stopped ($stop); ${reason:+rows: $reason}"
+      done
       [ -n "$reason" ] || reason=$(grep -E "^SIGNOFF ERROR|^Traceback|^[a-z_]+: " "$runs/${bench}_$crossing.log" | head -n 1 || true)
       [ -n "$reason" ] || reason=$(grep -v '^$' "$runs/${bench}_$crossing.log" | tail -n 1 || true)
     fi
@@ -98,11 +104,31 @@ for crossing in $cases; do
   done
 done
 
+# figures that each run printed into its own log: crossing|bench|temp|key|value. They stand in
+# where signoff gave a row no value because another run of the same row failed.
+log_figures=""
+for crossing in $cases; do
+  for bench in $benches; do
+    for file in "$runs/${bench}_$crossing"/spec/"$bench"/*temp_*/command.log; do
+      [ -f "$file" ] || continue
+      temp=$(basename "$(dirname "$file")" | sed -E 's/.*temp_([-0-9.]+).*/\1/; s/\.0$//')
+      log_figures="$log_figures$(awk -v crossing="$crossing" -v bench="$bench" -v temp="$temp" \
+        'NF == 3 && $2 == "=" && $3 ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ { print crossing "|" bench "|" temp "|" $1 "|" $3 }' "$file")"$'\n'
+    done
+  done
+done
+from_log() {
+  printf '%s' "$log_figures" | awk -F'|' -v crossing="$1" -v bench="$2" -v temp="$3" -v key="$4" \
+    '$1 == crossing && $2 == bench && $3 == temp && $4 == key { value = $5 } END { if (value != "") print value }'
+}
+
 # the model bench's seed figures: crossing|temp|key|value
 seed_figures=""
 for crossing in $cases; do
   for file in "$runs/model_$crossing"/spec/model/*/seeds.txt; do
     [ -f "$file" ] || continue
+    # rows without a temperature of their own add a run at the corner's temperature, which repeats one of these
+    [[ $file == */*temp_*/seeds.txt ]] || continue
     temp=$(basename "$(dirname "$file")" | sed -E 's/.*temp_([-0-9.]+).*/\1/; s/\.0$//')
     seed_figures="$seed_figures$(awk -v crossing="$crossing" -v temp="$temp" 'NF == 3 && $2 == "=" { print crossing "|" temp "|" $1 "|" $3 }' "$file")"$'\n'
   done
@@ -117,8 +143,8 @@ who() {
   seed=$(seed_of "$1" "$2" "${seed_key[$3]}")
   case $seed in
     "") ;;
-    0) printf ' (nominal)' ;;
-    *) printf ' (seed %s)' "$seed" ;;
+    0) printf 'nominal' ;;
+    *) printf 'seed %s' "$seed" ;;
   esac
 }
 
@@ -142,7 +168,8 @@ crossing() {
   corner=$(sed -E 's/.*--corner ([a-z]+).*/\1/' <<< "$command")
   IFS='|' read -r _ vdd temp rfactor cfactor < <(grep "^$corner|" <<< "$corners") || fail "no corner $corner in $limits"
   title=$corner
-  if [[ $command =~ --at\ temp=([0-9.]+) ]]; then temp="${BASH_REMATCH[1]} C"; title="$title at $temp"; else temp="0 and 105 C"; fi
+  temp="0 and 105 C"
+  if [[ $command =~ --at\ temp=([0-9.]+)( |$) ]]; then temp="${BASH_REMATCH[1]} C"; title="$title at $temp"; fi
   [[ $command =~ --at\ vdd=([0-9.]+) ]] && vdd=${BASH_REMATCH[1]} && title="$title and $vdd V"
   [[ $command =~ --at\ rfactor=([0-9.]+) ]] && rfactor=${BASH_REMATCH[1]} && title="$title with rfactor $rfactor"
   [[ $command =~ --at\ cfactor=([0-9.]+) ]] && cfactor=${BASH_REMATCH[1]} && title="$title and cfactor $cfactor"
@@ -186,14 +213,28 @@ EOF
   echo
   echo "## Runs"
   echo
-  commits=$(printf '%s' "$records" | awk -F'|' '!seen[$6]++ { list = list (list == "" ? "" : ", ") $6 } END { print list }')
-  echo "The runs are from commit $commits, with one ngspice run at a time. CPU is the user and system"
-  echo "time of the run and its children."
+  commits=$(printf '%s' "$records" | awk -F'|' '!seen[$6]++ { print $6 }')
+  if [ "$(wc -l <<< "$commits")" = 1 ]; then
+    echo "The runs are from commit $commits, with one ngspice run at a time."
+  else
+    first=$(head -n 1 <<< "$commits")
+    same="hold the same"
+    while read -r commit; do
+      git diff --quiet "${first%% *}" "${commit%% *}" -- analog benches signoff rtl model tools/measure 2> /dev/null || same="differ in their"
+    done <<< "$commits"
+    echo "The runs are from commits $(paste -sd, <<< "$commits" | sed 's/,/, /g; s/\(.*\), /\1 and /'), which $same circuits,"
+    echo "benches, logic, model and measurement. One ngspice run went at a time."
+  fi
+  echo "CPU is the user and system time of the run and its children."
   echo
   echo "| crossing | bench | command | exit | wall (s) | CPU (s) |"
   echo "|---|---|---|---|---|---|"
   printf '%s' "$records" | awk -F'|' '{ printf "| %s | %s | `%s` | %s | %.0f | %.0f |\n", $1, $2, $7, $3, $4, $5 }'
   printf '%s' "$records" | awk -F'|' '{ wall += $4; cpu += $5 } END { printf "\nThe runs took %.0f s of wall time and %.0f s of CPU in all.\n", wall, cpu }'
+  echo
+  echo "In the tables below, a model row names the seed that set its worst figure (nominal for the"
+  echo "devices without mismatch). A figure marked bench log was printed by the bench at that"
+  echo "temperature, but signoff gave the row no value there because another run of the row failed."
 
   for crossing in $cases; do
     temps=$(temps_of "$crossing")
@@ -215,7 +256,12 @@ EOF
           [ -f "$runs/${bench}_$crossing/spec/values.csv" ] && value=$(printf '%s' "$figures" | awk -F'|' -v crossing="$crossing" \
             -v bench="$bench" -v row="$row" -v temp="$temp" '$1 == crossing && $2 == bench && $3 == row && $4 == temp { printf "%.4g", $5; found = 1 }
             END { if (!found) printf "no figure" }')
-          [ "$bench" = model ] && value="$value$(who "$crossing" "$temp" "$row")"
+          notes=$(who "$crossing" "$temp" "$row")
+          if [ "$value" = "no figure" ]; then
+            logged=$(from_log "$crossing" "$bench" "$temp" "${figure#*.}")
+            [ -z "$logged" ] || { value=$(printf '%.4g' "$logged"); notes="${notes:+$notes, }bench log"; }
+          fi
+          [[ $value == [0-9-]* ]] && [ -n "$notes" ] && value="$value ($notes)"
           line="$line $value |"
         done
         verdict=$(printf '%s' "$verdicts" | awk -F'|' -v crossing="$crossing" -v bench="$bench" -v row="$row" \
@@ -231,33 +277,39 @@ EOF
   echo
   echo "## Worst of each row"
   echo
-  echo "The worst figure over every crossing and temperature is the one nearest its limit or furthest past it."
+  echo "The worst figure over every crossing and temperature is the one nearest its limit or furthest"
+  echo "past it. Its margin is in the row's unit and is negative past the limit."
   echo
-  echo "| row | limit | worst | crossing | temperature | verdict there |"
-  echo "|---|---|---|---|---|---|"
+  echo "| row | limit | worst | margin | crossing | temperature | verdict there |"
+  echo "|---|---|---|---|---|---|---|"
   for bench in $benches; do
     while IFS='|' read -r row figure low high unit _; do
       [ "${figure%%.*}" = "$bench" ] || continue
-      worst=$(printf '%s' "$figures" | awk -F'|' -v bench="$bench" -v row="$row" -v low="$low" -v high="$high" '
-        $2 == bench && $3 == row {
+      candidates=$( { printf '%s' "$figures" | awk -F'|' -v bench="$bench" -v row="$row" '$2 == bench && $3 == row { print $1 "|" $4 "|" $5 "|" }'
+        printf '%s' "$log_figures" | awk -F'|' -v bench="$bench" -v key="${figure#*.}" '$2 == bench && $4 == key { print $1 "|" $3 "|" $5 "|log" }'; } \
+        | awk -F'|' '!seen[$1 "|" $2]++')
+      worst=$(printf '%s\n' "$candidates" | awk -F'|' -v low="$low" -v high="$high" '
+        NF == 4 {
           margin = 1e300
-          if (low != "") margin = $5 - low
-          if (high != "" && high - $5 < margin) margin = high - $5
-          if (!found || margin < best) { best = margin; line = $1 "|" $4 "|" $5; found = 1 }
+          if (low != "") margin = $3 - low
+          if (high != "" && high - $3 < margin) margin = high - $3
+          if (!found || margin < best) { best = margin; line = $1 "|" $2 "|" $3 "|" $4 "|" margin; found = 1 }
         }
         END { if (found) print line }')
       if [ -z "$worst" ]; then
         note="none"
         listed "$row" && note="listed in signoff/pending"
         stretch "$row" && note="stretch goal"
-        echo "| $row | $(limit_of "$row") | no figure at any crossing | | | $note |"
+        echo "| $row | $(limit_of "$row") | no figure at any crossing | | | | $note |"
         continue
       fi
-      IFS='|' read -r crossing temp value <<< "$worst"
+      IFS='|' read -r crossing temp value origin margin <<< "$worst"
       verdict=$(printf '%s' "$verdicts" | awk -F'|' -v crossing="$crossing" -v bench="$bench" -v row="$row" \
         '$1 == crossing && $2 == bench && $3 == row { print $4; exit }')
-      printf '| %s | %s | %.4g%s%s | %s | %s C | %s |\n' "$row" "$(limit_of "$row")" "$value" "${unit:+ $unit}" \
-        "$(who "$crossing" "$temp" "$row")" "$crossing" "$temp" "${verdict:-none}"
+      notes=$(who "$crossing" "$temp" "$row")
+      [ "$origin" = log ] && notes="${notes:+$notes, }bench log"
+      printf '| %s | %s | %.4g%s%s | %.3g | %s | %s C | %s |\n' "$row" "$(limit_of "$row")" "$value" "${unit:+ $unit}" \
+        "${notes:+ ($notes)}" "$margin" "$crossing" "$temp" "${verdict:-none}"
     done <<< "$rows"
   done
 
