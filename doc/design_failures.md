@@ -593,3 +593,47 @@ to phase lock after four cycles with the ring 6.7 % fast, phase lock timed out a
 and the same search repeated it, so the loop never locked. A slip now counts toward a reversal only
 when FD_EN was high at its sample (FD_EN delayed by three REF cycles), and both ring speeds of the
 logic bench's sweep (search_nearer/ss/n24/scale0.8884 and search_nearer/ss/n28/scale1.0364) lock.
+
+## Crossings of the ranges
+
+**Pump copy short at ss, 105 C with passives at 0.8 (pll_qpdcp, open).** With rfactor 0.8 the
+beta multiplier gives IB 11.6 uA at ss, 105 C instead of 8.7 uA. The UP reference's sixteen-high
+pMOS stack then takes 0.49 V, so PG sits at 0.18 V instead of 0.21 V, and the DAC's sixteen-high
+nMOS stacks, whose gates rise with IB to 0.45 V, have 0.15 V across them (dac4) instead of
+0.19 V. Icp at code 16 rises only to 80.9 uA from 68.6 uA, and the copy from IB falls from 7.90
+to 6.96 against pump_scale's floor of 7.68. At 0 C the copy is 8.02, and at ff with passives at
+1.2 it is 8.52 at 0 C and 8.50 at 105 C. These figures come from the pump bench's deck as
+signoff wrote it for `make crossings` at ss, 0 C, run by hand with the temperature and the
+passives edited (schematic), because signoff refuses the pump bench at the passive crossings
+(note below).
+
+The loop loses the same share. Icp x R at code 16 falls from about 99 mV to 77.2 mV (the model
+bench's characterisation), and the model bench at ss, 105 C with passives at 0.8 gives
+bandwidth_low 5.75 MHz (seed 5, N = 28) and 6.37 MHz on nominal devices (N = 24), against the
+6 MHz floor (`make crossings`, model_ss_passives). At N = 28 the target of 7 GHz lies about 7 % from
+both band 13 and band 14 at VMID. Seeds 5 and 9 choose band 13 and lock at 0.392 V, 49 mV above
+their VMID, where trim code 12 and the flatter curve give the lowest bandwidth. Every other seed
+chooses band 14 and gives 7.6 to 7.9 MHz there. A fix needs headroom in the DAC
+and the UP reference for about 1.35 times the unit current of ss at 0.665 V, for example fewer
+devices in series in the DAC stacks at some cost in matching. It was not tried.
+
+**Bias start at ss, 0 C with passives at 0.8 (pll_bias, open).** The model bench's
+characterisation stopped in its bias-start deck at ss, 0 C with rfactor and cfactor 0.8, so the
+model bench gave no figures there (`make crossings`, model_ss_passives). The supply ramp ran,
+but the second run, which starts from power-down at full supply, found no operating point.
+Gmin stepping, source stepping and the transient operating point all failed, with "Timestep too
+small" on xbias.ng. Hand runs of the same deck at ss, 0 C (schematic) pass at rfactor 0.7, 1.0
+and 1.2 and fail the same way at 0.8 with cfactor 0.8 or 1.2. At 0.9 the ramp itself stops at
+65.5 ns with "Timestep too small" on ng. Setting any one of Rb, the keep-alive resistors or the
+VMID divider back to 1.2 lets the deck run at rfactor 0.8, and 10 fF on ng does not. The beta
+multiplier's power-down state at ss, 0 C is still at the edge of what ngspice solves (see the
+bias start with the matched stacks above), and the resistors only move it across that edge. No
+fix is clear. Starting the second run from nodesets of a solved power-down state, as the seeds'
+decks start from seed 0's operating point, may be tried.
+
+**Pump bench refused at the passive crossings (benches/pump.sp, open).** `signoff sim` stops
+the pump bench with `--at rfactor` or `--at cfactor` before any run ("the deck of bench pump
+never uses {cfactor}"), because it looks for the parameter in the deck's own text, and the deck
+takes every resistor and capacitor from pll_bias and pll_qpdcp. So pump_scale has no signoff
+figure at the passive crossings, and the hand runs in the first note stand in for it. The
+restart and model benches do run pll_qpdcp and pll_bias there.
