@@ -17,6 +17,10 @@ first_seed=1
 last_seed=20
 seeds=$(seq $first_seed $last_seed)
 codes="0 8 16 24 31"
+# The trim table's codes run from 12 to 19, so the model reads a seed's currents only between
+# codes 8 and 24. The seeds run those three, and codes 0 and 31 take the ratio to seed 0 of
+# their neighbour.
+seed_codes="8 16 24"
 vdd=$SIGNOFF_VDD
 work="$SIGNOFF_DIR/seeds"
 rm -rf "$work"
@@ -63,7 +67,7 @@ for seed in 0 $seeds; do
   awk -v v="$vmid" -v vdd="$vdd" 'BEGIN { exit !(v > 0.25 * vdd && v < 0.75 * vdd) }' \
     || fail "VMID is '$vmid' at seed $seed; see $work/fd_$seed.txt"
 
-  for code in $codes; do
+  for code in $seed_codes; do
     name="pump_${seed}_$code"
     sed -e "s|@NODESET@|${nodeset//@OUT@/pump_0_$code}|" -e "s|@OPTION@|$option|" -e "s|@SAVE@|${save//@OUT@/$name}|" \
       -e "s/@OUT@/$name/" \
@@ -73,12 +77,12 @@ for seed in 0 $seeds; do
     run "$name"
   done
   if [ "$seed" = 0 ]; then
-    for name in fd_0 $(for code in $codes; do echo "pump_0_$code"; done); do
+    for name in fd_0 $(for code in $seed_codes; do echo "pump_0_$code"; done); do
       nodesets "${name}_op.raw" > "${name}_nodeset.sp"
     done
   fi
   line="$seed $vmid $(figure fd_charge_pc "fd_$seed.fig")"
-  for code in $codes; do
+  for code in $seed_codes; do
     "$measure" char pump --wave "pump_${seed}_$code.txt" --vdd "$vdd" --ref 'v(ref)' --cki 'v(cki)' --ckq 'v(ckq)' \
       --current 'i(vvctrl)' > "pump_${seed}_$code.fig" 2> "pump_${seed}_$code.err" \
       || { cat "pump_${seed}_$code.err" >&2; fail "the detector and pump fail at code $code, seed $seed"; }
@@ -101,10 +105,13 @@ for seed in $seeds; do
     BEGIN {
       while ((getline line < figures) > 0) {
         n = split(line, f, " ")
-        if (n != 13) { print "garbled figures line: " line > "/dev/stderr"; exit 1 }
+        if (n != 9) { print "garbled figures line: " line > "/dev/stderr"; exit 1 }
         s = f[1]
         v[s] = f[2]; q[s] = f[3]
-        for (k = 0; k < 5; k++) { up[s, k] = f[4 + 2 * k]; dn[s, k] = f[5 + 2 * k] }
+        for (k = 0; k < 5; k++) {
+          j = k == 0 ? 0 : (k == 4 ? 2 : k - 1)
+          up[s, k] = f[4 + 2 * j]; dn[s, k] = f[5 + 2 * j]
+        }
       }
       if (!((0 in v) && (seed in v))) { print "no figures of seed 0 or " seed > "/dev/stderr"; exit 1 }
       split(iup, nup, " "); split(idn, ndn, " "); m = split(curve, points, " ")
@@ -147,7 +154,7 @@ awk -v list="$(echo $seeds)" '
       sqrt(sum / (n - 1)), name, unit, digits, worst, name, at
   }
   {
-    s = $1; v[s] = $2; q[s] = $3; up[s] = $8; dn[s] = $9
+    s = $1; v[s] = $2; q[s] = $3; up[s] = $6; dn[s] = $7
   }
   END {
     n = split(list, seed, " ")
