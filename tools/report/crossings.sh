@@ -223,13 +223,13 @@ EOF
       git diff --quiet "${first%% *}" "${commit%% *}" -- analog benches signoff rtl model tools/measure 2> /dev/null || same="differ in their"
     done <<< "$commits"
     echo "The runs are from commits $(paste -sd, <<< "$commits" | sed 's/,/, /g; s/\(.*\), /\1 and /'), which $same circuits,"
-    echo "benches, logic, model and measurement. One ngspice run went at a time."
+    echo "benches, logic, model and measurement, as the table gives for each run."
   fi
   echo "CPU is the user and system time of the run and its children."
   echo
-  echo "| crossing | bench | command | exit | wall (s) | CPU (s) |"
-  echo "|---|---|---|---|---|---|"
-  printf '%s' "$records" | awk -F'|' '{ printf "| %s | %s | `%s` | %s | %.0f | %.0f |\n", $1, $2, $7, $3, $4, $5 }'
+  echo "| crossing | bench | commit | command | exit | wall (s) | CPU (s) |"
+  echo "|---|---|---|---|---|---|---|"
+  printf '%s' "$records" | awk -F'|' '{ printf "| %s | %s | %s | `%s` | %s | %.0f | %.0f |\n", $1, $2, $6, $7, $3, $4, $5 }'
   printf '%s' "$records" | awk -F'|' '{ wall += $4; cpu += $5 } END { printf "\nThe runs took %.0f s of wall time and %.0f s of CPU in all.\n", wall, cpu }'
   echo
   echo "In the tables below, a model row names the seed that set its worst figure (nominal for the"
@@ -298,6 +298,7 @@ EOF
         END { if (found) print line }')
       if [ -z "$worst" ]; then
         note="none"
+        [ "$row" = jitter ] && note="estimated at tt, 25 C only, where the specification states it"
         listed "$row" && note="listed in signoff/pending"
         stretch "$row" && note="stretch goal"
         echo "| $row | $(limit_of "$row") | no figure at any crossing | | | | $note |"

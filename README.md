@@ -201,6 +201,18 @@ to 7.91 MHz). The first model run at 2x stopped in the bias start deck at every 
 which was the deck's step limit and not the circuit (design failure notes, bias start-up on the
 supply ramp).
 
+The corners move supply and passives with the devices, so `make crossings` runs each block's
+shortest bench (pump, restart, ring and model) once more outside CI at the pairings the ranges
+also allow: ss at 0 C, ff at 105 C on 0.665 V, and the passives against the devices (ss with R and
+C at 0.8, ff with 1.2). `doc/crossings.md` holds every figure with its run. Every row holds at
+every crossing but one. At ss, 105 C with R and C at 0.8 the bias gives 1.33 times its unit
+current, the pump's DAC stacks run out of headroom, and the copy from IB falls to 6.96 (a hand
+run of the pump deck, because signoff refuses the pump bench when `--at` sets the passives) and
+bandwidth_low to 5.75 MHz on seed 5 (6.37 MHz nominal) against 6 MHz. It is listed in
+`signoff/pending` with its cause and has not been mended. The same runs found the bias start
+deck's power-down operating point unsolved at ss, 0 C with R and C at 0.8, which a 1 Tohm shunt
+on that run mended (design failure notes).
+
 The whole-loop bench runs each corner at its own temperature. The tt run is from the pump as
 committed with the bias before its VMID sink was stacked; the ss and ff runs are from the same
 pump with the bias before that change too, and with the default solver (the deck now uses KLU,
@@ -266,8 +278,9 @@ sim` model run at ss, 0 C gave a nominal bandwidth of 5.65 MHz, under the 6 MHz 
 gate without its enable (`reset_without_enable.patch`) is aimed at restart_up.
 
 Still pending (`signoff/pending`): the acquisition cases above, the plan's sigma(Idn/Iup) at 0 C
-in the model's short deck, the jitter estimate, standby and relock, the OpenROAD flow, the layout
-fault, the crossings and doubled-wire runs and the datasheet.
+in the model's short deck, the pump's headroom at ss, 105 C with the passives at 0.8 and the pump
+bench that signoff refuses at the passive crossings, standby and relock, the OpenROAD flow, the
+layout fault and the datasheet.
 
 ![Ring tuning curves at tt](doc/tuning_curves.png)
 
@@ -289,6 +302,7 @@ writes the lock transient from a whole-loop run at tt.
 | `make test` | builds the C++ tools, the model and the logic bench, and runs their tests and the Icarus benches of the logic |
 | `make tuning` | the ring bench at tt and 25 C and `doc/tuning_curves.png` (installs gnuplot like `make loop`) |
 | `make wire2x` | every bench at every corner with the wire loads doubled, and `doc/wire_loads.md` against the 1x run in `BASE` (a `values.csv` of `signoff run`); about 95 minutes on three cores |
+| `make crossings` | the pump, restart, ring and model benches at the crossings of the ranges (ss at 0 C, ff at 105 C on 0.665 V, the passives against the devices), and `doc/crossings.md`; about 70 minutes on one core |
 | `make phase-noise` | the model bench at tt and 25 C, with the jitter estimate, and `doc/phase_noise.png` (installs gnuplot like `make loop`) |
 | `make tables CORNER=tt` | gm/ID, current, gds and Cgg tables and inverter delays at one corner, in `build/tables/` |
 | `make trim-table` | regenerates `rtl/pll_trim_table.svh` from `tools/trim/ring_curves_tt.txt` |

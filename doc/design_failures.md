@@ -649,19 +649,16 @@ chooses band 14 and gives 7.6 to 7.9 MHz there. A fix needs headroom in the DAC
 and the UP reference for about 1.35 times the unit current of ss at 0.665 V, for example fewer
 devices in series in the DAC stacks at some cost in matching. It was not tried.
 
-**Bias start at ss, 0 C with passives at 0.8 (pll_bias, open).** The model bench's
+**Bias start at ss, 0 C with passives at 0.8 (char_bias_start.sp).** The model bench's
 characterisation stopped in its bias-start deck at ss, 0 C with rfactor and cfactor 0.8, so the
-model bench gave no figures there (`make crossings`, model_ss_passives). The supply ramp ran,
-but the second run, which starts from power-down at full supply, found no operating point.
-Gmin stepping, source stepping and the transient operating point all failed, with "Timestep too
-small" on xbias.ng. Hand runs of the same deck at ss, 0 C (schematic) pass at rfactor 0.7, 1.0
-and 1.2 and fail the same way at 0.8 with cfactor 0.8 or 1.2. At 0.9 the ramp itself stops at
-65.5 ns with "Timestep too small" on ng. Setting any one of Rb, the keep-alive resistors or the
-VMID divider back to 1.2 lets the deck run at rfactor 0.8, and 10 fF on ng does not. The beta
-multiplier's power-down state at ss, 0 C is still at the edge of what ngspice solves (see the
-bias start with the matched stacks above), and the resistors only move it across that edge. No
-fix is clear. Starting the second run from nodesets of a solved power-down state, as the seeds'
-decks start from seed 0's operating point, may be tried.
+model bench gave no figures there (`make crossings`, model_ss_passives, on e487a44). The supply
+ramp ran, but the second run, which starts from power-down at full supply, found no operating
+point. Gmin stepping, source stepping and the transient operating point all failed, with
+"Timestep too small" on xbias.ng. Hand runs of the same deck at ss, 0 C (schematic) passed at
+rfactor 0.7, 1.0 and 1.2 and failed the same way at 0.8 with cfactor 0.8 or 1.2, and 10 fF on ng
+did not help. A 1 Tohm shunt on every node for that run (`option rshunt=1e12`, as the
+detector-and-pump decks use) settles it, and leaves the start after the release at 1.6189 ns at
+tt, 25 C, as without it.
 
 **Pump bench refused at the passive crossings (benches/pump.sp, open).** `signoff sim` stops
 the pump bench with `--at rfactor` or `--at cfactor` before any run ("the deck of bench pump
