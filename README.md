@@ -88,9 +88,10 @@ The window is VMID +- 0.125 V, where the pump stays in saturation. Each band rea
 0.946 of the plan's reach (0.6 of the step to its neighbour plus 2 %) on both sides of VMID
 (`reach_min_ratio`, worst at ss, 0 C).
 
-The model bench characterises the pump, FD pump and bias of seeds 1 to 20 in short decks (a
-delvtrand on every device of pll_qpdcp, pll_bias and pll_fdcp, 15 mV for one fin) and runs the
-loop model on each seed at that seed's own VMID. The rows bandwidth_low, bandwidth_high,
+At 0 and 105 C, where the loop rows are judged, the model bench characterises the pump, FD pump
+and bias of seeds 1 to 20 in short decks (a delvtrand on every device of pll_qpdcp, pll_bias and
+pll_fdcp, 15 mV for one fin) and runs the loop model on each seed at that seed's own VMID. The
+seeds' pump runs take codes 8, 16 and 24, which span every code of the trim table (12 to 19). The rows bandwidth_low, bandwidth_high,
 phase_margin and cold_lock take the worst of nominal devices and every seed, and the bench prints
 the seed that set each figure. A seed whose loop model does not lock within its 40 us run is a
 result, not an error: the bench prints a `no lock:` line and the cold-lock row takes the run's
@@ -111,8 +112,7 @@ model runs of the same circuits:
 | sigma(VMID) | plan 6 mV | 2.78 mV | 2.19 mV | 2.70 mV | 2.03 mV | 2.82 mV | 2.32 mV |
 | VMID against VDD/2, nominal devices | | +6.9 mV | +23.7 mV | +3.9 mV | +16.5 mV | +8.8 mV | +28.3 mV |
 
-Every seed locks at every condition. At tt and 25 C the worst seed gives 7.66 to 9.25 MHz,
-66.96 deg and 3.34 us. Icp x R from the
+Every seed locks at every condition. Icp x R from the
 characterisation rises from 79.4 mV at 0 C to 105.0 mV at 105 C at tt, which is what the bias is
 for. The nominal bandwidth spans 7.4 to 10.1 MHz over N and the six conditions, around the trim's
 target near 9 MHz. sigma(Idn/Iup) of the model's short deck at code 16 is just over the plan's
