@@ -314,14 +314,18 @@ ring tuning and the characterisation of what the model's step uses (the preset b
 neighbours, band 15, the pump at the table's code and at code 16, the dividers at M = 7, the FD
 charge and the samplers) take about 170 s of it. It has not been run on a 2-core machine.
 
-The closing fresh-clone `.ci/run` of commit 53d3f8c (empty HOME) took 2781 s on 8 cores and
-12,156 s of CPU (user and system, builds included). By the benches' own `cpu_s` the whole-loop
-bench took 6028 s over three corners, the model bench 3236 s over seven conditions (about 260 s
-of characterisation and 200 s for the 20 seeds, whose short decks start from seed 0's operating
-point), the detector-and-pump bench 1429 s over three corners, the ring bench 785 s over six, the
-restart bench 166 s over six and 186 s again for its fault, and the logic bench 26 s and 18 s
-for its fault. The pump bench and its fault take a few seconds. It has not been run on a 2-core
-machine, where 12,156 s would need about 101 minutes of CI's 120.
+The fresh-clone `.ci/run` of commit e487a44 (empty HOME) took 2871 s on 8 cores and 12,499 s of
+CPU (user and system, builds included), and the same run of commit 53d3f8c 12,156 s, so the total
+moves by about 3 % with the machine's load. By the benches' own `cpu_s` in the e487a44 run, the
+whole-loop bench took 6221 s over three corners, the model bench 3356 s over seven conditions,
+the detector-and-pump bench 1478 s over three corners, the ring bench 795 s over six, the restart
+bench 181 s over six, the logic bench 27 s and the faults 173 s. Since then the model bench at tt,
+25 C estimates the jitter in place of the mismatch seeds (438 s against 467 s in a `signoff sim`
+run: about 140 s for the ring's noise and 25 s for the pump's, filter's, detector's and dividers'),
+the seeds' pump runs take three codes instead of five (about 290 s less over six conditions, from
+the same figures at ss, 105 C), and the bias start deck's ramp runs at 0.1 ns steps (about 5 s
+more a condition). That puts the whole near 12,200 s, at the edge of the plan's 12,000 s. It has
+not been run on a 2-core machine, where 12,200 s would need about 102 minutes of CI's 120.
 
 Tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Icarus Verilog, Verilator,
 g++ and cmake, toml++ 3.4 (Debian's libtomlplusplus-dev, which `.ci/run` installs when it is
