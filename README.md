@@ -324,8 +324,9 @@ bench 181 s over six, the logic bench 27 s and the faults 173 s. Since then the 
 run: about 140 s for the ring's noise and 25 s for the pump's, filter's, detector's and dividers'),
 the seeds' pump runs take three codes instead of five (about 290 s less over six conditions, from
 the same figures at ss, 105 C), and the bias start deck's ramp runs at 0.1 ns steps (about 5 s
-more a condition). That puts the whole near 12,200 s, at the edge of the plan's 12,000 s. It has
-not been run on a 2-core machine, where 12,200 s would need about 102 minutes of CI's 120.
+more a condition). From those two runs that puts the whole at about 11,900 to 12,200 s, at the
+plan's 12,000 s. It has not been run on a 2-core machine, where 12,200 s would need about 102
+minutes of CI's 120.
 
 Tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Icarus Verilog, Verilator,
 g++ and cmake, toml++ 3.4 (Debian's libtomlplusplus-dev, which `.ci/run` installs when it is
