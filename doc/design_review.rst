@@ -221,5 +221,7 @@ pending.
        step reads, and the mismatch runs are short decks that start from seed 0's operating
        point. The matched blocks' sixteen-high stacks raised the whole-loop deck to about
        2400 s a corner, and KLU brings that back by a fifth; the restart deck runs at a 5 ps
-       step limit, and the pump fault is judged on a short bench. The README gives the CI
-       run's CPU total.
+       step limit, and the pump fault is judged on a short bench. The model bench runs its
+       mismatch seeds only at 0 and 105 C, where its rows are judged, and estimates the jitter
+       at tt, 25 C in their place (about 165 s); the seeds' pump runs take the three codes that
+       span the trim table. The README gives the CI run's CPU total.
