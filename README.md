@@ -339,8 +339,8 @@ missing), gnuplot (for the plots only) and signoff.
 | `analog/` | one SPICE subcircuit a block, and `pll_core.sp` (hierarchy only) |
 | `rtl/` | `pll_ctrl` with `pll_seq`, `pll_bandsearch`, `pll_count`, `pll_trim`, `pll_lockdet`, `pll_regs` and the generated trim table |
 | `model/` | the event-driven loop model around the Verilated logic (`pll_model`) |
-| `benches/` | the ring, model, loop, detector-and-pump, pump, restart and logic benches, the shared ngspice helpers (`ngspice.sh`), the characterisation scripts and their decks, the d_cosim adapter, and `dev/`, the development deck with behavioural stand-ins |
-| `tools/` | C++17 measurement (`pll_measure`), device tables (`pll_tables`), the trim-table generator (`pll_trimgen`) and the parameter-set generator |
+| `benches/` | the ring, model, loop, detector-and-pump, pump, restart and logic benches, the noise scripts that the model bench runs for the jitter, the shared ngspice helpers (`ngspice.sh`), the characterisation scripts and their decks, the d_cosim adapter, and `dev/`, the development deck with behavioural stand-ins |
+| `tools/` | C++17 measurement (`pll_measure`), device tables (`pll_tables`), the trim-table generator (`pll_trimgen`), the parameter-set generator and the generators of the wire-load and crossings reports (`tools/report/`) |
 | `tests/` | C++ tests, the logic bench, the Icarus logic benches, test inputs in `tests/cases/`, the fault patches in `tests/faults/` |
 | `signoff/` | `pll.toml`, the locked `pll.limits.toml` and `pending` |
-| `doc/` | design review table, design failures, plots |
+| `doc/` | design review table, design failures, the wire-load and crossings reports, plots |
