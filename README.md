@@ -286,6 +286,8 @@ layout fault and the datasheet.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
+![Phase noise at 7 GHz by source, model at tt](doc/phase_noise.png)
+
 `make tuning` writes the tuning curves from a ring bench run at tt and 25 C, and `make loop`
 writes the lock transient from a whole-loop run at tt.
 
