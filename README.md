@@ -139,7 +139,8 @@ devices are silent in a transient:
 
 The model shapes each source by the sampled loop at the band and trim code where its cold lock
 ends at N = 28, and integrates from 100 kHz to 100 MHz. Figures from `signoff sim signoff/pll.toml model
---corner tt --at temp=25` on commit b736ec1 (model, from the schematic's noise and ISF):
+--corner tt --at temp=25` on commit b736ec1, which the fresh-clone `.ci/run` of d25d219
+repeated exactly (model, from the schematic's noise and ISF):
 
 | source | jitter (ps rms) | share of the variance | plan's split |
 |---|---|---|---|
@@ -316,19 +317,21 @@ ring tuning and the characterisation of what the model's step uses (the preset b
 neighbours, band 15, the pump at the table's code and at code 16, the dividers at M = 7, the FD
 charge and the samplers) take about 170 s of it. It has not been run on a 2-core machine.
 
-The fresh-clone `.ci/run` of commit e487a44 (empty HOME) took 2871 s on 8 cores and 12,499 s of
-CPU (user and system, builds included), and the same run of commit 53d3f8c 12,156 s, so the total
-moves by about 3 % with the machine's load. By the benches' own `cpu_s` in the e487a44 run, the
-whole-loop bench took 6221 s over three corners, the model bench 3356 s over seven conditions,
-the detector-and-pump bench 1478 s over three corners, the ring bench 795 s over six, the restart
-bench 181 s over six, the logic bench 27 s and the faults 173 s. Since then the model bench at tt,
-25 C estimates the jitter in place of the mismatch seeds (438 s against 467 s in a `signoff sim`
-run: about 140 s for the ring's noise and 25 s for the pump's, filter's, detector's and dividers'),
-the seeds' pump runs take three codes instead of five (about 290 s less over six conditions, from
-the same figures at ss, 105 C), and the bias start deck's ramp runs at 0.1 ns steps (about 5 s
-more a condition). From those two runs that puts the whole at about 11,900 to 12,200 s, at the
-plan's 12,000 s. It has not been run on a 2-core machine, where 12,200 s would need about 102
-minutes of CI's 120.
+The fresh-clone `.ci/run` of commit d25d219 (empty HOME) took 3101 s on 8 cores and 14,370 s of
+CPU (user and system, builds included), over the plan's 12,000 s. By the benches' own `cpu_s`
+the whole-loop bench took 6573 s over three corners, the model bench 3915 s over seven
+conditions (589 s at tt, 25 C, of which 181 s for the ring's noise and 44 s for the rest of the
+jitter estimate), the detector-and-pump bench 2192 s over three corners, the ring bench 867 s
+over six, the restart bench 282 s over six, the logic bench 36 s and the faults 173 s. The same
+decks took more CPU than in the fresh-clone run of e487a44 earlier (2871 s and 12,499 s): the
+logic bench, whose C++ did not change, 36.1 s against 26.7 s, and the detector-and-pump bench's
+spur deck 63.8 s against 36.3 s, while the whole-loop decks, which run mostly after the short
+benches end, came within 3 %. So the machine gave less CPU a core while all eight were busy. With
+the per-deck times of that run, the present benches would take about 11,900 to 12,200 s: the
+model bench at tt, 25 C estimates the jitter in place of the mismatch seeds, and the seeds' pump
+runs take three codes instead of five (about 290 s less over six conditions). The budget stays
+open in `signoff/pending` (ci_cpu). It has not been run on a 2-core machine, where 14,370 s would
+need about 120 minutes, all of CI's limit.
 
 Tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Icarus Verilog, Verilator,
 g++ and cmake, toml++ 3.4 (Debian's libtomlplusplus-dev, which `.ci/run` installs when it is
