@@ -280,8 +280,8 @@ gate without its enable (`reset_without_enable.patch`) is aimed at restart_up.
 
 Still pending (`signoff/pending`): the acquisition cases above, the plan's sigma(Idn/Iup) at 0 C
 in the model's short deck, the pump's headroom at ss, 105 C with the passives at 0.8 and the pump
-bench that signoff refuses at the passive crossings, standby and relock, the OpenROAD flow, the
-layout fault and the datasheet.
+bench that signoff refuses at the passive crossings, CI's CPU time, standby and relock, the
+OpenROAD flow, the layout fault and the datasheet.
 
 ![Ring tuning curves at tt](doc/tuning_curves.png)
 
