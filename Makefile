@@ -92,24 +92,32 @@ crossing_ss_passives := --corner ss --at rfactor=0.8 --at cfactor=0.8 --at temp=
 crossing_ff_passives := --corner ff --at rfactor=1.2 --at cfactor=1.2 --at temp=0,105
 
 # One run: its log, then exit status, wall and CPU seconds and commit in RUN.run. A failed run is
-# a result for the report, so the loop goes on. The ring and characterisation decks run one at a
-# time, as -j 1 alone leaves them three slots.
+# a result for the report, so the others go on. Each run has one ngspice run at a time, as -j 1
+# alone leaves the ring and characterisation decks three slots; `make -j N crossings` runs N.
+# signoff refuses the pump bench at the passive crossings, so its deck runs there by hand
+# (benches/pump_passives.sh) with the same settings.
+crossing_command = $(if $(filter pump/ss_passives pump/ff_passives,$(1)/$(2)),bash benches/pump_passives.sh,RING_JOBS=1 CHAR_JOBS=1 signoff sim $(SIGNOFF_CONFIG) $(1)) $(crossing_$(2)) --out $(CROSSINGS_DIR)/$(1)_$(2)$(if $(filter pump/ss_passives pump/ff_passives,$(1)/$(2)),, -j 1)
+
 define crossing_run
 run=$(CROSSINGS_DIR)/$(1)_$(2); \
-command="RING_JOBS=1 CHAR_JOBS=1 signoff sim $(SIGNOFF_CONFIG) $(1) $(crossing_$(2)) --out $$run -j 1"; \
+command="$(call crossing_command,$(1),$(2))"; \
 echo "$$command"; \
 status=0; TIMEFORMAT="%R %U %S"; \
 { time env $$command > $$run.log 2>&1; } 2> $$run.time || status=$$?; \
 read -r wall user system < $$run.time; \
 { echo "command = $$command"; echo "commit = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- analog benches signoff || echo ' (modified)')"; \
   echo "exit = $$status"; echo "wall_s = $$wall"; echo "cpu_s = $$(echo "$$user $$system" | awk '{ print $$1 + $$2 }')"; } > $$run.run; \
-echo "exit $$status after $$wall s";
+echo "$(1) at $(2): exit $$status after $$wall s";
 endef
 
-crossings: SHELL := /bin/bash
-crossings: all
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),crossing-$(bench)-$(crossing)))
+.PHONY: $(CROSSING_RUNS)
+$(CROSSING_RUNS): SHELL := /bin/bash
+$(CROSSING_RUNS): all
 	@mkdir -p $(CROSSINGS_DIR)
-	@$(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(call crossing_run,$(bench),$(crossing))))
+	@$(call crossing_run,$(word 2,$(subst -, ,$@)),$(word 3,$(subst -, ,$@)))
+
+crossings: $(CROSSING_RUNS)
 	CROSSINGS="$(CROSSINGS)" CROSSING_BENCHES="$(CROSSING_BENCHES)" bash tools/report/crossings.sh $(CROSSINGS_DIR) doc/crossings.md
 
 # routed layout of the control logic through ORFS's asap7 flow, and doc/layout.png from its GDS;
