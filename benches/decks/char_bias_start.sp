@@ -27,6 +27,8 @@ alter @vpdn_source[pwl] = [ 0 $&vdd_value 1e-9 $&vdd_value 1.02e-9 0 ]
 * The power-down operating point before the release failed at ss, 0 C with R and C at 0.8, and a
 * 1 Tohm shunt on every node settles it without moving the start (1.6189 ns either way at tt).
 option rshunt=1e12
-tran 5p 10n 0 10p
+* At ss, 105 C with R and C at 0.8 the step control gave up on xbias.ng 7 ps after the release
+* with 10 ps steps; 2 ps steps solve it and give the same settling time as a tighter reltol.
+tran 5p 10n 0 2p
 wrdata bias_pdn.txt i(vib_cp) v(vmid)
 .endc
