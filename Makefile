@@ -91,7 +91,7 @@ crossing_ff_hot_low := --corner ff --at temp=105 --at vdd=0.665
 crossing_ss_passives := --corner ss --at rfactor=0.8 --at cfactor=0.8 --at temp=0,105
 crossing_ff_passives := --corner ff --at rfactor=1.2 --at cfactor=1.2 --at temp=0,105
 
-# One run: its log, then exit status, wall and CPU seconds and commit in RUN.run. A failed run is
+# One run: its log, then exit status, wall and CPU seconds and the commit it started on in RUN.run. A failed run is
 # a result for the report, so the others go on. Each run has one ngspice run at a time, as -j 1
 # alone leaves the ring and characterisation decks three slots; `make -j N crossings` runs N.
 # signoff refuses the pump bench at the passive crossings, so its deck runs there by hand
@@ -101,11 +101,12 @@ crossing_command = $(if $(filter pump/ss_passives pump/ff_passives,$(1)/$(2)),ba
 define crossing_run
 run=$(CROSSINGS_DIR)/$(1)_$(2); \
 command="$(call crossing_command,$(1),$(2))"; \
+commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- analog benches rtl model tools signoff/pll.toml signoff/pll.limits.toml || echo ' (modified)')"; \
 echo "$$command"; \
 status=0; TIMEFORMAT="%R %U %S"; \
 { time env $$command > $$run.log 2>&1; } 2> $$run.time || status=$$?; \
 read -r wall user system < $$run.time; \
-{ echo "command = $$command"; echo "commit = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- analog benches signoff || echo ' (modified)')"; \
+{ echo "command = $$command"; echo "commit = $$commit"; \
   echo "exit = $$status"; echo "wall_s = $$wall"; echo "cpu_s = $$(echo "$$user $$system" | awk '{ print $$1 + $$2 }')"; } > $$run.run; \
 echo "$(1) at $(2): exit $$status after $$wall s";
 endef

@@ -211,14 +211,18 @@ supply ramp).
 The corners move supply and passives with the devices, so `make crossings` runs each block's
 shortest bench (pump, restart, ring and model) once more outside CI at the pairings the ranges
 also allow: ss at 0 C, ff at 105 C on 0.665 V, and the passives against the devices (ss with R and
-C at 0.8, ff with 1.2). `doc/crossings.md` holds every figure with its run. Every row holds at
-every crossing but one. At ss, 105 C with R and C at 0.8 the bias gives 1.33 times its unit
-current, the pump's DAC stacks run out of headroom, and the copy from IB falls to 6.96 (a hand
-run of the pump deck, because signoff refuses the pump bench when `--at` sets the passives) and
-bandwidth_low to 5.75 MHz on seed 5 (6.37 MHz nominal) against 6 MHz. It is listed in
-`signoff/pending` with its cause and has not been mended. The same runs found the bias start
-deck's power-down operating point unsolved at ss, 0 C with R and C at 0.8, which a 1 Tohm shunt
-on that run mended (design failure notes).
+C at 0.8, ff with 1.2). `doc/crossings.md` holds every figure with its run (commits 522638e and
+4569a19). signoff refuses the pump bench when `--at` sets the passives, so at those two crossings
+`benches/pump_passives.sh` runs the pump decks that signoff writes at the corner again with the
+crossing's R and C, and stands in for it (a 'tool:' row in `signoff/pending`). Every row holds at
+every crossing. On the resized pump the copy from IB is 8.49 and 8.32 at ss with R and C at 0.8
+(0 and 105 C), where the first pump gave 8.02 and 6.96, and 8.57 and 8.61 at ff with 1.2.
+bandwidth_low on the worst seed is 7.15 MHz (seed 5, 0 C) and 8.30 MHz (seed 3, 105 C) at the ss
+passive crossing, where it was 5.75 MHz on seed 5 at 105 C, and 7.59 and 9.05 MHz at the ff one.
+The same runs found the bias start deck's release unsolved at ss, 105 C with R and C at 0.8 at a
+10 ps step limit, which 2 ps steps mended (design failure notes). At ff, 0 C with R and C at 1.2
+the seeds give sigma(Icp) 4.01 % and sigma(Idn/Iup) 1.09 % at code 16, just over the plan's 4 % and
+1 %, with every loop row held; it is listed in `signoff/pending`.
 
 The whole-loop bench runs each corner at its own temperature. The tt run is from the pump as
 committed with the bias before its VMID sink was stacked; the ss and ff runs are from the same
@@ -386,7 +390,7 @@ logic.
 | `make test` | builds the C++ tools, the model and the logic bench, and runs their tests and the Icarus benches of the logic |
 | `make tuning` | the ring bench at tt and 25 C and `doc/tuning_curves.png` (installs gnuplot like `make loop`) |
 | `make wire2x` | every bench at every corner with the wire loads doubled, and `doc/wire_loads.md` against the 1x run in `BASE` (a `values.csv` of `signoff run`); about 95 minutes on three cores |
-| `make crossings` | the pump, restart, ring and model benches at the crossings of the ranges (ss at 0 C, ff at 105 C on 0.665 V, the passives against the devices), and `doc/crossings.md`; about 70 minutes on one core |
+| `make crossings` | the pump, restart, ring and model benches at the crossings of the ranges (ss at 0 C, ff at 105 C on 0.665 V, the passives against the devices), and `doc/crossings.md`, the pump deck by hand at the passive crossings (`benches/pump_passives.sh`); about 80 minutes of CPU, one core a run, so `make -j 4 crossings` takes about 20 minutes |
 | `make phase-noise` | the model bench at tt and 25 C, with the jitter estimate, and `doc/phase_noise.png` (installs gnuplot like `make loop`) |
 | `make layout` | the control logic through ORFS's asap7 flow in `build/flow` with the kit's deck (about 6.5 minutes on two threads), and `doc/layout.png` from its GDS; `FLOW_RUN=DIR` draws an earlier run's folder instead, such as a flow bench run's |
 | `make tables CORNER=tt` | gm/ID, current, gds and Cgg tables and inverter delays at one corner, in `build/tables/` |

@@ -862,6 +862,12 @@ the bottom of the window, where the nominal lock point is 14.9 ps against 6.7 ps
 and 5.3 ps at the top, and at code 31 (164 uA), where it is 23.8 ps and the worst seed 49.1 ps.
 The trim table's codes run from 12 to 19.
 
+`make crossings` on the merged circuits (the two-stage VMID amplifier with the resized pump,
+commits 522638e and 4569a19) gives the copy 8.49 and 8.32 at ss with the passives at 0.8 (0 and
+105 C, the pump deck by hand) and 8.57 and 8.61 at ff with 1.2, and bandwidth_low on the worst
+seed 7.15 MHz (seed 5) and 8.30 MHz (seed 3) at the ss passive crossing (model), where the pump
+branch alone gave 7.02 MHz on seed 5 at 105 C (`doc/crossings.md`).
+
 The first resizing of this fix is the next note.
 
 **UP mirror at a quarter with twice the fins (pll_qpdcp, not adopted).** The fix above first kept
@@ -888,6 +894,16 @@ rfactor 0.7, 1.0 and 1.2 and failed the same way at 0.8 with cfactor 0.8 or 1.2,
 did not help. A 1 Tohm shunt on every node for that run (`option rshunt=1e12`, as the
 detector-and-pump decks use) settles it, and leaves the start after the release at 1.6189 ns at
 tt, 25 C, as without it.
+
+**Bias start at ss, 105 C with passives at 0.8 (char_bias_start.sp, fixed).** On the two-stage
+VMID amplifier and the resized pump, the model bench stopped in its bias-start deck at ss, 105 C
+with rfactor and cfactor 0.8 (`make crossings`, model_ss_passives, on 522638e), so the model bench
+gave no figures there. The supply ramp ran, and the start from power-down failed 7 ps after the
+release with "Timestep too small" on xbias.ng at the deck's 10 ps step limit. Hand runs of the
+same deck (schematic) passed with a 2 ps limit and with reltol 1e-4, and both gave the same
+settling (within 2 % of the final IB 3.97 ns after the release, IB 13.12 uA). The deck now runs
+the release at 2 ps steps; at tt, 25 C the 2 % settling moves from 1.695 to 1.669 ns after the
+release (hand runs of the same deck, schematic).
 
 **Pump bench refused at the passive crossings (benches/pump.sp, open).** `signoff sim` stops
 the pump bench with `--at rfactor` or `--at cfactor` before any run ("the deck of bench pump
