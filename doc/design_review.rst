@@ -254,10 +254,13 @@ pending.
      - Every copy runs at a lower density: the UP reference at an eighth of the UP sources
        (256 fins, sixteen high), a 60-fin IB diode with 2-fin DAC units, the DN sources at 100
        fins, so the DAC and the reference keep their copy from 0.7 to 1.45 times the unit current.
-     - ``make crossings`` at both passive crossings: the pump deck by hand in place of the pump
-       bench that signoff refuses there, and the model bench's bandwidth_low on the worst seed
-       (``doc/crossings.md``). The pump bench holds pump_scale at 8.49 to 8.57 at every corner
-       and temperature.
+     - ``make crossings`` at both passive crossings on 522638e and 4569a19
+       (``doc/crossings.md``): the pump deck by hand (``benches/pump_passives.sh``, in place of
+       the pump bench that signoff refuses there) gives the copy 8.32 to 8.61, and the model
+       bench's bandwidth_low on the worst seed is 7.15 MHz or more. The pump bench holds
+       pump_scale at 8.49 to 8.57 at every corner and temperature. At ff, 0 C with the passives
+       at 1.2 the seeds give sigma(Icp) 4.01 % and sigma(Idn/Iup) 1.09 %, just over the plan
+       (open in ``signoff/pending``).
    * - R4-3
      - Relock can never set LOCKED, because lock detect clears in every state but phase lock and
        locked and PD_EN decodes only those two, so every relock ends at its time-out and a new
