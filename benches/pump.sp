@@ -45,8 +45,9 @@ Cw_ib_fd IB_FD 0 {cwire}
 Cw_vmid VMID 0 {cwire}
 Cw_vctrl VCTRL 0 {cwire}
 
-* The copy from IB to the UP source is drawn as 128/15: the DAC's 32 fins at code 16 over the
-* IB diode's 15, then four times from the UP reference's 32 fins to the source's 128. The
+* The copy from IB to the UP source is drawn as 128/15: the DAC's fixed 32 fins and bit 4's 32
+* at code 16 over the IB diode's 60, then eight times from the UP reference's 32 fins to the
+* source's 256. The
 * current is taken twice, so a pump still settling after the edge shows as a difference.
 .control
 set noaskquit

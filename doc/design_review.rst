@@ -175,9 +175,9 @@ pending.
        VCTRL, the servo compensated for its load) the worst seed gives 25.8, 31.7 and 21.1 ps
        at tt, ss and ff and sigma(Idn/Iup) is 0.97 to 0.99 % (`signoff sim` pdcp). The model
        bench's seeds gave 1.00 to 1.10 % at code 16 at 0 C on that pump. With the headroom of
-       R4-2 they give 0.63 to 0.91 % at every corner and temperature (`signoff sim` model runs of
-       7d00e22), and the pdcp bench at ss
-       gives a worst seed of 23.3 ps with sigma(Idn/Iup) 0.69 % over the window.
+       R4-2 they give 0.63 to 0.91 % at every corner and temperature, and the detector-and-pump
+       bench gives a worst seed of 18.8, 23.3 and 16.6 ps at tt, ss and ff with sigma(Idn/Iup)
+       0.69 to 0.87 % over the window (fresh-clone ``.ci/run`` of 4569a19).
    * - R3-2
      - Icp passes five small copies, two in weak inversion, and the FD pump's 4-fin references are
        copied 12 and 11 times, so sigma(Icp) is about 15 % and sigma(FD charge) 20 to 28 %; the

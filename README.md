@@ -95,35 +95,33 @@ seeds' pump runs take codes 8, 16 and 24, which span every code of the trim tabl
 phase_margin and cold_lock take the worst of nominal devices and every seed, and the bench prints
 the seed that set each figure. A seed whose loop model does not lock within its 40 us run is a
 result, not an error: the bench prints a `no lock:` line and the cold-lock row takes the run's
-length as a lower bound. Figures from the model bench of the closing fresh-clone `.ci/run` of
-commit 53d3f8c (model), with the seed in parentheses, except the last two rows. Those come from
-`signoff sim` model runs of commit 0e0b520, where a two-stage VMID amplifier replaced the
-single-stage one that left VMID up to 28 mV above VDD/2 (design failure notes, VMID above VDD/2
-at 105 C):
+length as a lower bound. Figures from the model bench of the fresh-clone `.ci/run` of commit
+4569a19 (model, blocks characterised on the schematic), with the seed in parentheses:
 
 | row | limit | tt 0 C | tt 105 C | ss 0 C | ss 105 C | ff 0 C | ff 105 C |
 |---|---|---|---|---|---|---|---|
-| bandwidth_low, worst of nominal and seeds | >= 6 MHz | 7.39 (15) | 7.79 (15) | 7.42 (15) | 6.94 (7) | 7.21 (15) | 6.78 (15) |
-| bandwidth_low_nominal | >= 6 MHz | 8.06 | 8.18 | 8.16 | 9.08 | 7.61 | 7.42 |
-| bandwidth_high, worst | <= 14 MHz | 8.91 (3) | 9.21 (3) | 9.89 (3) | 10.43 (1) | 9.77 (10) | 10.14 (2) |
-| phase_margin, worst | >= 55 deg | 66.89 (15) | 66.99 (15) | 65.45 (3) | 65.00 (1) | 62.86 (15) | 62.04 (15) |
-| cold_lock, worst N and seed | <= 10 us | 3.43 (8) | 3.01 (18) | 3.94 (5) | 3.94 (16) | 2.95 (8) | 2.97 (2) |
-| sigma(Icp) at code 16 over the seeds | plan 4 % | 3.79 % | 2.11 % | 3.71 % | 1.68 % | 3.78 % | 2.31 % |
-| sigma(FD charge) | plan 6 % | 3.40 % | 2.08 % | 3.27 % | 1.73 % | 3.42 % | 2.22 % |
-| sigma(Idn/Iup) at code 16 | plan 1 % | 1.04 % | 0.89 % | 1.10 % | 1.01 % | 1.00 % | 0.81 % |
+| bandwidth_low, worst of nominal and seeds | >= 6 MHz | 7.51 (15) | 8.84 (15) | 7.56 (15) | 9.42 (15) | 7.39 (15) | 8.61 (18) |
+| bandwidth_low_nominal | >= 6 MHz | 8.18 | 9.39 | 8.30 | 10.03 | 7.89 | 9.54 |
+| bandwidth_high, worst | <= 14 MHz | 9.05 (3) | 10.53 (3) | 10.08 (3) | 11.75 (3) | 10.24 (1) | 11.21 (3) |
+| phase_margin, worst | >= 55 deg | 66.93 (15) | 66.74 (3) | 65.30 (3) | 63.89 (3) | 63.16 (15) | 64.67 (18) |
+| cold_lock, worst N and seed | <= 10 us | 3.32 (17) | 3.24 (15) | 3.73 (9) | 3.56 (9) | 2.94 (12) | 2.83 (3) |
+| sigma(Icp) at code 16 over the seeds | plan 4 % | 3.72 % | 2.56 % | 3.72 % | 2.51 % | 3.71 % | 2.56 % |
+| sigma(FD charge) | plan 6 % | 3.40 % | 2.08 % | 3.28 % | 1.73 % | 3.42 % | 2.22 % |
+| sigma(Idn/Iup) at code 16 | plan 1 % | 0.90 % | 0.66 % | 0.91 % | 0.72 % | 0.89 % | 0.63 % |
 | sigma(VMID) | plan 6 mV | 2.26 mV | 2.26 mV | 2.26 mV | 2.26 mV | 2.25 mV | 2.26 mV |
 | vmid_offset: VMID against VDD/2, nominal devices | -5 to +5 mV | +0.26 mV | +0.22 mV | +0.21 mV | +0.09 mV | +0.31 mV | +0.33 mV |
+| Icp x R at code 16 (characterisation) | | 80.6 mV | 112.0 mV | 79.4 mV | 109.5 mV | 81.7 mV | 113.8 mV |
 
-Every seed locks at every condition. The six runs of 0e0b520 met every loop row of the table as
-well, with bandwidth_low at 7.28 MHz or more (8.30 MHz at ff, 105 C, where it was 6.78 MHz),
-bandwidth_high at 10.69 MHz at most, phase_margin at 62.99 deg or more and cold lock within
-3.74 us. VMID's offset is now set by the thresholds of the pair and the mirror alone, so its sigma
-hardly moves with corner and temperature. Icp x R from the
-characterisation rises from 79.4 mV at 0 C to 105.0 mV at 105 C at tt, which is what the bias is
-for. The nominal bandwidth spans 7.4 to 10.1 MHz over N and the six conditions, around the trim's
-target near 9 MHz. sigma(Idn/Iup) of the model's short deck at code 16 is just over the plan's
-1 % at 0 C (`ratio_sigma_cold` in `signoff/pending`); the detector-and-pump bench below judges it
-over the window.
+Every seed locks at every condition. The two-stage VMID amplifier replaced a single-stage one
+that left VMID up to 28 mV above VDD/2 (design failure notes, VMID above VDD/2 at 105 C), and
+VMID's offset is now set by the thresholds of the pair and the mirror alone, so its sigma hardly
+moves with corner and temperature. Icp x R rises by about 40 % from 0 to 105 C, which is what the
+bias is for, and the trim code takes the ring's gain into the product. The resized pump (design
+failure notes, pump copy short at ss, 105 C with passives at 0.8) keeps sigma(Idn/Iup) of the
+model's short deck at code 16 under the plan's 1 % at 0 C too, where the first pump gave 1.00 to
+1.10 %; the detector-and-pump bench below judges it over the window. sigma(Icp) at 105 C is
+about 2.5 % against 1.7 to 2.3 % before, because the old copy sagged as IB rose and so cancelled
+part of the bias's own spread.
 
 At tt and 25 C, where the specification states the jitter, the model bench estimates it at
 7 GHz instead of running the seeds (the loop rows are judged at 0 and 105 C). The estimate comes
@@ -144,35 +142,35 @@ devices are silent in a transient:
   one edge jitter for REF's flop, CK_i's flop and each divider stage.
 
 The model shapes each source by the sampled loop at the band and trim code where its cold lock
-ends at N = 28, and integrates from 100 kHz to 100 MHz. Figures from `signoff sim signoff/pll.toml model
---corner tt --at temp=25` on commit b736ec1, which the fresh-clone `.ci/run` of d25d219
-repeated exactly (model, from the schematic's noise and ISF):
+ends at N = 28, and integrates from 100 kHz to 100 MHz. Figures from the model bench at tt, 25 C
+of the fresh-clone `.ci/run` of commit 4569a19 (model, from the schematic's noise and ISF):
 
 | source | jitter (ps rms) | share of the variance | plan's split |
 |---|---|---|---|
-| ring, heads' bias pair (Nnm, Npm) | 0.83 | 22.9 % | |
-| ring, inverters | 0.70 | 16.4 % | |
-| ring, starving foot and enable | 0.68 | 15.4 % | |
-| ring, pMOS heads | 0.68 | 15.3 % | |
-| ring, band switches | 0.33 | 3.7 % | |
-| ring, all | 1.49 | 73.6 % | 1.5 ps |
-| filter R (1.2 kohm) | 0.64 | 13.7 % | 0.4 ps |
-| pump | 0.61 | 12.2 % | 1.0 ps |
+| ring, heads' bias pair (Nnm, Npm) | 0.82 | 22.2 % | |
+| ring, inverters | 0.70 | 15.9 % | |
+| ring, starving foot and enable | 0.67 | 15.0 % | |
+| ring, pMOS heads | 0.67 | 14.8 % | |
+| ring, band switches | 0.33 | 3.6 % | |
+| ring, all | 1.47 | 71.5 % | 1.5 ps |
+| pump | 0.67 | 14.8 % | 1.0 ps |
+| filter R (1.2 kohm) | 0.64 | 13.3 % | 0.4 ps |
 | dividers | 0.08 | 0.2 % | 0.3 ps |
 | detector flops | 0.07 | 0.2 % | |
-| bias, through the pump | 0.04 | 0.1 % | |
-| jitter: total, 100 kHz to 100 MHz | 1.73 | limit 4 ps, stretch 3 ps | design target 2 ps |
+| bias, through the pump | 0.04 | 0.0 % | |
+| jitter: total, 100 kHz to 100 MHz | 1.74 | limit 4 ps, stretch 3 ps | design target 2 ps |
 
-The loop's -3 dB bandwidth there is 8.54 MHz (band 12, trim code 16). The free-running ring gives
--80.4 dBc/Hz at 1 MHz and -102.1 dBc/Hz at 10 MHz, and the locked loop -97.3 dBc/Hz at 1 MHz.
-`make phase-noise` runs the same bench and draws `doc/phase_noise.png`, the closed-loop phase
-noise of each source and their sum. The heads' bias pair is the largest single source, because its
+The loop's -3 dB bandwidth there is 8.71 MHz (band 12). The free-running ring gives -80.4 dBc/Hz
+at 1 MHz and -102.1 dBc/Hz at 10 MHz, and the locked loop -97.2 dBc/Hz at 1 MHz. The resized
+pump's share rose from 0.61 ps (commit b736ec1) to 0.67 ps. `make phase-noise` runs the same
+bench and draws `doc/phase_noise.png`, the closed-loop phase noise of each source and their sum;
+the committed plot is from the run of b736ec1, before the pump was resized. The heads' bias pair is the largest single source, because its
 noise moves all three heads at once (a flat ISF of 2.8 ps/fC at PB). The filter R exceeds its
 split of the plan by 0.24 ps and the total still meets the 2 ps target. The estimate leaves out the
 reference's own noise (it comes from outside the IP), the FD pump (off between slips), the bank
 switches that are off in the band, and the ring's output buffer. Each edge figure takes the
 output stage at one bias point over the node's whole bandwidth, which is an upper-end estimate
-of a switching gate's noise. The ring part costs about 140 s of CPU and the rest about 25 s.
+of a switching gate's noise. The ring's part took 163 s of CPU in that run and the detector-and-pump part 46 s.
 
 The detector-and-pump bench (`benches/pdcp.sh`) runs pll_qpdcp, pll_filter and pll_bias, with
 pll_fdcp disabled and the stopped ring on VCTRL, with REF, CK_i and CK_q through 200 ohm and
@@ -181,22 +179,28 @@ at the bottom, middle and top of the control window at code 16 and at codes 0 an
 nominal devices and on seeds 1 to 20, each run starting from the operating point of the same run
 without mismatch. At ss it tunes the ring to 7 GHz with a short run, takes the table's code and
 the ring's gain, and estimates the reference spur of the worst seed from its VCTRL ripple at
-250 MHz (narrowband FM). Figures from `signoff sim` pdcp runs (schematic):
+250 MHz (narrowband FM). Figures from the detector-and-pump bench of the fresh-clone `.ci/run` of
+commit 4569a19 (schematic):
 
 | row or figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| static_phase_error: largest offset over window and seeds | <= 50 ps | 25.8 ps (seed 20) | 31.7 ps (seed 20) | 21.1 ps (seed 20) |
-| sigma(Idn/Iup) over the seeds | plan 1 % | 0.97 % | 0.98 % | 0.99 % |
-| nominal lock point, bottom / middle / top | | 3.4 / 5.0 / 3.0 ps | 2.8 / 5.7 / -3.1 ps | 1.3 / 2.7 / 2.6 ps |
-| nominal lock point, code 0 / 31 | | | 7.9 / 6.3 ps | 5.6 / 1.9 ps |
-| spur, spur_stretch | <= -32, -38 dBc | | -49.5 dBc | |
+| static_phase_error: largest offset over window and seeds | <= 50 ps | 18.8 ps (seed 20) | 23.3 ps (seed 20) | 16.6 ps (seed 1) |
+| sigma(Idn/Iup) over the seeds | plan 1 % | 0.81 % | 0.69 % | 0.87 % |
+| nominal lock point, bottom / middle / top | | 2.8 / 5.1 / 4.9 ps | 0.4 / 6.4 / -0.3 ps | 1.5 / 3.0 / 3.9 ps |
+| nominal lock point, code 0 / 31 | | 6.8 / 4.2 ps | 8.5 / 6.0 ps | 5.0 / 2.5 ps |
+| spur, spur_stretch | <= -32, -38 dBc | | -50.9 dBc | |
 | mismatch_seeds, mismatch_sigma | >= 20, >= 15 mV | 20, 15 | 20, 15 | 20, 15 |
 
+On the first pump the same bench gave 25.8, 31.7 and 21.1 ps, sigma(Idn/Iup) 0.97 to 0.99 % and a
+spur of -49.5 dBc.
+
 The pump bench (`benches/pump.sp`) takes Icp at code 16 against the unit current IB from the bias
-in one transient from the operating point. The copy is drawn as 128/15 (the DAC's 32 fins at
-code 16 over the IB diode's 15, then 32 to 128 fins into the UP source), and the project's row
-`pump_scale` holds it within 10 %, the share of Icp x R in the bandwidth budget. `signoff sim`
-pump gave 8.46 and 8.20 at tt (0 and 105 C), 8.41 and 7.90 at ss and 8.48 and 8.33 at ff.
+in one transient from the operating point. The copy is drawn as 128/15 (the DAC's fixed 32 fins
+and bit 4's 32 at code 16, in units of 2 fins, over the IB diode's 60 fins, then eight times from
+the UP reference's 32 fins into the UP sources' 256), and the project's row `pump_scale` holds
+it within 10 %, the share of Icp x R in the bandwidth budget. The same CI run gave 8.54 and 8.54
+at tt (0 and 105 C), 8.52 and 8.49 at ss and 8.55 and 8.57 at ff, where the first pump gave 8.46
+to 7.90.
 
 Nothing analog is drawn on this kit, so the layout's share of the margins is judged by doubling
 the wire load on every local net (0.3 fF) and running every bench again. `doc/wire_loads.md`
@@ -224,27 +228,25 @@ The same runs found the bias start deck's release unsolved at ss, 105 C with R a
 the seeds give sigma(Icp) 4.01 % and sigma(Idn/Iup) 1.09 % at code 16, just over the plan's 4 % and
 1 %, with every loop row held; it is listed in `signoff/pending`.
 
-The whole-loop bench runs each corner at its own temperature. The tt run is from the pump as
-committed with the bias before its VMID sink was stacked; the ss and ff runs are from the same
-pump with the bias before that change too, and with the default solver (the deck now uses KLU,
-which gave the same waveforms on 16 ns of the tt deck):
+The whole-loop bench runs each corner at its own temperature. Figures from the fresh-clone
+`.ci/run` of commit 4569a19 (the two-stage VMID amplifier and the resized pump, deck with KLU):
 
 | row | limit | tt (0.70 V, 25 C) | ss (0.665 V, 105 C) | ff (0.735 V, 0 C) | source |
 |---|---|---|---|---|---|
 | lock_typical_start, lock_start: first REF to CK_i offset | >= 100 ps | 303.2 ps | 349.3 ps | 263.8 ps | schematic, loop |
-| lock_typical, lock: largest offset, last 8 cycles | <= 50 ps | 10.69 ps | 14.48 ps | 5.61 ps | schematic, loop |
-| lock_typical_drift, lock_drift | <= 5 ps | 0.94 ps | 0.72 ps | 0.89 ps | schematic, loop |
+| lock_typical, lock: largest offset, last 8 cycles | <= 50 ps | 10.70 ps | 14.22 ps | 5.86 ps | schematic, loop |
+| lock_typical_drift, lock_drift | <= 5 ps | 0.91 ps | 0.63 ps | 0.86 ps | schematic, loop |
 | lock_count, lock_sign | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, loop |
-| power at 7 GHz (held at tt) | <= 20 mW | 0.821 mW | (0.584 mW) | (1.169 mW) | schematic, loop |
-| phase-step peak past the settled point, transistors / model | | 22.7 / 20.8 ps | 16.6 / 14.4 ps | 33.5 / 34.6 ps | schematic / model |
-| model_peak | <= 20 % | 8.31 % | 13.11 % | 3.22 % | loop |
-| settling to 10 % of the step, transistors / model | | 10 / 11 cycles | 9 / 10 cycles | 35 / 37 cycles | schematic / model |
-| model_settle | <= 20 % | 10.0 % | 11.1 % | 5.7 % | loop |
-| CPU, transistor deck / whole bench (cpu_s) | | 2211 / 2382 s | 2123 / 2282 s | 2287 / 2455 s | |
+| power at 7 GHz (held at tt) | <= 20 mW | 0.820 mW | (0.590 mW) | (1.167 mW) | schematic, loop |
+| phase-step peak past the settled point, transistors / model | | 22.5 / 20.8 ps | 17.8 / 15.4 ps | 33.2 / 34.3 ps | schematic / model |
+| model_peak | <= 20 % | 7.82 % | 13.50 % | 3.29 % | loop |
+| settling to 10 % of the step, transistors / model | | 10 / 11 cycles | 8 / 9 cycles | 35 / 36 cycles | schematic / model |
+| model_settle | <= 20 % | 10.0 % | 12.5 % | 2.9 % | loop |
+| CPU of the bench (cpu_s) | | 3193 s | 3067 s | 3285 s | |
 
-The closing `.ci/run` of commit 53d3f8c ran the deck with KLU and gave the same rows at every
-corner (lock 10.69, 14.48 and 5.61 ps, model_peak 8.31, 13.07 and 3.21 %), with 1858, 1776 and
-1869 s of CPU for the deck and 2029, 1947 and 2053 s for the bench at tt, ss and ff.
+The bench's CPU in that run was about 60 % over the 1947 to 2053 s of the closing `.ci/run` of
+commit 53d3f8c, because four model benches of `make crossings` ran beside it on the same eight
+cores for its first 40 minutes (CPU time below).
 
 The run tunes the ring, presets band and VCTRL for 7 GHz (band 12 at 0.368 V at tt, band 14 at
 0.320 V at ss, band 9 at 0.393 V at ff), releases the dividers through the start-from-preset mode
@@ -271,7 +273,10 @@ lies past what the window reaches above VMID, so those runs settle above the win
 never lock. The case 10 % slow at ff, 105 C, which failed while VMID sat 28 mV above VDD/2, now
 locks. The failure notes (acquisition from 15 and 20 % slow) give the cause, three attempts in the
 model and three on the ring, and the locked limits file marks logic_bench out of reach on them.
-The Icarus reset test finds no unknown output after a reset in any state. The bench also counts
+signoff also reports an error on that row, because it takes each of the locked limits file's
+out_of_reach entries, which are the attempts' own words, as the name of a record file; the
+limits file is locked, so this stays open as a 'tool:' row in `signoff/pending`. The Icarus reset
+test finds no unknown output after a reset in any state. The bench also counts
 the failures among its band search cases apart (`logic_search`: search direction, nearer band,
 end bands, the search that cannot succeed, the VMID wait and cold lock, 199 checks), and none of
 them fails. The logic fault, the band search keeping the wrong half
@@ -306,7 +311,7 @@ go through two REF flops and are cut at their ports. Every delay is derated by 5
 late 1.05).
 
 Figures from `signoff sim signoff/pll.toml flow --out build/sim-flow` on the tree of commit b70fc11
-(extracted layout):
+(extracted layout), which the fresh-clone `.ci/run` of commit 4569a19 gave again:
 
 | row | limit | figure |
 |---|---|---|
@@ -355,15 +360,18 @@ project's 1.2 ns row (restart_up). A lead of 300 ps would give 1.3 ns in a healt
 the UP pulse runs to the CK_q edge 1 ns after CK_i, so the bench holds the lead at 100 ps.
 
 Two circuit faults are planted by patches in `tests/faults/`. The copies of IB that feed the UP
-reference drawn at half their fins (`pump_mirror_half.patch`) are aimed at `pump_scale`. On a
-patched copy the pump bench gave 4.23 to 4.26 at every corner and temperature, and a `signoff
-sim` model run at ss, 0 C gave a nominal bandwidth of 5.65 MHz, under the 6 MHz floor. A reset
-gate without its enable (`reset_without_enable.patch`) is aimed at restart_up.
+reference drawn at half their fins (`pump_mirror_half.patch`) are aimed at `pump_scale`: every
+code gives about half its current. On the patched copy of the resized pump the pump bench gave 4.27
+to 4.31 at every corner and temperature (the faults check of the fresh-clone `.ci/run` of commit
+4569a19); on the first pump a `signoff sim` model run at ss, 0 C of the patched copy gave a nominal bandwidth of
+5.65 MHz, under the 6 MHz floor. A reset gate without its enable (`reset_without_enable.patch`) is
+aimed at restart_up. In that run the faults check caught all four planted faults (the pump, the reset gate, the band search and the layout), in 454 s.
 
-Still pending (`signoff/pending`): the acquisition cases above, the plan's sigma(Idn/Iup) at 0 C
-in the model's short deck, the pump's headroom at ss, 105 C with the passives at 0.8 and the pump
-bench that signoff refuses at the passive crossings, CI's CPU time, standby and relock, the
-OpenROAD's own rule check on the control logic's layout, and the datasheet.
+Still pending (`signoff/pending`): the acquisition cases above, the pump bench that signoff
+refuses at the passive crossings (the pump deck by hand stands in), the seeds' sigma(Icp) and
+sigma(Idn/Iup) just over the plan at ff, 0 C with the passives at 1.2, CI's CPU time, standby and
+relock with the hold leakage, OpenROAD's own rule check on the control logic's layout, and the
+datasheet.
 
 ![Ring tuning curves at tt](doc/tuning_curves.png)
 
