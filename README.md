@@ -242,11 +242,12 @@ The whole-loop bench runs each corner at its own temperature. Figures from the f
 | model_peak | <= 20 % | 7.82 % | 13.50 % | 3.29 % | loop |
 | settling to 10 % of the step, transistors / model | | 10 / 11 cycles | 8 / 9 cycles | 35 / 36 cycles | schematic / model |
 | model_settle | <= 20 % | 10.0 % | 12.5 % | 2.9 % | loop |
-| CPU of the bench (cpu_s) | | 3193 s | 3067 s | 3285 s | |
+| CPU of the bench (cpu_s), fresh-clone `.ci/run` of 78794a0 | | 2790 s | 2526 s | 2744 s | |
 
-The bench's CPU in that run was about 60 % over the 1947 to 2053 s of the closing `.ci/run` of
-commit 53d3f8c, because four model benches of `make crossings` ran beside it on the same eight
-cores for its first 40 minutes (CPU time below).
+The fresh-clone `.ci/run` of commit 78794a0 gave the same figures. In the run of 4569a19 the
+bench took 3193, 3067 and 3285 s, while four model benches of `make crossings` shared the
+machine for its first 40 minutes; in the run of 78794a0, with nothing beside it, it still took
+2526 to 2790 s, against 1947 to 2053 s in the closing `.ci/run` of commit 53d3f8c (CPU time below).
 
 The run tunes the ring, presets band and VCTRL for 7 GHz (band 12 at 0.368 V at tt, band 14 at
 0.320 V at ss, band 9 at 0.393 V at ff), releases the dividers through the start-from-preset mode
@@ -411,23 +412,21 @@ ring tuning and the characterisation of what the model's step uses (the preset b
 neighbours, band 15, the pump at the table's code and at code 16, the dividers at M = 7, the FD
 charge and the samplers) take about 170 s of it. It has not been run on a 2-core machine.
 
-The fresh-clone `.ci/run` of commit d25d219 (empty HOME) took 3101 s on 8 cores and 14,370 s of
-CPU (user and system, builds included), over the plan's 12,000 s. By the benches' own `cpu_s`
-the whole-loop bench took 6573 s over three corners, the model bench 3915 s over seven
-conditions (589 s at tt, 25 C, of which 181 s for the ring's noise and 44 s for the rest of the
-jitter estimate), the detector-and-pump bench 2192 s over three corners, the ring bench 867 s
-over six, the restart bench 282 s over six, the logic bench 36 s and the faults 173 s. The same
-decks took more CPU than in the fresh-clone run of e487a44 earlier (2871 s and 12,499 s): the
-logic bench, whose C++ did not change, 36.1 s against 26.7 s, and the detector-and-pump bench's
-spur deck 63.8 s against 36.3 s, while the whole-loop decks, which run mostly after the short
-benches end, came within 3 %. So the machine gave less CPU a core while all eight were busy. With
-the per-deck times of that run, the present benches would take about 11,900 to 12,200 s: the
-model bench at tt, 25 C estimates the jitter in place of the mismatch seeds, and the seeds' pump
-runs take three codes instead of five (about 290 s less over six conditions). The budget stays
-open in `signoff/pending` (ci_cpu). It has not been run on a 2-core machine, where 14,370 s would
-need about 120 minutes, all of CI's limit. The flow bench and its fault, which that run did not
-have, add about 450 and 510 s (`signoff sim` runs of the flow on the tree of b70fc11 and on a
-patched copy).
+The fresh-clone `.ci/run` of commit 78794a0 (empty HOME, nothing else running) took 4088 s on
+8 cores and 17,372 s of CPU (time's user 17,181 s and system 191 s, builds included), well over
+the plan's 12,000 s. By the benches' own `cpu_s` the whole-loop bench took 8061 s over three
+corners, the model bench 4206 s over seven conditions, the detector-and-pump bench 2047 s over
+three corners, the ring bench 970 s over six, the flow bench 535 s, the restart bench 248 s over
+six and the logic bench 30 s; the faults check, whose layout fault reruns the flow, took 488 s of
+wall time. The fresh-clone `.ci/run` of 66cde43 (an earlier landing, without the flow) took
+12,112 s, with 6202, 2931, 1501, 807 and 176 s for the same five analog benches and 28 s for the
+logic bench. So the decks took 20 to 43 % more CPU on the same machine kind, while the logic
+bench's C++ took 9 % more; the circuits changed little in device count since (the two-stage VMID
+amplifier and the pump's new fin counts), and what moved the decks' CPU has not been found. The
+first fresh-clone run of this landing, of 4569a19, took 19,501 s of CPU while four model benches
+of `make crossings` ran beside it. On a 2-core machine 17,372 s would need about 145 minutes,
+over CI's 120, so the budget stays open in `signoff/pending` (ci_cpu). It has not been run on a
+2-core machine.
 
 Tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Icarus Verilog, Verilator,
 g++ and cmake, toml++ 3.4 (Debian's libtomlplusplus-dev, which `.ci/run` installs when it is
