@@ -33,9 +33,10 @@ done
   || fail "usage: pump_passives.sh --corner C --at rfactor=R --at cfactor=C --at temp=T[,T] --out DIR"
 [[ $rfactor =~ ^[0-9.]+$ && $cfactor =~ ^[0-9.]+$ ]] || fail "rfactor and cfactor must be numbers"
 
-# the decks as signoff writes them at the corner's own passives; its verdict there is not this run's
+# the decks as signoff writes them at the corner's own passives; its verdict there is not this
+# run's, so a missed row there is said and the decks still run below
 signoff sim signoff/pll.toml pump --corner "$corner" --at "temp=$temps" --out "$out" -j 1 \
-  || fail "signoff sim pump at $corner, temp=$temps did not run"
+  || echo "pump_passives: signoff sim pump at $corner, temp=$temps exited non-zero at the corner's own passives" >&2
 
 decks=("$out"/spec/pump/*/run.sp)
 [ -f "${decks[0]}" ] || fail "signoff wrote no pump deck under $out/spec/pump"
