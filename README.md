@@ -421,8 +421,8 @@ six and the logic bench 30 s; the faults check, whose layout fault reruns the fl
 wall time. The fresh-clone `.ci/run` of 66cde43 (an earlier landing, without the flow) took
 12,112 s, with 6202, 2931, 1501, 807 and 176 s for the same five analog benches and 28 s for the
 logic bench. So the decks took 20 to 43 % more CPU on the same machine kind, while the logic
-bench's C++ took 9 % more. Run alone on this machine, the restart bench at tt, 0 C took 34.4 s
-of CPU on the tree of 66cde43 and 36.7 s on that of 4b7d32d, against about 29 s a condition in
+bench's C++ took 9 % more. Run alone on this machine, the restart bench at tt, 0 C took 33.1 s
+of CPU (its cpu_s) on the tree of 66cde43 and 35.4 s on that of 4b7d32d, against about 29 s a condition in
 the run of 66cde43. So this machine gives each deck roughly a fifth less than the one of that run,
 and the circuits since (the two-stage VMID amplifier and the resized pump) add about 7 % to a deck
 that holds the bias and the pump. The
