@@ -91,12 +91,13 @@ crossing_ff_hot_low := --corner ff --at temp=105 --at vdd=0.665
 crossing_ss_passives := --corner ss --at rfactor=0.8 --at cfactor=0.8 --at temp=0,105
 crossing_ff_passives := --corner ff --at rfactor=1.2 --at cfactor=1.2 --at temp=0,105
 
-# One run: its log, then exit status, wall and CPU seconds and the commit it started on in RUN.run. A failed run is
-# a result for the report, so the others go on. Each run has one ngspice run at a time, as -j 1
-# alone leaves the ring and characterisation decks three slots; `make -j N crossings` runs N.
-# signoff refuses the pump bench at the passive crossings, so its deck runs there by hand
-# (benches/pump_passives.sh) with the same settings.
-crossing_command = $(if $(filter pump/ss_passives pump/ff_passives,$(1)/$(2)),bash benches/pump_passives.sh,RING_JOBS=1 CHAR_JOBS=1 signoff sim $(SIGNOFF_CONFIG) $(1)) $(crossing_$(2)) --out $(CROSSINGS_DIR)/$(1)_$(2)$(if $(filter pump/ss_passives pump/ff_passives,$(1)/$(2)),, -j 1)
+# One run: its log, then exit status, wall and CPU seconds and the commit it started on in
+# RUN.run. A failed run is a result for the report, so the others go on. Each run has one ngspice
+# run at a time, as -j 1 alone leaves the ring and characterisation decks three slots; `make -j N
+# crossings` runs N. signoff refuses the pump bench at the passive crossings, so its deck runs
+# there by hand (benches/pump_passives.sh) with the same settings.
+CROSSINGS_BY_HAND := pump/ss_passives pump/ff_passives
+crossing_command = $(if $(filter $(CROSSINGS_BY_HAND),$(1)/$(2)),bash benches/pump_passives.sh $(crossing_$(2)) --out $(CROSSINGS_DIR)/$(1)_$(2),RING_JOBS=1 CHAR_JOBS=1 signoff sim $(SIGNOFF_CONFIG) $(1) $(crossing_$(2)) --out $(CROSSINGS_DIR)/$(1)_$(2) -j 1)
 
 define crossing_run
 run=$(CROSSINGS_DIR)/$(1)_$(2); \
