@@ -69,13 +69,14 @@ with the band that the bench tuned and N = 28, and the trim code comes from the 
 
 ## Results
 
-The figures below come from `signoff sim` runs of the benches on the present circuits, each
+The figures below come from `signoff sim` runs and fresh-clone `.ci/run` runs of the benches on the present circuits, each
 named with its table. The ring, detector-and-pump, pump, restart and loop benches simulate the
 transistor netlists with 0.15 fF on every local net (schematic). The model bench measures every
 block at the run's corner and temperature and runs the loop model on those figures (model). The
 closing fresh-clone `.ci/run` of each landing prints the same rows again.
 
-The ring bench (`signoff sim` ring at tt, ss and ff, each at 0 and 105 C):
+The ring bench at tt, ss and ff, each at 0 and 105 C, in the fresh-clone `.ci/run` of commit
+4569a19 (schematic):
 
 | row | limit | tt 0 C | tt 105 C | ss 0 C | ss 105 C | ff 0 C | ff 105 C | source |
 |---|---|---|---|---|---|---|---|---|
@@ -267,7 +268,8 @@ seed that set bandwidth_low at ss, 105 C (seed 15). `make param-sets` made the s
 `signoff sim` model runs of commit 7d00e22 (every corner, two-stage VMID amplifier and the resized
 pump). The bench runs 352 checks, and a lock counts as clean only with the settled VCTRL inside
 the measured control window, since past it the model extends the ring's end slope and keeps the
-pumps' currents. In a `signoff sim` logic run on these sets, 20 fail and are listed in
+pumps' currents. In a `signoff sim` logic run on these sets, and again in the fresh-clone `.ci/run` of
+4569a19, 20 fail and are listed in
 `signoff/pending`, all of them acquisition at N = 28 with the nearest band forced: from a ring
 20 % slow at VMID on every set, and 15 % slow on the tt, ff and ff, 0 C sets. The target then
 lies past what the window reaches above VMID, so those runs settle above the window top or, at ss,
@@ -350,12 +352,12 @@ stock gcd shows 5 of the same kind. It is not part of the bench and stays open i
 The layout fault leaves the crossing between CK_i and REF undeclared
 (`tests/faults/crossing_undeclared.patch`) and is aimed at flow_slack_slow. The timer then takes
 the Gray count and the counter's reset as synchronous paths between two clocks without a common
-period, on edges a few picoseconds apart. On a patched copy, `signoff sim` flow gave -0.179 ns at
+period, on edges a few picoseconds apart. On a patched copy of the tree of b70fc11, `signoff sim` flow gave -0.179 ns at
 slow and -0.083 ns at fast, both on the recovery of the counter's reset (514 s of CPU).
 
 The restart bench (`benches/restart.sh`) raises PD_EN on a falling REF edge after the dividers
 are released, once with REF 100 ps ahead of the first CK_i edge and once 300 ps behind it. In
-`signoff sim` runs at tt, ss and ff, at 0 and 105 C (schematic), the first window set both the UP
+the fresh-clone `.ci/run` of commit 4569a19, at tt, ss and ff at 0 and 105 C (schematic), the first window set both the UP
 and the DN flop every time, and the longest first UP pulse was 1.111 to 1.119 ns against the
 project's 1.2 ns row (restart_up). A lead of 300 ps would give 1.3 ns in a healthy detector, since
 the UP pulse runs to the CK_q edge 1 ns after CK_i, so the bench holds the lead at 100 ps.
