@@ -385,7 +385,8 @@ datasheet.
 ![Control logic routed on asap7, M1 to M3](doc/layout.png)
 
 `make tuning` writes the tuning curves from a ring bench run at tt and 25 C, `make loop`
-writes the lock transient from a whole-loop run at tt, and `make layout` draws the routed control
+writes the lock transient from a whole-loop run at tt (the plot above is from `make loop` in a
+fresh clone of commit f313107, schematic), and `make layout` draws the routed control
 logic.
 
 ## Running it
@@ -429,7 +430,9 @@ the run of 66cde43. So this machine gives each deck roughly a fifth less than th
 and the circuits since (the two-stage VMID amplifier and the resized pump) add about 7 % to a deck
 that holds the bias and the pump. The
 first fresh-clone run of this landing, of 4569a19, took 19,501 s of CPU while four model benches
-of `make crossings` ran beside it. On a 2-core machine 17,372 s would need about 145 minutes,
+of `make crossings` ran beside it, and the last, of f313107, 17,069 s (user 16,888 s, system
+182 s, 4023 s on 8 cores) while `make loop` ran beside it for its first 54 minutes, with the same
+figures. On a 2-core machine 17,372 s would need about 145 minutes,
 over CI's 120, so the budget stays open in `signoff/pending` (ci_cpu). It has not been run on a
 2-core machine.
 
