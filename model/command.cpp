@@ -110,6 +110,52 @@ LoopSpec trimmed_loop(const Params& params, const Ring& ring, const PumpModel& p
     return spec;
 }
 
+// Relock at N = 28: lock from a cold start, 100 us of standby with the hold leakage, then the
+// exit; the time runs from the REF edge that takes the exit request.
+void relock_rows(const Params& params, const Ring& ring, std::ostream& out, std::ostream& log) {
+    constexpr int nsel = 3;
+    constexpr long request = 5000;
+    constexpr long standby = 25000;
+    constexpr long after = 4000;
+    const int n = 16 + 4 * nsel;
+    const long exit = request + standby;
+    log << "# relock, N = " << n << ": standby requested at cycle " << request << ", exit at cycle " << exit << "\n";
+
+    Setup setup;
+    setup.nsel = nsel;
+    setup.cycles = static_cast<int>(exit + after);
+    setup.bus.push_back({request, true, 0, 0x4000 | nsel});
+    setup.bus.push_back({exit, true, 0, nsel});
+    const Run run = simulate(params, setup, log);
+
+    const Cycle& before = run.cycles.at(request - 1);
+    const Cycle& held = run.cycles.at(exit);
+    const double exit_s = run.ref_edges.at(exit);
+    long flag = -1;
+    bool searched = false;
+    for (std::size_t k = exit; k < run.cycles.size(); ++k) {
+        if (flag < 0 && run.cycles[k].locked) flag = static_cast<long>(k);
+        searched = searched || run.cycles[k].state == 2 || run.cycles[k].state == 3;
+    }
+    const LockTime lock = lock_time(run, n, params.fref_hz, exit_s, LockCriteria{});
+    const double exit_ppm = (ring.frequency(held.band, held.vctrl) / (n * params.fref_hz) - 1.0) * 1e6;
+
+    // Without lock before the request or without one exit the case did not run as set, and the
+    // figure is the whole span after the exit, a bound that fails the row.
+    const bool ran = before.locked && run.exits == 1;
+    print(out, "relock_us", (ran ? lock.time_s : run.end_time - exit_s) * 1e6, 4);
+    print(out, "relock_locked", ran && lock.locked, 0);
+    print(out, "relock_locked_before", before.locked, 0);
+    print(out, "relock_exit_ppm", exit_ppm, 1);
+    print(out, "relock_vint_drift_mv", (held.vint - before.vint) * 1e3, 3);
+    print(out, "relock_vctrl_drift_mv", (held.vctrl - before.vctrl) * 1e3, 3);
+    print(out, "relock_flag_us", flag >= 0 ? (run.ref_edges[flag] - exit_s) * 1e6 : -1.0, 4);
+    print(out, "relock_searched", searched, 0);
+    print(out, "relock_exit_charge_fc", run.exit_charge_c * 1e15, 3);
+    print(out, "relock_exit_known", params.exit_known, 0);
+    if (!lock.locked) log << "# no relock within the run; relock exceeds " << lock.time_s * 1e6 << " us\n";
+}
+
 // rows: cold lock at every N, then the sampled loop's figures at the band and trim it ends on
 int run_rows(const Params& params, const Options& options, std::ostream& out, std::ostream& log) {
     const int cycles = options.count("cycles") ? integer(options, "cycles", 1024, 1000000) : 10000;
@@ -165,6 +211,8 @@ int run_rows(const Params& params, const Options& options, std::ostream& out, st
         locks.push_back(lock.time_s * 1e6);
         unlocked.push_back(!lock.locked);
     }
+
+    relock_rows(params, ring, out, log);
 
     const Worst bw_low = lowest(bandwidths);
     const Worst bw_high = highest(bandwidths);

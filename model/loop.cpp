@@ -200,6 +200,7 @@ private:
     void ref_rise();
     void ref_fall();
     void close_windows();
+    void exit_charge();
     void note(const std::string& text);
     void drive_bus();
     void source_edge(int edge, long tag);
@@ -253,6 +254,10 @@ private:
     bool dn_flop_ = false;
     Window up_;
     Window dn_;
+
+    // standby exit: the first window still to receive the transistor run's extra charge
+    bool exit_window_ = false;
+    long ref_recorded_ = 0;
 
     // FD comparator and pump
     SlipDetector slip_;
@@ -331,8 +336,8 @@ void Simulator::rebuild() {
 void Simulator::currents() {
     const int code = out_.icp;
     ictrl_ = (up_.on() ? pump_.scale * pump_.iup(code) : 0.0) - (dn_.on() ? pump_.scale * pump_.idn(code) : 0.0) +
-             p_.leak_vctrl_a;
-    iint_ = fd_sign_ * p_.fd_charge_c / tref_ + p_.leak_vint_a;
+             p_.leak_vctrl_at(node_.vctrl);
+    iint_ = fd_sign_ * p_.fd_charge_c / tref_ + p_.leak_vint_at(node_.vint);
     if (!preset_) rebuild();
 }
 
@@ -362,11 +367,24 @@ void Simulator::logic_changed(const LogicOutputs& old) {
 
     if (out_.ring_en != old.ring_en) note(out_.ring_en ? "RING_EN high" : "RING_EN low");
 
+    // At a standby exit the ring restarts with the dividers, and the transistor run gives the first
+    // CK_i edge against the REF edge a period later; the divider's delay is added to every edge.
+    const bool leaving_standby = out_.div_rstn && !old.div_rstn && out_.ring_en && !old.ring_en;
+    if (leaving_standby) {
+        ++run_.exits;
+        exit_window_ = p_.exit_known;
+    }
+    if (!out_.ring_en) exit_window_ = false;
     if (out_.div_rstn && !old.div_rstn) {
-        note("DIV_RSTN high, dividers released");
+        note(leaving_standby ? "DIV_RSTN high with RING_EN, standby exit" : "DIV_RSTN high, dividers released");
         divider_running_ = true;
         ++divider_generation_;
-        next_threshold_ = phase_ + (s_.first_edge_cycles > 0.0 ? s_.first_edge_cycles : 4.0 * m());
+        double cycles = 4.0 * m();
+        if (s_.first_edge_cycles > 0.0)
+            cycles = s_.first_edge_cycles;
+        else if (leaving_standby && p_.exit_known && p_.div_known[m() - 4])
+            cycles += (p_.exit_edge_s - p_.div_delay_s[m() - 4]) * ring_.frequency(out_.band, node_.vctrl);
+        next_threshold_ = phase_ + cycles;
         next_edge_ = cki_rise;
         run_.release_time = t_;
     }
@@ -424,6 +442,21 @@ void Simulator::logic_changed(const LogicOutputs& old) {
     }
 }
 
+// The first window after an exit carries the transistor run's charge. The pump model gives the
+// measured line's charge at the run's lead, so only the difference goes onto C1 here.
+void Simulator::exit_charge() {
+    exit_window_ = false;
+    const double line = p_.pump_gain_a * (p_.exit_lead_s - p_.pump_lock_s);
+    const double extra = p_.exit_charge_c - line;
+    run_.exit_charge_c = extra;
+    if (preset_) return;
+    node_.vctrl += extra / p_.c1_f;
+    rebuild();
+    char text[96];
+    std::snprintf(text, sizeof text, "first window after the exit, %.2f fC beyond the pump line", extra * 1e15);
+    note(text);
+}
+
 void Simulator::close_windows() {
     // PD_EN low holds both flops in reset
     if (up_flop_) schedule(t_ + p_.pump_delay_s, Kind::up_off, 0, up_.opened);
@@ -449,6 +482,7 @@ void Simulator::divided_edge(int edge) {
             break;
         case ckq_rise:
             ckq_ = true;
+            if (out_.pd_en && exit_window_ && (up_flop_ || dn_flop_)) exit_charge();
             // the reset pulse from CK_q clears both flops
             if (out_.pd_en) close_windows();
             break;
@@ -476,6 +510,11 @@ void Simulator::ref_rise() {
         schedule(t_ + p_.pump_delay_s + std::max(0.0, pump_.skew), Kind::up_on, 0, up_.opened);
     }
 
+    // the leakage follows the node voltages
+    currents();
+
+    const bool record = out_.ring_en || s_.stopped_record_every <= 1 || ref_recorded_ % s_.stopped_record_every == 0;
+    ++ref_recorded_;
     Cycle cycle;
     cycle.time = t_;
     cycle.vctrl = node_.vctrl;
@@ -494,8 +533,10 @@ void Simulator::ref_rise() {
     cycle.locked = out_.locked;
     cycle.lol = out_.lol;
     cycle.cal_fail = out_.cal_fail;
-    run_.cycles.push_back(cycle);
-    run_.ref_edges.push_back(t_);
+    if (record) {
+        run_.cycles.push_back(cycle);
+        run_.ref_edges.push_back(t_);
+    }
 
     in_.clk_ref = true;
     apply_logic();

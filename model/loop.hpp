@@ -57,6 +57,10 @@ struct Setup {
     double divided_jitter_s = 0.0;      // rms, on every divided edge
     unsigned jitter_seed = 1;
     std::vector<BusAccess> bus;
+
+    // while the ring is stopped only every so many REF edges are recorded in Run::cycles, so that
+    // a standby of milliseconds stays small; the other records keep one a REF edge
+    int stopped_record_every = 1;
 };
 
 struct Cycle {
@@ -92,6 +96,8 @@ struct Run {
     std::vector<BusRead> reads;
     double outside_curves_s = 0.0;  // ring running off the measured VCTRL range, PRESET low
     long events = 0;
+    int exits = 0;               // standby exits: RING_EN and DIV_RSTN rising together
+    double exit_charge_c = 0.0;  // charge added to the last exit's first window from the transistor run
 };
 
 // pump and detector figures derived from the parameters

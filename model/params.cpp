@@ -50,8 +50,9 @@ std::map<std::string, Key> key_table() {
     scalar("filter.r_ohm", &Params::r_ohm);
     scalar("filter.c_f", &Params::c_f);
     scalar("filter.c1_f", &Params::c1_f);
-    scalar("filter.leak_vctrl_a", &Params::leak_vctrl_a);
-    scalar("filter.leak_vint_a", &Params::leak_vint_a);
+    list("filter.leak_v", &Params::leak_v);
+    list("filter.leak_vctrl_a", &Params::leak_vctrl_a);
+    list("filter.leak_vint_a", &Params::leak_vint_a);
     list("ring.vctrl_v", &Params::ring_vctrl_v);
     for (int band = 0; band < band_count; ++band)
         keys["ring.band_hz." + std::to_string(band)] = {Shape::list,
@@ -75,12 +76,15 @@ std::map<std::string, Key> key_table() {
     list("bias.vmid_v_s", &Params::vmid_v_s);
     scalar("bias.start_s", &Params::bias_start_s);
     scalar("bias.icp_r_v", &Params::icp_r_v);
+    scalar("exit.edge_s", &Params::exit_edge_s);
+    scalar("exit.charge_c", &Params::exit_charge_c);
+    scalar("exit.lead_s", &Params::exit_lead_s);
     return keys;
 }
 
 // keys that a partial set may leave out
 bool optional_key(const std::string& key, Coverage coverage) {
-    if (key == "div.m") return true;
+    if (key == "div.m" || key == "filter.leak_v" || key.compare(0, 5, "exit.") == 0) return true;
     if (coverage == Coverage::full) return false;
     return key.compare(0, 13, "ring.band_hz.") == 0 || key == "bias.vmid_v" || key == "bias.vmid_t_s" ||
            key == "bias.vmid_v_s" || key == "bias.start_s";
@@ -108,6 +112,16 @@ void validate(const Params& p, const std::string& source) {
     require(p.fref_hz > 0.0, source, "fref_hz must be positive");
     require(p.temp_c > -273.15, source, "temp_c is below absolute zero");
     require(p.r_ohm > 0.0 && p.c_f > 0.0 && p.c1_f > 0.0, source, "filter values must be positive");
+
+    if (p.leak_v.empty()) {
+        require(p.leak_vctrl_a.size() == 1 && p.leak_vint_a.size() == 1, source,
+                "without filter.leak_v each leakage takes one value");
+    } else {
+        require(ascending(p.leak_v), source, "filter.leak_v must be ascending");
+        require(p.leak_v.front() > 0.0 && p.leak_v.back() < p.vdd_v, source, "filter.leak_v must lie between the rails");
+        require(p.leak_vctrl_a.size() == p.leak_v.size() && p.leak_vint_a.size() == p.leak_v.size(), source,
+                "filter.leak_vctrl_a and filter.leak_vint_a need one value for each of filter.leak_v");
+    }
 
     require(p.ring_vctrl_v.size() >= 2, source, "ring.vctrl_v needs at least two points");
     require(ascending(p.ring_vctrl_v), source, "ring.vctrl_v must be ascending");
@@ -158,6 +172,10 @@ void validate(const Params& p, const std::string& source) {
         require(p.bias_start_s >= 0.0, source, "bias.start_s must not be negative");
     }
     require(p.icp_r_v > 0.0, source, "bias.icp_r_v must be positive");
+    if (p.exit_known) {
+        require(std::fabs(p.exit_edge_s) < 0.5 / p.fref_hz && std::fabs(p.exit_lead_s) < 0.5 / p.fref_hz, source,
+                "exit.edge_s and exit.lead_s must lie within half a reference period");
+    }
 }
 
 }  // namespace
@@ -246,6 +264,12 @@ Params parse_params(const std::string& text, const std::string& source, Coverage
         throw Error(source + ": bias.vmid_v, bias.vmid_t_s, bias.vmid_v_s and bias.start_s go together");
     params.vmid_known = vmid_keys == 4;
 
+    const int exit_keys = static_cast<int>(lines_of.count("exit.edge_s") + lines_of.count("exit.charge_c") +
+                                           lines_of.count("exit.lead_s"));
+    if (exit_keys != 0 && exit_keys != 3)
+        throw Error(source + ": exit.edge_s, exit.charge_c and exit.lead_s go together");
+    params.exit_known = exit_keys == 3;
+
     validate(params, source);
     return params;
 }
@@ -281,8 +305,9 @@ void print_params(std::ostream& out, const Params& p) {
     put(out, "filter.r_ohm", {p.r_ohm});
     put(out, "filter.c_f", {p.c_f});
     put(out, "filter.c1_f", {p.c1_f});
-    put(out, "filter.leak_vctrl_a", {p.leak_vctrl_a});
-    put(out, "filter.leak_vint_a", {p.leak_vint_a});
+    if (!p.leak_v.empty()) put(out, "filter.leak_v", p.leak_v);
+    put(out, "filter.leak_vctrl_a", p.leak_vctrl_a);
+    put(out, "filter.leak_vint_a", p.leak_vint_a);
     put(out, "ring.vctrl_v", p.ring_vctrl_v);
     for (int band = 0; band < band_count; ++band)
         if (p.ring_band_known[band]) put(out, "ring.band_hz." + std::to_string(band), p.ring_band_hz[band]);
@@ -311,6 +336,23 @@ void print_params(std::ostream& out, const Params& p) {
         put(out, "bias.start_s", {p.bias_start_s});
     }
     put(out, "bias.icp_r_v", {p.icp_r_v});
+    if (p.exit_known) {
+        put(out, "exit.edge_s", {p.exit_edge_s});
+        put(out, "exit.charge_c", {p.exit_charge_c});
+        put(out, "exit.lead_s", {p.exit_lead_s});
+    }
+}
+
+double Params::leak_at(const std::vector<double>& currents, double v) const {
+    double current = currents.front();
+    if (leak_v.size() >= 2) {
+        std::size_t k = 0;
+        while (k + 2 < leak_v.size() && v > leak_v[k + 1]) ++k;
+        const double t = (v - leak_v[k]) / (leak_v[k + 1] - leak_v[k]);
+        current = currents[k] + t * (currents[k + 1] - currents[k]);
+    }
+    if ((v >= vdd_v && current > 0.0) || (v <= 0.0 && current < 0.0)) return 0.0;
+    return current;
 }
 
 }  // namespace model

@@ -24,8 +24,11 @@ struct Params {
     double r_ohm = 0.0;
     double c_f = 0.0;
     double c1_f = 0.0;
-    double leak_vctrl_a = 0.0;
-    double leak_vint_a = 0.0;
+    // hold leakage into each node at the held voltages of leak_v; one value and no voltages
+    // is a constant current
+    std::vector<double> leak_v;
+    std::vector<double> leak_vctrl_a{0.0};
+    std::vector<double> leak_vint_a{0.0};
 
     std::vector<double> ring_vctrl_v;
     std::array<std::vector<double>, band_count> ring_band_hz;
@@ -53,7 +56,22 @@ struct Params {
     double icp_r_v = 0.0;
     bool vmid_known = false;
 
+    // the standby exit on transistors: the first CK_i edge against the REF edge one period after
+    // the release, the charge into VCTRL over the first detector window and REF minus CK_i there
+    double exit_edge_s = 0.0;
+    double exit_charge_c = 0.0;
+    double exit_lead_s = 0.0;
+    bool exit_known = false;
+
     double tref() const { return 1.0 / fref_hz; }
+
+    // Leakage at a node voltage: linear between the measured points and along the end segments
+    // beyond them, and never a current that drives a node past a rail.
+    double leak_vctrl_at(double v) const { return leak_at(leak_vctrl_a, v); }
+    double leak_vint_at(double v) const { return leak_at(leak_vint_a, v); }
+
+private:
+    double leak_at(const std::vector<double>& currents, double v) const;
 };
 
 // A partial set, which the whole-loop bench writes for the step command, may leave out bands

@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 // Control logic of the PLL, clocked by REF, with a cycle count on CK_i.
-// pll_seq runs the start-up and lock sequence, pll_bandsearch picks the band
+// pll_seq runs the start-up, lock and standby sequence, pll_bandsearch picks the band
 // from the count, pll_trim gives the pump code for the band and N, and
 // pll_lockdet sets LOCKED and LOL. The register block takes writes from the
 // first REF edge after rst_n rises; the rest waits two more edges for the
@@ -30,8 +30,6 @@ module pll_ctrl (
 );
 
   localparam logic [3:0] ACQUIRE    = 4'd4;
-  localparam logic [3:0] PHASE_LOCK = 4'd5;
-  localparam logic [3:0] LOCKED     = 4'd6;
 
   logic [1:0] reset_pipe;
   logic       reset_n;
@@ -53,6 +51,7 @@ module pll_ctrl (
   logic       band_override;
   logic       trim_override;
   logic       start_preset;
+  logic       standby;
   logic [1:0] nsel_last;
   logic [3:0] band_value_last;
   logic       band_override_last;
@@ -140,7 +139,8 @@ module pll_ctrl (
     .trim_value    (trim_value),
     .band_override (band_override),
     .trim_override (trim_override),
-    .start_preset  (start_preset)
+    .start_preset  (start_preset),
+    .standby       (standby)
   );
 
   assign msel = nsel;
@@ -171,6 +171,7 @@ module pll_ctrl (
     .quiet         (quiet),
     .reversal      (reversal),
     .locked        (locked),
+    .standby       (standby),
     .state         (state),
     .search_run    (search_run),
     .ring_en       (ring_en),
@@ -209,7 +210,9 @@ module pll_ctrl (
     .icp           (icp)
   );
 
-  // Lock clear on a stopped ring or divider, a code change, or outside lock
+  // Lock clear
+  // The count is keyed on the enables and the codes, never on the state, so
+  // every state that runs the detector (phase lock, locked, relock) can lock.
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
       band_last <= 4'd8;
@@ -219,8 +222,7 @@ module pll_ctrl (
       msel_last <= msel;
     end
 
-  assign lock_clear = !div_rstn || !ring_en || band != band_last || msel != msel_last
-                      || !(state == PHASE_LOCK || state == LOCKED);
+  assign lock_clear = !pd_en || !div_rstn || !ring_en || band != band_last || msel != msel_last;
 
   // The running count is not used; the search and lock detect take the
   // per-cycle difference.

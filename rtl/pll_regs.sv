@@ -19,7 +19,8 @@ module pll_regs (
   output logic [4:0]  trim_value,
   output logic        band_override,
   output logic        trim_override,
-  output logic        start_preset
+  output logic        start_preset,
+  output logic        standby
 );
 
   localparam logic [2:0] CONFIG = 3'd0;
@@ -27,12 +28,12 @@ module pll_regs (
   localparam logic [2:0] CODES  = 3'd2;
   localparam logic [2:0] CLEAR  = 3'd3;
 
-  logic [13:0] config_bits;
+  logic [14:0] config_bits;
   logic        refused;
   logic        accept_config;
   logic        accept_clear;
 
-  assign accept_config = reg_addr == CONFIG && reg_wdata[15:14] == 2'b00;
+  assign accept_config = reg_addr == CONFIG && !reg_wdata[15];
   assign accept_clear  = reg_addr == CLEAR && reg_wdata == 16'h0001;
 
   // Writes
@@ -40,11 +41,11 @@ module pll_regs (
   // its release is kept. A write strobe must stay low over the release edge.
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) begin
-      config_bits <= 14'd3;
+      config_bits <= 15'd3;
       refused     <= 1'b0;
     end else if (reg_we) begin
       if (accept_config)
-        config_bits <= reg_wdata[13:0];
+        config_bits <= reg_wdata[14:0];
       if (accept_clear)
         refused <= 1'b0;
       else if (!accept_config)
@@ -57,11 +58,12 @@ module pll_regs (
   assign band_override = config_bits[11];
   assign trim_override = config_bits[12];
   assign start_preset  = config_bits[13];
+  assign standby       = config_bits[14];
 
   // Reads
   always_comb
     case (reg_addr)
-      CONFIG:  reg_rdata = {2'b00, config_bits};
+      CONFIG:  reg_rdata = {1'b0, config_bits};
       STATUS:  reg_rdata = {8'h00, refused, cal_fail, lol, locked, state};
       CODES:   reg_rdata = {5'd0, nsel, icp, band};
       default: reg_rdata = 16'h0000;

@@ -1,13 +1,13 @@
 `timescale 1ps/1ps
 
-// Start-up and lock sequencer on REF.
+// Start-up, lock and standby sequencer on REF.
 // After reset we wait for the bias, then for VMID to settle the filter, search
 // the band at VMID, acquire with the FD pump alone, and close the phase loop
-// until lock detect sets LOCKED. Acquire hands over after 64 quiet cycles, or
-// at once when a slip reverses the one before it. A loss of lock goes back to
-// acquire with the band and VCTRL kept, so a small disturbance relocks without
-// a new search; time-outs in acquire and phase lock, and any change of N or of
-// the band override, restart from the VMID wait and a new search.
+// until lock detect sets LOCKED. A loss of lock goes back to acquire with the
+// band and VCTRL kept; time-outs, a change of N or of the band override
+// restart from the VMID wait. Standby stops the ring and dividers with the
+// codes and the filter held, and its exit relocks on both detector paths
+// without a new search when the codes were valid on entry.
 module pll_seq (
   input  logic       clk_ref,
   input  logic       rst_n,
@@ -19,6 +19,7 @@ module pll_seq (
   input  logic       quiet,
   input  logic       reversal,
   input  logic       locked,
+  input  logic       standby,
   output logic [3:0] state,
   output logic       search_run,
   output logic       ring_en,
@@ -36,7 +37,8 @@ module pll_seq (
   localparam logic [3:0] ACQUIRE     = 4'd4;
   localparam logic [3:0] PHASE_LOCK  = 4'd5;
   localparam logic [3:0] LOCKED      = 4'd6;
-  // Codes 7 (standby) and 8 (relock) are kept free for those states.
+  localparam logic [3:0] STANDBY     = 4'd7;
+  localparam logic [3:0] RELOCK      = 4'd8;
 
   localparam logic [9:0] BIAS_LAST    = 10'd31;
   // With the bias start, VMID settles VINT from 0 V to 1 % in at most 386 ns
@@ -46,6 +48,7 @@ module pll_seq (
   // 3 us
   localparam logic [9:0] ACQUIRE_LAST = 10'd749;
   localparam logic [9:0] PHASE_LAST   = 10'd511;
+  localparam logic [9:0] RELOCK_LAST  = 10'd511;
   localparam logic [6:0] QUIET_LAST   = 7'd63;
 
   logic [3:0] next_state;
@@ -54,9 +57,18 @@ module pll_seq (
   logic       released;
   logic       acquire_timeout;
   logic       phase_timeout;
+  logic       relock_timeout;
+  logic       stopping;
+  logic       resume_relock;
+  logic       resume_bias;
 
   assign acquire_timeout = state == ACQUIRE && timer == ACQUIRE_LAST;
   assign phase_timeout   = state == PHASE_LOCK && timer == PHASE_LAST;
+  assign relock_timeout  = state == RELOCK && timer == RELOCK_LAST;
+
+  // Standby entry stops the ring and the dividers on the second REF edge in
+  // standby, a cycle after PD_EN and FD_EN have fallen on the falling edge.
+  assign stopping = state == STANDBY && next_state == STANDBY && timer != 10'd0;
 
   // Next state
   always_comb begin
@@ -65,21 +77,33 @@ module pll_seq (
       RESET:
         next_state = start_preset ? PHASE_LOCK : BIAS_WAIT;
       BIAS_WAIT:
-        if (timer == BIAS_LAST) next_state = VMID_WAIT;
+        if (standby) next_state = STANDBY;
+        else if (timer == BIAS_LAST) next_state = VMID_WAIT;
       VMID_WAIT:
-        if (!restart && timer == VMID_LAST) next_state = BAND_SEARCH;
+        if (standby) next_state = STANDBY;
+        else if (!restart && timer == VMID_LAST) next_state = BAND_SEARCH;
       BAND_SEARCH:
         if (restart) next_state = VMID_WAIT;
+        else if (standby) next_state = STANDBY;
         else if (band_override || search_done) next_state = ACQUIRE;
       ACQUIRE:
         if (restart || acquire_timeout) next_state = VMID_WAIT;
+        else if (standby) next_state = STANDBY;
         else if ((quiet && quiet_run == QUIET_LAST) || reversal) next_state = PHASE_LOCK;
       PHASE_LOCK:
         if (restart || phase_timeout) next_state = VMID_WAIT;
+        else if (standby) next_state = STANDBY;
         else if (locked) next_state = LOCKED;
       LOCKED:
         if (restart) next_state = VMID_WAIT;
+        else if (standby) next_state = STANDBY;
         else if (!locked) next_state = ACQUIRE;
+      STANDBY:
+        if (!standby) next_state = resume_bias ? BIAS_WAIT : resume_relock ? RELOCK : VMID_WAIT;
+      RELOCK:
+        if (restart || relock_timeout) next_state = VMID_WAIT;
+        else if (standby) next_state = STANDBY;
+        else if (locked) next_state = LOCKED;
       default:
         next_state = VMID_WAIT;
     endcase
@@ -98,12 +122,23 @@ module pll_seq (
       preset    <= 1'b0;
       released  <= 1'b0;
       cal_fail  <= 1'b0;
+      resume_relock <= 1'b0;
+      resume_bias   <= 1'b0;
     end else begin
       state    <= next_state;
-      ring_en  <= 1'b1;
-      div_rstn <= next_state != RESET && next_state != BIAS_WAIT;
+      ring_en  <= !stopping;
+      div_rstn <= next_state != RESET && next_state != BIAS_WAIT && !stopping;
       preset   <= next_state == BIAS_WAIT || next_state == VMID_WAIT || next_state == BAND_SEARCH;
       released <= div_rstn;
+
+      // The codes are kept for relock only when standby began in the phase
+      // loop; a change of N or of the band override in standby voids them.
+      if (next_state == STANDBY && state != STANDBY) begin
+        resume_relock <= state == PHASE_LOCK || state == LOCKED || state == RELOCK;
+        resume_bias   <= state == BIAS_WAIT;
+      end else if (state == STANDBY && restart) begin
+        resume_relock <= 1'b0;
+      end
 
       if (next_state != state || (state == VMID_WAIT && restart))
         timer <= '0;
@@ -117,6 +152,7 @@ module pll_seq (
 
       // A count just beyond the end band's reach can pass acquire and then
       // never lock, so a phase lock time-out there fails the calibration too.
+      // A relock time-out only starts a new search.
       if (locked)
         cal_fail <= 1'b0;
       else if ((acquire_timeout || phase_timeout) && end_band)
@@ -129,13 +165,14 @@ module pll_seq (
   // PD_EN rises on a falling REF edge, between the CK_q edge that ends a window
   // and the next REF edge, so the first window has both its UP and its DN half.
   // The enables wait one REF cycle after DIV_RSTN for the first CK_i edge.
+  // Relock runs both paths, as phase lock does, and FD_EN falls at LOCKED.
   always_ff @(negedge clk_ref or negedge rst_n)
     if (!rst_n) begin
       pd_en    <= 1'b0;
       fd_armed <= 1'b0;
     end else begin
-      pd_en    <= released && (state == PHASE_LOCK || state == LOCKED);
-      fd_armed <= released && (state == ACQUIRE || state == PHASE_LOCK);
+      pd_en    <= released && (state == PHASE_LOCK || state == LOCKED || state == RELOCK);
+      fd_armed <= released && (state == ACQUIRE || state == PHASE_LOCK || state == RELOCK);
     end
 
 endmodule

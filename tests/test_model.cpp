@@ -424,3 +424,72 @@ TEST_CASE("model: FD comparator is blanked for two cycles after a pulse") {
     const int expected[] = {0, 1, 0, 0, -1, 0};
     for (int k = 0; k < 6; ++k) CHECK(detector.sample(si[k], true, true) == expected[k]);
 }
+
+TEST_CASE("model: hold leakage follows the held voltage and never drives a node past a rail") {
+    const std::string table = "filter.leak_v = 0.2 0.35 0.5\nfilter.leak_vint_a = 2e-9 1e-9 -1e-9\n"
+                              "filter.leak_vctrl_a = -1e-10 -1e-10 -3e-10\n";
+    std::string text;
+    std::istringstream lines(example_text());
+    for (std::string line; std::getline(lines, line);)
+        if (line.compare(0, 12, "filter.leak_") != 0) text += line + "\n";
+    text += table;
+    const auto params = model::parse_params(text, "table");
+    CHECK_NEAR(params.leak_vint_at(0.35), 1e-9, 1e-21);
+    CHECK_NEAR(params.leak_vint_at(0.275), 1.5e-9, 1e-21);
+    CHECK_NEAR(params.leak_vint_at(0.65), -3e-9, 1e-21);
+    CHECK_NEAR(params.leak_vint_at(0.1), 2.667e-9, 1e-12);
+    CHECK_NEAR(params.leak_vctrl_at(0.45), -2.333e-10, 1e-13);
+    CHECK(params.leak_vint_at(-0.01) > 0.0);
+    CHECK(params.leak_vctrl_at(-0.01) == 0.0);
+    CHECK(params.leak_vint_at(params.vdd_v + 0.01) < 0.0);
+
+    // one value stands for a constant, and a table must match its voltages
+    const auto plain = model::parse_params(example_text(), "example");
+    CHECK(plain.leak_vint_at(0.1) == plain.leak_vint_at(0.6));
+    std::string short_table = text;
+    short_table.replace(short_table.find("2e-9 1e-9 -1e-9"), 15, "2e-9 1e-9");
+    CHECK_THROWS(model::parse_params(short_table, "short table"));
+    std::string falling = text;
+    falling.replace(falling.find("0.2 0.35 0.5"), 12, "0.5 0.35 0.2");
+    CHECK_THROWS(model::parse_params(falling, "falling voltages"));
+}
+
+TEST_CASE("model: the exit keys go together") {
+    const std::string keys = "exit.edge_s = 12e-12\nexit.charge_c = -3e-15\nexit.lead_s = -12e-12\n";
+    const auto params = model::parse_params(example_text() + keys, "exit");
+    CHECK(params.exit_known);
+    CHECK_NEAR(params.exit_edge_s, 12e-12, 1e-24);
+    CHECK(!model::parse_params(example_text(), "example").exit_known);
+    CHECK_THROWS(model::parse_params(example_text() + "exit.edge_s = 12e-12\n", "edge alone"));
+    CHECK_THROWS(model::parse_params(example_text() + "exit.edge_s = 3e-9\nexit.charge_c = 0\nexit.lead_s = 0\n",
+                                     "edge beyond half a period"));
+}
+
+// Standby from lock on the example set: LOCKED falls, the ring stops and the filter keeps its
+// voltage but for the leakage; the exit relocks without a search, within the relock row's 1 us.
+TEST_CASE("model: standby holds the codes and the exit relocks") {
+    const auto params = model::parse_params(example_text() + "exit.edge_s = 0\nexit.charge_c = 0\nexit.lead_s = 0\n",
+                                            "example");
+    model::Setup setup;
+    setup.nsel = 3;
+    setup.cycles = 6000;
+    setup.bus.push_back({3000, true, 0, 0x4003});
+    setup.bus.push_back({3500, true, 0, 0x0003});
+    std::ostream quiet(nullptr);
+    const auto run = model::simulate(params, setup, quiet);
+    CHECK(run.cycles[2999].locked && run.cycles[2999].state == 6);
+    CHECK(!run.cycles[3100].locked && !run.cycles[3100].ring_en && run.cycles[3100].state == 7);
+    CHECK(run.cycles[3100].band == run.cycles[2999].band);
+    CHECK(std::fabs(run.cycles[3499].vint - run.cycles[2999].vint) < 1e-3);
+    CHECK(run.exits == 1);
+    const auto lock = model::lock_time(run, 28, params.fref_hz, run.ref_edges[3500], model::LockCriteria{});
+    CHECK(lock.locked && lock.time_s < 1e-6);
+    for (std::size_t k = 3500; k < run.cycles.size(); ++k) CHECK(run.cycles[k].state != 2 && run.cycles[k].state != 3);
+    CHECK(run.cycles.back().locked);
+
+    // thinned records while the ring is stopped
+    setup.stopped_record_every = 100;
+    const auto thin = model::simulate(params, setup, quiet);
+    CHECK(thin.cycles.size() < run.cycles.size() && thin.cycles.size() > 5500);
+    CHECK(thin.cycles.size() == thin.ref_edges.size());
+}

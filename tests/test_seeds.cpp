@@ -141,3 +141,23 @@ TEST_CASE("seeds: the count of N without lock is read, and a garbled count fails
     CHECK(text.find("bw_min_mhz = 4.0000\nbw_min_n = 24\nbw_min_seed = 1\n") != std::string::npos);
     std::filesystem::remove_all(folder);
 }
+
+TEST_CASE("seeds: the longest relock, with a seed that did not relock ahead of every locked one") {
+    auto with_relock = [](double us, bool locked) {
+        LoopRows r = rows(7.0, 9.0, 65.0, 3.0);
+        r.has_relock = true;
+        r.relock_us = us;
+        r.relock_locked = locked;
+        return r;
+    };
+    const LoopRows nominal = with_relock(0.40, true);
+    SeedWorst worst = worst_over_seeds(nominal, {{1, with_relock(0.55, true)}, {2, with_relock(0.45, true)}});
+    CHECK(worst.relock.seed == 1 && std::fabs(worst.relock.value - 0.55) < 1e-12 && !worst.relock.unlocked);
+    worst = worst_over_seeds(nominal, {{1, with_relock(0.55, true)}, {2, with_relock(0.30, false)}});
+    CHECK(worst.relock.seed == 2 && worst.relock.unlocked);
+    CHECK_THROWS(worst_over_seeds(nominal, {{1, rows(7.0, 9.0, 65.0, 3.0)}}));
+
+    std::istringstream half("bw_min_mhz = 7\nbw_min_n = 16\nbw_max_mhz = 9\nbw_max_n = 28\npm_min_deg = 65\n"
+                            "pm_min_n = 16\ncoldlock_us = 3\ncoldlock_n = 28\nrelock_us = 0.4\n");
+    CHECK_THROWS(parse_rows(half, "relock without its flag"));
+}

@@ -20,6 +20,8 @@ module reset_tb;
   localparam logic [3:0] ACQUIRE     = 4'd4;
   localparam logic [3:0] PHASE_LOCK  = 4'd5;
   localparam logic [3:0] LOCKED      = 4'd6;
+  localparam logic [3:0] STANDBY     = 4'd7;
+  localparam logic [3:0] RELOCK      = 4'd8;
 
   logic        clk_ref   = 1'b0;
   logic        ck_i      = 1'b0;
@@ -111,7 +113,7 @@ module reset_tb;
       bits = {reg_rdata, band, icp, msel, ring_en, div_rstn, pd_en, fd_en, preset, locked, lol, cal_fail};
       for (int i = 0; i < OUTPUT_BITS; i++)
         if (bits[i] === 1'bx || bits[i] === 1'bz) unknown_mask[i] = 1'b1;
-      if (reg_addr == STATUS && reg_rdata[3:0] > LOCKED) reserved_seen = 1'b1;
+      if (reg_addr == STATUS && reg_rdata[3:0] > RELOCK) reserved_seen = 1'b1;
     end
 
   task automatic check(input bit condition, input string what);
@@ -159,6 +161,17 @@ module reset_tb;
     end
     reg_addr = STATUS;
     check(good, {"reset values held ", where});
+  endtask
+
+  // One CONFIG write between two falling REF edges
+  task automatic write_config(input logic [15:0] value);
+    @(negedge clk_ref);
+    reg_we    = 1'b1;
+    reg_addr  = CONFIG;
+    reg_wdata = value;
+    @(negedge clk_ref);
+    reg_we    = 1'b0;
+    reg_addr  = STATUS;
   endtask
 
   // Reset away from a REF edge, held for eight cycles, then released on a
@@ -273,11 +286,36 @@ module reset_tb;
       reset_here("with CAL_FAIL set");
     end
     check_start(BIAS_WAIT, "with CAL_FAIL set");
+
+    // Standby from lock, and relock after it
+    begin
+      bit reached;
+      wait_state(LOCKED, 700, reached);
+      check(reached, "locked before standby");
+      write_config(16'h4003);
+      wait_state(STANDBY, 4, reached);
+      repeat (4) @(posedge clk_ref);
+      check(reached && !ring_en && !div_rstn && !pd_en, "standby stops the ring, the dividers and the detector");
+      reset_here("in standby");
+    end
+    check_start(BIAS_WAIT, "in standby");
+    begin
+      bit reached;
+      wait_state(LOCKED, 700, reached);
+      write_config(16'h4003);
+      wait_state(STANDBY, 4, reached);
+      repeat (10) @(posedge clk_ref);
+      write_config(16'h0003);
+      wait_state(RELOCK, 4, reached);
+      check(reached, "exit from standby to relock");
+      repeat (5) @(posedge clk_ref);
+      reset_here("in relock");
+    end
+    check_start(BIAS_WAIT, "in relock");
     repeat (20) @(posedge clk_ref);
     monitoring = 1'b0;
 
-    // Standby (7) and relock (8) are reserved codes that nothing enters yet
-    check(!reserved_seen, "no reserved state code in STATUS");
+    check(!reserved_seen, "no state code above relock in STATUS");
     $display("unknown_outputs = %0d", $countones(unknown_mask));
     check(unknown_mask == '0, "every output bit known from the first reset on");
     $display("%0d passed, %0d failed", passed, failed);

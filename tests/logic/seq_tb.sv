@@ -21,6 +21,8 @@ module seq_tb;
   localparam logic [3:0] ACQUIRE     = 4'd4;
   localparam logic [3:0] PHASE_LOCK  = 4'd5;
   localparam logic [3:0] LOCKED      = 4'd6;
+  localparam logic [3:0] STANDBY     = 4'd7;
+  localparam logic [3:0] RELOCK      = 4'd8;
 
   logic        clk_ref   = 1'b0;
   logic        ck_i      = 1'b0;
@@ -130,6 +132,92 @@ module seq_tb;
     #1 data  = reg_rdata;
     @(negedge clk_ref);
     reg_addr = STATUS;
+  endtask
+
+  // Standby from lock and the relock after it
+  // Entry drops PD_EN and FD_EN on a falling edge, then RING_EN and DIV_RSTN
+  // on a later rising edge; exit raises RING_EN and DIV_RSTN on one REF edge
+  // and PD_EN on the falling edge a cycle and a half later.
+  task automatic standby_cases();
+    logic [15:0] data;
+    bit          reached;
+    bit          order_kept;
+    int          locked_cycles;
+    time         release_at;
+    time         enable_at;
+    logic [3:0]  band_before;
+
+    wait_state(LOCKED, 10, reached);
+    check(reached && locked, "locked before standby");
+    band_before = band;
+    write_register(CONFIG, 16'h4003);
+    read_register(STATUS, data);
+    check(!data[7], "standby request accepted");
+    check(state_now == STANDBY && !locked, "standby and LOCKED low within two cycles of the request");
+    order_kept = 1'b1;
+    for (int half = 0; half < 8; half++) begin
+      @(clk_ref);
+      #50;
+      if ((pd_en || fd_en) && !(ring_en && div_rstn)) order_kept = 1'b0;
+    end
+    check(order_kept && !pd_en && !fd_en && !ring_en && !div_rstn && !preset,
+          "PD_EN and FD_EN fall before RING_EN and DIV_RSTN, PRESET stays low");
+    repeat (100) @(posedge clk_ref);
+    #2;
+    check(state_now == STANDBY && band == band_before && !locked && !lol && !cal_fail,
+          "standby holds the band with LOCKED, LOL and CAL_FAIL low");
+
+    write_register(CONFIG, 16'h0003);
+    @(posedge ring_en);
+    release_at = $time;
+    check(div_rstn, "RING_EN and DIV_RSTN rise together at exit");
+    @(posedge pd_en);
+    enable_at = $time;
+    check(enable_at - release_at > REF_PERIOD + REF_PERIOD / 4 && enable_at - release_at < 2 * REF_PERIOD
+          && !clk_ref, $sformatf("PD_EN rises on the falling REF edge after the first CK_i edge (%0t ps after release)",
+          enable_at - release_at));
+    #1;
+    check(fd_en && state_now == RELOCK, "relock runs with FD_EN high");
+    locked_cycles = 0;
+    while (!locked && locked_cycles < 200) begin
+      @(posedge clk_ref);
+      locked_cycles++;
+    end
+    #2;
+    check(locked && locked_cycles >= 64 && locked_cycles <= 70 && !fd_en,
+          $sformatf("relock sets LOCKED after 64 good cycles and drops FD_EN (%0d cycles)", locked_cycles));
+    wait_state(LOCKED, 4, reached);
+    check(reached && band == band_before, "relock ends locked on the kept band");
+
+    // Relock that cannot lock: a time-out to a new search, CAL_FAIL untouched
+    write_register(CONFIG, 16'h4003);
+    repeat (20) @(posedge clk_ref);
+    sq_high = 1'b1;
+    write_register(CONFIG, 16'h0003);
+    wait_state(RELOCK, 4, reached);
+    check(reached, "relock entered with SQ held high");
+    wait_state(VMID_WAIT, 520, reached);
+    check(reached && state_cycles[RELOCK] == 512 && !cal_fail && !locked,
+          $sformatf("relock times out after 512 cycles to the VMID wait without CAL_FAIL (%0d)",
+          state_cycles[RELOCK]));
+    sq_high = 1'b0;
+    wait_state(LOCKED, 6 * SEARCH_STEP + 300, reached);
+    check(reached && !cal_fail, "locked again after the relock time-out");
+
+    // Standby during the band search: exit searches again
+    write_register(CONFIG, 16'h0002);
+    wait_state(BAND_SEARCH, 200, reached);
+    write_register(CONFIG, 16'h4002);
+    wait_state(STANDBY, 4, reached);
+    repeat (3) @(posedge clk_ref);
+    #2;
+    check(reached && !ring_en && !div_rstn && !preset, "standby from the band search stops the ring with PRESET low");
+    repeat (10) @(posedge clk_ref);
+    write_register(CONFIG, 16'h0003);
+    wait_state(VMID_WAIT, 4, reached);
+    check(reached, "exit after a standby begun in the search restarts from the VMID wait");
+    wait_state(LOCKED, 6 * SEARCH_STEP + 300, reached);
+    check(reached && !cal_fail, "locked after the new search");
   endtask
 
   task automatic wait_state(input logic [3:0] target, input int limit, output bit reached);
@@ -307,9 +395,7 @@ module seq_tb;
       read_register(STATUS, data);
       check(!data[7], "CLEAR 0x0001 clears the refused-write flag");
     end
-    write_register(CONFIG, 16'h4001);
-    read_register(STATUS, data);
-    check(data[7], "standby request refused");
+    standby_cases();
     write_register(CONFIG, 16'h8001);
     read_register(CONFIG, data);
     check(data == 16'h0003 && msel == 2'd3, "refused CONFIG writes keep the old value");

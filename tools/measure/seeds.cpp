@@ -39,6 +39,12 @@ void keep_coldlock(Worst& worst, const LoopRows& rows, int seed) {
         worst = {rows.coldlock_us, rows.coldlock_n, seed, unlocked};
 }
 
+void keep_relock(Worst& worst, const LoopRows& rows, int seed) {
+    const bool unlocked = !rows.relock_locked;
+    if (unlocked != worst.unlocked ? unlocked : rows.relock_us > worst.value)
+        worst = {rows.relock_us, 28, seed, unlocked};
+}
+
 }  // namespace
 
 LoopRows parse_rows(std::istream& in, const std::string& source) {
@@ -77,6 +83,16 @@ LoopRows parse_rows(std::istream& in, const std::string& source) {
             throw Error(source + " coldlock_unlocked is not a count of N");
         rows.coldlock_unlocked = static_cast<int>(unlocked->second);
     }
+    const bool relock = values.count("relock_us") != 0;
+    if (relock != (values.count("relock_locked") != 0))
+        throw Error(source + " gives one of relock_us and relock_locked without the other");
+    if (relock) {
+        const double locked = get("relock_locked");
+        if (locked != 0.0 && locked != 1.0) throw Error(source + " relock_locked is neither 0 nor 1");
+        rows.has_relock = true;
+        rows.relock_us = get("relock_us");
+        rows.relock_locked = locked == 1.0;
+    }
     return rows;
 }
 
@@ -93,6 +109,7 @@ SeedWorst worst_over_seeds(const LoopRows& nominal, const std::vector<SeedRows>&
     worst.pm_min = {nominal.pm_min_deg, nominal.pm_min_n, 0};
     worst.coldlock = {nominal.coldlock_us, nominal.coldlock_n, 0, nominal.coldlock_unlocked > 0};
     if (nominal.coldlock_unlocked > 0) worst.unlocked.push_back({0, nominal});
+    worst.relock = {nominal.relock_us, 28, 0, !nominal.relock_locked};
     for (const auto& seed : seeds) {
         if (seed.seed <= 0) throw Error("seed " + std::to_string(seed.seed) + " is not a mismatch seed");
         const LoopRows& rows = seed.rows;
@@ -101,6 +118,9 @@ SeedWorst worst_over_seeds(const LoopRows& nominal, const std::vector<SeedRows>&
         keep(worst.pm_min, rows.pm_min_deg, rows.pm_min_n, seed.seed, true);
         keep_coldlock(worst.coldlock, rows, seed.seed);
         if (rows.coldlock_unlocked > 0) worst.unlocked.push_back(seed);
+        if (rows.has_relock != nominal.has_relock)
+            throw Error("seed " + std::to_string(seed.seed) + " and the nominal run differ in giving relock rows");
+        if (rows.has_relock) keep_relock(worst.relock, rows, seed.seed);
     }
     return worst;
 }
@@ -143,6 +163,13 @@ int run_worst(const std::vector<std::string>& args, std::ostream& out, std::ostr
     print_figure(out, "bw_max_nominal_mhz", nominal.bw_max_mhz, 4);
     print_figure(out, "pm_min_nominal_deg", nominal.pm_min_deg, 3);
     print_figure(out, "coldlock_nominal_us", nominal.coldlock_us, 4);
+    if (nominal.has_relock) {
+        print_figure(out, "relock_us", worst.relock.value, 4);
+        print_figure(out, "relock_locked", !worst.relock.unlocked, 0);
+        print_figure(out, "relock_seed", worst.relock.seed, 0);
+        print_figure(out, "relock_nominal_us", nominal.relock_us, 4);
+        print_figure(out, "relock_nominal_locked", nominal.relock_locked, 0);
+    }
     print_figure(out, "seeds", static_cast<double>(seeds.size()), 0);
 
     // one line for each run without lock, with no equals sign so that it reads as text, not a figure

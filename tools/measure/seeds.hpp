@@ -19,6 +19,9 @@ struct LoopRows {
     double coldlock_us = 0.0;  // a lower bound where some N did not lock
     int coldlock_n = 0;
     int coldlock_unlocked = 0;  // how many N did not lock; rows files from before the count give 0
+    bool has_relock = false;    // rows files from before standby give no relock
+    double relock_us = 0.0;     // a lower bound without relock
+    bool relock_locked = false;
 };
 
 // "name = value" lines; every line must parse and every row above must be there exactly once
@@ -42,6 +45,7 @@ struct SeedWorst {
     Worst bw_max;    // highest
     Worst pm_min;    // lowest
     Worst coldlock;  // longest, and any run without lock before every locked one
+    Worst relock;    // longest in the same way, when every run gives it
     std::vector<SeedRows> unlocked;  // every run in which some N did not lock, nominal first
 };
 

@@ -3,6 +3,7 @@
 #include <cstdarg>
 #include <cstdio>
 #include <exception>
+#include <functional>
 #include <limits>
 #include <map>
 #include <string>
@@ -505,9 +506,9 @@ void registers(Bench& bench) {
         {"regs/reserved_bit", false, 1, 0, refused, refused},
         {"regs/reserved_bit", false, 0, 0, 0xffff, config},
         {nullptr, true, 3, 0x0001, 0, 0},
-        {nullptr, true, 0, 0x4000 | config, 0, 0},
-        {"regs/standby_bit", false, 1, 0, refused, refused},
-        {"regs/standby_bit", false, 0, 0, 0xffff, config},
+        {nullptr, true, 0, 0xc000 | config, 0, 0},
+        {"regs/standby_with_reserved_bit", false, 1, 0, refused, refused},
+        {"regs/standby_with_reserved_bit", false, 0, 0, 0xffff, config},
         {nullptr, true, 3, 0x0001, 0, 0},
         {nullptr, true, 1, 0x0000, 0, 0},
         {"regs/read_only_status", false, 1, 0, refused | 0x10, refused | 0x10},
@@ -604,6 +605,209 @@ void hunting(Bench& bench) {
     }
 }
 
+constexpr int standby_state = 7;
+constexpr int relock_state = 8;
+constexpr int standby_config = 0x4000;
+
+// REF edges from a cycle to the first one whose record meets a condition, or -1
+long cycles_until(const model::Run& run, long from, const std::function<bool(const model::Cycle&)>& condition) {
+    const long found = first_cycle(run, from, condition);
+    return found >= 0 ? found - from : -1;
+}
+
+bool searched_after(const model::Run& run, long from) {
+    return first_cycle(run, from, [](const model::Cycle& c) { return c.state == 2 || c.state == search_state; }) >= 0;
+}
+
+// Standby from lock and the relock after it, on every set: LOCKED low within two cycles of the
+// request, PD_EN and FD_EN down before RING_EN and DIV_RSTN, then after the exit RING_EN and
+// DIV_RSTN up on one edge, PD_EN a cycle and a half later, LOCKED after 64 good cycles, no search.
+void standby_from_lock(Bench& bench) {
+    const long request = disturb_cycle;
+    const long exit = request + 200;
+    for (const std::string& corner : bench.corner_sets()) {
+        const std::string name = "standby/" + corner + "/n28/from_lock";
+        bench.check(name, corner, [&](const model::Params& params, std::string& detail) {
+            model::Setup setup = cold(3, static_cast<int>(exit + 1000));
+            setup.bus.push_back({request, true, 0, standby_config | 3});
+            setup.bus.push_back({exit, true, 0, 0x0003});
+            const model::Run run = bench.simulate(name, params, setup);
+            const bool before = run.cycles.at(request - 1).locked;
+            const long drop = cycles_until(run, request, [](const model::Cycle& c) { return !c.locked; });
+            const long enables = cycles_until(run, request, [](const model::Cycle& c) { return !c.pd_en && !c.fd_en; });
+            const long stopped =
+                cycles_until(run, request, [](const model::Cycle& c) { return !c.ring_en && !c.div_rstn; });
+            const long restarted = cycles_until(run, exit, [](const model::Cycle& c) { return c.ring_en; });
+            const bool together = restarted >= 0 && run.cycles[exit + restarted].div_rstn;
+            const long enabled = cycles_until(run, exit, [](const model::Cycle& c) { return c.pd_en; });
+            const long locked = cycles_until(run, exit, [](const model::Cycle& c) { return c.locked; });
+            const bool fd_in_relock = first_cycle(run, exit, [](const model::Cycle& c) {
+                return c.state == relock_state && c.fd_en;
+            }) >= 0;
+            const bool search = searched_after(run, exit);
+            const model::Cycle& last = run.cycles.back();
+            // A record holds the outputs before its own REF edge, so a change on edge k shows in record k + 1,
+            // and PD_EN, which rises on a falling edge, in the record after that edge.
+            detail = format("locked before %s, LOCKED low in the %ldth record after the request, PD_EN and FD_EN low in the %ldth, "
+                            "RING_EN and DIV_RSTN low in the %ldth; after the exit RING_EN %s DIV_RSTN in the %ldth, PD_EN "
+                            "in the %ldth, FD_EN %s in relock, LOCKED in the %ldth, states %s",
+                            before ? "yes" : "no", drop, enables, stopped, together ? "with" : "apart from",
+                            restarted, enabled, fd_in_relock ? "high" : "low", locked,
+                            join(state_path(run, request), ">").c_str());
+            return before && drop >= 0 && drop - 1 <= 2 && enables >= 0 && stopped > enables && together &&
+                   enabled == restarted + 1 && fd_in_relock && locked >= 64 && locked <= 80 && !search &&
+                   last.locked && !last.cal_fail && !last.lol;
+        });
+    }
+}
+
+// A long standby with the hold leakage of the 105 C sets: the relock must not need the time-out.
+void standby_long(Bench& bench) {
+    struct Span {
+        const char* label;
+        long cycles;
+    };
+    const Span spans[] = {{"100us", 25000}, {"10ms", 2500000}};
+    for (const std::string& corner : bench.corner_sets()) {
+        const model::Params* set = bench.set(corner);
+        if (set && set->temp_c < 100.0) continue;
+        for (const Span& span : spans) {
+            const std::string name = "standby/" + corner + "/n28/" + span.label;
+            bench.check(name, corner, [&](const model::Params& params, std::string& detail) {
+                const long request = disturb_cycle;
+                const long exit = request + span.cycles;
+                model::Setup setup = cold(3, static_cast<int>(exit + 2000));
+                setup.bus.push_back({request, true, 0, standby_config | 3});
+                setup.bus.push_back({exit, true, 0, 0x0003});
+                setup.stopped_record_every = span.cycles > 100000 ? 1000 : 1;
+                const model::Run run = bench.simulate(name, params, setup);
+                const double exit_time = (exit + 0.5) * params.tref();
+                const long held = cycle_at(run, exit_time - 0.5 * params.tref());
+                const long resumed = cycle_at(run, exit_time);
+                const model::Ring ring(params);
+                const model::Cycle& at_exit = run.cycles.at(held);
+                const double error = ring.frequency(at_exit.band, at_exit.vctrl) / (28 * params.fref_hz) - 1.0;
+                const long locked = first(run, resumed, &model::Cycle::locked);
+                const double time = locked >= 0 ? run.cycles[locked].time - exit_time : 0.0;
+                const bool search = searched_after(run, resumed);
+                const model::Cycle& last = run.cycles.back();
+                detail = format("VINT %.3f V and the ring %+.2f %% off at the exit, LOCKED %s after it, states %s",
+                                at_exit.vint, 100.0 * error, when(locked >= 0, time).c_str(),
+                                join(state_path(run, resumed), ">").c_str());
+                return locked >= 0 && !search && last.locked && !last.cal_fail && run.exits == 1;
+            });
+        }
+    }
+}
+
+// A standby request in each state, and its exit 20 cycles later; one withdrawn in its entry
+// cycle. A standby begun in the phase loop relocks, an earlier one searches again.
+void standby_each_state(Bench& bench) {
+    const model::Params* params = bench.set("tt");
+    std::vector<long> starts(9, -1);
+    std::string trouble;
+    if (!params) {
+        trouble = "parameter set tt: " + bench.set_error("tt");
+    } else {
+        try {
+            model::Setup plain = cold(3, cold_cycles);
+            plain.bus.push_back({2000, true, 0, standby_config | 3});
+            plain.bus.push_back({2030, true, 0, 0x0003});
+            const model::Run run = bench.simulate("standby_each_state/plain", *params, plain);
+            for (int state = 1; state <= 8; ++state)
+                starts[state] = first_cycle(run, 0, [state](const model::Cycle& c) { return c.state == state; });
+        } catch (const std::exception& error) {
+            trouble = error.what();
+        }
+    }
+
+    struct Case {
+        const char* label;
+        int state;   // the state the request falls in
+        long hold;   // cycles from the request to the exit request
+        bool relock; // whether the exit must go to relock
+    };
+    const Case cases[] = {{"bias_wait", 1, 20, false},   {"vmid_wait", 2, 20, false}, {"band_search", 3, 20, false},
+                          {"acquire", 4, 20, false},     {"phase_lock", 5, 20, true}, {"locked", 6, 20, true},
+                          {"relock", 8, 20, true},       {"entry_cycle", 6, 1, true}};
+    for (const Case& item : cases) {
+        const std::string name = format("standby_exit/tt/n28/%s", item.label);
+        bench.check(name, [&](std::string& detail) {
+            if (!trouble.empty()) throw model::Error(trouble);
+            if (starts[item.state] < 0) throw model::Error(format("state %d never came in the plain run", item.state));
+            model::Setup setup = cold(3, cold_cycles + 2000);
+            // relock is reached through a first standby at the same cycles as the plain run's
+            long request = starts[item.state] + 2;
+            if (item.state == 6) request = 2500;
+            if (item.state == 8) {
+                setup.bus.push_back({2000, true, 0, standby_config | 3});
+                setup.bus.push_back({2030, true, 0, 0x0003});
+                request = starts[8] + 5;
+            }
+            const long exit = request + item.hold;
+            setup.bus.push_back({request, true, 0, standby_config | 3});
+            setup.bus.push_back({exit, true, 0, 0x0003});
+            const model::Run run = bench.simulate(name, *params, setup);
+            const int in_state = run.cycles.at(request).state;
+            const long standby = cycles_until(run, request, [](const model::Cycle& c) { return c.state == standby_state; });
+            const long next = standby >= 0 ? first_cycle(run, exit + 1, [](const model::Cycle& c) {
+                return c.state != standby_state;
+            }) : -1;
+            const int after = next >= 0 ? run.cycles[next].state : -1;
+            const long locked = next >= 0 ? first(run, next, &model::Cycle::locked) : -1;
+            const double time = locked >= 0 ? run.cycles[locked].time - run.cycles[exit].time : 0.0;
+            const model::Cycle& last = run.cycles.back();
+            detail = format("request in state %d, standby after %ld cycles, state %d after the exit, LOCKED %s after "
+                            "the exit, states %s",
+                            in_state, standby, after, when(locked >= 0, time).c_str(),
+                            join(state_path(run, request), ">").c_str());
+            const int expected = item.relock ? relock_state : (item.state == 1 ? 1 : 2);
+            return in_state == item.state && standby >= 0 && after == expected && locked >= 0 &&
+                   time <= lock_limit_s && last.locked && !last.cal_fail;
+        });
+    }
+}
+
+// The ring dead after the exit, so relock cannot succeed: its time-out starts a band search and
+// leaves CAL_FAIL low, in a middle band and at band 15.
+void relock_timeout(Bench& bench) {
+    struct Case {
+        const char* label;
+        const char* corner;
+        bool end_band;
+    };
+    for (const Case& item : {Case{"tt/n28/ring_dead", "tt", false}, Case{"ss/n28/band15_ring_dead", "ss", true}}) {
+        const std::string name = format("relock_timeout/%s", item.label);
+        bench.check(name, item.corner, [&](const model::Params& params, std::string& detail) {
+            const long request = disturb_cycle;
+            const long exit = request + 100;
+            model::Setup setup = cold(3, static_cast<int>(exit + 900));
+            if (item.end_band) setup.ring_scale = uniform(0.97 / vmid_ratios(params, setup)[15]);
+            setup.bus.push_back({request, true, 0, standby_config | 3});
+            setup.bus.push_back({exit, true, 0, 0x0003});
+            setup.ring_dead_from = (exit + 3.3) * params.tref();
+            const model::Run run = bench.simulate(name, params, setup);
+            const bool before = run.cycles.at(request - 1).locked;
+            const int band = run.cycles.at(request - 1).band;
+            const long relock = first_cycle(run, exit, [](const model::Cycle& c) { return c.state == relock_state; });
+            const long left = relock >= 0 ? first_cycle(run, relock, [](const model::Cycle& c) {
+                return c.state != relock_state;
+            }) : -1;
+            const long search = left >= 0 ? first_cycle(run, left, [](const model::Cycle& c) {
+                return c.state == search_state;
+            }) : -1;
+            const bool cal_fail = search >= 0 && any(run, 0, &model::Cycle::cal_fail) &&
+                                  first(run, 0, &model::Cycle::cal_fail) <= search;
+            detail = format("locked before %s in band %d, relock for %ld cycles, then states %s, CAL_FAIL %s by the "
+                            "search",
+                            before ? "yes" : "no", band, left >= 0 ? left - relock : -1L,
+                            left >= 0 ? join(state_path(run, left), ">").c_str() : "-", cal_fail ? "set" : "low");
+            return before && (!item.end_band || band == 15) && left >= 0 && left - relock >= 511 &&
+                   left - relock <= 513 && run.cycles[left].state == 2 && search >= 0 && !cal_fail;
+        });
+    }
+}
+
 }  // namespace
 
 void run_cases(Bench& bench) {
@@ -619,6 +823,10 @@ void run_cases(Bench& bench) {
     acquire_timeout(bench);
     registers(bench);
     hunting(bench);
+    standby_from_lock(bench);
+    standby_each_state(bench);
+    relock_timeout(bench);
+    standby_long(bench);
 }
 
 }  // namespace logic_bench
