@@ -82,9 +82,11 @@ pending.
      - wrong status
      - A cycle counts only with SQ = 0 and exactly one divided edge since the last REF edge.
        LOCKED clears on DIV_RSTN or RING_EN low and on a band or MSEL change.
-     - ``pll_lockdet`` is built this way, and ``tests/logic/lockdet_tb.sv`` holds CK_i low and
-       runs CK_i at twice the reference. The logic bench runs a dead ring, held dividers and
-       CK_i at twice the reference around the model.
+     - ``pll_lockdet`` is built this way, with PD_EN low clearing it too, and
+       ``tests/logic/lockdet_tb.sv`` holds CK_i low and runs CK_i at twice the reference. The
+       logic bench runs a dead ring, held dividers and CK_i at twice the reference around the
+       model, and its ``standby/C/n28/from_lock`` cases see LOCKED low within two cycles of a
+       standby request and high again 64 to 80 cycles after the exit.
    * - DR-7
      - At relock the REF edge that releases the dividers also sets the UP flop, giving a 5 ns
        first UP pulse.
@@ -268,8 +270,12 @@ pending.
      - blocks relock
      - Lock detect clears on PD_EN, DIV_RSTN or RING_EN low and on a band or MSEL change, keyed on
        the signals, and PD_EN decodes relock.
-     - Open: standby and relock are not built yet (``signoff/pending``). The logic bench's
-       standby cases will cover it.
+     - ``pll_ctrl`` clears the count on those signals alone. ``tests/logic/seq_tb.sv`` checks
+       standby from lock, PD_EN 1.5 cycles after the release, LOCKED 64 good cycles after the
+       exit with FD_EN falling there, and the relock time-out into the VMID wait without
+       CAL_FAIL, and ``tests/logic/reset_tb.sv`` resets in standby and in relock. The logic
+       bench's ``standby/C/n28/from_lock`` cases relock on every set 64 to 80 cycles after the
+       exit without a search, and ``standby_exit/tt/n28/S`` requests standby in every state.
    * - R4-4
      - After 10 ms of standby at 105 C the 6 to 8 nA into VINT move it 0.5 to 0.8 V, and with
        FD_EN low the slipping detector runs away, so only the time-out recovers. The hold deck

@@ -10,6 +10,9 @@ the whole-loop transistor run.
 Time moves from event to event: REF edges, the divided edges, the detector's window edges, the
 FD samplers' outputs and FD pulses. Between events the pumps' currents and the hold leakage are
 constant, so the filter (R from VCTRL to VINT, C on VINT, C1 on VCTRL) moves in closed form. The
+leakage into each node is taken again at every REF edge from the node's voltage, linear between
+the held voltages that the characterisation measures and along the end segments beyond them, and
+never drives a node past a rail. The
 ring runs at f(band, VCTRL), a monotone cubic through the measured tuning points. Its phase is the
 integral of f along the closed-form VCTRL, taken by four-point Gauss-Legendre on steps of at most
 250 ps. A divided edge falls where the phase since divider release reaches a multiple of M ring
@@ -25,6 +28,14 @@ zero on the measured lock point. The FD comparator is the circuit's slip logic: 
 measured charge into VINT over one reference period when SI rises (slow) or falls (fast) while
 SQ is high now and was high on the last edge, blanked for two cycles after each pulse. While
 PRESET is high both filter nodes follow the measured VMID settling curve.
+
+While RING_EN is low the ring's phase stands still. At a standby exit RING_EN and DIV_RSTN rise
+together, and the first CK_i edge comes N ring cycles after the release, moved so that it stands
+where the transistor run of the exit (`exit.edge_s`) puts it against the REF edge a period later.
+The first detector window after the exit gets, on C1, the difference between the transistor
+run's charge in that window (`exit.charge_c`) and the measured charge line at its lead
+(`exit.lead_s`). Without the exit keys the first edge comes after N cycles and the divider's
+delay, with no added charge.
 
 Beyond the measured VCTRL range a curve goes on along its end slope. The rows print how long
 the ring ran there with PRESET low, and they fail when the band a run ends on cannot reach
@@ -50,6 +61,7 @@ the loop as measured when they keep their defaults. The pll_model commands use n
 | `detector_skew_s` | an added UP edge delay, which moves the lock point by its negative |
 | `divided_jitter_s`, `jitter_seed` | Gaussian jitter of that rms on every divided edge, from a seeded generator |
 | `bus` | register reads and writes on given REF cycles; reads come back in `Run::reads` |
+| `stopped_record_every` | while RING_EN is low only every so many REF edges get a cycle record, so that a standby of milliseconds stays small |
 
 Each cycle record also holds RING_EN, DIV_RSTN, PRESET, PD_EN and FD_EN as they stood before its
 REF edge.
@@ -58,7 +70,7 @@ REF edge.
 
 | command | what it gives |
 |---|---|
-| `pll_model --params FILE rows` | a cold lock at N = 16, 20, 24 and 28 (10000 reference cycles each), then the sampled loop's -3 dB bandwidth, crossover and phase margin at the band and trim code that each run ends on |
+| `pll_model --params FILE rows` | a cold lock at N = 16, 20, 24 and 28 (10000 reference cycles each), then the sampled loop's -3 dB bandwidth, crossover and phase margin at the band and trim code that each run ends on, and the relock at N = 28 |
 | `pll_model --params FILE step --nsel S --band B [--trim T] --vctrl V --vint V --first-offset-ps X --cycles C --offsets OUT` | the whole-loop bench's preset start, with the first CK_i edge X ps before its REF edge, and the offset of every REF cycle in the measurement tool's format |
 
 The step command also takes a partial parameter file, which the whole-loop bench writes to save
@@ -83,3 +95,10 @@ lower bound, the REF edge after its last miss (about the run's length, 40 us), w
 bandwidth and phase margin are still given at the band and code that the run ends on. A run
 shorter than 1024 cycles is an error. `pll_measure worst` ranks any run without lock above every
 locked one for the cold-lock row and prints a `no lock:` line naming its seed and N.
+
+Relock runs at N = 28 from a cold start: standby is requested on cycle 5000 (20 us), the exit
+100 us later, and the run goes on 16 us past it. `relock_us` is the time from the REF edge that
+takes the exit request to lock, judged as cold lock is. `relock_exit_ppm` is the ring's
+frequency error at the held VCTRL when the exit comes, and `relock_vint_drift_mv` the hold
+leakage's drift over the standby. A run that was not locked before the request, or that did not
+exit once, gives the whole span after the exit, which fails the 1 us row, and `relock_locked = 0`.

@@ -41,6 +41,10 @@ which pumps out of saturation do not give, so a lock there is not a result of th
 | `acquire_timeout/tt/n28/fd_dead` | FD charge zero, target midway between bands 7 and 8 | acquire times out after 750 cycles into the VMID wait and a new search, CAL_FAIL low, LOCKED never |
 | `regs/...` | register accesses in lock | each refused write keeps CONFIG and CODES, sets the flag, CLEAR clears it, and the loop stays locked |
 | `hunt/C/n20/slow0.9` | every band scaled to 0.9 at N = 20, where the example set hunted | as cold lock |
+| `standby/C/n28/from_lock` | standby requested in lock on every set, exit 200 cycles later | LOCKED low within two cycles of the request, PD_EN and FD_EN low before RING_EN and DIV_RSTN, RING_EN and DIV_RSTN up on one edge at the exit and PD_EN a cycle and a half later, FD_EN high in relock, LOCKED 64 to 80 cycles after the exit, no band search, locked at the end with CAL_FAIL and LOL low |
+| `standby_exit/tt/n28/S` | standby requested in state S (bias wait, VMID wait, band search, acquire, phase lock, locked, relock) for 20 cycles, or withdrawn in its entry cycle | standby entered, the exit goes to relock from the phase loop and to the VMID wait (the bias wait from there) otherwise, LOCKED within 10 us of the exit and held |
+| `relock_timeout/...` | the ring dead after the exit, in a middle band (tt) and at band 15 (ss) | relock times out after 512 cycles into the VMID wait and a band search, with CAL_FAIL low |
+| `standby/C/n28/100us`, `.../10ms` | 100 us and 10 ms of standby on the 105 C sets, with their hold leakage | the relock locks with no band search after the exit, one exit, locked at the end with CAL_FAIL low |
 
 `logic_bench_tests` holds the tests of the bench's own measurements and of the model's
 disturbances.
