@@ -66,14 +66,18 @@ Ndnn dn fastb VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum
 * blanking and enable
 * A pulse clears the SQ history for the next sample and, through the busy flop,
 * for the one after it, so two decisions are skipped after every pulse. EN acts
-* through the same history, so a pulse under way always finishes its REF period.
+* through the same history. EN low also parks the pump at once and would cut a pulse
+* short, but FD_EN falls only at LOCKED, after 64 cycles with SQ low and no pulse, or
+* when the sequencer leaves acquisition.
 Ndc1p dec slowb VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: minimum
 Ndc2p dec fastb VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: minimum
 Ndc1n dec slowb dc1 VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum
 Ndc2n dc1 fastb VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum
 Xbusy VDD VSS dec ck ckb busy busyb pll_fdcp_dff
-Nenp enb EN VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: minimum
-Nenn enb EN VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum
+Nenp enb EN VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: EN is static, so 50 ps into the UP enable device's 5.5 fF is ample (lvt inverter table at tt)
+Nenn enb EN VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: as the pMOS
+Nenap ena enb VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: as Nenp, into the DN enable device
+Nenan ena enb VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: as the pMOS
 Nhs1p hs1 sqb VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins: four in series, settles well inside the 4 ns period
 Nhs2p hs2 enb hs1 VDD pmos_lvt l=20n nfin=2 ; 2 fins: as above
 Nhs3p hs3 dec hs2 VDD pmos_lvt l=20n nfin=2 ; 2 fins: as above
@@ -113,6 +117,10 @@ Nbdiode7 bd6 bp bd7 VDD pmos_lvt l=20n nfin=8 ; as above
 Nbdiode8 bd7 bp VDD VDD pmos_lvt l=20n nfin=8 ; as above
 
 * pump
+* While EN is low the enable devices cut both sources off their switches and the clamps take the
+* switch ends to the far rail. VINT is then the source terminal of each off switch, which sees a
+* reverse gate drive of 0.2 V or more. With their sources' nodes at the rails the switches sat at
+* zero gate drive and leaked 3 to 19 nA each at 105 C.
 Nupsrc1 upd bp us1 VDD pmos_lvt l=20n nf=12 nfin=8 ; 96 fins, eight in series: 12 x the diode, about 114 uA at VINT = 0.35 V tt (one finger more than DN for its lower VSD)
 Nupsrc2 us1 bp us2 VDD pmos_lvt l=20n nf=12 nfin=8 ; as above
 Nupsrc3 us2 bp us3 VDD pmos_lvt l=20n nf=12 nfin=8 ; as above
@@ -121,8 +129,12 @@ Nupsrc5 us4 bp us5 VDD pmos_lvt l=20n nf=12 nfin=8 ; as above
 Nupsrc6 us5 bp us6 VDD pmos_lvt l=20n nf=12 nfin=8 ; as above
 Nupsrc7 us6 bp us7 VDD pmos_lvt l=20n nf=12 nfin=8 ; as above
 Nupsrc8 us7 bp VDD VDD pmos_lvt l=20n nf=12 nfin=8 ; as above
-Nupsw VINT slowb upd VDD pmos_rvt l=20n nfin=4 nf=6 ; 24 fins rvt: 0.11 V drop at 114 uA tt, a sixth of the lvt leakage into VINT at 105 C (pmos tables at ss)
-Ndnsw VINT dn dnd VSS nmos_rvt l=20n nfin=4 nf=6 ; 24 fins rvt: as the UP switch
+Nupen upd enb upe VDD pmos_lvt l=20n nf=12 nfin=8 ; 96 fins lvt, as the source: 1.2 uA a fin against 18.6 uA at full gate drive (pmos_lvt table at ss), and with the 28-fin switch the UP current stays within 1.3 % of the 24-fin switch alone over the window
+Nupclamp upe enb VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: holds upe within 3 mV of VSS against the enable device's leakage at 105 C
+Nupsw VINT slowb upe VDD pmos_rvt l=20n nfin=4 nf=7 ; 28 fins rvt: a sixth of the lvt leakage while EN is high (pmos tables at ss), one finger more than alone for the enable device's drop
+Ndnsw VINT dn dne VSS nmos_rvt l=20n nfin=4 nf=7 ; 28 fins rvt: as the UP switch
+Ndnclamp dne ena VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: as the UP clamp
+Ndnen dne ena dnd VSS nmos_lvt l=20n nf=12 nfin=8 ; 96 fins lvt: as the UP enable device
 Ndnsrc1 dnd IB ds1 VSS nmos_lvt l=20n nf=11 nfin=8 ; 88 fins, eight in series: 11 x the diode, about 114 uA at VINT = 0.35 V tt
 Ndnsrc2 ds1 IB ds2 VSS nmos_lvt l=20n nf=11 nfin=8 ; as above
 Ndnsrc3 ds2 IB ds3 VSS nmos_lvt l=20n nf=11 nfin=8 ; as above
@@ -196,4 +208,7 @@ Cw_ds6 ds6 VSS {cwire}
 Cw_ds7 ds7 VSS {cwire}
 Cw_upd upd VSS {cwire}
 Cw_dnd dnd VSS {cwire}
+Cw_upe upe VSS {cwire}
+Cw_dne dne VSS {cwire}
+Cw_ena ena VSS {cwire}
 .ends pll_fdcp

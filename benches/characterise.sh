@@ -102,9 +102,15 @@ done
 
 # FD pulse on the known beat, bias start, VMID into the filter, hold leakage
 deck fd_beat "fd beat" < "$root/benches/decks/fd_beat.sp"
-for name in bias_start vmid hold; do
+for name in bias_start vmid; do
   cat "$root/benches/decks/char_bias_blocks.sp" "$root/benches/decks/char_$name.sp" | deck "$name" "bias and filter"
 done
+
+# The hold points are the ends of the ring's window and the bias's own VMID, which the deck finds.
+hold_low=$(awk '{ print $NF }' <<< "$vctrls")
+hold_high=$(awk '{ print $1 }' <<< "$vctrls")
+sed -e "s/@LOW@/$hold_low/g" -e "s/@HIGH@/$hold_high/g" "$root/benches/decks/char_hold.sp" \
+  | cat "$root/benches/decks/char_bias_blocks.sp" - | deck hold "bias and filter, held"
 
 # first batch, longest runs first
 first_batch="$ring_decks pump_16 fd_beat"
@@ -191,13 +197,30 @@ bias_settling() {
 }
 [ -n "$step_band" ] || bias_settling
 
-# hold leakage, current into each node
-for node in vint vctrl; do
-  "$measure" char level --wave hold.txt --vector "i(vhold_$node)" > "hold_$node.fig" 2> "hold_$node.err" \
-    || { cat "hold_$node.err" >&2; fail "no steady hold leakage into $node"; }
-done
-"$measure" char level --wave hold.txt --vector 'v(vmid)' > vmid_level.fig 2> vmid_level.err \
-  || { cat vmid_level.err >&2; fail "VMID does not hold still"; }
+# hold leakage at the window's ends and at VMID: held voltage, current into VINT and into VCTRL, VMID
+awk '$1 == "hold" { print $2, $3, $4, $5 }' hold.log > hold.txt
+awk -v low="$hold_low" -v high="$hold_high" '
+  function number(text) { return text ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ }
+  function near(a, b, tolerance) { return a - b <= tolerance && b - a <= tolerance }
+  !number($1) || !number($2) || !number($3) || !number($4) { bad = 1 }
+  { held[NR] = $1; vmid[NR] = $4 }
+  END {
+    if (bad || NR != 3 || !near(held[1], low, 1e-6) || !near(held[3], high, 1e-6) || held[2] <= held[1] || held[3] <= held[2])
+      exit 1
+    for (k = 1; k <= 3; k++) if (!near(vmid[k], held[2], 1e-3)) exit 1
+  }' hold.txt || fail "the hold run gave no three points from $hold_low to $hold_high with VMID steady; see $work/hold.log"
+
+# the window must be that of ring.vctrl_v
+read -r ring_low ring_high < <(awk -v b="${bands%%[[:space:]]*}" '$1 == b { if (n++ == 0) low = $2; high = $2 }
+  END { print low, high }' ring_curves.txt)
+awk -v a="$ring_low" -v b="$ring_high" -v low="$hold_low" -v high="$hold_high" \
+  'BEGIN { exit !(a - low < 1e-6 && low - a < 1e-6 && b - high < 1e-6 && high - b < 1e-6) }' \
+  || fail "the hold points $hold_low and $hold_high are not the ends of the ring's window, $ring_low to $ring_high"
+
+awk 'NR == 2 { print "value =", $4 }' hold.txt > vmid_level.fig
+hold_column() { awk -v column="$1" '{ printf "%s%.6e", (NR > 1 ? " " : ""), $column }' hold.txt; }
+awk '{ for (k = 2; k <= 3; k++) { size = $k < 0 ? -$k : $k; if (size > most[k]) most[k] = size } }
+  END { printf "char_leak_vint_max_na = %.3f\nchar_leak_vctrl_max_na = %.3f\n", most[2] * 1e9, most[3] * 1e9 }' hold.txt
 
 # parameter file
 list() { awk -v column="$2" '{ printf "%s%s", (NR > 1 ? " " : ""), $column }' "$1"; }
@@ -210,8 +233,9 @@ list() { awk -v column="$2" '{ printf "%s%s", (NR > 1 ? " " : ""), $column }' "$
   echo "filter.r_ohm = $r_ohm"
   echo "filter.c_f = $c_f"
   echo "filter.c1_f = $c1_f"
-  echo "filter.leak_vctrl_a = $(figure value hold_vctrl.fig)"
-  echo "filter.leak_vint_a = $(figure value hold_vint.fig)"
+  echo "filter.leak_v = $(list hold.txt 1)"
+  echo "filter.leak_vint_a = $(hold_column 2)"
+  echo "filter.leak_vctrl_a = $(hold_column 3)"
   echo "ring.vctrl_v = $(awk -v b="${bands%%[[:space:]]*}" '$1 == b' ring_curves.txt | list /dev/stdin 2)"
   for band in $bands; do
     echo "ring.band_hz.$band = $(awk -v b="$band" '$1 == b' ring_curves.txt | list /dev/stdin 3)"

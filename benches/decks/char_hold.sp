@@ -1,21 +1,23 @@
-* hold leakage into the filter nodes: pumps disabled, PRESET low, both nodes held at VMID
+* hold leakage into the filter nodes: pumps disabled, PRESET low, both nodes held at the window's ends and at VMID
 Vdd VDD 0 {vdd}
 Vpdn PDN 0 0
 Vpreset PRESET 0 0
-Vhold_vint VINT 0 {vdd/2}
-Vhold_vctrl VCTRL 0 {vdd/2}
+Vhold_vint VINT 0 @LOW@
+Vhold_vctrl VCTRL 0 @LOW@
 
 .control
 set noaskquit
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 option noinit method=gear
-* the holding sources go to the VMID that the bias gives, so the preset switches see no voltage
+* window bottom, then VMID as the bias gave it there, then the window top
 op
-let vmid_value = v(vmid)
-alter vhold_vint dc = $&vmid_value
-alter vhold_vctrl dc = $&vmid_value
-tran 0.1n 20n 0 1n
-wrdata hold.txt i(vhold_vint) i(vhold_vctrl) v(vmid)
+echo hold @LOW@ $&i(vhold_vint) $&i(vhold_vctrl) $&v(vmid)
+let vmid_op = v(vmid)
+set vmid_held = $&vmid_op
+foreach held $vmid_held @HIGH@
+  alter vhold_vint dc = $held
+  alter vhold_vctrl dc = $held
+  op
+  echo hold $held $&i(vhold_vint) $&i(vhold_vctrl) $&v(vmid)
+end
 .endc
