@@ -55,9 +55,55 @@ deck of the bias and pump, schematic, not kept).
 **UP current sag at the top of the window (pll_fdcp).** An 8-fin switch dropped 0.2 V and
 starved the source at ss (66 uA at 0.475 V against 110 uA). The switches are now 24 fins.
 
-**Switch leakage into VINT at 105 C (pll_fdcp, open).** lvt switches leaked 34 nA into VINT
-at ss 105 C. rvt switches bring it to about 6 nA net, which still costs about 6 mV over 100 us of
-standby. It matters for relock, which is not built yet.
+**Switch leakage into VINT at 105 C (pll_fdcp, fixed).** While FD_EN is low the FD pump's sources
+stay biased but carry no current, so the UP source's node rose to VDD and the DN source's fell to
+VSS. Each off switch then sat at zero gate drive with VDD - VINT or VINT across it. At 105 C the
+24-fin rvt UP switch put 8.5 to 18.7 nA into VINT and the DN switch took 2.9 to 8.8 nA out, so VINT
+gained 4.6 to 11.5 nA across the window (the first lvt switches leaked 34 nA at ss). Holding the
+node at VMID, as the first hold deck did, gave 6 to 8 nA. Every other device on the two nodes stays
+under 0.65 nA. The largest is the preset switch, which takes 0.23 to 0.62 nA out of VINT at the top
+of the window from 0 to 105 C, nearly all of it GIDL at its VINT terminal with the gate at 0 V. Its
+channel leaks almost nothing, because away from VMID the lower of its two terminals acts as the
+source and the gate sits at least 0.2 V under it. The detector pump gives VCTRL at most 0.28 nA,
+since its off sides dump into a node held at VCTRL and its off steering devices see reverse gate
+drive, and the ring's VCTRL gates draw under 0.05 nA.
+
+Two ways of parking the sources did not help, both in scratch decks at the six conditions. A 48-fin
+lvt header above the UP source leaked as much as the switch, so the source's node fell only 4 mV.
+Pulling the source gates to their rails left a stack of eight off devices, which leaked about as
+much as the switch (the node fell 12 mV), and the operating point at ss, 0 C did not solve. Now a
+96-fin lvt enable device sits between each source and its switch and opens while EN is low, and a
+1-fin clamp takes the switch's other end to the far rail (VSS on the UP side, VDD on the DN side).
+VINT is then the source terminal of each off switch, which sees a reverse gate drive of 0.2 V or
+more, and the pump's share of the hold leakage falls to about 0.1 nA. The enable devices' own
+leakage, up to 0.9 uA at 105 C, goes into the clamps and not into the filter. The switches went from
+24 to 28 fins for the enable devices' drop, which keeps the UP and DN pulse charges within 0.7 % of
+the old pump's at tt, ss and ff, 0 and 105 C (the fd_beat deck, and a copy of it with the divided
+clock 5 % slow for an UP pulse). EN low now also cuts a pulse short, but FD_EN only falls at LOCKED,
+after 64 cycles with SQ low in which no pulse can start, or when the sequencer starts again from the
+VMID wait. The characterisation's FD charge at tt (fd.charge_c) went from 365.4 to 367.1 fC at 0 C
+and from 495.6 to 496.7 fC at 105 C, and the ring bench at ss (`signoff sim` ring on commit c1074d4)
+gives fd_step 0.459 % at 0 C and 0.536 % at 105 C, against 0.535 % in the fresh-clone CI run of
+commit 4569a19, on the same circuits. The block draws 6.3 uW at tt, 25 C with EN low or high and no
+slip, as before (a short deck of the block on its own supply, not kept).
+
+What remains at 105 C is at most 0.72 nA out of VINT (ff, top of the window), 0.62 nA of it the
+preset switch's, and 0.17 nA at VCTRL. The figures below are from the characterisation's hold deck,
+one operating point a voltage at the ends of the ring's window and at the bias's VMID, run by hand
+at each corner and temperature on the netlists of commit a52bdd5 (before) and commit c1074d4
+(after), schematic. They are in nA into the node, and VCTRL did not change.
+
+| corner, temp | VINT at bottom, before / after | VINT at VMID, before / after | VINT at top, before / after | VCTRL at bottom, VMID, top |
+|---|---|---|---|---|
+| tt, 0 C | 0.00 / -0.02 | -0.12 / -0.13 | -0.40 / -0.40 | -0.01, -0.03, -0.10 |
+| tt, 105 C | 9.47 / 0.02 | 7.11 / -0.15 | 4.79 / -0.47 | -0.16, -0.08, 0.01 |
+| ss, 0 C | 0.01 / -0.01 | -0.06 / -0.08 | -0.25 / -0.26 | 0.00, -0.02, -0.07 |
+| ss, 105 C | 7.76 / 0.03 | 6.22 / -0.10 | 4.69 / -0.33 | -0.15, -0.04, 0.14 |
+| ff, 0 C | -0.02 / -0.05 | -0.22 / -0.23 | -0.67 / -0.66 | -0.01, -0.05, -0.16 |
+| ff, 105 C | 11.48 / -0.01 | 8.00 / -0.25 | 4.61 / -0.72 | -0.17, -0.15, -0.13 |
+
+The window is VDD/2 +- 0.125 V, 0.225 to 0.475 V at tt. At 0.72 nA, 110 pF moves by 0.65 mV in
+100 us and by 65 mV in 10 ms.
 
 **Acquisition trapped on the slip boundary (pll_fdcp, pll_ctrl).** When the band search
 leaves the ring closer to the target than one FD step, the first slip's pulse overshoots the
