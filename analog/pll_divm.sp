@@ -29,6 +29,37 @@ Cw_sf sf VSS {cwire}
 Cw_y y VSS {cwire}
 .ends pll_divm_dff
 
+* the same flop, set while RST is high, for the first stage
+.subckt pll_divm_dffs VDD VSS D CK CKB RST Q QN M
+
+* master, open while CK is low
+Nm1n D CKB M VSS nmos_lvt l=20n nfin=1 ; 1 fin: as in pll_divm_dff, so every stage has the same delay
+Nm1p D CK M VDD pmos_lvt l=20n nfin=1 ; 1 fin: as Nm1n
+Nm2p mb M VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: as Nm1n
+Nm2n mb M VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: as Nm1n
+Nm3p mf mb VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: keeper, minimum
+Nm3n mf mb VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: keeper, minimum
+Nm4n mf CK M VSS nmos_lvt l=20n nfin=1 ; 1 fin: keeper, minimum
+Nm4p mf CKB M VDD pmos_lvt l=20n nfin=1 ; 1 fin: keeper, minimum
+
+* slave, open while CK is high
+Ns1n mb CK QN VSS nmos_lvt l=20n nfin=1 ; 1 fin: as Nm1n
+Ns1p mb CKB QN VDD pmos_lvt l=20n nfin=1 ; 1 fin: as Nm1n
+Ns2p Q QN VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: as Nm1n
+Ns2n Q QN VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: as Nm1n
+Ns3r y RST VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: cuts the keeper pull-up in reset, static
+Ns3p sf Q y VDD pmos_lvt l=20n nfin=1 ; 1 fin: keeper, minimum
+Ns3n sf Q VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: keeper, minimum
+Ns3s sf RST VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: sets QN low in reset, static
+Ns4n sf CKB QN VSS nmos_lvt l=20n nfin=1 ; 1 fin: keeper, minimum
+Ns4p sf CK QN VDD pmos_lvt l=20n nfin=1 ; 1 fin: keeper, minimum
+
+Cw_mb mb VSS {cwire}
+Cw_mf mf VSS {cwire}
+Cw_sf sf VSS {cwire}
+Cw_y y VSS {cwire}
+.ends pll_divm_dffs
+
 .subckt pll_divm VDD VSS CK RSTN S0 S1 Q
 
 * clock
@@ -37,8 +68,16 @@ Cw_y y VSS {cwire}
 Nckp ckb CK VDD VDD pmos_lvt l=20n nfin=3 ; 3 fins: 16 TG gates (1.1 fF) at 5 ps lag, lvt inverter delay table at tt
 Nckn ckb CK VSS VSS nmos_lvt l=20n nfin=3 ; 3 fins: as Nckp
 
+* reset
+* The counter restarts from 1000, one count past the all-zero state, so Q rises with RSTN and
+* rises for the third time on the 2M-th input edge after the release. pll_divq waits for that
+* edge, which with the ring's start and the chain's delay comes one reference period after the
+* releasing REF edge at lock.
+Nrsp rst RSTN VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: static
+Nrsn rst RSTN VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: static
+
 * counter
-Xa VDD VSS ain CK ckb RSTN a an am pll_divm_dff
+Xa VDD VSS ain CK ckb rst a an am pll_divm_dffs
 Xb VDD VSS a CK ckb RSTN b bn bm pll_divm_dff
 Xc VDD VSS cin CK ckb RSTN c cn cm pll_divm_dff
 Xd VDD VSS c CK ckb RSTN d dn dm pll_divm_dff
@@ -79,6 +118,7 @@ Nqp Q nq VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins: drives the clock input of pll_d
 Nqn Q nq VSS VSS nmos_lvt l=20n nfin=2 ; 2 fins: as Nqp
 
 Cw_ckb ckb VSS {cwire}
+Cw_rst rst VSS {cwire}
 Cw_ain ain VSS {cwire}
 Cw_a a VSS {cwire}
 Cw_an an VSS {cwire}

@@ -128,18 +128,37 @@ awk '$1 == band && $3 <= last { exit 1 } { band = $1; last = $3 }' ring_curves.t
 top=$(awk '$1 == 15 { f = $3 } END { print f }' ring_curves.txt)
 top_vctrl=$(awk '{ print $1 }' <<< "$vctrls")
 
-# dividers at the top of band 15: the release, then two whole CK_i cycles and a margin
+# dividers at the top of band 15: the release, the first CK_i edge a CK_i period later, then two
+# whole cycles and a margin
 ms="4 5 6 7"
 [ -z "$step_band" ] || ms=$step_m
 for m in $ms; do
-  stop=$(awk -v f="$top" -v m="$m" 'BEGIN { printf "%.1fn", (1.0e-9 + 2.2 * 4 * m / f) * 1e9 }')
+  stop=$(awk -v f="$top" -v m="$m" 'BEGIN { printf "%.1fn", (1.0e-9 + 3.2 * 4 * m / f) * 1e9 }')
   step=$(awk -v f="$top" 'BEGIN { printf "%.3fp", 1e12 / (50 * f) }')
   sed -e "s/@S0@/$(( m & 1 ))/" -e "s/@S1@/$(( (m - 4) >> 1 ))/" -e "s/@VCTRL@/$top_vctrl/" -e "s/@TSTOP@/$stop/" \
     -e "s/@STEP@/$step/g" \
     -e "s/@OUT@/divider_$m.txt/" "$root/benches/decks/char_divider.sp" | deck "divider_$m" "divider chain, M = $m"
 done
+
+# standby exit at M = 7 in the band nearest 7 GHz at VMID, or in the whole-loop bench's band; its
+# free-running ring runs beside the dividers
+source "$root/benches/standby_exit.sh"
+if [ -z "$step_band" ]; then
+  exit_band=$(awk -v v="$vmid" '$2 == v { d = $3 - 7e9; if (d < 0) d = -d; if (best == "" || d < best) { best = d; b = $1 } }
+    END { print b }' ring_curves.txt)
+else
+  exit_band=$step_band
+fi
+exit_estimate=$(awk -v b="$exit_band" -v v="$vmid" '$1 == b && $2 == v { print $3 }' ring_curves.txt)
+[ -n "$exit_estimate" ] || fail "ring_curves.txt has no point of band '$exit_band' at VMID"
+exit_ring_deck "$exit_band" "$exit_estimate"
+
 for m in $ms; do start "divider_$m"; done
-finish $(printf 'divider_%s ' $ms)
+start exit_ring
+finish $(printf 'divider_%s ' $ms) exit_ring
+exit_deck
+run exit
+exit_measure
 
 div_delay=""
 div_iq=""
@@ -235,6 +254,12 @@ list() { awk -v column="$2" '{ printf "%s%s", (NR > 1 ? " " : ""), $column }' "$
   fi
   echo "bias.icp_r_v = $icp_r"
 } > "$out"
+
+# standby exit, after the last line above
+exit_edge=$(figure edge_s exit.fig)
+exit_charge=$(figure charge_c exit.fig)
+exit_lead=$(figure lead_s exit.fig)
+printf 'exit.edge_s = %s\nexit.charge_c = %s\nexit.lead_s = %s\n' "$exit_edge" "$exit_charge" "$exit_lead" >> "$out"
 
 # VMID against VDD/2 with the filter held, signed
 vmid_level=$(figure value vmid_level.fig)

@@ -49,17 +49,34 @@ bash "$root/benches/characterise.sh" --step "$band" "$trim" $(( 4 + msel )) "$SI
 char_cpu=$(awk '$1 == "char_cpu_s" { print $3 }' char.txt)
 [ -n "$char_cpu" ] || fail "the characterisation printed no char_cpu_s"
 
+# REF from 2 ns. The logic releases the dividers on edge 2, and their reset state puts the first
+# CK_i edge within a few ps of edge 3, so every edge from 3 on comes 300 ps early to start the
+# run that far from lock.
+release_edge=2
+awk -v stop="$tstop" -v k0=$release_edge 'BEGIN {
+  if (stop !~ /^[0-9.]+n$/) exit 1
+  sub(/n$/, "", stop)
+  for (k = 0; 2 + 4 * k < stop + 4; k++) {
+    t = (2 + 4 * k - (k > k0 ? 0.3 : 0)) * 1e-9
+    printf "+ %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0\n", t, t + 20e-12, t + 2e-9, t + 2.02e-9
+  }
+}' > ref_edges.txt || fail "LOOP_TSTOP must be in ns, such as 320n, not '$tstop'"
+
 # whole loop
 {
   echo ".include $root/analog/pll_core.sp"
   echo ".include $root/benches/cosim/pll_ctrl_cosim.inc"
-  echo ".param vpre=$vpre tref0=2n"
+  echo ".param vpre=$vpre"
   echo "Vrstn RSTN 0 PWL(0 0 1n 0 1.02n {vdd})"
   echo "Vpdn PDN 0 0"
-  sed "s/^\.tran 1p 320n/.tran 1p $tstop/" "$root/benches/loop_tb.sp"
+  sed -e "s/^\.tran 1p 320n/.tran 1p $tstop/" -e "/@REF_EDGES@/{r ref_edges.txt" -e "d}" "$root/benches/loop_tb.sp"
 } | deck loop "whole loop, N = $n, band $band, VCTRL preset $vpre V"
 run loop
 [ -s loop.txt ] || fail "the loop run wrote no waveforms"
+"$measure" char enable --wave loop.txt --vdd "$SIGNOFF_VDD" --ref 'v(ref)' --enable 'v(div_rstn)' > release.txt \
+  || fail "DIV_RSTN never rises in the loop run"
+[ "$(awk '$1 == "enable_cycle" { printf "%d", $3 }' release.txt)" = $(( release_edge + 1 )) ] \
+  || fail "the logic did not release the dividers on REF edge $release_edge; see release.txt"
 
 "$measure" loop --wave loop.txt --ref 'v(ref)' --cki 'v(cki)' --out 'v(clkout)' \
   --vint 'v(xpll.vint)' --vctrl 'v(xpll.vctrl)' --supply 'i(vdd)' --vdd "$SIGNOFF_VDD" \
@@ -71,10 +88,12 @@ cat loop_figures.txt
 "$measure" char enable --wave loop.txt --vdd "$SIGNOFF_VDD" --ref 'v(ref)' --enable 'v(pd_en)' > enable.txt \
   || fail "cannot find the detector enable in the loop run"
 enable_cycle=$(awk '$1 == "enable_cycle" { printf "%d", $3 }' enable.txt)
-# The REF edge that releases the dividers meets the CK_i edge that their reset gives at once, which
-# the model does not make, so the model starts from the next cycle, the one before the enable.
-first_offset=$(awk -v k="$enable_cycle" '!/^#/ && $1 == k - 1 { print $3 }' offsets.txt)
-[ -n "$first_offset" ] || fail "offsets.txt has no cycle before the detector enable"
+# The first CK_i edge meets the REF edge after the release, where the model's start puts it too, and
+# that cycle is the one before the enable.
+first_cycle=$(awk '!/^#/ { print $1; exit }' offsets.txt)
+[ "$first_cycle" = $(( release_edge + 1 )) ] && [ "$enable_cycle" = $(( release_edge + 2 )) ] \
+  || fail "the first CK_i edge meets REF edge '$first_cycle' and PD_EN rises before edge '$enable_cycle', not $(( release_edge + 1 )) and $(( release_edge + 2 ))"
+first_offset=$(awk -v k="$first_cycle" '!/^#/ && $1 == k { print $3 }' offsets.txt)
 # The ring curves hold the frequency to about 0.1 %, and 0.1 % alone moves the phase by 4 ps a
 # cycle, which the overshoot follows. So the model starts as far from its own lock VCTRL as the
 # transistor run's preset lies from its lock VCTRL, which is VINT at the end of the run.

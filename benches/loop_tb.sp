@@ -1,6 +1,8 @@
-* supply and reference
+* supply and reference, whose edges the bench fills in
 Vdd VDD 0 {vdd}
-Vref_source ref_source 0 PULSE(0 {vdd} {tref0} 20p 20p {2n-20p} 4n)
+Vref_source ref_source 0 PWL(0 0
+@REF_EDGES@
++ )
 Rref_source ref_source REF 200
 
 * pll and its output load
@@ -24,5 +26,5 @@ set wr_vecnames
 * the bias and pump at ss, 0 C.
 option noinit klu
 run
-wrdata loop.txt v(REF) v(CKI) v(CKQ) v(CLKOUT) v(xpll.VINT) v(xpll.VCTRL) i(Vdd) v(PD_EN) v(LOCKED)
+wrdata loop.txt v(REF) v(CKI) v(CKQ) v(CLKOUT) v(xpll.VINT) v(xpll.VCTRL) i(Vdd) v(PD_EN) v(LOCKED) v(DIV_RSTN)
 .endc

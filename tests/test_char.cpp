@@ -78,6 +78,7 @@ DividerEdges divider_chain(int m, int cycles, int skipped_ring_edge = -1) {
     for (int k = 0; k < 2 * m * cycles + 2 * m; ++k) {
         const double ck2 = 1e-9 + 2 * k * ring_period + 17e-12;
         edges.ck2.push_back(ck2);
+        edges.ck2_falls.push_back(ck2 + 0.48 * 2 * ring_period);
         if (k % m != 0) continue;
         const double ckm = ck2 + 40e-12;
         edges.ckm.push_back(ckm);
@@ -146,6 +147,8 @@ TEST_CASE("divider: count, chain delay across more than a ring period, CK_i to C
     CHECK_NEAR(figures.iq * 1e12, 7 * 80.0 + 3.0, 1e-6);
     // high time of half the pll_divm period, so 1 ns at lock, plus the 3 ps skew
     CHECK_NEAR(figures.iq_at_lock * 1e12, 1003.0, 1e-6);
+    CHECK_NEAR(figures.div2_duty, 0.48, 1e-9);
+    CHECK_NEAR(figures.divm_duty, 0.5, 1e-9);
 }
 
 TEST_CASE("divider: a lost ring edge shows as a wrong count, too few cycles fail") {

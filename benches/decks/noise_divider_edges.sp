@@ -1,5 +1,6 @@
 * divider chain at M = 7 from an ideal 7 GHz clock, for the slopes of its first output edges after reset
 * The including bench puts the header and netlist ahead of this deck and fills in the output file.
+* CK_i first rises 27 clock cycles after the release at 0.5 ns, so the run goes on to 4.8 ns.
 Vdd VDD 0 {vdd}
 Vcko CKO 0 PULSE(0 {vdd} 0.2n 15p 15p {71.4p-15p} 142.857p)
 Vrstn_source rstn_source 0 PWL(0 0 0.5n 0 0.52n {vdd})
@@ -23,6 +24,6 @@ set noaskquit
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p 1.2n 0 1p
+tran 1p 4.8n 0 1p
 wrdata @OUT@ v(cko) v(ck2) v(ckm) v(cki) v(ckq)
 .endc

@@ -65,6 +65,19 @@ double mean_period(const std::vector<double>& edges) {
     return (edges.back() - edges.front()) / static_cast<double>(edges.size() - 1);
 }
 
+// mean high time over period of the whole cycles that start inside [from, to]
+double duty(const std::vector<double>& rises, const std::vector<double>& falls, double from, double to) {
+    std::vector<double> duties;
+    for (std::size_t k = 0; k + 1 < rises.size(); ++k) {
+        if (rises[k] < from || rises[k + 1] > to) continue;
+        auto fall = std::upper_bound(falls.begin(), falls.end(), rises[k]);
+        if (fall == falls.end() || *fall > rises[k + 1]) throw Error("no falling edge in the cycle at " + nanoseconds(rises[k]));
+        duties.push_back((*fall - rises[k]) / (rises[k + 1] - rises[k]));
+    }
+    if (duties.empty()) throw Error("no whole cycle to take a duty from");
+    return mean(duties);
+}
+
 // first time after `from` at which the trace passes `level` in the given direction
 double first_crossing(const std::vector<double>& time, const std::vector<double>& value, double from,
                       double to, double level, bool rising) {
@@ -197,6 +210,7 @@ int char_divider(const std::vector<std::string>& args, std::ostream& out) {
     DividerEdges edges;
     edges.ring = rising_edges(wave, arguments.text("ring"), vdd);
     edges.ck2 = rising_edges(wave, arguments.text("ck2"), vdd);
+    edges.ck2_falls = crossings(wave.time(), wave.vector(arguments.text("ck2")), 0.5 * vdd, Slope::falling, 0.1 * vdd);
     edges.ckm = rising_edges(wave, arguments.text("ckm"), vdd);
     edges.ckm_falls = crossings(wave.time(), wave.vector(arguments.text("ckm")), 0.5 * vdd, Slope::falling, 0.1 * vdd);
     edges.cki = rising_edges(wave, arguments.text("cki"), vdd);
@@ -212,6 +226,8 @@ int char_divider(const std::vector<std::string>& args, std::ostream& out) {
     put(out, "delay_s", figures.delay);
     put(out, "iq_measured_s", figures.iq);
     put(out, "iq_s", figures.iq_at_lock);
+    put(out, "div2_duty", figures.div2_duty);
+    put(out, "divm_duty", figures.divm_duty);
     if (*low != n || *high != n)
         throw Error("the divider counts " + std::to_string(*low) + " to " + std::to_string(*high) +
                     " ring cycles a CK_i cycle at M = " + std::to_string(m) + ", not " + std::to_string(n));
@@ -465,6 +481,9 @@ DividerFigures divider_figures(const DividerEdges& edges, int n, double after, d
     // The pll_divm high time is a count of its input's half periods, so it scales with the period;
     // the pll_divq skew between its two outputs does not.
     figures.iq_at_lock = mean(highs) / ckm_period * (0.5 * tref) + mean(skews);
+
+    figures.divm_duty = duty(edges.ckm, edges.ckm_falls, cki.front(), cki.back());
+    if (!edges.ck2_falls.empty()) figures.div2_duty = duty(edges.ck2, edges.ck2_falls, cki.front(), cki.back());
     return figures;
 }
 

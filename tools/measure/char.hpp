@@ -35,6 +35,7 @@ std::vector<RingWindow> read_ring_windows(const std::string& path);
 struct DividerEdges {
     std::vector<double> ring;  // rising edges of each stage's input and output
     std::vector<double> ck2;
+    std::vector<double> ck2_falls;  // optional, for the duty of pll_div2
     std::vector<double> ckm;
     std::vector<double> ckm_falls;
     std::vector<double> cki;
@@ -48,6 +49,8 @@ struct DividerFigures {
     double delay = 0.0;          // ring edge to CK_i, mean over the whole cycles
     double iq = 0.0;             // CK_i to CK_q as measured
     double iq_at_lock = 0.0;     // CK_i to CK_q at a CK_i period of 4 M / (M fref) = 1 / fref
+    double div2_duty = 0.0;      // high time over period between the first and last CK_i edge, 0 without falls
+    double divm_duty = 0.0;
 };
 
 // Each stage is timed from the latest rising edge of its own input, because the whole chain

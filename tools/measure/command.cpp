@@ -18,6 +18,7 @@
 #include "measure/ring.hpp"
 #include "measure/seeds.hpp"
 #include "measure/spur.hpp"
+#include "measure/standby.hpp"
 #include "measure/wave.hpp"
 
 namespace measure {
@@ -36,6 +37,8 @@ const char* usage =
     "       pll_measure mismatch --netlist FILE --cells 'CELL ...' --seed S --vtsigma VOLTS --out FILE\n"
     "                            [--draws FILE]\n"
     "       pll_measure spur|restart --wave FILE ...\n"
+    "       pll_measure exit --wave FILE --vdd VOLTS --ref VEC --release VEC --en VEC --cki VEC --ckq VEC\n"
+    "                        --up VEC --dn VEC --current VEC\n"
     "       pll_measure pdcp --runs FILE --vdd VOLTS [--table FILE]\n"
     "       pll_measure pdcp-noise current --inside FILE --outside FILE --window FILE --up VEC --dn VEC\n"
     "                              --vdd VOLTS --fref HZ --r OHMS --c FARADS --temp C --out FILE\n"
@@ -152,6 +155,7 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
             return run_isf(args, out, err);
         if (args.front() == "spur" || args.front() == "restart") return run_detector(args, out, err);
         if (args.front() == "flow") return run_flow(args, out, err);
+        if (args.front() == "exit") return run_exit(args, out, err);
         if (args.front() != "loop") throw Usage("unknown command '" + args.front() + "'");
         return run_loop(args, out, err);
     } catch (const Usage& error) {

@@ -129,6 +129,7 @@ Restart measure_restart(const RestartTraces& traces, double vdd) {
     Restart restart;
     restart.up_s = up.fall - up.rise;
     restart.both_halves = std::min(up.fall, dn.fall) > std::max(up.rise, dn.rise);
+    restart.closed = std::max(up.fall, dn.fall);
     return restart;
 }
 

@@ -37,6 +37,7 @@ struct Pulse {
 struct Restart {
     double up_s = 0.0;       // length of the first UP pulse that ends after EN rises
     bool both_halves = false;  // that pulse and the first such DN pulse overlap
+    double closed = 0.0;     // when the later of the two pulses ends
 };
 
 struct RestartTraces {
