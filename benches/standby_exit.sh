@@ -29,7 +29,7 @@ exit_deck() {
   ref0=0.2e-9
   release=$(awk -v r="$ref0" 'BEGIN { printf "%.6e", r + 30e-12 }')
   enable=$(awk -v r="$ref0" -v t="$tref" 'BEGIN { printf "%.6e", r + 1.5 * t + 30e-12 }')
-  stop=$(awk -v r="$ref0" -v t="$tref" 'BEGIN { printf "%.3fn", (r + 2 * t + 1.4e-9) * 1e9 }')
+  stop=$(awk -v r="$ref0" -v t="$tref" 'BEGIN { printf "%.3fn", (r + 2 * t + 2.0e-9) * 1e9 }')
   sed "${exit_bits[@]}" -e "s/@TREF@/$tref/g" -e "s/@REF0@/$ref0/" -e "s/@RELEASE@/$release/g" -e "s/@EN@/$enable/g" \
     -e "s/@TSTOP@/$stop/" -e "s/@STEP@/$exit_step/" -e "s/@OUT@/exit.txt/" "$root/benches/decks/restart_exit.sp" \
     | deck exit "standby exit, N = 28, band $exit_band"
