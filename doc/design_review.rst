@@ -96,8 +96,8 @@ pending.
        next REF edge, so the first window has both its UP and its DN half. (Raised on a rising
        edge, the first window was DN alone and kicked the phase by about 140 ps in the first
        whole-loop runs.)
-     - ``pll_ctrl`` orders the enables this way, and ``tests/logic/lockdet_tb.sv`` checks the
-       timing. The restart bench runs the detector's restart in both orders of REF and CK_i at
+     - ``pll_ctrl`` orders the enables this way at every release, the standby exit included, and
+       ``tests/logic/lockdet_tb.sv`` and ``seq_tb.sv`` check the timing. The restart bench runs the detector's restart in both orders of REF and CK_i at
        every corner, 0 and 105 C (rows restart_up and restart_halves; first UP pulse 1.111 to
        1.119 ns in ``signoff sim`` runs, schematic).
    * - DR-8
@@ -149,7 +149,12 @@ pending.
      - blocks relock
      - Relock gets a time-out (512 reference cycles) that drops PD_EN and restarts from band
        search, and the logic bench gets a 10 ms standby case.
-     - Standby and relock are not built yet (listed as ``review_relock_timeout``).
+     - ``pll_seq`` times relock out after 512 cycles into the VMID wait. ``tests/logic/seq_tb.sv``
+       holds SQ high through a relock and sees the time-out, and the logic bench's
+       ``relock_timeout`` cases (the ring dead after the exit, in band 12 at tt and band 15 at ss)
+       see the VMID wait and a band search with CAL_FAIL low. Its 10 ms standby cases on the 105 C
+       sets relock without the time-out (VINT 0.31 to 0.36 V at the exit, the ring 2.1 to 5.5 %
+       slow, LOCKED 0.28 us after the exit, sets of the model runs of 3105684).
    * - R2-4
      - A frequency-pump step of a tenth of the window (3.5 %) lets acquisition hop across the
        target and never see 64 quiet cycles, so it times out, and bands 1 to 14 have no action
@@ -284,8 +289,15 @@ pending.
      - Relock with FD_EN high until LOCKED, a relock time-out that starts a band search without
        CAL_FAIL, and the hold leakage measured at the held voltage and taken by the model as a
        function of it.
-     - Open: standby, relock and the hold leakage measurement are not built yet
-       (``signoff/pending``).
+     - Relock runs with FD_EN high until LOCKED, and its time-out leaves CAL_FAIL alone (R2-3).
+       The hold deck measures both nodes at the window's ends and at VMID, and the model
+       interpolates the leakage at each REF edge from the node's voltage. The leakage itself was
+       the FD pump's off switches at zero gate drive. The parked pump (enable devices and clamps
+       that put a reverse gate drive on each switch) brought it from 4.6 to 11.5 nA into VINT at
+       105 C to under 0.75 nA at every corner, 0 and 105 C and across the window (hold deck by
+       hand on c1074d4, schematic). The logic bench's ``standby/C/n28/100us`` and ``10ms`` cases
+       pass on every 105 C set, and the relock row holds at 0.076 to 0.18 us at 105 C, worst seed
+       included (``signoff sim`` model runs of 3105684, model).
    * - R4-5
      - After release the first CK_i edge comes 0.25 to 0.55 ns after the REF edge instead of one
        reference period later, so the first UP pulse is 1.25 to 1.55 ns and relock starts about
@@ -293,5 +305,11 @@ pending.
      - degrades relock, restart_up missed at exit
      - The dividers' reset state puts the first CK_i edge one reference period after the
        release, within 100 ps of the next REF edge.
-     - Open: a transistor run of the standby exit at 0 and 105 C will give the first edge's offset
-       as a project row; not built yet (``signoff/pending``).
+     - ``pll_divm`` restarts one count ahead and ``pll_divq`` is held until the second falling
+       /M edge after the release, so CK_i rises on the third /M edge. The restart bench's exit run
+       (ring, dividers, detector and bias from the held VCTRL through the release) gives the first
+       CK_i edge 11.9 to 27.2 ps early against the REF edge a period later and a first UP pulse of
+       0.96 to 1.04 ns at tt, ss and ff, 0 and 105 C (project rows exit_offset, exit_up and
+       exit_halves; ``signoff sim`` restart runs of 9026bf6, schematic). The old dividers gave
+       -3.5 to -3.9 ns and 1.23 to 1.34 ns in the same run. The model bench's characterisation runs
+       the same exit deck and the model takes its first edge and first-window charge.

@@ -24,9 +24,10 @@ wrdata bias_ramp.txt i(vib_cp) v(vmid)
 destroy all
 alter @vdd[pwl] = [ 0 $&vdd_value 1e-6 $&vdd_value ]
 alter @vpdn_source[pwl] = [ 0 $&vdd_value 1e-9 $&vdd_value 1.02e-9 0 ]
-* The power-down operating point before the release failed at ss, 0 C with R and C at 0.8, and a
-* 1 Tohm shunt on every node settles it without moving the start (1.6189 ns either way at tt).
-option rshunt=1e12
+* The power-down operating point before the release fails at ss, 0 C without a shunt on every
+* node. 1 Tohm settled it until the FD pump got its parked enable devices, and 10 Gohm settles it
+* since, without moving the start (0.446 ns either way at tt, 105 C).
+option rshunt=1e10
 * At ss, 105 C with R and C at 0.8 the step control gave up on xbias.ng 7 ps after the release
 * with 10 ps steps; 2 ps steps solve it and give the same settling time as a tighter reltol.
 tran 5p 10n 0 2p

@@ -140,6 +140,15 @@ model's short deck at code 16 under the plan's 1 % at 0 C too, where the first p
 about 2.5 % against 1.7 to 2.3 % before, because the old copy sagged as IB rose and so cancelled
 part of the bias's own spread.
 
+The model bench also relocks the loop at N = 28 after 100 us of standby (the relock row, judged
+at 105 C). Its `signoff sim` model runs of commit 3105684 (model, blocks characterised on the
+schematic) gave, at 105 C, 0.144, 0.072 and 0.164 us on nominal devices at tt, ss and ff and
+0.172, 0.076 and 0.180 us on the worst seed (seed 1 each time), against the 1 us row. The hold
+leakage moved VINT by -0.11 to -0.38 mV over the standby, so the ring came back 209 to 574 ppm
+slow. The first detector window after the exit carries the exit run's charge (below), 0.24 to
+0.49 fC beyond the pump's charge line. At 0 C, where the row is not judged, the same runs gave
+0.144 to 0.236 us.
+
 At tt and 25 C, where the specification states the jitter, the model bench estimates it at
 7 GHz instead of running the seeds (the loop rows are judged at 0 and 105 C). The estimate comes
 from simulated sensitivities and device noise, never from a noiseless transient, because ngspice's
@@ -378,6 +387,24 @@ and the DN flop every time, and the longest first UP pulse was 1.111 to 1.119 ns
 project's 1.2 ns row (restart_up). A lead of 300 ps would give 1.3 ns in a healthy detector, since
 the UP pulse runs to the CK_q edge 1 ns after CK_i, so the bench holds the lead at 100 ps.
 
+The restart bench also runs the standby exit on transistors: pll_bias, pll_ring, the three
+dividers and pll_qpdcp from VCTRL held where a band runs near 7 GHz, REF at the ring's own
+frequency over 28 (measured in a short free-running run first), RING_EN and DIV_RSTN rising
+together 30 ps after a REF edge and EN on the falling edge a cycle and a half later. The dividers
+restart one reference period after the release (pll_divm one count ahead, pll_divq held until the
+second falling /M edge). In `signoff sim` restart runs of commit 9026bf6 (schematic):
+
+| row | limit | tt 0 C | tt 105 C | ss 0 C | ss 105 C | ff 0 C | ff 105 C |
+|---|---|---|---|---|---|---|---|
+| exit_offset: first CK_i edge against the REF edge a period after release | -100 to +100 ps | -18.7 | -18.2 | -18.9 | -27.2 | -25.0 | -11.9 |
+| exit_up: first UP pulse after the exit | <= 1.2 ns | 1.018 | 1.038 | 0.959 | 0.964 | 1.027 | 0.981 |
+| exit_halves: both flops set in the first window | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| charge into VCTRL over the first window (fC) | | -0.70 | -0.85 | -0.47 | -1.18 | -1.60 | -0.63 |
+
+With the dividers as they were, the first CK_i edge came 0.25 to 0.55 ns after the release edge,
+so the same deck gave -3.5 to -3.9 ns and a first UP pulse of 1.23 to 1.34 ns (design failure
+notes). The restart bench now takes 138 to 180 s of CPU a condition, about 100 s of it the exit.
+
 Two circuit faults are planted by patches in `tests/faults/`. The copies of IB that feed the UP
 reference drawn at half their fins (`pump_mirror_half.patch`) are aimed at `pump_scale`: every
 code gives about half its current. On the patched copy of the resized pump the pump bench gave 4.27
@@ -388,9 +415,8 @@ aimed at restart_up. In that run the faults check caught all four planted faults
 
 Still pending (`signoff/pending`): the acquisition cases above, the pump bench that signoff
 refuses at the passive crossings (the pump deck by hand stands in), the seeds' sigma(Icp) and
-sigma(Idn/Iup) just over the plan at ff, 0 C with the passives at 1.2, CI's CPU time, standby and
-relock with the hold leakage, OpenROAD's own rule check on the control logic's layout, and the
-datasheet.
+sigma(Idn/Iup) just over the plan at ff, 0 C with the passives at 1.2, CI's CPU time, OpenROAD's
+own rule check on the control logic's layout, and the datasheet.
 
 ![Ring tuning curves at tt](doc/tuning_curves.png)
 

@@ -951,6 +951,14 @@ settling (within 2 % of the final IB 3.97 ns after the release, IB 13.12 uA). Th
 the release at 2 ps steps; at tt, 25 C the 2 % settling moves from 1.695 to 1.669 ns after the
 release (hand runs of the same deck, schematic).
 
+**Bias start at ss, 0 C after the FD pump was parked (char_bias_start.sp, fixed).** With the
+FD pump's enable devices and clamps (hold leakage note), the model bench stopped in its bias-start
+deck at ss, 0 C on the corner's own passives (`signoff sim` model runs of 3105684): the power-down
+operating point before the release failed again with the 1 Tohm shunt, first on the ring's
+internal nodes and then with "Timestep too small" on xbias.ng. A 10 Gohm shunt settles it, and a
+hand run of the same deck at tt, 105 C gives the same start after the release (0.446 ns to 5 % of
+the final IB) with either shunt (schematic).
+
 **Pump bench refused at the passive crossings (benches/pump.sp, open).** `signoff sim` stops
 the pump bench with `--at rfactor` or `--at cfactor` before any run ("the deck of bench pump
 never uses {cfactor}"), because it looks for the parameter in the deck's own text, and the deck
