@@ -232,6 +232,44 @@ pMOS and a 2-fin pull-up bring every corner within 2.6 ps of 1 ns.
 **Duty of the TSPC divider (pll_div2).** The output fall takes one stage and the rise two, which
 gave 53.6 % at 14 GHz. A 1-fin Nn5 gives 50.6 % at 7 GHz.
 
+**First CK_i edge right after the release (pll_divm, pll_divq).** Each divider left reset just
+before its output edge: pll_div2 rose on the first ring edge, pll_divm on the first pll_div2 edge
+and pll_divq raised CK_i on the first pll_divm edge. CK_i therefore rose about 0.3 ns after the
+REF edge that released the dividers, nearly a reference period early (design review, R4-5). At a
+standby exit the first detector window then saw REF that far ahead of CK_i, and its UP pulse ran
+past 1.2 ns. The counter of pll_divm now restarts from 1000, one count past the all-zero state, so
+its output rises with DIV_RSTN. pll_divq stays in reset until two falling pll_divm edges have
+passed, counted by two flops of its own, and raises CK_i on the third rising edge, which is the
+2M-th pll_div2 edge after the release. The ring needs about 1.3 of its cycles to start after
+RING_EN and the chain adds about 110 ps, so at lock that edge comes one reference period after the
+releasing REF edge. It comes 12 to 27 ps early, because the ring runs up to 1 % fast in its first
+nanoseconds while its bank nodes settle.
+
+The restart bench's exit run (`benches/decks/restart_exit.sp`) holds VCTRL at VDD/2 in the band
+nearest 7 GHz, sets REF to 28 periods of the ring's own frequency from a free-running run of the
+same circuit at the same step, releases the ring and the dividers 30 ps after a REF edge and raises
+PD_EN on the falling edge 1.5 cycles later. Figures from `signoff sim signoff/pll.toml restart
+--corner C --at temp=T -j 1` on commit 9026bf6 (schematic). The old dividers ran on a copy of that
+tree with pll_divm and pll_divq of commit a52bdd5.
+
+| run | first CK_i edge against REF | first UP pulse | both halves | charge into VCTRL | REF - CK_i in the first window |
+|---|---|---|---|---|---|
+| old dividers, tt, 105 C | -3865 ps (0.315 ns after the releasing edge) | 1.336 ns | yes | 26.86 fC | -279.2 ps |
+| old dividers, ss, 0 C | -3540 ps (0.317 ns after it) | 1.234 ns | yes | 14.64 fC | -254.2 ps |
+| tt, 0 C | -18.7 ps | 1.018 ns | yes | -0.70 fC | 18.9 ps |
+| tt, 105 C | -18.2 ps | 1.038 ns | yes | -0.85 fC | 18.3 ps |
+| ss, 0 C | -18.9 ps | 0.959 ns | yes | -0.47 fC | 20.0 ps |
+| ss, 105 C | -27.2 ps | 0.964 ns | yes | -1.18 fC | 28.7 ps |
+| ff, 0 C | -25.0 ps | 1.027 ns | yes | -1.60 fC | 25.0 ps |
+| ff, 105 C | -11.9 ps | 0.981 ns | yes | -0.63 fC | 12.1 ps |
+
+CK_i and CK_q stay low while DIV_RSTN is low, which the measurement checks. The characterisation's
+divider deck, run by hand at the top of band 15 at every corner at 0 and 105 C, still counts 4M at
+every M, with pll_div2 at 50.7 to 51.5 %, pll_divm at 49.7 to 50.1 % and CK_i to CK_q at lock
+990.1 to 997.2 ps (the lowest at ff, 105 C, M = 5). The release's clock inverter on the pll_divm
+output takes up to 3 ps off CK_i to CK_q at ss. The exit run costs the restart bench about 80 s of
+CPU at each condition, most of it the 10 ns of the whole exit deck.
+
 ## Bias and filter
 
 **Bias start-up abandoned on the supply ramp with doubled wire loads (char_bias_start.sp).** With
