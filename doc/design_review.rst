@@ -297,7 +297,8 @@ pending.
        105 C to under 0.75 nA at every corner, 0 and 105 C and across the window (hold deck by
        hand on c1074d4, schematic). The logic bench's ``standby/C/n28/100us`` and ``10ms`` cases
        pass on every 105 C set, and the relock row holds at 0.076 to 0.18 us at 105 C, worst seed
-       included (``signoff sim`` model runs of 3105684, model).
+       included (``signoff sim`` model runs of 3105684 and the fresh-clone ``.ci/run`` of
+       e956fb7, model).
    * - R4-5
      - After release the first CK_i edge comes 0.25 to 0.55 ns after the REF edge instead of one
        reference period later, so the first UP pulse is 1.25 to 1.55 ns and relock starts about
@@ -310,6 +311,7 @@ pending.
        (ring, dividers, detector and bias from the held VCTRL through the release) gives the first
        CK_i edge 11.9 to 27.2 ps early against the REF edge a period later and a first UP pulse of
        0.96 to 1.04 ns at tt, ss and ff, 0 and 105 C (project rows exit_offset, exit_up and
-       exit_halves; ``signoff sim`` restart runs of 9026bf6, schematic). The old dividers gave
+       exit_halves; ``signoff sim`` restart runs of 9026bf6 and the fresh-clone ``.ci/run`` of
+       e956fb7, schematic). The old dividers gave
        -3.5 to -3.9 ns and 1.23 to 1.34 ns in the same run. The model bench's characterisation runs
        the same exit deck and the model takes its first edge and first-window charge.

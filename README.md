@@ -92,14 +92,14 @@ block at the run's corner and temperature and runs the loop model on those figur
 closing fresh-clone `.ci/run` of each landing prints the same rows again.
 
 The ring bench at tt, ss and ff, each at 0 and 105 C, in the fresh-clone `.ci/run` of commit
-4569a19 (schematic):
+e956fb7 (schematic):
 
 | row | limit | tt 0 C | tt 105 C | ss 0 C | ss 105 C | ff 0 C | ff 105 C | source |
 |---|---|---|---|---|---|---|---|---|
 | range_low: slowest band, window bottom | <= 4.0 GHz | 1.914 | 1.920 | 1.217 | 1.222 | 2.982 | 2.974 | schematic, ring |
 | range_high: fastest band, window top | >= 7.0 GHz | 12.81 | 11.92 | 10.66 | 9.98 | 14.74 | 13.66 | schematic, ring |
 | band_overlap | >= 10 % | 60.7 | 58.7 | 52.4 | 52.8 | 69.2 | 66.1 | schematic, ring |
-| fd_step: one FD pulse, worst band, worst of 0 and 105 C | <= 1.5 % | 0.701 | | 0.535 | | 0.990 | | schematic, ring |
+| fd_step: one FD pulse, worst band, worst of 0 and 105 C | <= 1.5 % | 0.703 | | 0.536 | | 0.993 | | schematic, ring |
 
 The window is VMID +- 0.125 V, where the pump stays in saturation. Each band reaches at least
 0.946 of the plan's reach (0.6 of the step to its neighbour plus 2 %) on both sides of VMID
@@ -113,7 +113,7 @@ phase_margin and cold_lock take the worst of nominal devices and every seed, and
 the seed that set each figure. A seed whose loop model does not lock within its 40 us run is a
 result, not an error: the bench prints a `no lock:` line and the cold-lock row takes the run's
 length as a lower bound. Figures from the model bench of the fresh-clone `.ci/run` of commit
-4569a19 (model, blocks characterised on the schematic), with the seed in parentheses:
+e956fb7 (model, blocks characterised on the schematic), with the seed in parentheses:
 
 | row | limit | tt 0 C | tt 105 C | ss 0 C | ss 105 C | ff 0 C | ff 105 C |
 |---|---|---|---|---|---|---|---|
@@ -121,9 +121,9 @@ length as a lower bound. Figures from the model bench of the fresh-clone `.ci/ru
 | bandwidth_low_nominal | >= 6 MHz | 8.18 | 9.39 | 8.30 | 10.03 | 7.89 | 9.54 |
 | bandwidth_high, worst | <= 14 MHz | 9.05 (3) | 10.53 (3) | 10.08 (3) | 11.75 (3) | 10.24 (1) | 11.21 (3) |
 | phase_margin, worst | >= 55 deg | 66.93 (15) | 66.74 (3) | 65.30 (3) | 63.89 (3) | 63.16 (15) | 64.67 (18) |
-| cold_lock, worst N and seed | <= 10 us | 3.32 (17) | 3.24 (15) | 3.73 (9) | 3.56 (9) | 2.94 (12) | 2.83 (3) |
+| cold_lock, worst N and seed | <= 10 us | 3.32 (17) | 3.25 (15) | 3.74 (9) | 3.56 (9) | 2.97 (16) | 2.84 (3) |
 | sigma(Icp) at code 16 over the seeds | plan 4 % | 3.72 % | 2.56 % | 3.72 % | 2.51 % | 3.71 % | 2.56 % |
-| sigma(FD charge) | plan 6 % | 3.40 % | 2.08 % | 3.28 % | 1.73 % | 3.42 % | 2.22 % |
+| sigma(FD charge) | plan 6 % | 3.35 % | 2.06 % | 3.24 % | 1.72 % | 3.37 % | 2.19 % |
 | sigma(Idn/Iup) at code 16 | plan 1 % | 0.90 % | 0.66 % | 0.91 % | 0.72 % | 0.89 % | 0.63 % |
 | sigma(VMID) | plan 6 mV | 2.26 mV | 2.26 mV | 2.26 mV | 2.26 mV | 2.25 mV | 2.26 mV |
 | vmid_offset: VMID against VDD/2, nominal devices | -5 to +5 mV | +0.26 mV | +0.22 mV | +0.21 mV | +0.09 mV | +0.31 mV | +0.33 mV |
@@ -141,8 +141,8 @@ about 2.5 % against 1.7 to 2.3 % before, because the old copy sagged as IB rose 
 part of the bias's own spread.
 
 The model bench also relocks the loop at N = 28 after 100 us of standby (the relock row, judged
-at 105 C). Its `signoff sim` model runs of commit 3105684 (model, blocks characterised on the
-schematic) gave, at 105 C, 0.144, 0.072 and 0.164 us on nominal devices at tt, ss and ff and
+at 105 C). Its `signoff sim` model runs of commit 3105684 and the fresh-clone `.ci/run` of commit
+e956fb7 (model, blocks characterised on the schematic) gave the same figures: at 105 C, 0.144, 0.072 and 0.164 us on nominal devices at tt, ss and ff and
 0.172, 0.076 and 0.180 us on the worst seed (seed 1 each time), against the 1 us row. The hold
 leakage moved VINT by -0.11 to -0.38 mV over the standby, so the ring came back 209 to 574 ppm
 slow. The first detector window after the exit carries the exit run's charge (below), 0.24 to
@@ -169,11 +169,11 @@ devices are silent in a transient:
 
 The model shapes each source by the sampled loop at the band and trim code where its cold lock
 ends at N = 28, and integrates from 100 kHz to 100 MHz. Figures from the model bench at tt, 25 C
-of the fresh-clone `.ci/run` of commit 4569a19 (model, from the schematic's noise and ISF):
+of the fresh-clone `.ci/run` of commit e956fb7 (model, from the schematic's noise and ISF):
 
 | source | jitter (ps rms) | share of the variance | plan's split |
 |---|---|---|---|
-| ring, heads' bias pair (Nnm, Npm) | 0.82 | 22.2 % | |
+| ring, heads' bias pair (Nnm, Npm) | 0.82 | 22.1 % | |
 | ring, inverters | 0.70 | 15.9 % | |
 | ring, starving foot and enable | 0.67 | 15.0 % | |
 | ring, pMOS heads | 0.67 | 14.8 % | |
@@ -181,7 +181,7 @@ of the fresh-clone `.ci/run` of commit 4569a19 (model, from the schematic's nois
 | ring, all | 1.47 | 71.5 % | 1.5 ps |
 | pump | 0.67 | 14.8 % | 1.0 ps |
 | filter R (1.2 kohm) | 0.64 | 13.3 % | 0.4 ps |
-| dividers | 0.08 | 0.2 % | 0.3 ps |
+| dividers | 0.09 | 0.2 % | 0.3 ps |
 | detector flops | 0.07 | 0.2 % | |
 | bias, through the pump | 0.04 | 0.0 % | |
 | jitter: total, 100 kHz to 100 MHz | 1.74 | limit 4 ps, stretch 3 ps | design target 2 ps |
@@ -196,7 +196,7 @@ split of the plan by 0.24 ps and the total still meets the 2 ps target. The esti
 reference's own noise (it comes from outside the IP), the FD pump (off between slips), the bank
 switches that are off in the band, and the ring's output buffer. Each edge figure takes the
 output stage at one bias point over the node's whole bandwidth, which is an upper-end estimate
-of a switching gate's noise. The ring's part took 163 s of CPU in that run and the detector-and-pump part 46 s.
+of a switching gate's noise. The ring's part took 113 s of CPU in that run and the detector-and-pump part 34 s.
 
 The detector-and-pump bench (`benches/pdcp.sh`) runs pll_qpdcp, pll_filter and pll_bias, with
 pll_fdcp disabled and the stopped ring on VCTRL, with REF, CK_i and CK_q through 200 ohm and
@@ -206,7 +206,7 @@ nominal devices and on seeds 1 to 20, each run starting from the operating point
 without mismatch. At ss it tunes the ring to 7 GHz with a short run, takes the table's code and
 the ring's gain, and estimates the reference spur of the worst seed from its VCTRL ripple at
 250 MHz (narrowband FM). Figures from the detector-and-pump bench of the fresh-clone `.ci/run` of
-commit 4569a19 (schematic):
+commit e956fb7 (schematic):
 
 | row or figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -255,25 +255,29 @@ the seeds give sigma(Icp) 4.01 % and sigma(Idn/Iup) 1.09 % at code 16, just over
 1 %, with every loop row held; it is listed in `signoff/pending`.
 
 The whole-loop bench runs each corner at its own temperature. Figures from the fresh-clone
-`.ci/run` of commit 4569a19 (the two-stage VMID amplifier and the resized pump, deck with KLU):
+`.ci/run` of commit e956fb7 (the dividers that restart a reference period after the release, deck
+with KLU):
 
 | row | limit | tt (0.70 V, 25 C) | ss (0.665 V, 105 C) | ff (0.735 V, 0 C) | source |
 |---|---|---|---|---|---|
-| lock_typical_start, lock_start: first REF to CK_i offset | >= 100 ps | 303.2 ps | 349.3 ps | 263.8 ps | schematic, loop |
-| lock_typical, lock: largest offset, last 8 cycles | <= 50 ps | 10.70 ps | 14.22 ps | 5.86 ps | schematic, loop |
-| lock_typical_drift, lock_drift | <= 5 ps | 0.91 ps | 0.63 ps | 0.86 ps | schematic, loop |
+| lock_typical_start, lock_start: first REF to CK_i offset | >= 100 ps | 296.8 ps | 291.6 ps | 274.4 ps | schematic, loop |
+| lock_typical, lock: largest offset, last 8 cycles | <= 50 ps | 11.14 ps | 14.75 ps | 6.01 ps | schematic, loop |
+| lock_typical_drift, lock_drift | <= 5 ps | 0.97 ps | 0.68 ps | 0.89 ps | schematic, loop |
 | lock_count, lock_sign | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, loop |
 | power at 7 GHz (held at tt) | <= 20 mW | 0.820 mW | (0.590 mW) | (1.167 mW) | schematic, loop |
-| phase-step peak past the settled point, transistors / model | | 22.5 / 20.8 ps | 17.8 / 15.4 ps | 33.2 / 34.3 ps | schematic / model |
-| model_peak | <= 20 % | 7.82 % | 13.50 % | 3.29 % | loop |
-| settling to 10 % of the step, transistors / model | | 10 / 11 cycles | 8 / 9 cycles | 35 / 36 cycles | schematic / model |
-| model_settle | <= 20 % | 10.0 % | 12.5 % | 2.9 % | loop |
-| CPU of the bench (cpu_s), fresh-clone `.ci/run` of 78794a0 | | 2790 s | 2526 s | 2744 s | |
+| phase-step peak past the settled point, transistors / model | | 24.2 / 22.3 ps | 18.9 / 16.7 ps | 35.8 / 37.0 ps | schematic / model |
+| model_peak | <= 20 % | 7.89 % | 11.98 % | 3.40 % | loop |
+| settling to 10 % of the step, transistors / model | | 10 / 11 cycles | 8 / 9 cycles | 35 / 37 cycles | schematic / model |
+| model_settle | <= 20 % | 10.0 % | 12.5 % | 5.7 % | loop |
+| CPU of the bench (cpu_s) | | 2457 s | 2357 s | 2511 s | |
 
-The fresh-clone `.ci/run` of commit 78794a0 gave the same figures. In the run of 4569a19 the
-bench took 3193, 3067 and 3285 s, while four model benches of `make crossings` shared the
-machine for its first 40 minutes; in the run of 78794a0, with nothing beside it, it still took
-2526 to 2790 s, against 1947 to 2053 s in the closing `.ci/run` of commit 53d3f8c (CPU time below).
+With the dividers as they were (the fresh-clone `.ci/run` of commit 4569a19), the first offset was
+303.2, 349.3 and 263.8 ps, the lock 10.70, 14.22 and 5.86 ps and model_peak 7.82, 13.50 and
+3.29 %. The dividers now put the first CK_i edge within a few picoseconds of the REF edge a period
+after the release, so the bench moves every REF edge from that one on 300 ps early to start the
+run that far from lock, where the first offset used to come from the dividers' own start. That
+run took 3193, 3067 and 3285 s of CPU while four model benches of `make crossings` shared the
+machine, and the run of 78794a0, with nothing beside it, 2526 to 2790 s (CPU time below).
 
 The run tunes the ring, presets band and VCTRL for 7 GHz (band 12 at 0.368 V at tt, band 14 at
 0.320 V at ss, band 9 at 0.393 V at ff), releases the dividers through the start-from-preset mode
@@ -290,11 +294,12 @@ wrong unit, so the loop bench lists `power_mw` as printed.
 The logic bench (`pll_logic_bench`, the Verilated logic around the model) runs its cases on the
 parameter sets of the model bench at tt, ss and ff, each at 0 and 105 C, and on the set of the
 seed that set bandwidth_low at ss, 105 C (seed 15). `make param-sets` made the sets from the
-`signoff sim` model runs of commit 7d00e22 (every corner, two-stage VMID amplifier and the resized
-pump). The bench runs 352 checks, and a lock counts as clean only with the settled VCTRL inside
+`signoff sim` model runs of commit 3105684 (the measured hold leakage and the exit keys), the set
+of ss, 0 C from a run of 177a8e4, whose bias start deck the run of 3105684 could not solve there.
+The bench runs 377 checks, and a lock counts as clean only with the settled VCTRL inside
 the measured control window, since past it the model extends the ring's end slope and keeps the
 pumps' currents. In a `signoff sim` logic run on these sets, and again in the fresh-clone `.ci/run` of
-4569a19, 20 fail and are listed in
+e956fb7, 20 fail and are listed in
 `signoff/pending`, all of them acquisition at N = 28 with the nearest band forced: from a ring
 20 % slow at VMID on every set, and 15 % slow on the tt, ff and ff, 0 C sets. The target then
 lies past what the window reaches above VMID, so those runs settle above the window top or, at ss,
@@ -316,7 +321,8 @@ grid of `flow/pdn.tcl` and the tracks of `flow/tracks.tcl`. Yosys reads the Syst
 read_slang and maps it on the slow library. Placement, the clock trees and the timing repairs work
 at the slow and fast corners (the kit's SS and FF libraries) with a 20 ps hold margin, and a last
 step times the routed design with its extracted parasitics at each corner apart. The block has
-1,395 cells (173 flops) in 162 um2 on a 21 um square die.
+1,483 cells (177 flops) in 172 um2 on a 21 um square die in the fresh-clone `.ci/run` of commit
+e956fb7, with the standby and relock states.
 
 The layout is set up so that the kit's KLayout deck finds nothing outside the kit's own cells, which
 the stock settings do not give. The power grid has M1 and M2 rails along every row and a VDD and a
@@ -324,7 +330,7 @@ VSS stripe on M3 every 5.4 um, 18 nm wide and 72 nm apart, which are the block's
 and clocks are routed on M2 and M3 only, and the pins sit on M2 at the left and right edges and on
 M3 at the top and bottom. M1 carries no routing, so its tracks only place the via landings on the
 cells' pins. They follow the cells' 27 nm pin grid instead of the platform's 36 nm pitch, so every
-landing sits on its pin. The worst IR drop that the flow reports is 0.23 mV. Design failure notes
+landing sits on its pin. The worst IR drop that the flow reports is 0.31 mV. Design failure notes
 (control logic layout) give the reasons and the attempts that did not work.
 
 REF is constrained at 250 MHz. CK_i is constrained at 0.92 GHz (1085 ps), the fastest divided
@@ -338,34 +344,35 @@ is cut, because the dividers hold CK_i still until DIV_RSTN rises after the bias
 go through two REF flops and are cut at their ports. Every delay is derated by 5 % (early 0.95,
 late 1.05).
 
-Figures from `signoff sim signoff/pll.toml flow --out build/sim-flow` on the tree of commit b70fc11
-(extracted layout), which the fresh-clone `.ci/run` of commit 4569a19 gave again:
+Figures from the flow bench of the fresh-clone `.ci/run` of commit e956fb7 (extracted layout):
 
 | row | limit | figure |
 |---|---|---|
 | flow_violations: routing markers, antenna nets, max slew, capacitance and fanout violations, and the kit deck's markers outside the kit's own cells | 0 | 0 |
-| flow_slack_slow: worst setup or hold slack at the slow corner | >= 0 ns | 0.048 ns (hold, the Gray count's second flop) |
-| flow_slack_fast: the same at the fast corner | >= 0 ns | 0.021 ns (hold, the same flop) |
+| flow_slack_slow: worst setup or hold slack at the slow corner | >= 0 ns | 0.062 ns (hold, the second flop of the reset's synchroniser) |
+| flow_slack_fast: the same at the fast corner | >= 0 ns | 0.028 ns (hold, the same flop) |
 | flow_derate | >= 5 % | 5 % |
 
-The worst setup slack at slow is 0.703 ns, on the Gray counter's own increment, and the slowest
-Gray bit reaches its first REF flop 0.15 ns after the CK_i edge against the 1085 ps bound. `pll_measure
+The worst setup slack at slow is 0.704 ns, on the Gray counter's own increment, and the Gray
+count's path to its first REF flop keeps 0.899 ns of slack within the 1085 ps bound. On the tree
+of commit b70fc11, before standby and relock, `signoff sim signoff/pll.toml flow` gave 0.048 and
+0.021 ns, both on the hold of the Gray count's second flop. `pll_measure
 flow` reads the figures from the flow's own reports: the router's last violation count (checked
 against its marker file), the antenna check and the rule counts of `6_finish.rpt`, the final SDC
 that the flow wrote for the derate, the reports of the last step at each corner, and the deck's
 report. A warning from the timer in those reports, such as an unclocked register, fails the bench
 (all but the note that two clocks have no common period, whose paths are still timed).
 
-The deck is ORFS's `make drc` (the platform's `asap7.lydrc` on the final GDS). It gives 25
+The deck is ORFS's `make drc` (the platform's `asap7.lydrc` on the final GDS). It gives 24
 markers, every one inside a kit cell: GATE.ACTIVE.S.4 in AO211x2, LIG.LISD.S.7 and V0.S.1 in the
 tie cells, and LIG.SDT.S.8, V0.S.1 and V1.S.4 in DFFASRHQNx1, the only flop with an asynchronous
 reset. The bench therefore also runs the deck on every kit cell that the layout uses, each placed
 alone in the four row orientations (`flow/kit_cells.py`), and a marker counts as the kit's only
 when the cells alone give the same one, in the same cell, orientation and rule. Every other marker
 counts in flow_violations (deck_violations, 0 here). On the layout before these settings the deck
-gave 66 markers, the same 25 and 41 of the design's own. The bench took 452.6 s of CPU: 292 s for
-the flow, 4 s for the timing step, 144 s for the deck, which runs on one core because its eight
-threads cost a fifth more CPU on two, and 13 s for the cells alone. ORFS's `make lvs` fails as
+gave 66 markers, 25 of the kit's and 41 of the design's own. The bench took 671 s of CPU in the
+run of e956fb7: 493 s for the flow, 4 s for the timing step, 158 s for the deck, which runs on one
+core because its eight threads cost a fifth more CPU on two, and 15 s for the cells alone. ORFS's `make lvs` fails as
 installed, so it has not been run.
 
 OpenROAD's own rule check (drt::check_drc on `6_final.odb`) still flags 2 end-of-line keep-out
@@ -378,12 +385,13 @@ The layout fault leaves the crossing between CK_i and REF undeclared
 (`tests/faults/crossing_undeclared.patch`) and is aimed at flow_slack_slow. The timer then takes
 the Gray count and the counter's reset as synchronous paths between two clocks without a common
 period, on edges a few picoseconds apart. On a patched copy of the tree of b70fc11, `signoff sim` flow gave -0.179 ns at
-slow and -0.083 ns at fast, both on the recovery of the counter's reset (514 s of CPU).
+slow and -0.083 ns at fast, both on the recovery of the counter's reset (514 s of CPU); the faults
+check of the fresh-clone `.ci/run` of commit e956fb7 gave -0.186 ns at slow.
 
 The restart bench (`benches/restart.sh`) raises PD_EN on a falling REF edge after the dividers
 are released, once with REF 100 ps ahead of the first CK_i edge and once 300 ps behind it. In
-the fresh-clone `.ci/run` of commit 4569a19, at tt, ss and ff at 0 and 105 C (schematic), the first window set both the UP
-and the DN flop every time, and the longest first UP pulse was 1.111 to 1.119 ns against the
+the fresh-clone `.ci/run` of commit e956fb7, at tt, ss and ff at 0 and 105 C (schematic), the first window set both the UP
+and the DN flop every time, and the longest first UP pulse was 1.112 to 1.119 ns against the
 project's 1.2 ns row (restart_up). A lead of 300 ps would give 1.3 ns in a healthy detector, since
 the UP pulse runs to the CK_q edge 1 ns after CK_i, so the bench holds the lead at 100 ps.
 
@@ -392,7 +400,8 @@ dividers and pll_qpdcp from VCTRL held where a band runs near 7 GHz, REF at the 
 frequency over 28 (measured in a short free-running run first), RING_EN and DIV_RSTN rising
 together 30 ps after a REF edge and EN on the falling edge a cycle and a half later. The dividers
 restart one reference period after the release (pll_divm one count ahead, pll_divq held until the
-second falling /M edge). In `signoff sim` restart runs of commit 9026bf6 (schematic):
+second falling /M edge). In `signoff sim` restart runs of commit 9026bf6, and with the same figures
+in the fresh-clone `.ci/run` of commit e956fb7 (schematic):
 
 | row | limit | tt 0 C | tt 105 C | ss 0 C | ss 105 C | ff 0 C | ff 105 C |
 |---|---|---|---|---|---|---|---|
@@ -403,15 +412,19 @@ second falling /M edge). In `signoff sim` restart runs of commit 9026bf6 (schema
 
 With the dividers as they were, the first CK_i edge came 0.25 to 0.55 ns after the release edge,
 so the same deck gave -3.5 to -3.9 ns and a first UP pulse of 1.23 to 1.34 ns (design failure
-notes). The restart bench now takes 138 to 180 s of CPU a condition, about 100 s of it the exit.
+notes). In the run of e956fb7 the restart bench took 94 to 113 s of CPU a condition, 618 s over
+the six, where it took 248 s before the exit deck (the run of 78794a0).
 
 Two circuit faults are planted by patches in `tests/faults/`. The copies of IB that feed the UP
 reference drawn at half their fins (`pump_mirror_half.patch`) are aimed at `pump_scale`: every
 code gives about half its current. On the patched copy of the resized pump the pump bench gave 4.27
 to 4.31 at every corner and temperature (the faults check of the fresh-clone `.ci/run` of commit
-4569a19); on the first pump a `signoff sim` model run at ss, 0 C of the patched copy gave a nominal bandwidth of
+e956fb7); on the first pump a `signoff sim` model run at ss, 0 C of the patched copy gave a nominal bandwidth of
 5.65 MHz, under the 6 MHz floor. A reset gate without its enable (`reset_without_enable.patch`) is
-aimed at restart_up. In that run the faults check caught all four planted faults (the pump, the reset gate, the band search and the layout), in 454 s.
+aimed at restart_up, where it gave a first UP pulse of 9.11 to 9.12 ns at every condition in that
+run, and the band search keeping the wrong half failed 186 of logic_search's checks. The faults
+check caught all four planted faults (the pump, the reset gate, the band search and the layout)
+in 516 s of wall time.
 
 Still pending (`signoff/pending`): the acquisition cases above, the pump bench that signoff
 refuses at the passive crossings (the pump deck by hand stands in), the seeds' sigma(Icp) and
@@ -457,26 +470,20 @@ ring tuning and the characterisation of what the model's step uses (the preset b
 neighbours, band 15, the pump at the table's code and at code 16, the dividers at M = 7, the FD
 charge and the samplers) take about 170 s of it. It has not been run on a 2-core machine.
 
-The fresh-clone `.ci/run` of commit 78794a0 (empty HOME, nothing else running) took 4088 s on
-8 cores and 17,372 s of CPU (time's user 17,181 s and system 191 s, builds included), well over
-the plan's 12,000 s. By the benches' own `cpu_s` the whole-loop bench took 8061 s over three
-corners, the model bench 4206 s over seven conditions, the detector-and-pump bench 2047 s over
-three corners, the ring bench 970 s over six, the flow bench 535 s, the restart bench 248 s over
-six and the logic bench 30 s; the faults check, whose layout fault reruns the flow, took 488 s of
-wall time. The fresh-clone `.ci/run` of 66cde43 (an earlier landing, without the flow) took
-12,112 s, with 6202, 2931, 1501, 807 and 176 s for the same five analog benches and 28 s for the
-logic bench. So the decks took 20 to 43 % more CPU on the same machine kind, while the logic
-bench's C++ took 9 % more. Run alone on this machine, the restart bench at tt, 0 C took 33.1 s
-of CPU (its cpu_s) on the tree of 66cde43 and 35.4 s on that of 4b7d32d, against about 29 s a condition in
-the run of 66cde43. So this machine gives each deck roughly a fifth less than the one of that run,
-and the circuits since (the two-stage VMID amplifier and the resized pump) add about 7 % to a deck
-that holds the bias and the pump. The
-first fresh-clone run of this landing, of 4569a19, took 19,501 s of CPU while four model benches
-of `make crossings` ran beside it, and the last, of f313107, 17,069 s (user 16,888 s, system
-182 s, 4023 s on 8 cores) while `make loop` ran beside it for its first 54 minutes, with the same
-figures. On a 2-core machine 17,372 s would need about 145 minutes,
-over CI's 120, so the budget stays open in `signoff/pending` (ci_cpu). It has not been run on a
-2-core machine.
+The fresh-clone `.ci/run` of commit e956fb7 (empty HOME, nothing else running) took 3781 s on
+8 cores and 16,369 s of CPU (time's user 16,136 s and system 233 s, builds included), over the
+plan's 12,000 s. By the benches' own `cpu_s` the whole-loop bench took 7325 s over three corners,
+the model bench 3860 s over seven conditions, the detector-and-pump bench 1420 s over three
+corners, the ring bench 716 s over six, the flow bench 671 s, the restart bench 618 s over six and
+the logic bench 27 s; the faults check, which reruns the pump, logic, restart and flow benches on
+their patched copies, took 516 s of wall time. The fresh-clone run of 78794a0, before standby and
+the exit deck, took 17,372 s on a machine of the same kind, with 8061, 4206, 2047, 970, 535
+and 248 s for the same six analog and flow benches and 30 s for the logic bench. The other benches
+took 8 to 31 % less CPU here (whole loop 9 %, model 8 %, detector and pump 31 %,
+ring 26 %), while the restart bench grew by its exit deck (about 60 s a condition) and the flow
+bench by the standby and relock logic. The fresh-clone run of 66cde43, an earlier landing without
+the flow, took 12,112 s. On a 2-core machine 16,369 s would need about 136 minutes, over CI's 120,
+so the budget stays open in `signoff/pending` (ci_cpu). It has not been run on a 2-core machine.
 
 Tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Icarus Verilog, Verilator,
 g++ and cmake, toml++ 3.4 (Debian's libtomlplusplus-dev, which `.ci/run` installs when it is
