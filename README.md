@@ -190,7 +190,8 @@ The loop's -3 dB bandwidth there is 8.71 MHz (band 12). The free-running ring gi
 at 1 MHz and -102.1 dBc/Hz at 10 MHz, and the locked loop -97.2 dBc/Hz at 1 MHz. The resized
 pump's share rose from 0.61 ps (commit b736ec1) to 0.67 ps. `make phase-noise` runs the same
 bench and draws `doc/phase_noise.png`, the closed-loop phase noise of each source and their sum;
-the committed plot is from the run of b736ec1, before the pump was resized. The heads' bias pair is the largest single source, because its
+the committed plot is from `make phase-noise` in a fresh clone of commit 35fed33 (model), which
+gave the same figures. The heads' bias pair is the largest single source, because its
 noise moves all three heads at once (a flat ISF of 2.8 ps/fC at PB). The filter R exceeds its
 split of the plan by 0.24 ps and the total still meets the 2 ps target. The estimate leaves out the
 reference's own noise (it comes from outside the IP), the FD pump (off between slips), the bank
@@ -441,8 +442,9 @@ own rule check on the control logic's layout, and the datasheet.
 
 `make tuning` writes the tuning curves from a ring bench run at tt and 25 C, `make loop`
 writes the lock transient from a whole-loop run at tt (the plot above is from `make loop` in a
-fresh clone of commit f313107, schematic), and `make layout` draws the routed control
-logic.
+fresh clone of commit 35fed33, schematic, with the tt figures of the table above; 36 minutes, 38
+minutes of CPU), and `make layout` draws the routed control logic (the picture is the flow
+bench's layout in the fresh-clone `.ci/run` of commit e956fb7, drawn with `FLOW_RUN`).
 
 ## Running it
 
