@@ -484,8 +484,13 @@ and 248 s for the same six analog and flow benches and 30 s for the logic bench.
 took 8 to 31 % less CPU here (whole loop 9 %, model 8 %, detector and pump 31 %,
 ring 26 %), while the restart bench grew by its exit deck (about 60 s a condition) and the flow
 bench by the standby and relock logic. The fresh-clone run of 66cde43, an earlier landing without
-the flow, took 12,112 s. On a 2-core machine 16,369 s would need about 136 minutes, over CI's 120,
-so the budget stays open in `signoff/pending` (ci_cpu). It has not been run on a 2-core machine.
+the flow, took 12,112 s. The fresh-clone `.ci/run` of commit 53a44d3, which changed only the
+docs and pictures, gave every row the same figure with 14,491 s of CPU (user 14,293 s, system
+198 s, 3355 s on 8 cores; by `cpu_s` whole loop 6669 s, model 3198 s, detector and pump 1298 s,
+flow 642 s, restart 618 s, ring 555 s, logic 25 s; faults 459 s of wall time), so the same tree
+varies by about 12 % between two runs on this machine. On a 2-core machine 14,491 to 16,369 s
+would need about 121 to 136 minutes, over CI's 120, so the budget stays open in
+`signoff/pending` (ci_cpu). It has not been run on a 2-core machine.
 
 Tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Icarus Verilog, Verilator,
 g++ and cmake, toml++ 3.4 (Debian's libtomlplusplus-dev, which `.ci/run` installs when it is
