@@ -67,8 +67,9 @@ Ndnn dn fastb VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum
 * A pulse clears the SQ history for the next sample and, through the busy flop,
 * for the one after it, so two decisions are skipped after every pulse. EN acts
 * through the same history. EN low also parks the pump at once and would cut a pulse
-* short, but FD_EN falls only at LOCKED, after 64 cycles with SQ low and no pulse, or
-* when the sequencer starts again from the VMID wait.
+* short. FD_EN falls at LOCKED, after 64 cycles with SQ low and no pulse, at a standby
+* request, where the ring stops a cycle later and the filter then holds, and when the
+* sequencer starts again from the VMID wait, which presets the filter.
 Ndc1p dec slowb VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: minimum
 Ndc2p dec fastb VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: minimum
 Ndc1n dec slowb dc1 VSS nmos_lvt l=20n nfin=1 ; 1 fin: minimum
