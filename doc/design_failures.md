@@ -79,9 +79,10 @@ more, and the pump's share of the hold leakage falls to about 0.1 nA. The enable
 leakage, up to 0.9 uA at 105 C, goes into the clamps and not into the filter. The switches went from
 24 to 28 fins for the enable devices' drop, which keeps the UP and DN pulse charges within 0.7 % of
 the old pump's at tt, ss and ff, 0 and 105 C (the fd_beat deck, and a copy of it with the divided
-clock 5 % slow for an UP pulse). EN low now also cuts a pulse short, but FD_EN only falls at LOCKED,
-after 64 cycles with SQ low in which no pulse can start, or when the sequencer starts again from the
-VMID wait. The characterisation's FD charge at tt (fd.charge_c) went from 365.4 to 367.1 fC at 0 C
+clock 5 % slow for an UP pulse). EN low now also cuts a pulse short. FD_EN falls at LOCKED, after
+64 cycles with SQ low in which no pulse can start, at a standby request, where the ring stops a cycle
+later and the filter then holds, and when the sequencer starts again from the VMID wait, which
+presets the filter. The characterisation's FD charge at tt (fd.charge_c) went from 365.4 to 367.1 fC at 0 C
 and from 495.6 to 496.7 fC at 105 C, and the ring bench at ss (`signoff sim` ring on commit c1074d4)
 gives fd_step 0.459 % at 0 C and 0.536 % at 105 C, against 0.535 % in the fresh-clone CI run of
 commit 4569a19, on the same circuits. The block draws 6.3 uW at tt, 25 C with EN low or high and no
