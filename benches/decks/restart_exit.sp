@@ -93,4 +93,5 @@ set wr_vecnames
 option noinit klu rshunt=1e12 gminsteps=0
 tran 1p @TSTOP@ 0 @STEP@
 wrdata @OUT@ v(ref) v(div_rstn) v(en) v(cko) v(cki) v(ckq) v(xqpdcp.up) v(xqpdcp.dn) i(vvctrl)
+rusage all
 .endc

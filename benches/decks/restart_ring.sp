@@ -37,4 +37,5 @@ set wr_vecnames
 option noinit klu rshunt=1e12
 tran 1p @TSTOP@ 0 @STEP@
 wrdata @OUT@ v(cko)
+rusage all
 .endc
