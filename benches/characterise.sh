@@ -122,7 +122,7 @@ ms="4 5 6 7"
 declare -A exit_band exit_estimate
 if [ -z "$step_band" ]; then
   for m in $ms; do
-    exit_band_nearest "$(( m * 1000 ))e6"
+    band_nearest "$(( m * 1000 ))e6" exit_probe $(exit_probed)
     exit_probe "$band"
     exit_band[$m]=$band
     exit_estimate[$m]=$frequency

@@ -143,20 +143,30 @@ frequency_of_band() {
   frequency=$(awk '{ print $4 }' "band$1.txt")
 }
 
-# band_nearest TARGET_HZ: $band, the one whose frequency at $vmid is nearest the target, by a
-# binary search, as frequency rises with the code
+# band_nearest TARGET_HZ [PROBE [BAND...]]: $band, the one whose frequency is nearest the target,
+# by a binary search, as frequency rises with the code. PROBE B sets $frequency to band B's
+# (frequency_of_band unless given), and the BANDs it has already read narrow the search first.
 band_nearest() {
-  local target=$1 low=0 high=15 middle below
+  local target=$1 probe=${2:-frequency_of_band} low=0 high=15 middle below known
+  shift $(( $# < 2 ? $# : 2 ))
+  for known in "$@"; do
+    "$probe" "$known"
+    if awk -v f="$frequency" -v target="$target" 'BEGIN { exit !(f <= target) }'; then
+      [ "$known" -le "$low" ] || low=$known
+    elif [ "$known" -le "$high" ]; then
+      high=$(( known - 1 ))
+    fi
+  done
   while [ $low -lt $high ]; do
     middle=$(( (low + high + 1) / 2 ))
-    frequency_of_band $middle
+    "$probe" $middle
     if awk -v f="$frequency" -v target="$target" 'BEGIN { exit !(f <= target) }'; then low=$middle; else high=$(( middle - 1 )); fi
   done
   band=$low
   if [ $band -lt 15 ]; then
-    frequency_of_band $band
+    "$probe" $band
     below=$frequency
-    frequency_of_band $(( band + 1 ))
+    "$probe" $(( band + 1 ))
     band=$(awk -v below="$below" -v above="$frequency" -v b=$band -v target="$target" \
       'BEGIN { print (target - below <= above - target) ? b : b + 1 }')
   fi

@@ -90,29 +90,7 @@ exit_probe() {
   [ -n "$frequency" ] || fail "no frequency in $(pwd)/$name.fig"
 }
 
-# exit_band_nearest TARGET_HZ: $band, the one whose free-running frequency at VDD/2 is nearest the
-# target, by a binary search that starts from the bands already read, as frequency rises with the code
-exit_band_nearest() {
-  local target=$1 low=0 high=15 middle below known
-  for known in $(ls exit_probe_b*.fig 2> /dev/null | sed 's/[^0-9]//g' | sort -n); do
-    exit_probe "$known"
-    if awk -v f="$frequency" -v target="$target" 'BEGIN { exit !(f <= target) }'; then
-      [ "$known" -le "$low" ] || low=$known
-    elif [ "$known" -le "$high" ]; then
-      high=$(( known - 1 ))
-    fi
-  done
-  while [ $low -lt $high ]; do
-    middle=$(( (low + high + 1) / 2 ))
-    exit_probe $middle
-    if awk -v f="$frequency" -v target="$target" 'BEGIN { exit !(f <= target) }'; then low=$middle; else high=$(( middle - 1 )); fi
-  done
-  band=$low
-  if [ $band -lt 15 ]; then
-    exit_probe $band
-    below=$frequency
-    exit_probe $(( band + 1 ))
-    band=$(awk -v below="$below" -v above="$frequency" -v b=$band -v target="$target" \
-      'BEGIN { print (target - below <= above - target) ? b : b + 1 }')
-  fi
+# exit_probed: the bands that exit_probe has read, in order
+exit_probed() {
+  ls exit_probe_b*.fig 2> /dev/null | sed 's/[^0-9]//g' | sort -n || true
 }

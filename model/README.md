@@ -40,8 +40,8 @@ is an exit in the same sense, since the ring starts with the dividers, so its fi
 the same charge.
 
 The characterisation runs the exit of each ratio in the band whose free-running frequency at
-VDD/2 is nearest 4M x 250 MHz, found by a search over short ring runs (`exit_band_nearest` in
-benches/standby_exit.sh). The model bench prints each ratio's band, ring frequency, offset, first
+VDD/2 is nearest 4M x 250 MHz, found by a search over runs of the free-running ring
+(`band_nearest` in benches/ngspice.sh with `exit_probe` of benches/standby_exit.sh). The model bench prints each ratio's band, ring frequency, offset, first
 UP pulse, both-halves flag, window charge and lead as `exit_band_N`, `exit_ring_N_ghz`,
 `exit_offset_N_ps`, `exit_up_N_ns`, `exit_both_halves_N`, `exit_charge_N_fc` and `exit_lead_N_ps`,
 and the exit rows of signoff/pll.toml read them, so the decks run once a condition for both.
