@@ -173,14 +173,17 @@ for m in $ms; do
     -e "s/@OUT@/divider_$m.txt/" "$root/benches/decks/char_divider.sp" | deck "divider_$m" "divider chain, M = $m"
 done
 
-# standby exit: the free-running rings run beside the dividers
+# standby exit: the free-running rings that no probe has run go beside the dividers
 if [ -n "$step_band" ]; then
   exit_band[$step_m]=$step_band
   exit_estimate[$step_m]=$(awk -v b="$step_band" -v v="$vmid" '$1 == b && $2 == v { print $3 }' ring_curves.txt)
   [ -n "${exit_estimate[$step_m]}" ] || fail "ring_curves.txt has no point of band $step_band at VMID for the exit"
 fi
-for m in $ms; do exit_ring_deck "$m" "${exit_band[$m]}" "${exit_estimate[$m]}"; done
-exit_rings=$(printf 'exit_m%s_ring ' $ms)
+exit_rings=""
+for m in $ms; do
+  exit_ring_deck "$m" "${exit_band[$m]}" "${exit_estimate[$m]}"
+  [ "$(exit_setting ring "$m")" != "exit_m${m}_ring" ] || exit_rings="$exit_rings exit_m${m}_ring"
+done
 exits=$(printf 'exit_m%s ' $ms)
 
 for m in $ms; do start "divider_$m"; done

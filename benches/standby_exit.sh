@@ -10,37 +10,62 @@ exit_fill() {
     -e "s/@B3@/$(( (band >> 3) & 1 ))/" -e "s/@S0@/$(( m & 1 ))/" -e "s/@S1@/$(( (m - 4) >> 1 ))/" -e "s/@M@/$m/g" "$@"
 }
 
-# exit_ring_deck M BAND FREQUENCY: exit_mM_ring.sp, the free-running ring of BAND for the exit at M.
-# FREQUENCY is a first estimate that sets the step of both runs.
+# The ring and exit runs take a fiftieth of the ring's period as their step, but never more than
+# 3.2 ps. With 4.5 to 5.1 ps the ring run of band 1 at ff, 0 C stopped on a time step too small.
+# Newton failed there down to 1e-23 s steps, under gear too, so the cap steers clear of that point
+# rather than curing it.
+exit_step_max=3.200p
+
+# exit_step FREQUENCY: the step of the ring and exit runs for a ring at FREQUENCY
+exit_step() {
+  awk -v f="$1" -v cap="${exit_step_max%p}" 'BEGIN { if (!(f > 1e9)) exit 1; step = 1e12 / (50 * f)
+    printf "%.3fp", step < cap ? step : cap }'
+}
+
+# exit_ring NAME BAND STEP TITLE: NAME.sp, the free-running ring of BAND for 5.1 ns
+exit_ring() {
+  exit_fill 4 "$2" -e "s/@TSTOP@/5.1n/" -e "s/@STEP@/$3/" -e "s/@OUT@/$1.txt/" \
+    "$root/benches/decks/restart_ring.sp" | deck "$1" "$4"
+}
+
+# exit_ring_measure NAME BAND: NAME.fig, the frequency of the finished run NAME once its bank
+# nodes have settled
+exit_ring_measure() {
+  check_waves "$1.txt"
+  echo "0.0 3.0e-9 5.0e-9" > "$1.windows"
+  "$measure" char ring --wave "$1.txt" --clock 'v(cko)' --vdd "$SIGNOFF_VDD" --band "$2" --windows "$1.windows" \
+    > "$1.fig" 2> "$1.err" || { cat "$1.err" >&2; fail "no frequency for band $2 in $1"; }
+}
+
+# exit_ring_deck M BAND FREQUENCY: the free-running run that sets REF for the exit at M, from
+# FREQUENCY as a first estimate of the step. A band's probe already is that run when the step
+# is the cap, and exit_mM_ring.sp is written otherwise.
 exit_ring_deck() {
-  local m=$1 band=$2 step
+  local m=$1 band=$2 step ring
   [[ $m =~ ^[4-7]$ ]] || fail "M must be 4 to 7, not '$m'"
   [[ $band =~ ^[0-9]+$ && $band -le 15 ]] || fail "the exit band must be 0 to 15, not '$band'"
-
-  # The step is a fiftieth of the period but never more than 3.2 ps. With 4.5 to 5.1 ps the ring run
-  # of band 1 at ff, 0 C stopped on a time step too small. Newton failed there down to 1e-23 s steps,
-  # under gear too, so the cap steers clear of that point rather than curing it.
-  step=$(awk -v f="$3" 'BEGIN { if (!(f > 1e9)) exit 1; if (f < 6.25e9) f = 6.25e9; printf "%.3fp", 1e12 / (50 * f) }') \
-    || fail "no ring frequency to size the exit step from ('$3')"
+  step=$(exit_step "$3") || fail "no ring frequency to size the exit step from ('$3')"
+  ring="exit_m${m}_ring"
+  if [ "$step" = "$exit_step_max" ] && [ -s "exit_probe_b$band.fig" ]; then
+    ring="exit_probe_b$band"
+  else
+    exit_ring "$ring" "$band" "$step" "free-running ring for the standby exit, M = $m, band $band"
+  fi
   printf -v "exit_band_m$m" %s "$band"
   printf -v "exit_step_m$m" %s "$step"
-  exit_fill "$m" "$band" -e "s/@TSTOP@/5.1n/" -e "s/@STEP@/$step/" -e "s/@OUT@/exit_m${m}_ring.txt/" \
-    "$root/benches/decks/restart_ring.sp" | deck "exit_m${m}_ring" "free-running ring for the standby exit, M = $m, band $band"
+  printf -v "exit_ring_m$m" %s "$ring"
 }
 
 # exit_deck M: exit_mM.sp from the finished free-running run, with REF at 4M over the ring's
 # frequency once its bank nodes have settled; sets $exit_ring_hz_mM
 exit_deck() {
-  local m=$1 band step hz tref ref0 release enable stop
+  local m=$1 band step ring hz tref ref0 release enable stop
   band=$(exit_setting band "$m")
   step=$(exit_setting step "$m")
-  check_waves "exit_m${m}_ring.txt"
-  echo "0.0 3.0e-9 5.0e-9" > "exit_m${m}_ring.windows"
-  "$measure" char ring --wave "exit_m${m}_ring.txt" --clock 'v(cko)' --vdd "$SIGNOFF_VDD" --band "$band" \
-    --windows "exit_m${m}_ring.windows" > "exit_m${m}_ring.fig" 2> "exit_m${m}_ring.err" \
-    || { cat "exit_m${m}_ring.err" >&2; fail "no ring frequency for the exit at M = $m"; }
-  hz=$(awk 'NF == 3 { print $3 }' "exit_m${m}_ring.fig")
-  [ -n "$hz" ] || fail "no ring frequency in $(pwd)/exit_m${m}_ring.fig"
+  ring=$(exit_setting ring "$m")
+  [ -s "$ring.fig" ] || exit_ring_measure "$ring" "$band"
+  hz=$(awk 'NF == 3 { print $3 }' "$ring.fig")
+  [ -n "$hz" ] || fail "no ring frequency in $(pwd)/$ring.fig"
   printf -v "exit_ring_hz_m$m" %s "$hz"
 
   # The release and PD_EN trail their REF edges by 30 ps, as flop outputs of the logic. The run
@@ -72,19 +97,15 @@ exit_setting() {
   echo "${!name}"
 }
 
-# exit_probe BAND: $frequency, the free-running frequency of BAND, from a short run of the same
-# deck kept in exit_probe_bBAND.fig. The step is a fiftieth of a 7.5 GHz period, the fastest band
-# that a search for 7 GHz reads.
+# exit_probe BAND: $frequency, the free-running frequency of BAND, from a run of the same deck kept
+# in exit_probe_bBAND.fig. The run is the one that the exit takes to set REF in a band below
+# 6.25 GHz, at the cap of the step, so it serves for both there.
 exit_probe() {
   local name="exit_probe_b$1"
   if [ ! -s "$name.fig" ]; then
-    exit_fill 4 "$1" -e "s/@TSTOP@/4.1n/" -e "s/@STEP@/2.667p/" -e "s/@OUT@/$name.txt/" \
-      "$root/benches/decks/restart_ring.sp" | deck "$name" "free-running ring, band $1"
+    exit_ring "$name" "$1" "$exit_step_max" "free-running ring, band $1"
     run "$name"
-    check_waves "$name.txt"
-    echo "0.0 2.0e-9 4.0e-9" > "$name.windows"
-    "$measure" char ring --wave "$name.txt" --clock 'v(cko)' --vdd "$SIGNOFF_VDD" --band "$1" --windows "$name.windows" \
-      > "$name.fig" 2> "$name.err" || { cat "$name.err" >&2; fail "no frequency for band $1"; }
+    exit_ring_measure "$name" "$1"
   fi
   frequency=$(awk 'NF == 3 && $3 > 0 { print $3 }' "$name.fig")
   [ -n "$frequency" ] || fail "no frequency in $(pwd)/$name.fig"
