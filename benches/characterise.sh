@@ -113,21 +113,6 @@ hold_high=$(awk '{ print $1 }' <<< "$vctrls")
 sed -e "s/@LOW@/$hold_low/g" -e "s/@HIGH@/$hold_high/g" "$root/benches/decks/char_hold.sp" \
   | cat "$root/benches/decks/char_bias_blocks.sp" - | deck hold "bias and filter, held"
 
-# The exit of each M runs in the band nearest 4M x 250 MHz at VDD/2, found by short runs of the
-# free-running ring, while the pump's operating point is found beside them. The
-# whole-loop bench's step takes its own band and M.
-source "$root/benches/standby_exit.sh"
-ms="4 5 6 7"
-[ -z "$step_band" ] || ms=$step_m
-declare -A exit_band exit_estimate
-if [ -z "$step_band" ]; then
-  for m in $ms; do
-    band_nearest "$(( m * 1000 ))e6" exit_probe $(exit_probed)
-    exit_probe "$band"
-    exit_band[$m]=$band
-    exit_estimate[$m]=$frequency
-  done
-fi
 finish pump_op
 vmid_pump=$(awk '$1 == "pump_vmid" && $2 ~ /^[0-9.]+([eE][-+]?[0-9]+)?$/ { print $2 }' pump_op.log)
 [ -n "$vmid_pump" ] || fail "the pump's operating point printed no VMID; see $work/pump_op.log"
@@ -162,6 +147,20 @@ awk '$1 == band && $3 <= last { exit 1 } { band = $1; last = $3 }' ring_curves.t
   || fail "a band's frequency does not rise with VCTRL; see $work/ring_curves.txt"
 top=$(awk '$1 == 15 { f = $3 } END { print f }' ring_curves.txt)
 top_vctrl=$(awk '{ print $1 }' <<< "$vctrls")
+
+# The exit of each M runs in the band nearest 4M x 250 MHz at VDD/2, found by runs of the exit's
+# free-running ring. The whole-loop bench's step takes its own band and M.
+source "$root/benches/standby_exit.sh"
+ms="4 5 6 7"
+[ -z "$step_band" ] || ms=$step_m
+declare -A exit_band exit_estimate
+if [ -z "$step_band" ]; then
+  for m in $ms; do
+    exit_band_of "$m"
+    exit_band[$m]=$band
+    exit_estimate[$m]=$frequency
+  done
+fi
 
 # dividers at the top of band 15: the release, the first CK_i edge a CK_i period later, then two
 # whole cycles and a margin

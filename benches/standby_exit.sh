@@ -97,21 +97,42 @@ exit_setting() {
   echo "${!name}"
 }
 
-# exit_probe BAND: $frequency, the free-running frequency of BAND, from a run of the same deck kept
-# in exit_probe_bBAND.fig. The run is the one that the exit takes to set REF in a band below
-# 6.25 GHz, at the cap of the step, so it serves for both there.
+# exit_probes BAND...: exit_probe_bBAND.fig of every BAND not yet read, the runs side by side.
+# Each run is the one that the exit takes to set REF in a band below 6.25 GHz, at the cap of the
+# step, so it serves for both there.
+exit_probes() {
+  local band name names=""
+  for band in $(printf '%s\n' "$@" | sort -nu); do
+    [ -s "exit_probe_b$band.fig" ] && continue
+    exit_ring "exit_probe_b$band" "$band" "$exit_step_max" "free-running ring, band $band"
+    names="$names exit_probe_b$band"
+  done
+  [ -n "$names" ] || return 0
+  for name in $names; do start "$name"; done
+  finish $names
+  for name in $names; do exit_ring_measure "$name" "${name#exit_probe_b}"; done
+}
+
+# exit_probe BAND: $frequency, the free-running frequency of BAND at VDD/2
 exit_probe() {
-  local name="exit_probe_b$1"
-  if [ ! -s "$name.fig" ]; then
-    exit_ring "$name" "$1" "$exit_step_max" "free-running ring, band $1"
-    run "$name"
-    exit_ring_measure "$name" "$1"
-  fi
-  frequency=$(awk 'NF == 3 && $3 > 0 { print $3 }' "$name.fig")
-  [ -n "$frequency" ] || fail "no frequency in $(pwd)/$name.fig"
+  exit_probes "$1"
+  frequency=$(awk 'NF == 3 && $3 > 0 { print $3 }' "exit_probe_b$1.fig")
+  [ -n "$frequency" ] || fail "no frequency in $(pwd)/exit_probe_b$1.fig"
 }
 
 # exit_probed: the bands that exit_probe has read, in order
 exit_probed() {
   ls exit_probe_b*.fig 2> /dev/null | sed 's/[^0-9]//g' | sort -n || true
+}
+
+# exit_band_of M: $band, the band nearest 4M x 250 MHz, and its $frequency. The search starts from
+# the two bands around the target in the tuning staircase at VDD/2 (ring_curves.txt), whose ring
+# runs within 0.3 % of the exit's, and the probes decide.
+exit_band_of() {
+  local target="$(( $1 * 1000 ))e6" below
+  [ "$(awk -v v="$vmid" '$2 == v' ring_curves.txt | wc -l)" -eq 16 ] || fail "ring_curves.txt lacks a band at VMID $vmid"
+  below=$(awk -v v="$vmid" -v t="$target" 'BEGIN { b = 0 } $2 == v && $3 <= t && $1 > b { b = $1 } END { print b }' ring_curves.txt)
+  exit_probes "$below" "$(( below < 15 ? below + 1 : 15 ))"
+  band_nearest "$target" exit_probe $(exit_probed)
+  exit_probe "$band"
 }
