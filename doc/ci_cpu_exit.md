@@ -90,3 +90,117 @@ Every first window set both flops in every run. The exit deck of band 1 at ff, 0
 the old stop, ran at the 3.2 ps cap and finished. In the after run at ff, 0 C the four exit decks
 took 56.0 to 59.3 s each, the ring runs 12.3 s together and the ten probes 32.4 s, so that run was
 on a busy machine again.
+
+## Ring runs and band search
+
+In the model bench every exit deck is preceded by the band search and by a free-running ring run
+that sets REF. Both used the same ring deck (`benches/decks/restart_ring.sp`), the search's probes
+at 2.667 ps for 4.1 ns and the ring run at the exit's step for 5.1 ns, so each ratio's band ran
+twice. The exit decks themselves simulate little beyond their figures (see "What the exit decks
+keep" below), so this cut is in the ring runs.
+
+| item | before (5e10cba) | after (db0d0a3) |
+|---|---|---|
+| band probe | 4.1 ns at 2.667 ps, frequency over 2 to 4 ns | 5.1 ns at 3.2 ps, frequency over 3 to 5 ns, which is the exit's ring run |
+| ring run that sets REF | one a ratio at the exit's step | the chosen band's probe, and a run of its own only above 7.8 GHz or in the whole-loop bench's step |
+| step of the ring and exit runs | a fiftieth of the ring's period, at most 3.2 ps | a fortieth, at most 3.2 ps, so 3.2 ps in every band up to 7.8 GHz |
+| band search | binary search from the bands already probed | the same search, started from the two bands around the target in the tuning staircase at VDD/2, run side by side |
+
+The search is now `band_nearest` of `benches/ngspice.sh`, which the loop and detector benches
+call with their own probe. Given the exit's probe and the bands already read, it makes the same
+decisions as the exit's former copy. Run alone at tt, 0 C on the scripts of cdff8d5 and 382595e,
+both picked bands 7, 10, 11 and 12 over the same ten probes in the same order (8, 4, 6, 7, 12, 10,
+9, 11, 14, 13), and the loop bench's search picked band 12 for 7 GHz over bands 8, 12, 14 and 13
+in both.
+
+The staircase runs another netlist of the ring, which runs within 0.3 % of the exit's, so it
+only chooses the first two probes. When they bracket the target the search ends there, and
+otherwise it goes on from them. At tt, 0 C the search took bands 7 to 13, seven probes instead of
+ten.
+
+The fortieth lets the probe at 3.2 ps serve as the ring run at M = 7 too. The ring run and the
+exit run share the step, so their numerical frequency error cancels in the offset, and what is
+left stays within that of a fiftieth. The exit at M = 7 (band 12) at tt, 0 C, run by hand with the
+ring run at the same step:
+
+| step | ring (GHz) | offset (ps) | first UP pulse (ns) | window charge (fC) | lead (ps) | iterations |
+|---|---|---|---|---|---|---|
+| 2.926 ps, a fiftieth (5e10cba) | 6.8313 | 47.60 | 1.0856 | 3.892 | -49.40 | 13272 |
+| 3.2 ps (db0d0a3) | 6.8290 | 47.62 | 1.0857 | 3.858 | -49.33 | 12405 |
+| 1.464 ps, for reference | 6.8386 | 46.93 | 1.0831 | 3.834 | -48.84 | 22820 |
+
+Both steps are within 0.7 ps of the reference in the offset and the lead, 2.6 ps in the UP pulse
+and 0.06 fC in the charge.
+
+### Before and after at tt, 0 C
+
+Each cell is before (commit 5e10cba) / after (commit db0d0a3), from the model bench.
+
+| figure | N = 16 | N = 20 | N = 24 | N = 28 |
+|---|---|---|---|---|
+| band | 7 / 7 | 10 / 10 | 11 / 11 | 12 / 12 |
+| ring (GHz) | 3.8713 / 3.8713 | 5.2639 / 5.2639 | 5.9370 / 5.9370 | 6.8313 / 6.8290 |
+| offset (ps) | -47.21 / -47.21 | 16.35 / 16.35 | 28.96 / 28.96 | 47.60 / 47.62 |
+| first UP pulse (ns) | 0.9983 / 0.9983 | 0.9779 / 0.9779 | 1.0530 / 1.0530 | 1.0856 / 1.0857 |
+| both halves | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| window charge (fC) | -2.591 / -2.591 | 1.727 / 1.727 | 2.550 / 2.550 | 3.892 / 3.858 |
+| lead (ps) | 46.54 / 46.54 | -17.33 / -17.33 | -30.10 / -30.10 | -49.40 / -49.33 |
+
+At N = 16 to 24 the exit decks are the same as before and REF comes from the same run under
+another name, so every figure is the same to the last digit. N = 28 moved with its step, as in the
+table above. Of the loop model's outputs only the first window's charge on C1 at N = 28 moved,
+from 0.219 to 0.190 fC, and relock at N = 28 stayed the same.
+
+| decks | runs, before / after | iterations | time points | cpu_s |
+|---|---|---|---|---|
+| band probes | 10 / 7 | 55781 / 42267 | 15520 / 11277 | 22.9 / 21.5 |
+| ring runs for REF | 4 / 0 | 24554 / 0 | 6592 / 0 | 9.0 / 0 |
+| exit decks | 4 / 4 | 47855 / 46988 | 12664 / 12372 | 140.2 / 176.2 |
+| whole bench (`char_cpu_s`, `cpu_s`) | | | | 532.1, 699.6 / 592.7, 864.1 |
+
+The ring runs' iterations fell by 47 % and the exit decks' by 1.8 %. The CPU time rose because
+the machine was busier during the after run. The exit decks at N = 16 to 24, which are the same
+decks with the same 34,583 iterations, took 101.8 s before and 127.1 s after. At the before run's
+cost per iteration (0.40 ms in the ring runs, 2.93 ms in the exit decks) the cut is about 18 s a
+condition, 15 s of it in the ring runs.
+
+### What the exit decks keep
+
+An exit deck needs nearly all of its run. At N = 16, tt, 0 C the REF edge comes at 0.111 ns, the
+release at 0.141 ns, the first CK_i edge (the offset) at 4.198 ns, PD_EN at 6.341 ns, the first
+window's REF edge at 8.377 ns, CK_q at 9.360 ns, both flops clear at 9.399 ns, and the run ends at
+9.966 ns. The window closes a quarter period after CK_i, and the measurement wants 0.2 ns of
+settled pump after that. With CK_i 250 ps late, which the run is sized for, that comes 1.5 ns after
+the window's REF edge, so a shorter run-out would save at most 0.1 ns, 1 % of the deck.
+
+| lever | finding (tt, 0 C, by hand) | taken |
+|---|---|---|
+| operating point | 159 of the 11,382 iterations of the exit at N = 16, by source stepping | no |
+| ring run's operating point | 236 of 5558 iterations by gmin stepping; source stepping took 76 and gave the same frequency to seven digits (band 7), under 1 s a condition | no |
+| KLU | already used by both decks | |
+| `option bypass=1` | the same 11,382 iterations and the same 30 s of device load, since the compact model is loaded through OSDI | no |
+| larger step in the low bands | see below | no |
+
+The device load goes with the number of transistors. The exit deck holds 732 (161 in the bias and
+288 in the detector and pump), the ring run 97, and an iteration of the exit deck costs 7.5 times
+as much. The bias is static and the pump idles until PD_EN, but both belong to the circuit under
+test, so they stay.
+
+The ring run of band 1 at ff, 0 C (0.735 V), the band and corner of the earlier stop, ran through
+at 3.2, 3.6, 4.0 and 4.4 ps and stopped on a time step too small at 4.8 ps (at 0.63 ns, node
+RING_EN). The stop is thus near 4.5 ps at whatever point of the run it falls, and a cap above 3.2 ps
+would leave too little margin at the corners and temperatures where it was not tried.
+
+### Runs
+
+| run | command | commit |
+|---|---|---|
+| before, tt, 0 C | `CHAR_JOBS=2 signoff sim signoff/pll.toml model --corner tt --at temp=0 -j 1` | 5e10cba |
+| after, tt, 0 C | the same | db0d0a3 |
+| after, ss, 105 C | `CHAR_JOBS=2 signoff sim signoff/pll.toml model --corner ss --at temp=105 -j 1` | db0d0a3 |
+| after, ff, 0 C | `CHAR_JOBS=2 signoff sim signoff/pll.toml model --corner ff --at temp=0 -j 1` | db0d0a3 |
+
+Each ran with its own `--out` folder, schematic. Commit 5e10cba is cdff8d5 with `rusage all` in
+the ring and exit decks, which prints ngspice's counts into each log and changes no figure. The
+by-hand runs are the bench's own decks copied to a scratch folder with one setting changed. The
+bench at tt, 25 C and a fresh-clone CI run were not run for this section.

@@ -171,9 +171,10 @@ The other decks were left as they are, because each simulates what its figures n
 | hold leakage | three operating points |
 | seeds | already from nodesets of seed 0, and each a few hundred time points |
 
-Two repeats remain in the exit's functions, which the exit bench shares. The free-running run of
-each exit (5.1 ns) runs the same deck in the same band as the search's last short run of it
-(4.1 ns), about 3 s a ratio, and the exit bench runs the same four exits at every condition again.
+The exit's free-running run used to repeat, at 5.1 ns, the search's last short run of the same
+deck in the same band. The search's probes are now those runs themselves ("CPU time of the standby
+exit decks", section "Ring runs and band search"), and the exit rows read the model bench's
+figures, so the exits run once a condition.
 
 ## Runs
 
