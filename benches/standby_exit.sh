@@ -10,15 +10,15 @@ exit_fill() {
     -e "s/@B3@/$(( (band >> 3) & 1 ))/" -e "s/@S0@/$(( m & 1 ))/" -e "s/@S1@/$(( (m - 4) >> 1 ))/" -e "s/@M@/$m/g" "$@"
 }
 
-# The ring and exit runs take a fortieth of the ring's period as their step, but never more than
-# 3.2 ps, so every band up to 7.8 GHz runs at 3.2 ps. With 4.5 to 5.1 ps the ring run of band 1 at
-# ff, 0 C stopped on a time step too small. Newton failed there down to 1e-23 s steps, under gear
-# too, so the cap steers clear of that point rather than curing it.
+# The ring and exit runs take a fiftieth of the ring's period as their step, but never more than
+# 3.2 ps. With 4.5 to 5.1 ps the ring run of band 1 at ff, 0 C stopped on a time step too small.
+# Newton failed there down to 1e-23 s steps, under gear too, so the cap steers clear of that point
+# rather than curing it.
 exit_step_max=3.200p
 
 # exit_step FREQUENCY: the step of the ring and exit runs for a ring at FREQUENCY
 exit_step() {
-  awk -v f="$1" -v cap="${exit_step_max%p}" 'BEGIN { if (!(f > 1e9)) exit 1; step = 1e12 / (40 * f)
+  awk -v f="$1" -v cap="${exit_step_max%p}" 'BEGIN { if (!(f > 1e9)) exit 1; step = 1e12 / (50 * f)
     printf "%.3fp", step < cap ? step : cap }'
 }
 
@@ -98,7 +98,7 @@ exit_setting() {
 }
 
 # exit_probes BAND...: exit_probe_bBAND.fig of every BAND not yet read, the runs side by side.
-# Each run is the one that the exit takes to set REF in a band up to 7.8 GHz, at the cap of the
+# Each run is the one that the exit takes to set REF in a band below 6.25 GHz, at the cap of the
 # step, so it serves for both there.
 exit_probes() {
   local band name names=""
