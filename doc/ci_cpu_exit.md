@@ -99,11 +99,10 @@ at 2.667 ps for 4.1 ns and the ring run at the exit's step for 5.1 ns, so each r
 twice. The exit decks themselves simulate little beyond their figures (see "What the exit decks
 keep" below), so this cut is in the ring runs.
 
-| item | before (5e10cba) | after (db0d0a3) |
+| item | before (5e10cba) | after (cc618e0) |
 |---|---|---|
-| band probe | 4.1 ns at 2.667 ps, frequency over 2 to 4 ns | 5.1 ns at 3.2 ps, frequency over 3 to 5 ns, which is the exit's ring run |
-| ring run that sets REF | one a ratio at the exit's step | the chosen band's probe, and a run of its own only above 7.8 GHz or in the whole-loop bench's step |
-| step of the ring and exit runs | a fiftieth of the ring's period, at most 3.2 ps | a fortieth, at most 3.2 ps, so 3.2 ps in every band up to 7.8 GHz |
+| band probe | 4.1 ns at 2.667 ps, frequency over 2 to 4 ns | 5.1 ns at 3.2 ps, frequency over 3 to 5 ns, which is the exit's ring run below 6.25 GHz |
+| ring run that sets REF | one a ratio at the exit's step | the chosen band's probe below 6.25 GHz, a run of its own above (M = 7) and in the whole-loop bench's step |
 | band search | binary search from the bands already probed | the same search, started from the two bands around the target in the tuning staircase at VDD/2, run side by side |
 
 The search is now `band_nearest` of `benches/ngspice.sh`, which the loop and detector benches
@@ -118,51 +117,42 @@ only chooses the first two probes. When they bracket the target the search ends 
 otherwise it goes on from them. At tt, 0 C the search took bands 7 to 13, seven probes instead of
 ten.
 
-The fortieth lets the probe at 3.2 ps serve as the ring run at M = 7 too. The ring run and the
-exit run share the step, so their numerical frequency error cancels in the offset, and what is
-left stays within that of a fiftieth. The exit at M = 7 (band 12) at tt, 0 C, run by hand with the
-ring run at the same step:
-
-| step | ring (GHz) | offset (ps) | first UP pulse (ns) | window charge (fC) | lead (ps) | iterations |
-|---|---|---|---|---|---|---|
-| 2.926 ps, a fiftieth (5e10cba) | 6.8313 | 47.60 | 1.0856 | 3.892 | -49.40 | 13272 |
-| 3.2 ps (db0d0a3) | 6.8290 | 47.62 | 1.0857 | 3.858 | -49.33 | 12405 |
-| 1.464 ps, for reference | 6.8386 | 46.93 | 1.0831 | 3.834 | -48.84 | 22820 |
-
-Both steps are within 0.7 ps of the reference in the offset and the lead, 2.6 ps in the UP pulse
-and 0.06 fC in the charge.
-
 ### Before and after at tt, 0 C
 
-Each cell is before (commit 5e10cba) / after (commit db0d0a3), from the model bench.
+Each cell is before (commit 5e10cba) / after (commit cc618e0), from the model bench.
 
 | figure | N = 16 | N = 20 | N = 24 | N = 28 |
 |---|---|---|---|---|
 | band | 7 / 7 | 10 / 10 | 11 / 11 | 12 / 12 |
-| ring (GHz) | 3.8713 / 3.8713 | 5.2639 / 5.2639 | 5.9370 / 5.9370 | 6.8313 / 6.8290 |
-| offset (ps) | -47.21 / -47.21 | 16.35 / 16.35 | 28.96 / 28.96 | 47.60 / 47.62 |
-| first UP pulse (ns) | 0.9983 / 0.9983 | 0.9779 / 0.9779 | 1.0530 / 1.0530 | 1.0856 / 1.0857 |
+| ring (GHz) | 3.8713 / 3.8713 | 5.2639 / 5.2639 | 5.9370 / 5.9370 | 6.8313 / 6.8313 |
+| offset (ps) | -47.21 / -47.21 | 16.35 / 16.35 | 28.96 / 28.96 | 47.60 / 47.46 |
+| first UP pulse (ns) | 0.9983 / 0.9983 | 0.9779 / 0.9779 | 1.0530 / 1.0530 | 1.0856 / 1.0856 |
 | both halves | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| window charge (fC) | -2.591 / -2.591 | 1.727 / 1.727 | 2.550 / 2.550 | 3.892 / 3.858 |
-| lead (ps) | 46.54 / 46.54 | -17.33 / -17.33 | -30.10 / -30.10 | -49.40 / -49.33 |
+| window charge (fC) | -2.591 / -2.591 | 1.727 / 1.727 | 2.550 / 2.550 | 3.892 / 3.913 |
+| lead (ps) | 46.54 / 46.54 | -17.33 / -17.33 | -30.10 / -30.10 | -49.40 / -49.59 |
 
 At N = 16 to 24 the exit decks are the same as before and REF comes from the same run under
-another name, so every figure is the same to the last digit. N = 28 moved with its step, as in the
-table above. Of the loop model's outputs only the first window's charge on C1 at N = 28 moved,
-from 0.219 to 0.190 fC, and relock at N = 28 stayed the same.
+another name, so every figure is the same to the last digit. At N = 28 the ring run's step is a
+fiftieth of the period from the probe, whose frequency moved by 0.1 % with its own step and
+window, and so the step went from 2.926 to 2.929 ps. The figures moved by that step's numerical
+error, which is 0.5 to 0.7 ps in the offset against a run at half the step (next section).
+
+Of the loop model's outputs only the exit's offset and the first window's charge on C1 at N = 28
+moved (0.219 to 0.227 fC), and relock at N = 28 stayed the same.
 
 | decks | runs, before / after | iterations | time points | cpu_s |
 |---|---|---|---|---|
-| band probes | 10 / 7 | 55781 / 42267 | 15520 / 11277 | 22.9 / 21.5 |
-| ring runs for REF | 4 / 0 | 24554 / 0 | 6592 / 0 | 9.0 / 0 |
-| exit decks | 4 / 4 | 47855 / 46988 | 12664 / 12372 | 140.2 / 176.2 |
-| whole bench (`char_cpu_s`, `cpu_s`) | | | | 532.1, 699.6 / 592.7, 864.1 |
+| band probes | 10 / 7 | 55781 / 42267 | 15520 / 11277 | 22.9 / 32.3 |
+| ring runs for REF | 4 / 1 | 24554 / 6819 | 6592 / 1757 | 9.0 / 4.2 |
+| exit decks | 4 / 4 | 47855 / 47942 | 12664 / 12662 | 140.2 / 257.3 |
+| whole bench (`char_cpu_s`, `cpu_s`) | | | | 532.1, 699.6 / 822.6, 1043.0 |
 
-The ring runs' iterations fell by 47 % and the exit decks' by 1.8 %. The CPU time rose because
-the machine was busier during the after run. The exit decks at N = 16 to 24, which are the same
-decks with the same 34,583 iterations, took 101.8 s before and 127.1 s after. At the before run's
-cost per iteration (0.40 ms in the ring runs, 2.93 ms in the exit decks) the cut is about 18 s a
-condition, 15 s of it in the ring runs.
+The ring runs took 39 % fewer iterations, and the exit decks as many as before. The CPU time rose
+because the machine ran at a load of nearly 8 during the after run. The exit decks at N = 16 to
+24, the same decks with the same 34,583 iterations, took 101.8 s before and 179.2 s after. At the
+before run's cost per iteration (0.40 ms in the ring runs) the cut is about 12 s a condition, and
+about 20 s at the deck times of the last fresh-clone CI run (about 4 s a ring run and 3 s a
+probe), which is some 140 s over the bench's seven conditions.
 
 ### What the exit decks keep
 
@@ -179,26 +169,43 @@ the window's REF edge, so a shorter run-out would save at most 0.1 ns, 1 % of th
 | ring run's operating point | 236 of 5558 iterations by gmin stepping; source stepping took 76 and gave the same frequency to seven digits (band 7), under 1 s a condition | no |
 | KLU | already used by both decks | |
 | `option bypass=1` | the same 11,382 iterations and the same 30 s of device load, since the compact model is loaded through OSDI | no |
-| larger step in the low bands | see below | no |
+| a fortieth of the period at M = 7 | figures as close to a half-step run as at a fiftieth (below), one ring run and 6.5 % of the exit deck less, about 5 s a condition | no |
+| larger step in the low bands | the ring run stops near 4.5 ps (below) | no |
 
 The device load goes with the number of transistors. The exit deck holds 732 (161 in the bias and
 288 in the detector and pump), the ring run 97, and an iteration of the exit deck costs 7.5 times
 as much. The bias is static and the pump idles until PD_EN, but both belong to the circuit under
 test, so they stay.
 
+A fortieth of the period would run M = 7 at the 3.2 ps cap, so its probe would serve as its ring
+run too. The exit at M = 7 (band 12), tt, 0 C, run by hand with the ring run at the same step:
+
+| step | ring (GHz) | offset (ps) | first UP pulse (ns) | window charge (fC) | lead (ps) | iterations |
+|---|---|---|---|---|---|---|
+| 2.926 ps, a fiftieth (5e10cba) | 6.8313 | 47.60 | 1.0856 | 3.892 | -49.40 | 13272 |
+| 3.2 ps, a fortieth | 6.8290 | 47.62 | 1.0857 | 3.858 | -49.33 | 12405 |
+| 1.464 ps, for reference | 6.8386 | 46.93 | 1.0831 | 3.834 | -48.84 | 22820 |
+
+Both steps are within 0.7 ps of the reference in the offset and the lead, 2.6 ps in the UP pulse
+and 0.06 fC in the charge. The ring's frequency is a figure in its own right, though, and a
+fiftieth of the period is the least step that the project takes for a frequency, so the step
+stays a fiftieth.
+
 The ring run of band 1 at ff, 0 C (0.735 V), the band and corner of the earlier stop, ran through
 at 3.2, 3.6, 4.0 and 4.4 ps and stopped on a time step too small at 4.8 ps (at 0.63 ns, node
 RING_EN). The stop is thus near 4.5 ps at whatever point of the run it falls, and a cap above 3.2 ps
 would leave too little margin at the corners and temperatures where it was not tried.
+
+@OTHER@
 
 ### Runs
 
 | run | command | commit |
 |---|---|---|
 | before, tt, 0 C | `CHAR_JOBS=2 signoff sim signoff/pll.toml model --corner tt --at temp=0 -j 1` | 5e10cba |
-| after, tt, 0 C | the same | db0d0a3 |
-| after, ss, 105 C | `CHAR_JOBS=2 signoff sim signoff/pll.toml model --corner ss --at temp=105 -j 1` | db0d0a3 |
-| after, ff, 0 C | `CHAR_JOBS=2 signoff sim signoff/pll.toml model --corner ff --at temp=0 -j 1` | db0d0a3 |
+| after, tt, 0 C | the same | cc618e0 |
+| after, ss, 105 C | `CHAR_JOBS=2 signoff sim signoff/pll.toml model --corner ss --at temp=105 -j 1` | cc618e0 |
+| after, ff, 0 C | `CHAR_JOBS=2 signoff sim signoff/pll.toml model --corner ff --at temp=0 -j 1` | cc618e0 |
 
 Each ran with its own `--out` folder, schematic. Commit 5e10cba is cdff8d5 with `rusage all` in
 the ring and exit decks, which prints ngspice's counts into each log and changes no figure. The

@@ -363,8 +363,8 @@ band 1) stopped again at ff, 0 C on a time step too small at RING_EN, where Newt
 a 1e-23 s step under trap and gear alike, so the cap stays. The iterations of a deck fell by 18 to
 22 %, and the figures moved by less than the step's own error ("CPU time of the standby exit
 decks", section "Before and after at tt, 0 C"). A later scan of the same ring run ran through at
-3.6 to 4.4 ps and stopped at 4.8 ps, at 0.63 ns on RING_EN, so the cap stayed at 3.2 ps when the
-step became a fortieth of the period (same note, section "Ring runs and band search").
+3.6 to 4.4 ps and stopped at 4.8 ps, at 0.63 ns on RING_EN, so the cap stays at 3.2 ps (same note,
+section "Ring runs and band search").
 
 ## Bias and filter
 
