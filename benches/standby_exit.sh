@@ -1,6 +1,7 @@
 # Standby exit at one ratio, sourced after ngspice.sh with $root and $measure set
-# VCTRL is held at VDD/2 in the chosen band. Every deck and file is named by M (exit_m7_ring, exit_m7),
-# so the ratios can run side by side through start and finish.
+# VCTRL is held at VDD/2 in the chosen band. The exit's decks and files are named by M (exit_m7_ring,
+# exit_m7) and the probes by band (exit_probe_b12), so they can run side by side through start and
+# finish.
 
 # exit_fill M BAND FILE: FILE with the band bits and the ratio filled in
 exit_fill() {
