@@ -196,7 +196,21 @@ at 3.2, 3.6, 4.0 and 4.4 ps and stopped on a time step too small at 4.8 ps (at 0
 RING_EN). The stop is thus near 4.5 ps at whatever point of the run it falls, and a cap above 3.2 ps
 would leave too little margin at the corners and temperatures where it was not tried.
 
-@OTHER@
+### Other conditions
+
+The after runs at ss, 105 C and ff, 0 C, schematic. Each offset cell gives the band in parentheses.
+
+| condition | N = 16 (ps) | N = 20 (ps) | N = 24 (ps) | N = 28 (ps) | first UP pulse | probes, ring runs | iterations of probes and ring runs, of exit decks | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| ss, 105 C | 3.29 (11) | 29.86 (12) | 43.23 (13) | 63.85 (14) | 0.985 to 1.084 ns | 5, 1 | 35341, 46106 | 859.6 |
+| ff, 0 C | -71.98 (1) | -15.83 (5) | 19.72 (8) | 31.32 (9) | 0.954 to 1.083 ns | 8, 1 | 55694, 48882 | 915.0 |
+
+Every exit row was met, and every first window set both flops. The bands and the offsets at N = 16
+to 24 are those of the exit bench's after runs in "Other conditions" above. At N = 28 the step
+came from the new probe, and the offset moved by 0.2 ps at ss, 105 C and 0.6 ps at ff, 0 C. At
+ff, 0 C the exit at N = 16 and its probe ran band 1, the band of the old stop, at 3.2 ps and
+finished, and the staircase's brackets were right for every ratio, so the search took no probe
+beyond them.
 
 ### Runs
 
