@@ -218,10 +218,11 @@ beyond them.
 |---|---|---|
 | before, tt, 0 C | `CHAR_JOBS=2 signoff sim signoff/pll.toml model --corner tt --at temp=0 -j 1` | 5e10cba |
 | after, tt, 0 C | the same | cc618e0 |
-| after, ss, 105 C | `CHAR_JOBS=2 signoff sim signoff/pll.toml model --corner ss --at temp=105 -j 1` | cc618e0 |
-| after, ff, 0 C | `CHAR_JOBS=2 signoff sim signoff/pll.toml model --corner ff --at temp=0 -j 1` | cc618e0 |
+| after, ss, 105 C | `CHAR_JOBS=2 signoff sim signoff/pll.toml model --corner ss --at temp=105 -j 1` | e04b3e1 |
+| after, ff, 0 C | `CHAR_JOBS=2 signoff sim signoff/pll.toml model --corner ff --at temp=0 -j 1` | e04b3e1 |
 
-Each ran with its own `--out` folder, schematic. Commit 5e10cba is cdff8d5 with `rusage all` in
+Each ran with its own `--out` folder, schematic. Commit e04b3e1 differs from cc618e0 only in a
+comment. Commit 5e10cba is cdff8d5 with `rusage all` in
 the ring and exit decks, which prints ngspice's counts into each log and changes no figure. The
 by-hand runs are the bench's own decks copied to a scratch folder with one setting changed. The
 bench at tt, 25 C and a fresh-clone CI run were not run for this section.
