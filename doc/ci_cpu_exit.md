@@ -166,7 +166,7 @@ the window's REF edge, so a shorter run-out would save at most 0.1 ns, 1 % of th
 | lever | finding (tt, 0 C, by hand) | taken |
 |---|---|---|
 | operating point | 159 of the 11,382 iterations of the exit at N = 16, by source stepping | no |
-| ring run's operating point | 236 of 5558 iterations by gmin stepping; source stepping took 76 and gave the same frequency to seven digits (band 7), under 1 s a condition | no |
+| ring run's operating point | 236 of 5558 iterations by gmin stepping, against 76 by source stepping with the same frequency to seven digits (band 7), under 1 s a condition | no |
 | KLU | already used by both decks | |
 | `option bypass=1` | the same 11,382 iterations and the same 30 s of device load, since the compact model is loaded through OSDI | no |
 | a fortieth of the period at M = 7 | figures as close to a half-step run as at a fiftieth (below), one ring run and 6.5 % of the exit deck less, about 5 s a condition | no |
@@ -222,7 +222,7 @@ beyond them.
 | after, ff, 0 C | `CHAR_JOBS=2 signoff sim signoff/pll.toml model --corner ff --at temp=0 -j 1` | e04b3e1 |
 
 Each ran with its own `--out` folder, schematic. Commit e04b3e1 differs from cc618e0 only in a
-comment. Commit 5e10cba is cdff8d5 with `rusage all` in
-the ring and exit decks, which prints ngspice's counts into each log and changes no figure. The
-by-hand runs are the bench's own decks copied to a scratch folder with one setting changed. The
-bench at tt, 25 C and a fresh-clone CI run were not run for this section.
+comment, and 5e10cba is cdff8d5 with `rusage all` in the ring and exit decks, which prints
+ngspice's counts into each log and changes no figure. The by-hand runs are the bench's decks,
+written in a scratch folder with one setting changed. The bench at tt, 25 C and a fresh-clone CI
+run were not run for this section.
