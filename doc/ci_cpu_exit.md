@@ -117,6 +117,10 @@ only chooses the first two probes. When they bracket the target the search ends 
 otherwise it goes on from them. At tt, 0 C the search took bands 7 to 13, seven probes instead of
 ten.
 
+The whole-loop bench's step has no search and runs its own ring run, as before. Its
+characterisation (`characterise.sh --step 12 16 7` at tt, 0 C, run alone on the scripts of cdff8d5
+and e04b3e1) printed the same parameters to the last digit.
+
 ### Before and after at tt, 0 C
 
 Each cell is before (commit 5e10cba) / after (commit cc618e0), from the model bench.
