@@ -7,8 +7,13 @@ source "$(dirname "${BASH_SOURCE[0]}")/ngspice.sh"
 
 # The whole-loop bench's step needs only the preset band and its neighbours, the pump at the trim
 # code in use and at code 16, and the dividers at its M, so --step leaves out everything else.
-usage="usage: characterise.sh [--step BAND TRIM M] OUT_PARAMS"
+usage="usage: characterise.sh [--no-exit] [--step BAND TRIM M] OUT_PARAMS"
 step_band=""
+exit_decks=1
+if [ "${1:-}" = --no-exit ]; then
+  exit_decks=0
+  shift
+fi
 if [ "${1:-}" = --step ]; then
   [ $# -eq 5 ] || fail "$usage"
   step_band=$2
@@ -119,9 +124,11 @@ sed -e "s/@LOW@/$hold_low/g" -e "s/@HIGH@/$hold_high/g" "$root/benches/decks/cha
 source "$root/benches/standby_exit.sh"
 ms="4 5 6 7"
 [ -z "$step_band" ] || ms=$step_m
+exit_ms=$ms
+[ $exit_decks = 1 ] || exit_ms=""
 declare -A exit_band exit_estimate
 if [ -z "$step_band" ]; then
-  for m in $ms; do
+  for m in $exit_ms; do
     exit_band_nearest "$(( m * 1000 ))e6"
     exit_probe "$band"
     exit_band[$m]=$band
@@ -179,17 +186,19 @@ if [ -n "$step_band" ]; then
   exit_estimate[$step_m]=$(awk -v b="$step_band" -v v="$vmid" '$1 == b && $2 == v { print $3 }' ring_curves.txt)
   [ -n "${exit_estimate[$step_m]}" ] || fail "ring_curves.txt has no point of band $step_band at VMID for the exit"
 fi
-for m in $ms; do exit_ring_deck "$m" "${exit_band[$m]}" "${exit_estimate[$m]}"; done
-exit_rings=$(printf 'exit_m%s_ring ' $ms)
-exits=$(printf 'exit_m%s ' $ms)
+for m in $exit_ms; do exit_ring_deck "$m" "${exit_band[$m]}" "${exit_estimate[$m]}"; done
+exit_rings=""
+exits=""
+[ -z "$exit_ms" ] || exit_rings=$(printf 'exit_m%s_ring ' $exit_ms)
+[ -z "$exit_ms" ] || exits=$(printf 'exit_m%s ' $exit_ms)
 
 for m in $ms; do start "divider_$m"; done
 for name in $exit_rings; do start "$name"; done
 finish $(printf 'divider_%s ' $ms) $exit_rings
-for m in $ms; do exit_deck "$m"; done
+for m in $exit_ms; do exit_deck "$m"; done
 for name in $exits; do start "$name"; done
-finish $exits
-for m in $ms; do exit_measure "$m"; done
+[ -z "$exits" ] || finish $exits
+for m in $exit_ms; do exit_measure "$m"; done
 
 div_delay=""
 div_iq=""
@@ -308,7 +317,7 @@ list() { awk -v column="$2" '{ printf "%s%s", (NR > 1 ? " " : ""), $column }' "$
 exit_edge=""
 exit_charge=""
 exit_lead=""
-for m in $ms; do
+for m in $exit_ms; do
   edge=$(figure edge_s "exit_m$m.fig")
   exit_edge="$exit_edge $edge"
   exit_charge="$exit_charge $(figure charge_c "exit_m$m.fig")"
@@ -321,7 +330,7 @@ for m in $ms; do
     printf "exit_both_halves_%d = %d\nexit_charge_%d_fc = %.3f\nexit_lead_%d_ps = %.2f\n", n, halves, n, q * 1e15, n, lead * 1e12
   }'
 done
-printf 'exit.edge_s =%s\nexit.charge_c =%s\nexit.lead_s =%s\n' "$exit_edge" "$exit_charge" "$exit_lead" >> "$out"
+[ -z "$exit_ms" ] || printf 'exit.edge_s =%s\nexit.charge_c =%s\nexit.lead_s =%s\n' "$exit_edge" "$exit_charge" "$exit_lead" >> "$out"
 
 # VMID against VDD/2 with the filter held, signed
 vmid_level=$(figure value vmid_level.fig)

@@ -10,14 +10,19 @@ root=$(pwd)
 model="$root/build/cmake/model/pll_model"
 [ -x "$model" ] || fail "$model is missing; run make first"
 
-bash "$root/benches/characterise.sh" "$SIGNOFF_DIR/params.txt" > "$SIGNOFF_DIR/char.txt" \
+# Relock is judged at 105 C and the exit rows at 0 and 105 C, so the typical corner's own 25 C,
+# which gives the jitter, runs no standby exit decks and the model no relock.
+exit_option=""
+awk -v t="$SIGNOFF_TEMP" 'BEGIN { exit !(t == 0 || t == 105) }' || exit_option=--no-exit
+bash "$root/benches/characterise.sh" $exit_option "$SIGNOFF_DIR/params.txt" > "$SIGNOFF_DIR/char.txt" \
   || fail "the characterisation failed"
 cat "$SIGNOFF_DIR/char.txt"
 cd "$SIGNOFF_DIR"
 
 run_tool model pll_model "$model" --params params.txt --log model.log rows
-for name in bw_min_mhz bw_max_mhz pm_min_deg coldlock_us relock_n16_us relock_n16_locked relock_n28_us \
-  relock_n28_locked relock_us relock_locked relock_n; do
+relock_names="relock_n16_us relock_n16_locked relock_n28_us relock_n28_locked relock_us relock_locked relock_n"
+[ -z "$exit_option" ] || relock_names=""
+for name in bw_min_mhz bw_max_mhz pm_min_deg coldlock_us $relock_names; do
   grep -q "^$name = " model.txt || fail "pll_model printed no $name; see $SIGNOFF_DIR/model.txt"
 done
 

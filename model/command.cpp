@@ -220,14 +220,19 @@ int run_rows(const Params& params, const Options& options, std::ostream& out, st
         unlocked.push_back(!lock.locked);
     }
 
-    // relock at both ends of the ratio range
+    // relock at both ends of the ratio range, when the set holds the standby exit there
     const std::vector<int> relock_nsel = {0, 3};
+    const bool exits = params.exit_known[0] && params.exit_known[3];
     std::vector<double> relock_times;
     std::vector<bool> relock_unlocked;
-    for (int nsel : relock_nsel) {
-        const Relock relock = relock_rows(params, ring, nsel, out, log);
-        relock_times.push_back(relock.time_us);
-        relock_unlocked.push_back(!relock.locked);
+    if (exits) {
+        for (int nsel : relock_nsel) {
+            const Relock relock = relock_rows(params, ring, nsel, out, log);
+            relock_times.push_back(relock.time_us);
+            relock_unlocked.push_back(!relock.locked);
+        }
+    } else {
+        log << "# the parameter set holds no standby exit at N = 16 and 28, so there is no relock\n";
     }
 
     const Worst bw_low = lowest(bandwidths);
@@ -243,10 +248,12 @@ int run_rows(const Params& params, const Options& options, std::ostream& out, st
     print(out, "coldlock_us", lock_high.value, 4);
     print(out, "coldlock_n", ns[lock_high.index], 0);
     print(out, "coldlock_unlocked", static_cast<double>(std::count(unlocked.begin(), unlocked.end(), true)), 0);
-    const Worst relock = longest_lock(relock_times, relock_unlocked);
-    print(out, "relock_us", relock.value, 4);
-    print(out, "relock_locked", !relock_unlocked[relock.index], 0);
-    print(out, "relock_n", 16 + 4 * relock_nsel[relock.index], 0);
+    if (exits) {
+        const Worst relock = longest_lock(relock_times, relock_unlocked);
+        print(out, "relock_us", relock.value, 4);
+        print(out, "relock_locked", !relock_unlocked[relock.index], 0);
+        print(out, "relock_n", 16 + 4 * relock_nsel[relock.index], 0);
+    }
     print(out, "model_cpu_s", cpu_seconds() - start, 3);
     return 0;
 }

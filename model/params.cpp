@@ -215,9 +215,14 @@ Params parse_params(const std::string& text, const std::string& source, Coverage
         order.push_back(key);
     }
 
-    for (const auto& [key, entry] : keys)
+    // The standby exit is either given whole or left out whole: a run that judges no relock
+    // characterises no exit.
+    const bool no_exit = !lines_of.count("exit.edge_s") && !lines_of.count("exit.charge_c") && !lines_of.count("exit.lead_s");
+    for (const auto& [key, entry] : keys) {
+        if (no_exit && key.compare(0, 5, "exit.") == 0) continue;
         if (!lines_of.count(key) && !optional_key(key, coverage))
             throw Error(source + ": key '" + key + "' is missing");
+    }
 
     // the divider figures belong to the M that div.m lists, 4 to 7 when it is absent
     std::vector<int> ms = {4, 5, 6, 7};

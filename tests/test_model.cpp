@@ -477,6 +477,28 @@ TEST_CASE("model: the exit lists take one value a ratio") {
     CHECK_THROWS(model::parse_params(with_line("exit.edge_s", "exit.edge_s = -40e-12 -30e-12 -25e-12 3e-9"),
                                      "edge beyond half a period"));
 
+    // the exit left out whole: no ratio has it, and the rows give no relock
+    std::string no_exit = with_line("exit.edge_s", "");
+    {
+        std::istringstream lines(no_exit);
+        std::string kept;
+        for (std::string line; std::getline(lines, line);)
+            if (line.compare(0, 5, "exit.") != 0) kept += line + "\n";
+        no_exit = kept;
+    }
+    const auto without = model::parse_params(no_exit, "no exit");
+    for (int k = 0; k < 4; ++k) CHECK(!without.exit_known[k]);
+    const std::string path = (std::filesystem::temp_directory_path() / "buttress_no_exit.params").string();
+    {
+        std::ofstream file(path);
+        file << no_exit;
+    }
+    std::ostringstream rows, errors;
+    CHECK(model::run_command({"--params", path, "--log", "/dev/null", "rows", "--cycles", "3000"}, rows, errors) == 0);
+    CHECK(rows.str().find("relock") == std::string::npos);
+    CHECK(rows.str().find("bw_min_mhz = ") != std::string::npos);
+    std::filesystem::remove(path);
+
     // the printed set reads back with the same lists
     std::ostringstream printed;
     model::print_params(printed, params);
