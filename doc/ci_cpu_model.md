@@ -157,6 +157,29 @@ the cold lock move with the ring's bands, which run 0.03 to 0.3 % faster in the 
 ring netlist, and the cold lock also with the first window's charge after the preset start, which
 is taken from the exit. The seed decks did not change, so their 45 s less is the machine's load.
 
+## No standby exit at the typical corner's own 25 C
+
+The bench runs at tt, 25 C for the jitter alone. Relock is judged at 105 C and the exit rows at 0
+and 105 C, so at 25 C the characterisation now leaves out the exit decks of every ratio (the band
+probes, the free-running rings and the four exit runs), and the loop model runs no relock there. A
+parameter set may leave the exit out whole, and pll_model then gives no relock rows. A set that
+holds part of the exit still fails, and at 0 and 105 C the bench still fails when pll_model prints
+no relock figure.
+
+| figure, tt, 25 C | run D (cdff8d5) | run E (tt25 branch) |
+|---|---|---|
+| band, trim code and lock VCTRL at N = 28 | 12, 16, 0.3677 V | 12, 16, 0.3677 V |
+| bw_min_mhz, pm_min_deg (nominal, model) | 8.5519 MHz, 67.074 deg | 8.5519 MHz, 67.074 deg |
+| cold lock, worst N (model) | 3.2050 us | 3.2050 us |
+| jitter_ps (model estimate) | 1.7466 ps | 1.7466 ps |
+| relock | 0.2 to 0.3 us, not a row at 25 C | not run |
+| char_cpu_s | 743.1 s | 474.0 s |
+| cpu_s of the bench | 1032.8 s | 770.2 s |
+
+Run D is `signoff sim signoff/pll.toml model --corner tt` on cdff8d5, run E the same command on
+the commit that leaves the exit out at 25 C, which also ran tt at 0 and 105 C beside it. Both
+machines were shared with other runs, so the CPU figures compare only roughly.
+
 ## What stays
 
 The other decks were left as they are, because each simulates what its figures need.
