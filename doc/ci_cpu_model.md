@@ -172,7 +172,7 @@ no relock figure.
 | bw_min_mhz, pm_min_deg (nominal, model) | 8.5519 MHz, 67.074 deg | 8.5519 MHz, 67.074 deg |
 | cold lock, worst N (model) | 3.2050 us | 3.2050 us |
 | jitter_ps (model estimate) | 1.7466 ps | 1.7466 ps |
-| relock | 0.2 to 0.3 us, not a row at 25 C | not run |
+| relock, worst N (model; no row at 25 C) | 0.2040 us at N = 16 | not run |
 | char_cpu_s | 743.1 s | 474.0 s |
 | cpu_s of the bench | 1032.8 s | 770.2 s |
 
