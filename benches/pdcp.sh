@@ -56,7 +56,8 @@ control=$(echo "set filetype=ascii"
     echo "op"
     echo "write op_$point.raw all"
     echo "destroy all"
-  done <<< "$points")
+  done <<< "$points"
+  echo "rusage totiter")
 lock_deck op "detector and pump operating points" "$SIGNOFF_NETLIST" "" "$control"
 run op
 while read -r point vctrl code; do nodesets "op_$point.raw" > "op_$point.sp"; done <<< "$points"
@@ -70,7 +71,8 @@ for seed in 0 $seeds; do
   while read -r point vctrl code; do
     name=lock_${seed}_$point
     lock_deck "$name" "detector and pump at lock, seed $seed, $point" "$netlist" ".include op_$point.sp" \
-      "$(point_sources "$vctrl" "$code"; echo "tran 1p 2.9n 0 5p"; echo "wrdata $name.txt v(ref) v(cki) v(ckq) i(vpump)")"
+      "$(point_sources "$vctrl" "$code"; echo "tran 1p 2.9n 0 5p"; echo "wrdata $name.txt v(ref) v(cki) v(ckq) i(vpump)"
+        echo "rusage totiter tranpoints")"
     echo "$seed $point $vctrl $code $name.txt" >> runs.txt
     names="$names $name"
   done <<< "$points"
@@ -85,6 +87,11 @@ cat pdcp_figures.txt
 echo "vtsigma_mv = $vtsigma_mv"
 echo "first_seed = $(echo $seeds | awk '{ print $1 }')"
 echo "last_seed = $(echo $seeds | awk '{ print $NF }')"
+
+# ngspice's own counts, which follow the CPU better than its seconds on a shared machine
+awk '$1 == "Total" && $2 == "iterations" { print "op_iterations =", $4 }' op.log
+awk '$1 == "Total" && $2 == "iterations" { iterations += $4 } $1 == "Transient" && $2 == "timepoints" { points += $4 }
+  END { print "lock_iterations =", iterations; print "lock_points =", points }' $(for name in $names; do echo "$name.log"; done)
 
 if [ "$SIGNOFF_CORNER" = ss ]; then
   # ring tuning as in the loop bench: the band nearest 7 GHz at VMID, then two points in it
