@@ -31,10 +31,13 @@ point_sources() {
 }
 
 # lock_deck NAME TITLE NETLIST NODESET CONTROL: the lock deck with its nodeset line and control lines
+# The stopped ring is left out here. VCTRL is held by a source, so the ring's gates draw nothing
+# through Vpump, and its 52 devices only slow every iteration. The model bench's noise estimate
+# reads the same deck with the ring in it, so the deck itself keeps it.
 lock_deck() {
   NODESET=$4 CONTROL=$5 awk '$0 == "@NODESET@" { print ENVIRON["NODESET"]; next }
-    $0 == "@POINTS@" { print ENVIRON["CONTROL"]; next } { print }' "$root/benches/decks/pdcp_lock.sp" \
-    | deck "$1" "$2" "$3"
+    $0 == "@POINTS@" { print ENVIRON["CONTROL"]; next } $1 == "xring" { next } { print }' \
+    "$root/benches/decks/pdcp_lock.sp" | deck "$1" "$2" "$3"
 }
 
 # mismatch netlists, every device of the simulated blocks with its own draw
