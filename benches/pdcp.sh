@@ -70,6 +70,8 @@ run op
 while read -r point vctrl code; do nodesets "op_$point.raw" > "op_$point.sp"; done <<< "$points"
 
 # lock points without mismatch and at every seed, one run a point
+# The charge is counted up to the end of the run, which the measurement wants at least 0.4 ns
+# after CK_q (2.1 ns) with the pumps off, so the run ends at 2.55 ns.
 rm -f runs.txt lock_*.txt
 names=""
 for seed in 0 $seeds; do
@@ -78,7 +80,7 @@ for seed in 0 $seeds; do
   while read -r point vctrl code; do
     name=lock_${seed}_$point
     lock_deck "$name" "detector and pump at lock, seed $seed, $point" "$netlist" ".include op_$point.sp" \
-      "$(point_sources "$vctrl" "$code"; echo "tran 1p 2.9n 0 5p"; echo "wrdata $name.txt v(ref) v(cki) v(ckq) i(vpump)"
+      "$(point_sources "$vctrl" "$code"; echo "tran 1p 2.55n 0 5p"; echo "wrdata $name.txt v(ref) v(cki) v(ckq) i(vpump)"
         echo "rusage totiter tranpoints")"
     echo "$seed $point $vctrl $code $name.txt" >> runs.txt
     names="$names $name"
