@@ -200,14 +200,14 @@ output stage at one bias point over the node's whole bandwidth, which is an uppe
 of a switching gate's noise. The ring's part took 113 s of CPU in that run and the detector-and-pump part 34 s.
 
 The detector-and-pump bench (`benches/pdcp.sh`) runs pll_qpdcp, pll_filter and pll_bias, with
-pll_fdcp disabled and the stopped ring on VCTRL, with REF, CK_i and CK_q through 200 ohm and
-20 ps edges. It finds the lock point (the REF to CK_i offset where a cycle's net charge is zero)
+pll_fdcp disabled, VCTRL held by a source and REF, CK_i and CK_q through 200 ohm and 20 ps
+edges. It finds the lock point (the REF to CK_i offset where a cycle's net charge is zero)
 at the bottom, middle and top of the control window at code 16 and at codes 0 and 31 at VMID, on
 nominal devices and on seeds 1 to 20, each run starting from the operating point of the same run
 without mismatch. At ss it tunes the ring to 7 GHz with a short run, takes the table's code and
 the ring's gain, and estimates the reference spur of the worst seed from its VCTRL ripple at
-250 MHz (narrowband FM). Figures from the detector-and-pump bench of the fresh-clone `.ci/run` of
-commit e956fb7 (schematic):
+250 MHz (narrowband FM), with VCTRL free and the stopped ring on it. Figures from the
+detector-and-pump bench of the fresh-clone `.ci/run` of commit e956fb7 (schematic):
 
 | row or figure | limit | tt | ss | ff |
 |---|---|---|---|---|
