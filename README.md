@@ -501,8 +501,12 @@ before-and-after table in `doc/ci_cpu_<bench>.md`, are the restart bench's detec
 instead of 12.5 ns), the exit decks' step and operating point, and the model bench's pump decks
 from one shared operating point, and the exit rows now read the model bench's own exit decks, so
 no bench runs them twice. Two cuts were withdrawn because the model bench reads the same decks
-(the shortened FD beat and the detector-and-pump lock deck; design failure notes). The exit at
-every ratio added three exit decks to each model bench condition. In the fresh-clone `.ci/run` of
+(the shortened FD beat and the detector-and-pump lock deck; design failure notes). The
+detector-and-pump bench now leaves the stopped ring out of its own lock runs, finds its operating
+points by source stepping and ends each lock run 0.35 ns earlier, without touching the deck that
+the model bench reads. From ngspice's counts we expect about 23 % less CPU for that bench at
+tt (`doc/ci_cpu_pdcp.md`). The exit at every ratio added three exit decks to each model bench
+condition. In the fresh-clone `.ci/run` of
 6060f1e, by the benches' own `cpu_s`, the model bench took 913 to 984 s at each of its six 0 and
 105 C conditions, the detector-and-pump bench 1439 s over three corners, the ring bench 1395 s
 over six, the flow bench 532 s, the restart bench 110 s over six and the logic bench 36 s, with a

@@ -103,9 +103,9 @@ operating points moved the lock points by at most 0.010 ps, as above.
 
 The lock runs have 11 % fewer time points and 10 % fewer iterations, and without the ring each
 iteration executes 9 % fewer instructions. The operating-point deck has a tenth of its
-iterations. The CPU seconds of these runs shared the machine with up to 16 other processes
-(load average 5 to 17 on 8 cores), so the 36 % fall in `cpu_s` overstates the cut. From the
-counts we expect the lock runs to take about 0.81 of their CPU before (0.90 x 0.91) and the
+iterations. These runs shared the machine with other runs (load average 5 to 17
+on 8 cores), so the 36 % fall in `cpu_s` overstates the cut. From the
+counts we expect the lock runs to take about 0.81 of their CPU before (0.89 x 0.91) and the
 bench about 0.77 at tt.
 
 ## Spur at ss, 105 C
@@ -140,15 +140,16 @@ figures moved by 0.01 ps and `skew_code0_ps` by 0.02 ps (9.51 to 9.53 ps). The l
 
 ## ff, 0 C
 
-On commit a2e735b, the three-corner run (schematic) gave at ff `static_phase_error` 16.56 ps (seed 1, at most 50 ps), 20 seeds and a sigma of
-15 mV, all met, as on b738001. The operating points took 1,409 iterations and the lock runs
+On commit a2e735b, the three-corner run (schematic) gave at ff `static_phase_error` 16.56 ps
+(seed 1, at most 50 ps), 20 seeds and a sigma of 15 mV, all met, as on b738001. The operating points took 1,409 iterations and the lock runs
 130,393 over 57,120 points, and `cpu_s` was 488.0 s.
 
 ## Tried and not kept
 
 - Shifting every edge of a lock run 80 ps earlier, by `alter` in the bench, saved 16 of the 614
   points (2.6 %) with the same lock point to 1e-5 ps in a hand run (seed 5, mid). It would copy
-  the deck's source timing into the bench script for little, so it was left out.
+  the deck's source timing into the bench script for little, and it is close to the withdrawn
+  clock shift below, so it was left out.
 - A longer first Newton attempt (`itl1=400`) did not converge either, and the deck then took
   12,117 iterations.
 - The step limit stays at 5 ps. At 10 ps the REF edges end in "Timestep too small", and at 7 ps
