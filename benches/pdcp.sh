@@ -55,7 +55,7 @@ done
 # seed 0's operating point at each point, as nodesets for every lock run at that point
 # Source stepping is asked for ahead of gmin stepping. From scratch, dynamic gmin stepping took
 # about 1,700 iterations a point and failed at the top of the window, where source stepping then
-# took over, while source stepping alone converges in about 200.
+# took over, while source stepping alone takes 200 to 350 (tt, ss and ff).
 control=$(echo "set filetype=ascii"
   echo "option gminsteps=0"
   while read -r point vctrl code; do
