@@ -31,10 +31,13 @@ point_sources() {
 }
 
 # lock_deck NAME TITLE NETLIST NODESET CONTROL: the lock deck with its nodeset line and control lines
+# The stopped ring is left out here. VCTRL is held by a source, so the ring's gates draw nothing
+# through Vpump, and its 52 devices only slow every iteration. The model bench's noise estimate
+# reads the same deck with the ring in it, so the deck itself keeps it.
 lock_deck() {
   NODESET=$4 CONTROL=$5 awk '$0 == "@NODESET@" { print ENVIRON["NODESET"]; next }
-    $0 == "@POINTS@" { print ENVIRON["CONTROL"]; next } { print }' "$root/benches/decks/pdcp_lock.sp" \
-    | deck "$1" "$2" "$3"
+    $0 == "@POINTS@" { print ENVIRON["CONTROL"]; next } $1 == "xring" { next } { print }' \
+    "$root/benches/decks/pdcp_lock.sp" | deck "$1" "$2" "$3"
 }
 
 # mismatch netlists, every device of the simulated blocks with its own draw
@@ -50,18 +53,25 @@ for seed in $seeds; do
 done
 
 # seed 0's operating point at each point, as nodesets for every lock run at that point
+# Source stepping is asked for ahead of gmin stepping. From scratch, dynamic gmin stepping took
+# about 1,700 iterations a point and failed at the top of the window, where source stepping then
+# took over, while source stepping alone takes 200 to 350 (tt, ss and ff).
 control=$(echo "set filetype=ascii"
+  echo "option gminsteps=0"
   while read -r point vctrl code; do
     point_sources "$vctrl" "$code"
     echo "op"
     echo "write op_$point.raw all"
     echo "destroy all"
-  done <<< "$points")
+  done <<< "$points"
+  echo "rusage totiter")
 lock_deck op "detector and pump operating points" "$SIGNOFF_NETLIST" "" "$control"
 run op
 while read -r point vctrl code; do nodesets "op_$point.raw" > "op_$point.sp"; done <<< "$points"
 
 # lock points without mismatch and at every seed, one run a point
+# The charge is counted up to the end of the run, which the measurement wants at least 0.4 ns
+# after CK_q (2.1 ns) with the pumps off, so the run ends at 2.55 ns.
 rm -f runs.txt lock_*.txt
 names=""
 for seed in 0 $seeds; do
@@ -70,7 +80,8 @@ for seed in 0 $seeds; do
   while read -r point vctrl code; do
     name=lock_${seed}_$point
     lock_deck "$name" "detector and pump at lock, seed $seed, $point" "$netlist" ".include op_$point.sp" \
-      "$(point_sources "$vctrl" "$code"; echo "tran 1p 2.9n 0 5p"; echo "wrdata $name.txt v(ref) v(cki) v(ckq) i(vpump)")"
+      "$(point_sources "$vctrl" "$code"; echo "tran 1p 2.55n 0 5p"; echo "wrdata $name.txt v(ref) v(cki) v(ckq) i(vpump)"
+        echo "rusage totiter tranpoints")"
     echo "$seed $point $vctrl $code $name.txt" >> runs.txt
     names="$names $name"
   done <<< "$points"
@@ -85,6 +96,11 @@ cat pdcp_figures.txt
 echo "vtsigma_mv = $vtsigma_mv"
 echo "first_seed = $(echo $seeds | awk '{ print $1 }')"
 echo "last_seed = $(echo $seeds | awk '{ print $NF }')"
+
+# ngspice's own counts, which follow the CPU better than its seconds on a shared machine
+awk '$1 == "Total" && $2 == "iterations" { print "op_iterations =", $4 }' op.log
+awk '$1 == "Total" && $2 == "iterations" { iterations += $4 } $1 == "Transient" && $2 == "timepoints" { points += $4 }
+  END { print "lock_iterations =", iterations; print "lock_points =", points }' $(for name in $names; do echo "$name.log"; done)
 
 if [ "$SIGNOFF_CORNER" = ss ]; then
   # ring tuning as in the loop bench: the band nearest 7 GHz at VMID, then two points in it
