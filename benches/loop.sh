@@ -18,11 +18,6 @@ cd "$SIGNOFF_DIR"
 
 n=28
 msel=3
-# 80 reference cycles unless LOOP_CYCLES says otherwise. At 40 the last cycles still sit on the
-# phase step's slow tail, so the sign test and the model comparison have no lock point to use.
-cycles=${LOOP_CYCLES:-80}
-[[ $cycles =~ ^[0-9]+$ && $cycles -ge 20 ]] || fail "LOOP_CYCLES must be a whole number of reference cycles, 20 or more, not '$cycles'"
-tstop=$(( 4 * cycles ))n
 # filter capacitors as the netlist has them, for the pump charge of each cycle
 filter=$(filter_values)
 read -r _ c_main c_shunt <<< "$filter"
@@ -53,42 +48,82 @@ bash "$root/benches/characterise.sh" --step "$band" "$trim" $(( 4 + msel )) "$SI
 char_cpu=$(awk '$1 == "char_cpu_s" { print $3 }' char.txt)
 [ -n "$char_cpu" ] || fail "the characterisation printed no char_cpu_s"
 
-# REF from 2 ns. The logic releases the dividers on edge 2, and their reset state puts the first
-# CK_i edge within a few ps of edge 3, so every edge from 3 on comes 300 ps early to start the
-# run that far from lock.
-release_edge=2
-awk -v stop="${tstop%n}" -v k0=$release_edge 'BEGIN {
-  for (k = 0; 2 + 4 * k < stop + 4; k++) {
-    t = (2 + 4 * k - (k > k0 ? 0.3 : 0)) * 1e-9
-    printf "+ %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0\n", t, t + 20e-12, t + 2e-9, t + 2.02e-9
-  }
-}' > ref_edges.txt
+# The whole loop on transistors would need 80 reference cycles, over 30 minutes a corner, to settle
+# from the phase step, because the step's tail lasts as long as the filter zero. So two runs serve:
+# the settling run, with the ring and dividers behavioural and fitted to this corner's tuning runs,
+# gives the start, lock, drift and the model's agreement, and ten reference cycles of the whole
+# transistor loop started in lock give the count, the sign of the correction and the power.
 
-# whole loop
+# ref_edges SHIFT_PS STOP_NS: REF from 2 ns, every edge after the release edge SHIFT_PS early.
+# The logic releases the dividers on edge 2, and the first CK_i edge comes near edge 3.
+release_edge=2
+ref_edges() {
+  awk -v shift="$1" -v stop="$2" -v k0=$release_edge 'BEGIN {
+    for (k = 0; 2 + 4 * k < stop + 4; k++) {
+      t = (2 + 4 * k - (k > k0 ? shift / 1000 : 0)) * 1e-9
+      printf "+ %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0\n", t, t + 20e-12, t + 2e-9, t + 2.02e-9
+    }
+  }'
+}
+
+# check_release WAVE: the logic released the dividers on REF edge 2
+check_release() {
+  "$measure" char enable --wave "$1" --vdd "$SIGNOFF_VDD" --ref 'v(ref)' --enable 'v(div_rstn)' > "${1%.txt}_release.txt" \
+    || fail "DIV_RSTN never rises in $1"
+  [ "$(awk '$1 == "enable_cycle" { printf "%d", $3 }' "${1%.txt}_release.txt")" = $(( release_edge + 1 )) ] \
+    || fail "the logic did not release the dividers on REF edge $release_edge in $1"
+}
+
+# settling run: 300 ps phase step, ring and dividers behavioural
+# The oscillator takes this corner's tuning points around the preset and the band's curve beyond them.
+# d_osc runs at CKM, the ring's frequency over 2M, and its phase is set so that CKM rises on whole
+# even nanoseconds while VCTRL holds the preset.
+awk -v band="$band" -v m=$(( 2 * (4 + msel) )) -v vpre="$vpre" '
+  FILENAME ~ /preset|check/ { v[n] = $3; f[n] = $4; n++; next }
+  $1 == "ring.vctrl_v" { for (i = 3; i <= NF; i++) curve_v[i - 2] = $i; points = NF - 2; next }
+  $1 == "ring.band_hz." band { for (i = 3; i <= NF; i++) curve_f[i - 2] = $i; next }
+  END {
+    low = 1e9; high = -1e9
+    for (i = 0; i < n; i++) { if (v[i] < low) low = v[i]; if (v[i] > high) high = v[i] }
+    for (i = 1; i <= points; i++) if (curve_v[i] < low - 0.005) { x[k] = curve_v[i]; y[k] = curve_f[i]; k++ }
+    for (i = 0; i < n; i++) { x[k] = v[i]; y[k] = f[i]; k++ }
+    for (i = 1; i <= points; i++) if (curve_v[i] > high + 0.005) { x[k] = curve_v[i]; y[k] = curve_f[i]; k++ }
+    if (n < 3 || !(curve_f[1] > 0)) exit 1
+    for (i = 0; i < k; i++) for (j = i + 1; j < k; j++) if (x[j] < x[i]) { t = x[i]; x[i] = x[j]; x[j] = t; t = y[i]; y[i] = y[j]; y[j] = t }
+    for (i = 1; i < k; i++) if (!(x[i] > x[i - 1] && y[i] > y[i - 1])) exit 2
+    for (i = 0; i < k; i++) { cntl = cntl sprintf(" %.4f", x[i]); freq = freq sprintf(" %.6e", y[i] / m) }
+    print substr(cntl, 2); print substr(freq, 2)
+  }' preset.txt check.txt params.txt > oscillator.txt \
+  || fail "no rising tuning table for band $band from preset.txt, check.txt and params.txt"
+ckm_hz=$(awk -v m=$(( 2 * (4 + msel) )) '{ print $4 / m }' check.txt)
+phase=$(awk -v f="$ckm_hz" 'BEGIN { p = 0.5 - f * 14e-9; p -= int(p); if (p < 0) p += 1; printf "%.6f", 360 * p }')
+settle_cycles=${LOOP_CYCLES:-80}
+[[ $settle_cycles =~ ^[0-9]+$ && $settle_cycles -ge 20 ]] \
+  || fail "LOOP_CYCLES must be a whole number of reference cycles, 20 or more, not '$settle_cycles'"
+settle_stop=$(( 4 * settle_cycles ))
+ref_edges 300 "$settle_stop" > settle_edges.txt
 {
-  echo ".include $root/analog/pll_core.sp"
   echo ".include $root/benches/cosim/pll_ctrl_cosim.inc"
   echo ".param vpre=$vpre"
   echo "Vrstn RSTN 0 PWL(0 0 1n 0 1.02n {vdd})"
   echo "Vpdn PDN 0 0"
-  sed -e "s/^\.tran 1p 320n/.tran 1p $tstop/" -e "/@REF_EDGES@/{r ref_edges.txt" -e "d}" "$root/benches/loop_tb.sp"
-} | deck loop "whole loop, N = $n, band $band, VCTRL preset $vpre V"
-run loop
-[ -s loop.txt ] || fail "the loop run wrote no waveforms"
-"$measure" char enable --wave loop.txt --vdd "$SIGNOFF_VDD" --ref 'v(ref)' --enable 'v(div_rstn)' > release.txt \
-  || fail "DIV_RSTN never rises in the loop run"
-[ "$(awk '$1 == "enable_cycle" { printf "%d", $3 }' release.txt)" = $(( release_edge + 1 )) ] \
-  || fail "the logic did not release the dividers on REF edge $release_edge; see release.txt"
-
-"$measure" loop --wave loop.txt --ref 'v(ref)' --cki 'v(cki)' --out 'v(clkout)' \
-  --vint 'v(xpll.vint)' --vctrl 'v(xpll.vctrl)' --supply 'i(vdd)' --vdd "$SIGNOFF_VDD" \
-  --enable 'v(pd_en)' --n $n --c "$c_main" --c1 "$c_shunt" --offsets offsets.txt > loop_figures.txt \
-  || fail "the loop measurement failed"
-cat loop_figures.txt
+  sed -e "/@REF_EDGES@/{r settle_edges.txt" -e "d}" -e "s/@CNTL@/$(sed -n 1p oscillator.txt)/" \
+    -e "s/@FREQ@/$(sed -n 2p oscillator.txt)/" -e "s/@PHASE@/$phase/" -e "s/@TSTOP@/${settle_stop}n/" \
+    -e "s/@STEP@/5p/" "$root/benches/loop_settle.sp"
+} | deck settle "settling run, N = $n, band $band, ring and dividers behavioural, VCTRL preset $vpre V"
+run settle
+[ -s settle.txt ] || fail "the settling run wrote no waveforms"
+check_release settle.txt
+"$measure" loop --wave settle.txt --ref 'v(ref)' --cki 'v(cki)' --vint 'v(vint)' --vctrl 'v(vctrl)' \
+  --vdd "$SIGNOFF_VDD" --enable 'v(pd_en)' --n $n --c "$c_main" --c1 "$c_shunt" --offsets offsets.txt \
+  > settle_figures.txt || fail "the settling run's measurement failed"
+for key in start_err_ps lock_err_ps drift_ps lock_point_ps; do echo "$key = $(figure $key settle_figures.txt)"; done
+for key in wrong_sign sign_judged cycles; do echo "settle_$key = $(figure $key settle_figures.txt)"; done
+lock_point=$(figure lock_point_ps settle_figures.txt)
 
 # the model from the same start: band, preset, first offset, enable timing and the table's trim code
-"$measure" char enable --wave loop.txt --vdd "$SIGNOFF_VDD" --ref 'v(ref)' --enable 'v(pd_en)' > enable.txt \
-  || fail "cannot find the detector enable in the loop run"
+"$measure" char enable --wave settle.txt --vdd "$SIGNOFF_VDD" --ref 'v(ref)' --enable 'v(pd_en)' > enable.txt \
+  || fail "cannot find the detector enable in the settling run"
 enable_cycle=$(awk '$1 == "enable_cycle" { printf "%d", $3 }' enable.txt)
 # The first CK_i edge meets the REF edge after the release, where the model's start puts it too, and
 # that cycle is the one before the enable.
@@ -98,16 +133,16 @@ first_cycle=$(awk '!/^#/ { print $1; exit }' offsets.txt)
 first_offset=$(awk -v k="$first_cycle" '!/^#/ && $1 == k { print $3 }' offsets.txt)
 # The ring curves hold the frequency to about 0.1 %, and 0.1 % alone moves the phase by 4 ps a
 # cycle, which the overshoot follows. So the model starts as far from its own lock VCTRL as the
-# transistor run's preset lies from its lock VCTRL, which is VINT at the end of the run.
-"$measure" char level --wave loop.txt --vector 'v(xpll.vint)' > vint_end.txt \
-  || fail "VINT does not settle in the loop run"
+# settling run's preset lies from its lock VCTRL, which is VINT at the end of the run.
+"$measure" char level --wave settle.txt --vector 'v(vint)' > vint_end.txt \
+  || fail "VINT does not settle in the settling run"
 "$measure" char lock --params params.txt --band "$band" --freq "$(( n * 250 ))e6" > model_lock.txt \
   || fail "band $band of the model does not reach $n x 250 MHz"
 model_vctrl=$(awk -v lock="$(awk '{ print $3 }' model_lock.txt)" -v end="$(awk '{ print $3 }' vint_end.txt)" -v pre="$vpre" \
   'BEGIN { printf "%.6f", lock - (end - pre) }')
 
 run_tool model_step "pll_model on the step" "$model" --params params.txt --log model_step.log step --nsel "$msel" \
-  --band "$band" --vctrl "$model_vctrl" --vint "$model_vctrl" --first-offset-ps "$first_offset" --cycles "$cycles" \
+  --band "$band" --vctrl "$model_vctrl" --vint "$model_vctrl" --first-offset-ps "$first_offset" --cycles "$settle_cycles" \
   --offsets model_offsets.txt
 sed -e 's/^model_//' -e 's/^/model_/' model_step.txt
 awk -v v="$model_vctrl" -v p="$vpre" 'BEGIN { printf "model_preset_shift_mv = %.3f\n", (v - p) * 1e3 }'
@@ -115,6 +150,31 @@ awk -v v="$model_vctrl" -v p="$vpre" 'BEGIN { printf "model_preset_shift_mv = %.
 # agreement on the step response
 "$measure" compare --transistor offsets.txt --model model_offsets.txt --enable-cycle "$enable_cycle" \
   > compare.txt || fail "the comparison with the model failed"
-cat compare.txt
+sed 's/_transistor_/_settle_/' compare.txt
+
+# transistor run: ten reference cycles after the detector enable, started at the preset's frequency
+# with REF 100 ps early, so that every cycle is judged for sign against the settling run's lock point
+whole_cycles=10
+whole_stop=$(( 2 + 4 * (release_edge + 2 + whole_cycles) + 2 ))
+ref_edges 100 "$whole_stop" > ref_edges.txt
+{
+  echo ".include $root/analog/pll_core.sp"
+  echo ".include $root/benches/cosim/pll_ctrl_cosim.inc"
+  echo ".param vpre=$vpre"
+  echo "Vrstn RSTN 0 PWL(0 0 1n 0 1.02n {vdd})"
+  echo "Vpdn PDN 0 0"
+  sed -e "s/^\.tran 1p 320n/.tran 1p ${whole_stop}n/" -e "/@REF_EDGES@/{r ref_edges.txt" -e "d}" "$root/benches/loop_tb.sp"
+} | deck loop "whole loop, N = $n, band $band, VCTRL preset $vpre V"
+run loop
+[ -s loop.txt ] || fail "the loop run wrote no waveforms"
+check_release loop.txt
+"$measure" loop --wave loop.txt --ref 'v(ref)' --cki 'v(cki)' --out 'v(clkout)' \
+  --vint 'v(xpll.vint)' --vctrl 'v(xpll.vctrl)' --supply 'i(vdd)' --vdd "$SIGNOFF_VDD" \
+  --enable 'v(pd_en)' --n $n --c "$c_main" --c1 "$c_shunt" --lock-point-ps "$lock_point" \
+  --offsets transistor_offsets.txt > loop_figures.txt || fail "the loop measurement failed"
+for key in count_err wrong_sign power_mw; do echo "$key = $(figure $key loop_figures.txt)"; done
+for key in start_err_ps lock_err_ps sign_judged cycles; do echo "transistor_$key = $(figure $key loop_figures.txt)"; done
+[ "$(figure sign_judged loop_figures.txt)" -ge $(( whole_cycles - 2 )) ] \
+  || fail "only $(figure sign_judged loop_figures.txt) transistor cycles lie over 10 ps from the lock point, too few to show the sign"
 
 awk -v total="$cpu_total" -v char="$char_cpu" 'BEGIN { printf "cpu_s = %.1f\n", total + char }'

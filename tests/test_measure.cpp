@@ -49,7 +49,12 @@ double clock(const std::vector<double>& rises, const std::vector<double>& falls,
 
 struct Trace {
     std::vector<double> time, ref, cki, out, vint, vctrl, supply;
-    LoopTraces traces() const { return {time, ref, cki, out, vint, vctrl, supply}; }
+    LoopTraces traces() const {
+        LoopTraces traces{time, ref, cki, vint, vctrl};
+        traces.out = &out;
+        traces.supply = &supply;
+        return traces;
+    }
 };
 
 struct TraceRecipe {
@@ -291,7 +296,7 @@ TEST_CASE("measure: a loop settling at a 35 ps offset counts as locked") {
     CHECK_NEAR(figures.lock_point_ps, 35, 0.5);
     CHECK(figures.count_err == 0);
     CHECK(figures.wrong_sign == 0);
-    CHECK_NEAR(figures.power_mw, 1.4, 1e-9);
+    CHECK_NEAR(*figures.power_mw, 1.4, 1e-9);
 }
 
 TEST_CASE("measure: sign is judged from the settled lock point, not from zero") {
@@ -310,6 +315,40 @@ TEST_CASE("measure: sign is judged from the settled lock point, not from zero") 
     // within 10 ps of the lock point a reversed charge is not judged
     recipe.flipped_cycle = 15;
     CHECK(measure_loop(make_trace(recipe).traces(), settings_for(28)).wrong_sign == 0);
+}
+
+TEST_CASE("measure: a given lock point replaces the run's own for the sign") {
+    // a short run still 60 ps out at its end, against a lock point of 35 ps from a longer run;
+    // the last cycle has no whole charge window
+    TraceRecipe recipe;
+    recipe.offsets_ps = settling(135, 95, 12);
+    auto settings = settings_for(28);
+    CHECK(measure_loop(make_trace(recipe).traces(), settings).judged < 11);
+    settings.lock_point = 35e-12;
+    const auto figures = measure_loop(make_trace(recipe).traces(), settings);
+    CHECK(figures.wrong_sign == 0);
+    CHECK(figures.judged == 11);
+    CHECK_NEAR(figures.lock_point_ps, 96, 0.5);
+
+    // a charge pulling toward the run's own end point but away from the given one is caught
+    recipe.lock_point_ps = 95.0;
+    recipe.offsets_ps = std::vector<double>(12, 80.0);
+    CHECK(measure_loop(make_trace(recipe).traces(), settings).wrong_sign == 11);
+    settings.lock_point = 120e-12;
+    CHECK(measure_loop(make_trace(recipe).traces(), settings).wrong_sign == 0);
+}
+
+TEST_CASE("measure: a run without output and supply gives no count and no power") {
+    TraceRecipe recipe;
+    recipe.offsets_ps = settling(130, 35, 20);
+    const Trace trace = make_trace(recipe);
+    LoopTraces traces{trace.time, trace.ref, trace.cki, trace.vint, trace.vctrl};
+    const auto figures = measure_loop(traces, settings_for(28));
+    CHECK(!figures.count_err);
+    CHECK(!figures.power_mw);
+    CHECK(figures.output_counts.empty());
+    CHECK_NEAR(figures.start_err_ps, 130, 1e-3);
+    CHECK_NEAR(figures.lock_point_ps, 35, 0.5);
 }
 
 TEST_CASE("measure: cycles before the detector enable are not judged for sign") {
@@ -364,7 +403,7 @@ TEST_CASE("measure: power is the time average over the last 8 cycles") {
     for (std::size_t i = 0; i < trace.time.size(); ++i)
         if (trace.time[i] > window_start + 1e-9 && trace.time[i] < window_start + 2e-9) trace.supply[i] = -6e-3;
     const double expected = 0.7 * (2e-3 + 4e-3 * 1e-9 / (8 * tref)) * 1e3;
-    CHECK_NEAR(measure_loop(trace.traces(), settings_for(28)).power_mw, expected, 0.002);
+    CHECK_NEAR(*measure_loop(trace.traces(), settings_for(28)).power_mw, expected, 0.002);
 
     for (double& current : trace.supply) current = -current;
     CHECK_THROWS(measure_loop(trace.traces(), settings_for(28)));
@@ -395,9 +434,9 @@ TEST_CASE("measure: the command prints every figure and writes the offsets") {
 
     const auto figures = parse_figures(out.str());
     for (const char* name : {"start_err_ps", "lock_err_ps", "drift_ps", "lock_point_ps", "count_err", "wrong_sign",
-                             "power_mw", "cycles"})
+                             "sign_judged", "power_mw", "cycles"})
         CHECK(figures.count(name) == 1);
-    CHECK(figures.size() == 8);
+    CHECK(figures.size() == 9);
     CHECK_NEAR(figures.at("start_err_ps"), 130, 0.01);
     CHECK_NEAR(figures.at("power_mw"), 1.4, 1e-4);
     CHECK(figures.at("cycles") == 20);

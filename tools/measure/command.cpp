@@ -26,9 +26,9 @@ namespace measure {
 namespace {
 
 const char* usage =
-    "usage: pll_measure loop --wave FILE --ref VEC --cki VEC --out VEC --vint VEC --vctrl VEC\n"
-    "                        --supply VEC --vdd VOLTS --n N --c FARADS --c1 FARADS\n"
-    "                        [--enable VEC] [--tref SECONDS] [--offsets FILE]\n"
+    "usage: pll_measure loop --wave FILE --ref VEC --cki VEC --vint VEC --vctrl VEC --vdd VOLTS --n N\n"
+    "                        --c FARADS --c1 FARADS [--out VEC] [--supply VEC] [--enable VEC]\n"
+    "                        [--tref SECONDS] [--lock-point-ps PS] [--offsets FILE]\n"
     "       pll_measure ring --curves FILE --vmid VOLTS --qfd COULOMBS --c FARADS --c1 FARADS\n"
     "       pll_measure fd --wave FILE --current VEC --from SECONDS --to SECONDS --sign 1|-1\n"
     "                      [--threshold AMPS]\n"
@@ -84,9 +84,8 @@ void print(std::ostream& out, const char* name, double value, int decimals) {
 }
 
 int run_loop(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
-    const std::vector<std::string> required = {"wave",   "ref", "cki", "out", "vint", "vctrl",
-                                               "supply", "vdd", "n",   "c",   "c1"};
-    const std::vector<std::string> optional = {"enable", "tref", "offsets"};
+    const std::vector<std::string> required = {"wave", "ref", "cki", "vint", "vctrl", "vdd", "n", "c", "c1"};
+    const std::vector<std::string> optional = {"out", "supply", "enable", "tref", "lock-point-ps", "offsets"};
 
     // options
     std::map<std::string, std::string> options;
@@ -110,16 +109,14 @@ int run_loop(const std::vector<std::string>& args, std::ostream& out, std::ostre
     settings.c = number(options, "c");
     settings.c1 = number(options, "c1");
     if (options.count("tref")) settings.tref = number(options, "tref");
+    if (options.count("lock-point-ps")) settings.lock_point = number(options, "lock-point-ps") * 1e-12;
 
     // traces
     const Wave wave = read_wave(options.at("wave"));
-    LoopTraces traces{wave.time(),
-                      wave.vector(options.at("ref")),
-                      wave.vector(options.at("cki")),
-                      wave.vector(options.at("out")),
-                      wave.vector(options.at("vint")),
-                      wave.vector(options.at("vctrl")),
-                      wave.vector(options.at("supply"))};
+    LoopTraces traces{wave.time(), wave.vector(options.at("ref")), wave.vector(options.at("cki")),
+                      wave.vector(options.at("vint")), wave.vector(options.at("vctrl"))};
+    if (options.count("out")) traces.out = &wave.vector(options.at("out"));
+    if (options.count("supply")) traces.supply = &wave.vector(options.at("supply"));
     if (options.count("enable")) traces.enable = &wave.vector(options.at("enable"));
 
     const LoopFigures figures = measure_loop(traces, settings);
@@ -130,9 +127,10 @@ int run_loop(const std::vector<std::string>& args, std::ostream& out, std::ostre
     print(out, "lock_err_ps", figures.lock_err_ps, 3);
     print(out, "drift_ps", figures.drift_ps, 3);
     print(out, "lock_point_ps", figures.lock_point_ps, 3);
-    print(out, "count_err", figures.count_err, 0);
+    if (figures.count_err) print(out, "count_err", *figures.count_err, 0);
     print(out, "wrong_sign", figures.wrong_sign, 0);
-    print(out, "power_mw", figures.power_mw, 4);
+    print(out, "sign_judged", figures.judged, 0);
+    if (figures.power_mw) print(out, "power_mw", *figures.power_mw, 4);
     print(out, "cycles", figures.cycles, 0);
     return 0;
 }

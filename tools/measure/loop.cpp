@@ -119,7 +119,6 @@ LoopFigures measure_loop(const LoopTraces& traces, const LoopSettings& settings)
     // edges
     const auto ref_edges = crossings(time, traces.ref, threshold, Slope::rising, hysteresis);
     const auto cki_edges = crossings(time, traces.cki, threshold, Slope::rising, hysteresis);
-    const auto out_edges = crossings(time, traces.out, threshold, Slope::rising, hysteresis);
     if (ref_edges.size() < 2) throw Error("REF has fewer than two rising edges");
     const double period = (ref_edges.back() - ref_edges.front()) / static_cast<double>(ref_edges.size() - 1);
     if (std::fabs(period / settings.tref - 1.0) > 0.05)
@@ -139,17 +138,21 @@ LoopFigures measure_loop(const LoopTraces& traces, const LoopSettings& settings)
 
     // output edges per reference cycle, counted between the CKI edges that meet REF edges k and k+1
     // so that an output edge sliding past a REF edge while the phase settles is not read as a wrong count
-    for (std::size_t k = 0; k + 1 < figures.offsets.size(); ++k) {
-        const auto& cycle = figures.offsets[k];
-        const auto& next = figures.offsets[k + 1];
-        if (next.cycle != cycle.cycle + 1) continue;
-        auto begin = std::lower_bound(out_edges.begin(), out_edges.end(), cycle.time - cycle.offset);
-        auto end = std::lower_bound(out_edges.begin(), out_edges.end(), next.time - next.offset);
-        figures.output_counts.push_back(static_cast<int>(end - begin));
+    if (traces.out) {
+        const auto out_edges = crossings(time, *traces.out, threshold, Slope::rising, hysteresis);
+        for (std::size_t k = 0; k + 1 < figures.offsets.size(); ++k) {
+            const auto& cycle = figures.offsets[k];
+            const auto& next = figures.offsets[k + 1];
+            if (next.cycle != cycle.cycle + 1) continue;
+            auto begin = std::lower_bound(out_edges.begin(), out_edges.end(), cycle.time - cycle.offset);
+            auto end = std::lower_bound(out_edges.begin(), out_edges.end(), next.time - next.offset);
+            figures.output_counts.push_back(static_cast<int>(end - begin));
+        }
+        figures.count_err = count_error(figures.output_counts, settings.n);
     }
-    figures.count_err = count_error(figures.output_counts, settings.n);
 
     // pump charge against the settled lock point
+    const double lock_point = settings.lock_point ? *settings.lock_point : phase.lock_point;
     double enabled_at = time.front();
     if (traces.enable) {
         const auto enable_edges = crossings(time, *traces.enable, threshold, Slope::rising, hysteresis);
@@ -174,19 +177,23 @@ LoopFigures measure_loop(const LoopTraces& traces, const LoopSettings& settings)
         const double charge =
             settings.c * (value_at(time, traces.vint, to) - value_at(time, traces.vint, from)) +
             settings.c1 * (value_at(time, traces.vctrl, to) - value_at(time, traces.vctrl, from));
-        const double error = cycle.offset - phase.lock_point;
+        const double error = cycle.offset - lock_point;
+        if (std::fabs(error) > settings.sign_band) ++figures.judged;
         if ((error > settings.sign_band && charge > 0.0) || (error < -settings.sign_band && charge < 0.0))
             ++figures.wrong_sign;
     }
 
     // supply power over the last cycles
-    const std::size_t m = figures.offsets.size();
-    const double average = time_average(time, traces.supply, figures.offsets[m - lock_window - 1].time,
-                                        figures.offsets[m - 1].time);
-    figures.power_mw = -average * settings.vdd * 1e3;
-    if (!(figures.power_mw > 0.0))
-        throw Error("mean supply power comes out at " + std::to_string(figures.power_mw) +
-                    " mW; the supply vector must be the current of the source that feeds VDD");
+    if (traces.supply) {
+        const std::size_t m = figures.offsets.size();
+        const double average = time_average(time, *traces.supply, figures.offsets[m - lock_window - 1].time,
+                                            figures.offsets[m - 1].time);
+        const double power_mw = -average * settings.vdd * 1e3;
+        if (!(power_mw > 0.0))
+            throw Error("mean supply power comes out at " + std::to_string(power_mw) +
+                        " mW; the supply vector must be the current of the source that feeds VDD");
+        figures.power_mw = power_mw;
+    }
     return figures;
 }
 

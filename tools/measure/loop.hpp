@@ -1,6 +1,7 @@
 // Lock, count, sign and power figures of a whole-loop transient
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -10,10 +11,11 @@ struct LoopTraces {
     const std::vector<double>& time;
     const std::vector<double>& ref;
     const std::vector<double>& cki;
-    const std::vector<double>& out;
     const std::vector<double>& vint;
     const std::vector<double>& vctrl;
-    const std::vector<double>& supply;
+    // output and supply current; a run without them gives no count and no power
+    const std::vector<double>* out = nullptr;
+    const std::vector<double>* supply = nullptr;
     // detector enable; cycles whose charge window opens before it rises are not judged for sign
     const std::vector<double>* enable = nullptr;
 };
@@ -27,6 +29,8 @@ struct LoopSettings {
     double charge_lead = 1.5e-9;
     double sign_band = 10e-12;
     double hysteresis_fraction = 0.1;
+    // lock point of another run at the same corner, for a run too short to settle its own
+    std::optional<double> lock_point;
 };
 
 // REF edge time minus the nearest CKI rising edge, positive when REF is late (seconds)
@@ -48,9 +52,10 @@ struct LoopFigures {
     double lock_err_ps = 0.0;
     double drift_ps = 0.0;
     double lock_point_ps = 0.0;
-    int count_err = 0;
+    std::optional<int> count_err;
     int wrong_sign = 0;
-    double power_mw = 0.0;
+    int judged = 0;
+    std::optional<double> power_mw;
     int cycles = 0;
     std::vector<CycleOffset> offsets;
     std::vector<int> output_counts;
