@@ -78,10 +78,11 @@ check_release() {
 # The oscillator takes this corner's tuning points around the preset and the band's curve beyond them.
 # d_osc runs at CKM, the ring's frequency over 2M, and its phase is set so that CKM rises on whole
 # even nanoseconds while VCTRL holds the preset.
-awk -v band="$band" -v m=$(( 2 * (4 + msel) )) -v vpre="$vpre" '
+awk -v band="$band" -v m=$(( 2 * (4 + msel) )) '
+  BEGIN { n = 0; k = 0 }
   FILENAME ~ /preset|check/ { v[n] = $3; f[n] = $4; n++; next }
   $1 == "ring.vctrl_v" { for (i = 3; i <= NF; i++) curve_v[i - 2] = $i; points = NF - 2; next }
-  $1 == "ring.band_hz." band { for (i = 3; i <= NF; i++) curve_f[i - 2] = $i; next }
+  $1 == ("ring.band_hz." band) { for (i = 3; i <= NF; i++) curve_f[i - 2] = $i; next }
   END {
     low = 1e9; high = -1e9
     for (i = 0; i < n; i++) { if (v[i] < low) low = v[i]; if (v[i] > high) high = v[i] }
@@ -109,7 +110,7 @@ ref_edges 300 "$settle_stop" > settle_edges.txt
   echo "Vpdn PDN 0 0"
   sed -e "/@REF_EDGES@/{r settle_edges.txt" -e "d}" -e "s/@CNTL@/$(sed -n 1p oscillator.txt)/" \
     -e "s/@FREQ@/$(sed -n 2p oscillator.txt)/" -e "s/@PHASE@/$phase/" -e "s/@TSTOP@/${settle_stop}n/" \
-    -e "s/@STEP@/5p/" "$root/benches/loop_settle.sp"
+    -e "s/@STEP@/7p/" "$root/benches/loop_settle.sp"
 } | deck settle "settling run, N = $n, band $band, ring and dividers behavioural, VCTRL preset $vpre V"
 run settle
 [ -s settle.txt ] || fail "the settling run wrote no waveforms"

@@ -11,11 +11,9 @@ xfilter 0 VCTRL VINT VMID PRESET pll_filter
 xqpdcp VDD 0 REF CKI CKQ PD_EN IB_CP T0 T1 T2 T3 T4 VCTRL pll_qpdcp
 xfdcp VDD 0 REF CKI CKQ FD_EN IB_FD VINT SI SQ pll_fdcp
 
-* The ring stays stopped and only loads VCTRL with its gates, as in the detector-and-pump lock deck.
-xring VDD 0 VCTRL ring_off B0 B1 B2 B3 CKO pll_ring
-Vring_off ring_off 0 0
-
 * behavioural ring, div2 and divm: CKM at the ring's frequency over 2M
+* The ring's gates load VCTRL with 5.8 fF (AC of the stopped ring at the preset, tt), under 0.2 % of C1.
+Cring_gates VCTRL 0 6f
 * The phase starts so that CKM rises on the even nanoseconds, and the release is passed on over
 * two falling edges, so the first CK_i edge comes on the CKM edge at 14 ns, one period after the
 * logic's release on REF edge 2, as the transistor dividers put it.
@@ -26,17 +24,18 @@ Vring_off ring_off 0 0
 .model loop_ff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
 .model loop_inv d_inverter(rise_delay=1p fall_delay=1p)
 .model loop_zero d_pulldown
-aosc VCTRL ckm loop_osc
-ackm_b ckm ckm_b loop_inv
+aosc VCTRL ckm_d loop_osc
+ackm_b ckm_d ckm_b loop_inv
 azero zero loop_zero
-arelease_in [DIV_RSTN] [release] loop_adc
-async1 release ckm_b zero zero release1 release1_b loop_ff
+arelease_in [DIV_RSTN] [release_d] loop_adc
+async1 release_d ckm_b zero zero release1 release1_b loop_ff
 async2 release1 ckm_b zero zero release2 release2_b loop_ff
 
 * behavioural divq: CK_i toggles on CKM rising, CK_q takes CK_i on CKM falling
-acki cki_b ckm zero release2_b cki cki_b loop_ff
-ackq cki ckm_b zero release2_b ckq ckq_b loop_ff
-aout [cki ckq] [cki_source ckq_source] loop_dac
+* Digital nodes carry a _d suffix, since ngspice's names ignore case and CKI would be the analog node.
+acki cki_b ckm_d zero release2_b cki_d cki_b loop_ff
+ackq cki_d ckm_b zero release2_b ckq_d ckq_b loop_ff
+aout [cki_d ckq_d] [cki_source ckq_source] loop_dac
 Rcki_source cki_source CKI 200
 Rckq_source ckq_source CKQ 200
 
@@ -51,7 +50,6 @@ Cw_ckq CKQ 0 {cwire}
 Cw_ref REF 0 {cwire}
 Cw_si SI 0 {cwire}
 Cw_sq SQ 0 {cwire}
-Cw_cko CKO 0 {cwire}
 
 * preset control voltage
 .ic v(VCTRL)={vpre} v(VINT)={vpre}

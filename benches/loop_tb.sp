@@ -13,10 +13,9 @@ Cload CLKOUT 0 20f
 * preset control voltage
 .ic v(xpll.VCTRL)={vpre} v(xpll.VINT)={vpre}
 
-* Steps of 2 ps. With 2.8 ps (50 a cycle at 7 GHz) the run took a quarter less CPU, but the
-* ring's frequency moved enough to shrink the phase-step peak from 13.6 to 5.6 ps at ss, where
-* the model then differed from it by 21.5 %.
-.tran 1p 320n 0 2p
+* Steps of 2.8 ps, 50 a cycle at 7 GHz. This run gives the count, the sign and the power, and
+* the phase-step figures, which needed 2 ps at ss, come from the settling run.
+.tran 1p 320n 0 2.8p
 
 .control
 set wr_singlescale
