@@ -75,42 +75,40 @@ check_release() {
 }
 
 # settling run: 300 ps phase step, ring and dividers behavioural
-# The oscillator takes this corner's tuning points around the preset and the band's curve beyond them.
-# d_osc runs at CKM, the ring's frequency over 2M, and its phase is set so that CKM rises on whole
-# even nanoseconds while VCTRL holds the preset.
-awk -v band="$band" -v m=$(( 2 * (4 + msel) )) '
-  BEGIN { n = 0; k = 0 }
-  FILENAME ~ /preset|check/ { v[n] = $3; f[n] = $4; n++; next }
+# The oscillator takes this corner's tuning points around the preset and the band's curve beyond
+# them, as f_ring / N against VCTRL.
+awk -v band="$band" -v n=$n '
+  BEGIN { count = 0; k = 0 }
+  FILENAME ~ /preset|check/ { v[count] = $3; f[count] = $4; count++; next }
   $1 == "ring.vctrl_v" { for (i = 3; i <= NF; i++) curve_v[i - 2] = $i; points = NF - 2; next }
   $1 == ("ring.band_hz." band) { for (i = 3; i <= NF; i++) curve_f[i - 2] = $i; next }
   END {
     low = 1e9; high = -1e9
-    for (i = 0; i < n; i++) { if (v[i] < low) low = v[i]; if (v[i] > high) high = v[i] }
+    for (i = 0; i < count; i++) { if (v[i] < low) low = v[i]; if (v[i] > high) high = v[i] }
     for (i = 1; i <= points; i++) if (curve_v[i] < low - 0.005) { x[k] = curve_v[i]; y[k] = curve_f[i]; k++ }
-    for (i = 0; i < n; i++) { x[k] = v[i]; y[k] = f[i]; k++ }
+    for (i = 0; i < count; i++) { x[k] = v[i]; y[k] = f[i]; k++ }
     for (i = 1; i <= points; i++) if (curve_v[i] > high + 0.005) { x[k] = curve_v[i]; y[k] = curve_f[i]; k++ }
-    if (n < 3 || !(curve_f[1] > 0)) exit 1
+    if (count < 3 || !(curve_f[1] > 0)) exit 1
     for (i = 0; i < k; i++) for (j = i + 1; j < k; j++) if (x[j] < x[i]) { t = x[i]; x[i] = x[j]; x[j] = t; t = y[i]; y[i] = y[j]; y[j] = t }
     for (i = 1; i < k; i++) if (!(x[i] > x[i - 1] && y[i] > y[i - 1])) exit 2
-    for (i = 0; i < k; i++) { cntl = cntl sprintf(" %.4f", x[i]); freq = freq sprintf(" %.6e", y[i] / m) }
-    print substr(cntl, 2); print substr(freq, 2)
+    for (i = 0; i < k; i++) table = table sprintf(", %.4f, %.6e", x[i], y[i] / n)
+    print substr(table, 3)
   }' preset.txt check.txt params.txt > oscillator.txt \
   || fail "no rising tuning table for band $band from preset.txt, check.txt and params.txt"
-ckm_hz=$(awk -v m=$(( 2 * (4 + msel) )) '{ print $4 / m }' check.txt)
-phase=$(awk -v f="$ckm_hz" 'BEGIN { p = 0.5 - f * 14e-9; p -= int(p); if (p < 0) p += 1; printf "%.6f", 360 * p }')
 settle_cycles=${LOOP_CYCLES:-80}
 [[ $settle_cycles =~ ^[0-9]+$ && $settle_cycles -ge 20 ]] \
   || fail "LOOP_CYCLES must be a whole number of reference cycles, 20 or more, not '$settle_cycles'"
 settle_stop=$(( 4 * settle_cycles ))
 ref_edges 300 "$settle_stop" > settle_edges.txt
+settle_step=${LOOP_SETTLE_STEP:-5p}
+[[ $settle_step =~ ^[0-9.]+p$ ]] || fail "LOOP_SETTLE_STEP must be a step in ps such as 5p, not '$settle_step'"
 {
   echo ".include $root/benches/cosim/pll_ctrl_cosim.inc"
   echo ".param vpre=$vpre"
   echo "Vrstn RSTN 0 PWL(0 0 1n 0 1.02n {vdd})"
   echo "Vpdn PDN 0 0"
-  sed -e "/@REF_EDGES@/{r settle_edges.txt" -e "d}" -e "s/@CNTL@/$(sed -n 1p oscillator.txt)/" \
-    -e "s/@FREQ@/$(sed -n 2p oscillator.txt)/" -e "s/@PHASE@/$phase/" -e "s/@TSTOP@/${settle_stop}n/" \
-    -e "s/@STEP@/7p/" "$root/benches/loop_settle.sp"
+  sed -e "/@REF_EDGES@/{r settle_edges.txt" -e "d}" -e "s/@TABLE@/$(cat oscillator.txt)/" \
+    -e "s/@TSTOP@/${settle_stop}n/" -e "s/@STEP@/${settle_step}/" "$root/benches/loop_settle.sp"
 } | deck settle "settling run, N = $n, band $band, ring and dividers behavioural, VCTRL preset $vpre V"
 run settle
 [ -s settle.txt ] || fail "the settling run wrote no waveforms"
@@ -132,17 +130,22 @@ first_cycle=$(awk '!/^#/ { print $1; exit }' offsets.txt)
 [ "$first_cycle" = $(( release_edge + 1 )) ] && [ "$enable_cycle" = $(( release_edge + 2 )) ] \
   || fail "the first CK_i edge meets REF edge '$first_cycle' and PD_EN rises before edge '$enable_cycle', not $(( release_edge + 1 )) and $(( release_edge + 2 ))"
 first_offset=$(awk -v k="$first_cycle" '!/^#/ && $1 == k { print $3 }' offsets.txt)
-# The ring curves hold the frequency to about 0.1 %, and 0.1 % alone moves the phase by 4 ps a
-# cycle, which the overshoot follows. So the model starts as far from its own lock VCTRL as the
-# settling run's preset lies from its lock VCTRL, which is VINT at the end of the run.
+# The model runs on the oscillator's table, which passes through 7 GHz at the preset, so both runs
+# start at their own lock frequency and the step is a phase step alone. A curve that missed by 0.1 %
+# would move the phase by 4 ps a cycle, which the overshoot follows.
+awk -v band="$band" -v n=$n 'NR == FNR { count = split($0, word, /, /); next }
+  $1 == "ring.vctrl_v" { printf "ring.vctrl_v ="; for (i = 1; i < count; i += 2) printf " %s", word[i]; print ""; next }
+  $1 == ("ring.band_hz." band) { printf "%s =", $1; for (i = 2; i <= count; i += 2) printf " %.6e", word[i] * n; print ""; next }
+  $1 ~ /^ring\.band_hz\./ { next }
+  { print }' oscillator.txt params.txt > model_params.txt
+"$measure" char lock --params model_params.txt --band "$band" --freq "$(( n * 250 ))e6" > model_lock.txt \
+  || fail "band $band of the oscillator's table does not reach $n x 250 MHz"
+model_vctrl=$(awk '{ printf "%.6f", $3 }' model_lock.txt)
 "$measure" char level --wave settle.txt --vector 'v(vint)' > vint_end.txt \
   || fail "VINT does not settle in the settling run"
-"$measure" char lock --params params.txt --band "$band" --freq "$(( n * 250 ))e6" > model_lock.txt \
-  || fail "band $band of the model does not reach $n x 250 MHz"
-model_vctrl=$(awk -v lock="$(awk '{ print $3 }' model_lock.txt)" -v end="$(awk '{ print $3 }' vint_end.txt)" -v pre="$vpre" \
-  'BEGIN { printf "%.6f", lock - (end - pre) }')
+awk -v end="$(awk '{ print $3 }' vint_end.txt)" -v pre="$vpre" 'BEGIN { printf "settle_vint_shift_mv = %.3f\n", (end - pre) * 1e3 }'
 
-run_tool model_step "pll_model on the step" "$model" --params params.txt --log model_step.log step --nsel "$msel" \
+run_tool model_step "pll_model on the step" "$model" --params model_params.txt --log model_step.log step --nsel "$msel" \
   --band "$band" --vctrl "$model_vctrl" --vint "$model_vctrl" --first-offset-ps "$first_offset" --cycles "$settle_cycles" \
   --offsets model_offsets.txt
 sed -e 's/^model_//' -e 's/^/model_/' model_step.txt

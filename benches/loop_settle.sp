@@ -11,31 +11,30 @@ xfilter 0 VCTRL VINT VMID PRESET pll_filter
 xqpdcp VDD 0 REF CKI CKQ PD_EN IB_CP T0 T1 T2 T3 T4 VCTRL pll_qpdcp
 xfdcp VDD 0 REF CKI CKQ FD_EN IB_FD VINT SI SQ pll_fdcp
 
-* behavioural ring, div2 and divm: CKM at the ring's frequency over 2M
+* behavioural ring and dividers: a quadrature oscillator at the CK_i rate
 * The ring's gates load VCTRL with 5.8 fF (AC of the stopped ring at the preset, tt), under 0.2 % of C1.
 Cring_gates VCTRL 0 6f
-* The phase starts so that CKM rises on the even nanoseconds, and the release is passed on over
-* two falling edges, so the first CK_i edge comes on the CKM edge at 14 ns, one period after the
-* logic's release on REF edge 2, as the transistor dividers put it.
-.model loop_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model loop_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p)
-.model loop_osc d_osc(cntl_array=[@CNTL@] freq_array=[@FREQ@] duty_cycle=0.5 init_phase=@PHASE@
-+ rise_delay=1p fall_delay=1p)
-.model loop_ff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
-.model loop_inv d_inverter(rise_delay=1p fall_delay=1p)
-.model loop_zero d_pulldown
-aosc VCTRL ckm_d loop_osc
-ackm_b ckm_d ckm_b loop_inv
-azero zero loop_zero
-arelease_in [DIV_RSTN] [release_d] loop_adc
-async1 release_d ckm_b zero zero release1 release1_b loop_ff
-async2 release1 ckm_b zero zero release2 release2_b loop_ff
+* x and y turn on the unit circle at 2 pi f_ring / N, with f_ring from this corner's tuning table.
+* ngspice's trapezoidal rule keeps the circle, to 3 ppm of amplitude over 400 ns and 6 ppm of
+* frequency at 5 ps steps. The 1 nF capacitors and currents in nA per rad/s keep the nodes near
+* the circuit's own scale.
+.func clock_rad(v) {2 * pi * pwl(v, @TABLE@)}
+.func step_of(a) {0.5 * (1 + tanh(a))}
+Cx x 0 1n
+Cy y 0 1n
+Bx 0 x I = {1n * clock_rad(V(VCTRL)) * step_of(20 * (V(DIV_RSTN) / vdd - 0.5)) * -V(y)}
+By 0 y I = {1n * clock_rad(V(VCTRL)) * step_of(20 * (V(DIV_RSTN) / vdd - 0.5)) * V(x)}
 
-* behavioural divq: CK_i toggles on CKM rising, CK_q takes CK_i on CKM falling
-* Digital nodes carry a _d suffix, since ngspice's names ignore case and CKI would be the analog node.
-acki cki_b ckm_d zero release2_b cki_d cki_b loop_ff
-ackq cki_d ckm_b zero release2_b ckq_d ckq_b loop_ff
-aout [cki_d ckq_d] [cki_source ckq_source] loop_dac
+* release
+* The oscillator stands at x = 1 until DIV_RSTN rises and the clocks stay low until the gate opens
+* in the quarter turn before the first CK_i edge. So CK_i first rises one period after the
+* release and CK_q a quarter period later, as the transistor dividers do.
+Cgate gate 0 1n
+Bgate 0 gate I = {1n * 5e10 * step_of(20 * (V(x) - 0.5)) * step_of(20 * (-V(y) - 0.5)) * (1 - V(gate))}
+
+* clocks at VDD levels, edges of about 14 ps
+Bcki cki_source 0 V = {vdd * V(gate) * step_of(100 * V(y))}
+Bckq ckq_source 0 V = {vdd * V(gate) * step_of(-100 * V(x))}
 Rcki_source cki_source CKI 200
 Rckq_source ckq_source CKQ 200
 
@@ -52,7 +51,7 @@ Cw_si SI 0 {cwire}
 Cw_sq SQ 0 {cwire}
 
 * preset control voltage
-.ic v(VCTRL)={vpre} v(VINT)={vpre}
+.ic v(VCTRL)={vpre} v(VINT)={vpre} v(x)=1 v(y)=0 v(gate)=0
 
 .tran 1p @TSTOP@ 0 @STEP@
 
