@@ -95,6 +95,18 @@ awk -v band="$band" -v n=$n '
     print substr(table, 3)
   }' preset.txt check.txt params.txt > oscillator.txt \
   || fail "no rising tuning table for band $band from preset.txt, check.txt and params.txt"
+# The settling run and the model start at the table's lock VCTRL, so both begin at their own lock
+# frequency and the step is a phase step alone. The model runs on the same table, since a curve that
+# missed by 0.1 % would move the phase by 4 ps a cycle, which the overshoot follows.
+awk -v band="$band" -v n=$n 'NR == FNR { count = split($0, word, /, /); next }
+  $1 == "ring.vctrl_v" { printf "ring.vctrl_v ="; for (i = 1; i < count; i += 2) printf " %s", word[i]; print ""; next }
+  $1 == ("ring.band_hz." band) { printf "%s =", $1; for (i = 2; i <= count; i += 2) printf " %.6e", word[i] * n; print ""; next }
+  $1 ~ /^ring\.band_hz\./ { next }
+  { print }' oscillator.txt params.txt > model_params.txt
+"$measure" char lock --params model_params.txt --band "$band" --freq "$(( n * 250 ))e6" > table_lock.txt \
+  || fail "band $band of the oscillator's table does not reach $n x 250 MHz"
+vlock=$(awk '{ printf "%.6f", $3 }' table_lock.txt)
+echo "settle_vctrl_v = $vlock"
 settle_cycles=${LOOP_CYCLES:-80}
 [[ $settle_cycles =~ ^[0-9]+$ && $settle_cycles -ge 20 ]] \
   || fail "LOOP_CYCLES must be a whole number of reference cycles, 20 or more, not '$settle_cycles'"
@@ -104,12 +116,12 @@ settle_step=${LOOP_SETTLE_STEP:-5p}
 [[ $settle_step =~ ^[0-9.]+p$ ]] || fail "LOOP_SETTLE_STEP must be a step in ps such as 5p, not '$settle_step'"
 {
   echo ".include $root/benches/cosim/pll_ctrl_cosim.inc"
-  echo ".param vpre=$vpre"
+  echo ".param vpre=$vlock"
   echo "Vrstn RSTN 0 PWL(0 0 1n 0 1.02n {vdd})"
   echo "Vpdn PDN 0 0"
   sed -e "/@REF_EDGES@/{r settle_edges.txt" -e "d}" -e "s/@TABLE@/$(cat oscillator.txt)/" \
     -e "s/@TSTOP@/${settle_stop}n/" -e "s/@STEP@/${settle_step}/" "$root/benches/loop_settle.sp"
-} | deck settle "settling run, N = $n, band $band, ring and dividers behavioural, VCTRL preset $vpre V"
+} | deck settle "settling run, N = $n, band $band, ring and dividers behavioural, VCTRL preset $vlock V"
 run settle
 [ -s settle.txt ] || fail "the settling run wrote no waveforms"
 check_release settle.txt
@@ -130,26 +142,14 @@ first_cycle=$(awk '!/^#/ { print $1; exit }' offsets.txt)
 [ "$first_cycle" = $(( release_edge + 1 )) ] && [ "$enable_cycle" = $(( release_edge + 2 )) ] \
   || fail "the first CK_i edge meets REF edge '$first_cycle' and PD_EN rises before edge '$enable_cycle', not $(( release_edge + 1 )) and $(( release_edge + 2 ))"
 first_offset=$(awk -v k="$first_cycle" '!/^#/ && $1 == k { print $3 }' offsets.txt)
-# The model runs on the oscillator's table, which passes through 7 GHz at the preset, so both runs
-# start at their own lock frequency and the step is a phase step alone. A curve that missed by 0.1 %
-# would move the phase by 4 ps a cycle, which the overshoot follows.
-awk -v band="$band" -v n=$n 'NR == FNR { count = split($0, word, /, /); next }
-  $1 == "ring.vctrl_v" { printf "ring.vctrl_v ="; for (i = 1; i < count; i += 2) printf " %s", word[i]; print ""; next }
-  $1 == ("ring.band_hz." band) { printf "%s =", $1; for (i = 2; i <= count; i += 2) printf " %.6e", word[i] * n; print ""; next }
-  $1 ~ /^ring\.band_hz\./ { next }
-  { print }' oscillator.txt params.txt > model_params.txt
-"$measure" char lock --params model_params.txt --band "$band" --freq "$(( n * 250 ))e6" > model_lock.txt \
-  || fail "band $band of the oscillator's table does not reach $n x 250 MHz"
-model_vctrl=$(awk '{ printf "%.6f", $3 }' model_lock.txt)
 "$measure" char level --wave settle.txt --vector 'v(vint)' > vint_end.txt \
   || fail "VINT does not settle in the settling run"
-awk -v end="$(awk '{ print $3 }' vint_end.txt)" -v pre="$vpre" 'BEGIN { printf "settle_vint_shift_mv = %.3f\n", (end - pre) * 1e3 }'
+awk -v end="$(awk '{ print $3 }' vint_end.txt)" -v pre="$vlock" 'BEGIN { printf "settle_vint_shift_mv = %.3f\n", (end - pre) * 1e3 }'
 
 run_tool model_step "pll_model on the step" "$model" --params model_params.txt --log model_step.log step --nsel "$msel" \
-  --band "$band" --vctrl "$model_vctrl" --vint "$model_vctrl" --first-offset-ps "$first_offset" --cycles "$settle_cycles" \
+  --band "$band" --vctrl "$vlock" --vint "$vlock" --first-offset-ps "$first_offset" --cycles "$settle_cycles" \
   --offsets model_offsets.txt
 sed -e 's/^model_//' -e 's/^/model_/' model_step.txt
-awk -v v="$model_vctrl" -v p="$vpre" 'BEGIN { printf "model_preset_shift_mv = %.3f\n", (v - p) * 1e3 }'
 
 # agreement on the step response
 "$measure" compare --transistor offsets.txt --model model_offsets.txt --enable-cycle "$enable_cycle" \
