@@ -114,15 +114,30 @@ settle_stop=$(( 4 * settle_cycles ))
 ref_edges 300 "$settle_stop" > settle_edges.txt
 settle_step=${LOOP_SETTLE_STEP:-5p}
 [[ $settle_step =~ ^[0-9.]+p$ ]] || fail "LOOP_SETTLE_STEP must be a step in ps such as 5p, not '$settle_step'"
-{
-  echo ".include $root/benches/cosim/pll_ctrl_cosim.inc"
-  echo ".param vpre=$vlock"
-  echo "Vrstn RSTN 0 PWL(0 0 1n 0 1.02n {vdd})"
-  echo "Vpdn PDN 0 0"
-  sed -e "/@REF_EDGES@/{r settle_edges.txt" -e "d}" -e "s/@TABLE@/$(cat oscillator.txt)/" \
-    -e "s/@TSTOP@/${settle_stop}n/" -e "s/@STEP@/${settle_step}/" "$root/benches/loop_settle.sp"
-} | deck settle "settling run, N = $n, band $band, ring and dividers behavioural, VCTRL preset $vlock V"
-run settle
+settle_deck() {
+  {
+    echo ".include $root/benches/cosim/pll_ctrl_cosim.inc"
+    echo ".param vpre=$vlock"
+    echo "Vrstn RSTN 0 PWL(0 0 1n 0 1.02n {vdd})"
+    echo "Vpdn PDN 0 0"
+    sed -e "/@REF_EDGES@/{r settle_edges.txt" -e "d}" -e "s/@TABLE@/$(cat oscillator.txt)/" \
+      -e "s/@TSTOP@/${settle_stop}n/" -e "s/@STEP@/$1/" "$root/benches/loop_settle.sp"
+  } | deck settle "settling run, N = $n, band $band, ring and dividers behavioural, VCTRL preset $vlock V, steps of $1"
+}
+settle_deck "$settle_step"
+start settle
+wait
+# The deck stops now and then with "Timestep too small" at a clock edge, with no node named, at a
+# time that moves with the step. So a stopped run is made once more at 4 ps, and its CPU counts.
+if [ "$(cat settle.status)" != 0 ] && grep -qi "timestep too small" settle.log; then
+  add_cpu settle.cpu
+  mv settle.log settle_stopped.log
+  settle_step=4p
+  settle_deck "$settle_step"
+  start settle
+fi
+finish settle
+echo "settle_step_ps = ${settle_step%p}"
 [ -s settle.txt ] || fail "the settling run wrote no waveforms"
 check_release settle.txt
 "$measure" loop --wave settle.txt --ref 'v(ref)' --cki 'v(cki)' --vint 'v(vint)' --vctrl 'v(vctrl)' \
