@@ -259,7 +259,11 @@ UP and DN stacks and a larger bias pair gave 3.09 % and 0.78 % there, but the mo
 decks failed at 0 C with them, so they did not land and the row stays in `signoff/pending`
 (design failure notes).
 
-The whole-loop bench runs each corner at its own temperature. Figures from the fresh-clone
+The whole-loop bench runs each corner at its own temperature, in the specification's two-run
+form: a settling run of 80 reference cycles with the ring and dividers as a behavioural oscillator
+fitted to the corner's tuning runs, and ten reference cycles of the whole transistor loop started in
+lock (CPU of the whole-loop bench, with the figures of both runs at every corner). The table below
+is from the 80-cycle transistor runs that the two runs replaced. Figures from the fresh-clone
 `.ci/run` of commit e956fb7 (the dividers that restart a reference period after the release, deck
 with KLU):
 
@@ -455,9 +459,9 @@ specification's 40 cycles, the seeds' sigma(Icp) and sigma(Idn/Iup) just over th
 ![Control logic routed on asap7, M1 to M3](doc/layout.png)
 
 `make tuning` writes the tuning curves from a ring bench run at tt and 25 C, `make loop`
-writes the lock transient from a whole-loop run at tt (the plot above is from `make loop` in a
-fresh clone of commit 35fed33, schematic, with the tt figures of the table above; 36 minutes, 38
-minutes of CPU), and `make layout` draws the routed control logic (the picture is the flow
+writes the lock transient from a whole-loop run at tt (the plot above is drawn by the same
+script from the `signoff sim` loop run of cf2b8e6 at tt, schematic and model, with the settling
+run, the model and the transistor run from lock), and `make layout` draws the routed control logic (the picture is the flow
 bench's layout in the fresh-clone `.ci/run` of commit e956fb7, drawn with `FLOW_RUN`).
 
 ## Running it

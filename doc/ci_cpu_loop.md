@@ -1,113 +1,84 @@
-# CPU of the whole-loop bench at 40 cycles
+# CPU of the whole-loop bench
 
-The whole-loop bench characterises the blocks it needs at the run's corner, tunes the ring to
-7 GHz, runs the transistor loop at N = 28 with every REF edge from the third on moved 300 ps early,
-and then runs pll_model from the same start to compare the two step responses. Its transistor deck
-sets the bench's CPU. In the last fresh-clone CI run the bench took 6667 s over three corners,
-1988 s of it the tt deck of 80 reference cycles (320 ns). The specification names a CI run of 40
-reference cycles, so we ran the bench at 40 cycles (160 ns) to see what that saves and whether
-every row it feeds still holds. At tt it saves 39 % of the bench's CPU (1252 s), but lock_sign and
-model_peak miss at every corner, so the bench stays at 80 cycles. `LOOP_CYCLES=40` in the
-environment runs the shorter form.
+A 300 ps phase step takes the closed loop about 80 reference cycles to settle, because the step's
+slow tail lasts as long as the filter zero (R x C = 132 ns at tt). On transistors those 80 cycles
+(320 ns at steps of 2 ps for the 7 GHz ring) took 2357 to 2511 s of CPU a corner, over the 30
+minutes a corner past which the specification lets two runs stand in for the one. The bench now
+makes those two runs at every corner:
+
+| run | circuit | length | figures |
+|---|---|---|---|
+| settling run | bias, filter, detector and pumps as transistors, control logic in co-simulation, ring and dividers as a behavioural oscillator fitted to this corner's tuning runs | 80 reference cycles, REF 300 ps early from edge 3 | start_err, lock_err, drift, lock point, model_peak, model_settle |
+| transistor run | the whole pll_core as transistors, control logic in co-simulation | 60 ns (ten reference cycles after the detector enable), started in lock with REF 100 ps early | count_err, wrong_sign, power |
+
+The model runs from the settling run's start and is compared with it. The transistor run judges
+the sign of every cycle's pump charge against the settling run's lock point, so each of its ten
+cycles lies more than 10 ps from that point and counts. Every figure the bench prints names its run
+(`settle_`, `transistor_` and `model_` prefixes, and the rows' own figures as the table gives).
+
+Device evaluation of the detector, pump and bias (about 530 BSIM-CMG devices) sets the CPU of both
+decks. The settling run saves its CPU through its steps, which can be 5 ps once the 7 GHz ring is
+behavioural, against 2 ps for the ring on transistors.
+
+## The settling run's oscillator
+
+The ring, div2, divm and divq are replaced by one quadrature oscillator at the CK_i rate. Two
+nodes x and y, each on a 1 nF capacitor, are driven by behavioural current sources so that
+x' = -w y and y' = w x, with w = 2 pi f_ring(VCTRL) / N. ngspice integrates them by the
+trapezoidal rule, which keeps (x, y) on the unit circle, so no amplitude control is needed. In a
+scratch deck at fixed VCTRL the amplitude moved by 3 ppm over 400 ns and the frequency came within
+6 ppm of the table at 5 ps steps (0.3500, 0.3671 and 0.3700 V at tt). CK_i is taken from y and CK_q
+from -x through a steep tanh to VDD levels and 200 ohm into the nodes, as the other benches feed
+clocks, which gives edges of about 14 ps and the quadrature without a divider.
+
+f_ring(VCTRL) is a piecewise-linear table built by the bench at each corner: the ring tuning
+runs it makes anyway (the preset points near 7 GHz and the check point) and the band's curve from
+the characterisation beyond them. The ring's gate load on VCTRL stays as a 6 fF capacitor.
+
+The oscillator stands still (w = 0) until DIV_RSTN rises. The clocks stay low until a gate node
+opens in the quarter turn before the first CK_i edge, so CK_i first rises one period after the
+release and CK_q a quarter period later, as the transistor dividers do (4.000 ns in the scratch
+deck, 4.008 ns on transistors).
+
+Both the settling run and the model start at the VCTRL where the table gives exactly 28 x 250 MHz,
+so each begins at its own lock frequency and the step is a phase step alone. The model runs on the
+oscillator's table in place of the band's five-point curve. An earlier form of the settling run
+used an XSPICE d_osc at CKM and the model's own curve, and there the two disagreed on the tail
+(settling in 31 against 10 cycles at tt, model_settle 67.7 %), because a curve that misses by
+0.1 % moves the phase by 4 ps a cycle.
+
+## Steps of the settling run
+
+The deck runs at 5 ps. At tt 10 ps stopped with "Timestep too small" at 17.09 ns and 7 ps at
+28.99 ns (by-hand decks from the bench's own tables). At 5 ps the runs at tt and ss went through,
+and the run at ff stopped at 56.78 ns, 30 ps after a CK_q edge, with no node named. The same ff deck
+at 4 ps ran to 296 ns, where it was stopped by hand to free its slot. So the bench makes a stopped
+settling run once more at 4 ps, counts the CPU of both and prints the step that it used
+(`settle_step_ps`).
 
 ## Runs
 
-Every run is `CHAR_JOBS=1 signoff sim signoff/pll.toml loop --corner CORNER` from the root of a
-checkout, at the corner's own conditions (tt 0.70 V, 25 C; ss 0.665 V, 105 C; ff 0.735 V, 0 C).
-All figures are from the schematic.
+Every run is `CHAR_JOBS=1 signoff sim signoff/pll.toml loop --corner tt,ss,ff -j 3` from the root
+of a checkout, at the corners' own conditions (tt 0.70 V, 25 C; ss 0.665 V, 105 C; ff 0.735 V,
+0 C). All figures are from the schematic and the model.
 
-| run | commit | cycles | corner | note |
-|---|---|---|---|---|
-| before | 99e32a1 | 80 | tt | a clone with `patience = 2` added to its own `signoff/pll.toml` |
-| after | 82d387a | 40 | tt | |
-| after | 82d387a | 40 | ss | |
-| after | 82d387a | 40 | ff | |
-
-At 82d387a the bench ran 40 cycles unless told otherwise. Later commits run 80 by default and the
-same 40-cycle bench with `LOOP_CYCLES=40`.
-
-The first try of the before run, without the added patience, passed the bench's 60 minutes of
-wall time with its transistor deck at about 45 minutes of CPU, and signoff stopped it. The machine
-was shared with other benches the whole time (load average 7 to 17 on 8 cores), and the before
-and after runs at tt each had another whole-loop deck beside them, so the CPU figures are higher
-than on a quiet machine. They compare with each other, not with the CI run.
-
-## Figures at tt
-
-| row | limit | 80 cycles (before) | 40 cycles (after) |
+| run | commit | form | note |
 |---|---|---|---|
-| lock_typical_start, lock_start: first offset | >= 100 ps | 296.8 ps | 296.8 ps |
-| lock_typical, lock: largest offset, last 8 cycles | <= 50 ps | 11.14 ps | 33.7 ps |
-| lock_typical_drift, lock_drift | <= 5 ps | 0.97 ps | 2.69 ps |
-| lock_count | 0 | 0 | 0 |
-| lock_sign | 0 | 0 | 3 |
-| power | <= 20 mW | 0.820 mW | 0.820 mW |
-| lock point, mean of the last 4 cycles | | 9.8 ps | 30.2 ps |
-| phase-step peak, transistors / model | | 24.2 / 22.3 ps | 2.9 ps / not taken |
-| model_peak | <= 20 % | 7.89 % | not taken |
-| settling to 10 % of the step, transistors / model | | 10 / 11 cycles | not taken |
-| model_settle | <= 20 % | 10.0 % | not taken |
-| CPU of the transistor deck | | 2796 s | 1638 s |
-| cpu_s of the bench | | 3212 s | 1960 s |
+| before | e956fb7 | 80 transistor cycles | fresh-clone `.ci/run`, figures as in README.md's whole-loop table |
+| after | cf2b8e6 | two runs | shared machine, three corners side by side |
 
-The two runs give the same offsets, to 0.1 ps, over their common 40 cycles. The 40-cycle run
-stopped at the comparison ("the transistor run does not overshoot its settled
-point"), so it printed no cpu_s. The figure above is the sum of its runs' CPU and the
-characterisation's, as the bench adds them.
+## Figures
 
-## Why the figures moved
+@FIGURES@
 
-The start, the power and the count do not depend on the run's length: the first offset is the
-same edge in both runs, and the power window is 8 cycles in lock either way. The other rows are
-taken against the end of the run, and the end of a 40-cycle run is still in the tail of the phase
-step. The step leaves VINT above its lock value, and the loop bleeds that excess off through the
-filter zero (R x C = 132 ns at tt, 33 reference cycles). At tt the offset crosses zero in cycle
-17, peaks at 34.5 ps in cycle 29 and falls only to 29.1 ps by cycle 39:
+## The 40-cycle run
 
-| cycle | 17 | 18 | 19 | 20 | 25 | 29 | 33 | 36 | 39 |
-|---|---|---|---|---|---|---|---|---|---|
-| offset, ps | 1.3 | 8.7 | 14.8 | 19.7 | 32.5 | 34.5 | 33.2 | 31.3 | 29.1 |
-| pump charge in the cycle, fC | 0.22 | -0.32 | -0.77 | -1.13 | -2.09 | | | | |
+Before the two runs, we tried a single transistor run of 40 cycles (160 ns, commit 82d387a, with
+`LOOP_CYCLES=40`). It saved 39 % of the bench's CPU at tt, but it stopped inside the step's tail:
+at tt the offset peaked at 34.5 ps in cycle 29 and was still 29.1 ps in cycle 39. lock_sign then
+read 3 at tt, 1 at ss and 4 at ff, because cycles that the pump already drove the right way lay more
+than 10 ps below the mean of the last four cycles, and the comparison found no overshoot at tt and
+ff and gave model_peak 44.8 % at ss. The settling run keeps the 80 cycles, and `LOOP_CYCLES` now sets
+its length.
 
-So lock and drift rise with the tail but stay within their limits. The sign test measures each
-cycle's charge against the mean of the last four cycles (30.2 ps), while the charge changes sign
-near 5 ps, between cycles 17 and 18 (the 80-cycle run ends at 9.8 ps, still falling). Cycles 18 to
-20 lie more than 10 ps below that mean while the pump already drives them down, so they count as
-wrong. The comparison takes the peak past the mean of the last eight cycles (31.6 ps), which leaves
-2.9 ps, under 2 % of the 328 ps step, so it finds no overshoot on either side. The pump charges in
-the table come from the run's VINT and VCTRL over the sign test's windows (from 1.5 ns before each
-REF edge to 1.5 ns before the next).
-
-![Lock transient of the 40-cycle run at tt](lock_transient_tt_40_cycles.png)
-
-The picture was drawn by `doc/plots/lock_transient.gp` from the after run at tt, as `make loop`
-draws it. The plot needs nothing new for the shorter run.
-
-## ss and ff at 40 cycles
-
-| row | limit | ss (0.665 V, 105 C) | ff (0.735 V, 0 C) |
-|---|---|---|---|
-| lock_start: first offset | >= 100 ps | 291.6 ps | 274.4 ps |
-| lock: largest offset, last 8 cycles | <= 50 ps | 26.5 ps | 40.7 ps |
-| lock_drift | <= 5 ps | 1.91 ps | 3.72 ps |
-| lock_count | 0 | 0 | 0 |
-| lock_sign | 0 | 1 (missed) | 4 (missed) |
-| power (held at tt) | <= 20 mW | (0.590 mW) | (1.166 mW) |
-| phase-step peak, transistors / model | | 8.37 / 4.63 ps | 3.1 ps / not taken |
-| model_peak | <= 20 % | 44.8 % (missed) | not taken |
-| settling to 10 % of the step, transistors / model | | 9 / 10 cycles | not taken |
-| model_settle | <= 20 % | 11.1 % | not taken |
-| CPU of the transistor deck | | 1588 s | 1290 s |
-| cpu_s of the bench | | 1966 s | 1612 s |
-
-At ss the offset peaks at 33.1 ps in cycle 22 and is 23.1 ps in cycle 39. The peak past the last
-eight cycles' mean is 8.4 ps on transistors and 4.6 ps in the model, whose tail is smaller, so the
-two no longer agree. At ff the offset peaks at 41.0 ps in cycle 30 and is 34.3 ps in cycle 39. The
-peak past the last eight cycles' mean (37.9 ps) is 3.1 ps, under 2 % of the 315 ps step, so the ff
-run stopped at the comparison as the tt run did, and its cpu_s is summed the same way.
-
-## What was not run
-
-No run was made at 0 or 105 C apart from the corners' own temperatures, which are the only
-conditions of these rows. `make loop` itself was not run, and its wall time is unchanged, since
-the bench's default stays at 80 cycles. No fresh-clone `.ci/run` was made.
+![Lock transient at tt](lock_transient_tt.png)

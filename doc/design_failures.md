@@ -786,6 +786,20 @@ take VMID and their starting point from one operating point at code 16 (CPU of t
 before its first deck, because sed took the `{vdd/2}` of the operating-point deck with `/` as its
 delimiter. The placeholder is now filled with `|` as the delimiter.
 
+**Digital and analog nodes of one name (settling run).** The first settling deck carried the
+digital CK_i of its d_osc divider chain on a node `cki` beside the analog `CKI`. ngspice reads node
+names without regard to case, so the two were one node and the bridges' outputs read UNKNOWN. The
+digital nodes were then named with a `_d` suffix. The analog oscillator that replaced d_osc has no
+digital nodes left.
+
+**Timestep too small in the settling run (loop bench).** With the ring and dividers as a d_osc, the
+settling deck stopped with "Timestep too small" at steps of 10 and 20 ps (at 2.044 ns, the first REF
+edge, and between 15.8 and 19 ns), with or without `rshunt=1e12` and with trap or gear, and 7 ps
+passed once in the bench and stopped once at 256.7 ns. With the analog oscillator, 10 ps stopped at
+17.09 ns and 7 ps at 28.99 ns (by-hand decks at tt from the bench's own tables, schematic, not
+kept), both with the step at 1e-23 s and no node named. The deck runs at 5 ps. KLU lost the
+operating point of this deck, so it keeps the default solver.
+
 ## Logic and tables
 
 **Codes folded to X in synthesis (pll_ctrl).** Flops that only ever loaded their reset value
