@@ -54,7 +54,7 @@ The deck runs at 5 ps. At tt 10 ps stopped with "Timestep too small" at 17.09 ns
 and the run at ff stopped at 56.78 ns, 30 ps after a CK_q edge, with no node named. The same ff deck
 at 4 ps ran to 296 ns, where it was stopped by hand to free its slot. So the bench makes a stopped
 settling run once more at 4 ps, counts the CPU of both and prints the step that it used
-(`settle_step_ps`).
+(`settle_step_ps`). `LOOP_SETTLE_STEP` (for example 4p) sets the first step.
 
 ## Runs
 
@@ -69,7 +69,52 @@ of a checkout, at the corners' own conditions (tt 0.70 V, 25 C; ss 0.665 V, 105 
 
 ## Figures
 
-@FIGURES@
+Before is the 80-cycle transistor run, after is the two-run bench. Each cell gives before / after.
+
+| row | limit | after from | tt | ss | ff |
+|---|---|---|---|---|---|
+| lock_typical_start, lock_start: first offset | >= 100 ps | settling run | 296.8 / 333.5 ps | 291.6 / 333.4 ps | 274.4 / 335.0 ps |
+| lock_typical, lock: largest offset, last 8 cycles | <= 50 ps | settling run | 11.14 / 15.52 ps | 14.75 / 17.96 ps | 6.01 / 9.76 ps |
+| lock_typical_drift, lock_drift | <= 5 ps | settling run | 0.97 / 1.30 ps | 0.68 / 1.11 ps | 0.89 / 1.11 ps |
+| lock_count | 0 | transistor run | 0 / 0 | 0 / 0 | 0 / 0 |
+| lock_sign | 0 | transistor run | 0 / 0 | 0 / 0 | 0 / 0 |
+| power (held at tt) | <= 20 mW | transistor run | 0.820 / 0.823 mW | (0.590 / 0.592 mW) | (1.167 / 1.171 mW) |
+| phase-step peak past the settled point, run / model | | settling run, model | 24.2 / 22.3, then 37.8 / 37.5 ps | 18.9 / 16.7, then 26.8 / 26.4 ps | 35.8 / 37.0, then 63.4 / 63.4 ps |
+| model_peak | <= 20 % | settling run, model | 7.89 / 0.63 % | 11.98 / 1.61 % | 3.40 / 0.07 % |
+| settling to 10 % of the step, run / model | | settling run, model | 10 / 11, then 29 / 29 cycles | 8 / 9, then 8 / 8 cycles | 35 / 37, then 41 / 41 cycles |
+| model_settle | <= 20 % | settling run, model | 10.0 / 0.0 % | 12.5 / 0.0 % | 5.7 / 0.0 % |
+| cpu_s of the bench | | | 2457 / 1243 s | 2357 / 1186 s | 2511 / 1568 s |
+
+The after run's CPU splits as follows (seconds, user and system):
+
+| part | tt | ss | ff |
+|---|---|---|---|
+| characterisation (char_cpu_s) | 229.0 | 211.3 | 235.7 |
+| ring tuning runs | 58.2 | 56.2 | 58.9 |
+| settling run | 529.5 at 5 ps | 531.5 at 5 ps | 87.6 stopped at 5 ps, then 701.1 at 4 ps |
+| transistor run (60 ns at 2.8 ps) | 426.1 | 386.9 | 484.5 |
+| cpu_s | 1242.8 | 1186.0 | 1567.7 |
+
+Over the three corners the bench took 3997 s against 7325 s, 45 % less. The after run shared
+the machine with other benches (load average 7 to 15 on 8 cores), so its CPU figures are on the
+high side. Every row the bench feeds is met at every corner.
+
+The model and the settling run now agree to within 2 %, because both take the ring from the same
+table and start at its lock. The agreement says that the model's loop dynamics match the
+transistor detector, pump and filter. It does not cover the ring, and the settling run overshoots
+more than the transistor loop does. At tt the 80-cycle transistor run of cdff8d5
+(`signoff sim` loop, schematic) started at -339.4 ps and peaked at 44.3 ps, 32.3 ps past its
+settled point, while the settling run started at -333.5 ps and peaked at 52.2 ps, 37.8 ps past
+its settled point. Its tail lies 5 to 8 ps above the transistor run's from cycle 20 to cycle 50 and 2.5 ps above by cycle 70.
+The static table is the likely cause, since the ring on transistors meets the pump's 88 mV
+VCTRL spikes through its own gate load and internal nodes, but this was not traced. The settling
+time moved from 10 to 29 cycles at tt because the overshoot now sits just above 10 % of the step,
+where that figure jumps to the tail.
+
+The settling run locks 0.14 mV (tt), 0.21 mV (ss) and 0.02 mV (ff) above the table's lock VCTRL
+(`settle_vint_shift_mv`), which is the pump's ripple through the table's bends. The transistor
+run's first offsets of 133 to 144 ps are its own REF 100 ps early, and its largest offset over the
+last cycles (92 to 106 ps) is not a row, since ten cycles are too few to settle.
 
 ## The 40-cycle run
 

@@ -792,13 +792,28 @@ names without regard to case, so the two were one node and the bridges' outputs 
 digital nodes were then named with a `_d` suffix. The analog oscillator that replaced d_osc has no
 digital nodes left.
 
+**Settling run against the model and the transistors (loop bench).** With the ring and dividers
+as a d_osc at CKM and the model on the band's five-point curve, the settling run at tt overshot
+36.4 ps past its settled point against the model's 30.8 ps and settled in 31 cycles against 10
+(model_settle 67.7 %, `signoff sim` loop at tt of 4157382, schematic and model). d_osc takes the
+control at the end of each step, so it probably integrated the pump's VCTRL spikes with a bias,
+and the model's curve put 7 GHz 0.63 mV above the tuned preset, about 0.1 % in frequency, which
+moves the phase by 4 ps a cycle. The
+oscillator is now two integrator nodes that ngspice integrates itself, and the model runs on the
+oscillator's table from the table's lock VCTRL. model_peak is then 0.07 to 1.61 % and model_settle
+0 % at tt, ss and ff (`signoff sim` loop of cf2b8e6). Both still overshoot more than the transistor
+loop, whose 80-cycle run at tt peaked 32.3 ps past its settled point against the settling run's
+37.8 ps. That was not traced, and the static table is the likely cause (CPU of the whole-loop bench).
+
 **Timestep too small in the settling run (loop bench).** With the ring and dividers as a d_osc, the
 settling deck stopped with "Timestep too small" at steps of 10 and 20 ps (at 2.044 ns, the first REF
 edge, and between 15.8 and 19 ns), with or without `rshunt=1e12` and with trap or gear, and 7 ps
 passed once in the bench and stopped once at 256.7 ns. With the analog oscillator, 10 ps stopped at
 17.09 ns and 7 ps at 28.99 ns (by-hand decks at tt from the bench's own tables, schematic, not
-kept), both with the step at 1e-23 s and no node named. The deck runs at 5 ps. KLU lost the
-operating point of this deck, so it keeps the default solver.
+kept), both with the step at 1e-23 s and no node named. At 5 ps tt and ss ran through and ff
+stopped at 56.78 ns, 30 ps after a CK_q edge (`signoff sim` loop of 2c619ea), while the same ff deck
+at 4 ps ran to 296 ns, where it was stopped by hand. The deck runs at 5 ps and makes a stopped run
+once more at 4 ps. KLU lost the operating point of this deck, so it keeps the default solver.
 
 ## Logic and tables
 
