@@ -12,9 +12,10 @@ makes those two runs at every corner:
 | transistor run | the whole pll_core as transistors, control logic in co-simulation | 60 ns (ten reference cycles after the detector enable), started in lock with REF 100 ps early | count_err, wrong_sign, power |
 
 The model runs from the settling run's start and is compared with it. The transistor run judges
-the sign of every cycle's pump charge against the settling run's lock point, so each of its ten
-cycles lies more than 10 ps from that point and counts. Every figure the bench prints names its run
-(`settle_`, `transistor_` and `model_` prefixes, and the rows' own figures as the table gives).
+the sign of every cycle's pump charge against the settling run's lock point. It starts with REF
+100 ps early, so each of its ten cycles lies more than 10 ps from that point and is judged. The
+bench's extra figures carry the prefix of their run (`settle_`, `transistor_`, `model_`), and the
+rows' figures come from the runs in the table above.
 
 Device evaluation of the detector, pump and bias (about 530 BSIM-CMG devices) sets the CPU of both
 decks. The settling run saves its CPU through its steps, which can be 5 ps once the 7 GHz ring is
@@ -44,8 +45,8 @@ Both the settling run and the model start at the VCTRL where the table gives exa
 so each begins at its own lock frequency and the step is a phase step alone. The model runs on the
 oscillator's table in place of the band's five-point curve. An earlier form of the settling run
 used an XSPICE d_osc at CKM and the model's own curve, and there the two disagreed on the tail
-(settling in 31 against 10 cycles at tt, model_settle 67.7 %), because a curve that misses by
-0.1 % moves the phase by 4 ps a cycle.
+(settling in 31 against 10 cycles at tt, model_settle 67.7 %). A curve that misses by 0.1 % moves
+the phase by 4 ps a cycle, so the model now shares the oscillator's table.
 
 ## Steps of the settling run
 
