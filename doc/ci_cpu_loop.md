@@ -59,13 +59,13 @@ settling run once more at 4 ps, counts the CPU of both and prints the step that 
 
 ## Runs
 
-Every run is `CHAR_JOBS=1 signoff sim signoff/pll.toml loop --corner tt,ss,ff -j 3` from the root
-of a checkout, at the corners' own conditions (tt 0.70 V, 25 C; ss 0.665 V, 105 C; ff 0.735 V,
+The after run is `CHAR_JOBS=1 signoff sim signoff/pll.toml loop --corner tt,ss,ff -j 3` from the
+root of the checkout. Both runs are at the corners' own conditions (tt 0.70 V, 25 C; ss 0.665 V, 105 C; ff 0.735 V,
 0 C). All figures are from the schematic and the model.
 
 | run | commit | form | note |
 |---|---|---|---|
-| before | e956fb7 | 80 transistor cycles | fresh-clone `.ci/run`, figures as in README.md's whole-loop table |
+| before | e956fb7 | 80 transistor cycles | fresh-clone `.ci/run`, figures as in the README's whole-loop table |
 | after | cf2b8e6 | two runs | shared machine, three corners side by side |
 
 ## Figures
