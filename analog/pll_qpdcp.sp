@@ -388,7 +388,7 @@ Ngupn gupon up VCP VSS nmos_lvt l=20n nfin=8 ; 8 fins: its pull to VCP has less 
 Ngufp gupoff upl VDD VDD pmos_lvt l=20n nfin=4 ; 4 fins: as above
 Ngufn gupoff upl VCP VSS nmos_lvt l=20n nfin=8 ; as Ngupn
 Ngdnp gdnon dnb VCN VDD pmos_lvt l=20n nfin=16 ; 16 fins: the pull to VCN has little drive, and the two DN gates must cross near the middle
-Ngdnn gdnon dnb VSS VSS nmos_lvt l=20n nfin=4 ; 4 fins: 48-fin gate in about 10 ps
+Ngdnn gdnon dnb VSS VSS nmos_lvt l=20n nfin=4 ; 4 fins: took the 48-fin gate down in about 10 ps; the 96-fin gate is slower, but the nominal lock points at ss and ff stay within 6 ps of those on 48 fins
 Ngdfp gdnoff dn VCN VDD pmos_lvt l=20n nfin=16 ; as Ngdnp
 Ngdfn gdnoff dn VSS VSS nmos_lvt l=20n nfin=4 ; 4 fins: as above
 
