@@ -33,9 +33,10 @@ option rshunt=1e10
 * 2 ps steps within 1 ps.
 * The wide nMOS pair loads ng with four times the gate area, so IB creeps to its final value
 * over some 10 ns at ss, 0 C, and the run lasts 30 ns. The bias wait before the band search is
-* 128 ns. At ff, 0 C the step control gave up on xbias.ng 3 ps after the release with 5 ps steps,
-* and a tighter reltol gets through there with the settling time of 2 ps steps.
-option reltol=1e-4
+* 128 ns. At ff, 0 C the step control gave up on xbias.ng 3 ps after the release with 5 ps steps.
+* reltol 5e-4 gets through there with the settling time of 2 ps steps. At 1e-4 the power-down
+* operating point failed at ss, 0 C.
+option reltol=5e-4
 tran 5p 30n 0 5p
 wrdata bias_pdn.txt i(vib_cp) v(vmid)
 .endc
