@@ -23,7 +23,7 @@ tran 0.1n 150n 0 0.1n
 wrdata bias_ramp.txt i(vib_cp) v(vmid)
 destroy all
 alter @vdd[pwl] = [ 0 $&vdd_value 1e-6 $&vdd_value ]
-alter @vpdn_source[pwl] = [ 0 $&vdd_value 1e-9 $&vdd_value 1.02e-9 0 ]
+alter @vpdn_source[pwl] = [ 0 $&vdd_value 1e-9 $&vdd_value 1.1e-9 0 ]
 * The power-down operating point before the release fails at ss, 0 C without a shunt on every
 * node. 1 Tohm settled it until the FD pump got its parked enable devices, and 10 Gohm settles it
 * since, without moving the start (0.446 ns either way at tt, 105 C).
@@ -34,8 +34,9 @@ option rshunt=1e10
 * The wide nMOS pair loads ng with four times the gate area, so IB creeps to its final value
 * over some 10 ns at ss, 0 C, and the run lasts 30 ns. The bias wait before the band search is
 * 128 ns. At ff, 0 C the step control gave up on xbias.ng 3 ps after the release with 5 ps steps.
-* reltol 5e-4 gets through there with the settling time of 2 ps steps. At 1e-4 the power-down
-* operating point failed at ss, 0 C.
+* reltol 5e-4 gets through there with the settling time of 2 ps steps, and at 1e-4 the power-down
+* operating point failed at ss, 0 C. With R and C at 1.2 it still gave up 3 ps after a 20 ps
+* release, so PDN now falls over 100 ps, which moves the start by well under the 5 ps step.
 option reltol=5e-4
 tran 5p 30n 0 5p
 wrdata bias_pdn.txt i(vib_cp) v(vmid)
