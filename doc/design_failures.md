@@ -1228,6 +1228,15 @@ restart bench meets its rows at tt, ss and ff (restart_up at most 1.119 ns). Aft
 VCTRL the servo now leaves about a fifth more of the step after 2 ns at ss, 105 C, without
 overshoot, because NB carries 2.25 times the gate area (scratch deck, schematic).
 
+The fix was taken out again, because the model bench's decks failed with it at 0 C (note on the
+bias and exit decks below). The pump side alone, with the pair as built, gave 3.89 % and 0.78 % at
+the crossing (`signoff sim` model run of 01be892, model), which leaves sigma(Icp) no margin, since a
+sigma from 20 seeds is uncertain by about 16 % of itself. It puts the pair's share of Icp at about
+2.7 % as built, more than the one-group shift gave. The whole fix on 942da1e, with the bias decks
+mended, gave 3.09 % and 0.78 % at the crossing again and 1.85 to 2.78 % and 0.44 to 0.64 % at tt,
+0 C and at tt, ss and ff, 105 C, with every printed row met, but the model bench stopped at ss and
+ff, 0 C in a standby-exit deck.
+
 **Sampler figure on the shortened FD beat (fd_beat.sp, withdrawn).** A cut of the FD beat deck
 raised FD_EN on the first falling REF edge and started the beat two cycles earlier. The ring
 bench's figures were the same, but the model bench, which reads the samplers' delay from the same
@@ -1236,15 +1245,39 @@ log read, at tt, 0 C, ends with "SI or SQ never changes after a REF edge". The s
 cleared while FD_EN is low, which is the likely cause, since they then see none of the REF edges
 that the figure is read on. This was not traced further. The deck went back to its earlier timing.
 
-**Bias decks on the resized pump and bias (char_bias_start.sp, char_hold.sp, open).** The resized
-pump and bias of the mismatch note at ff, 0 C with the passives at 1.2 were taken out again before
-they landed. With them, the model
-bench's characterisation failed at all three 0 C conditions (`signoff sim` model runs of 9c71282,
-schematic): at tt the bias start after PDN still moved in the last fifth of its 10 ns run, at ff
-the bias start deck stopped with "Timestep too small" on xbias.ng at its 5 ps step limit, and at
-ss the hold deck's operating point failed on xbias.pg. The four-times larger pair probably starts
-the bias more slowly, and the decks had been tried on the old bias only; this was not traced. The circuit stands as
-before, with the row open, until the bias decks are run on the larger pair.
+**Bias and exit decks on the resized pump and bias (char_bias_start.sp, char_hold.sp,
+restart_exit.sp, open).** With the resized pump and bias of the mismatch note at ff, 0 C with the
+passives at 1.2, the model bench's characterisation failed at all three 0 C conditions (`signoff
+sim` model runs of 9c71282, schematic): at tt the bias start after PDN still moved in the last
+fifth of its 10 ns run, at ff the bias start deck stopped with "Timestep too small" on xbias.ng at
+its 5 ps step limit, and at ss the hold deck's operating point failed on xbias.pg. The circuit was
+taken out again (6060f1e).
+
+We ran the decks that signoff wrote by hand, with and without the larger pair (schematic, not
+kept). The first two failures come from the pair. Its four times larger gate area on ng makes IB
+overshoot to 9.4 uA after the release at tt, 0 C, fall to 4.8 uA and then creep to its final
+7.71 uA with a time constant of about 2.7 ns. At ff the same fast swing of ng is what the step
+control gave up on. The hold deck's failure comes from the 24-high pump stacks, because it fails
+the same way with the pair as built.
+
+These deck settings get both decks through at every condition tried, on the resized circuit:
+
+| deck | setting | as on main | mended |
+|---|---|---|---|
+| bias start | run after PDN | 10 ns | 30 ns, so IB settles inside it (to 5 % 7.7 ns after the release at tt, 0 C and 10.5 ns at ss, 0 C) |
+| bias start | reltol of that run | 1e-3 | 5e-4, with the settling of 2 ps steps at ff, 0 C (5.24 against 5.25 ns); 1e-4 lost the power-down operating point at ss, 0 C |
+| bias start | PDN fall | 20 ps | 100 ps, since with the passives at 1.2 the step still gave up 3 ps after a 20 ps release |
+| hold | shunt on every node | none | 1 Tohm, which moves the held currents by under 1 % |
+
+The 30 ns start is well inside the sequencer's bias wait of 32 REF cycles (128 ns) and the plan's
+0.13 us for the bias in the cold lock. It costs CPU, though, 64 to 89 s for the deck against about
+28 s before. With these settings (`signoff sim` model runs of 942da1e) the characterisation then
+stopped at ss and ff, 0 C in a standby-exit deck, whose operating point (ring clamped, dividers in
+reset, 1 Tohm on every node, gmin stepping skipped) source stepping no longer found with the larger
+pair. By hand, a 10 Gohm shunt let source stepping complete at both conditions, but its effect on
+the exit rows was not checked. The circuit and the decks stand as on main, with the row open. The
+attempt records on the mismatch at ff, 0 C with the passives at 1.2 (attempts 1 to 3) give every
+run.
 
 **Jitter estimate on the shortened lock deck (pdcp_lock.sp, fixed).** With the stopped ring
 taken out of the detector-and-pump lock deck to save CPU, the model bench's jitter estimate at
