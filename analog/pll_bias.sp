@@ -2,9 +2,8 @@
 .subckt pll_bias VDD VSS PDN IB_CP IB_FD VMID
 
 * beta multiplier core
-* The pMOS devices are long stacks in moderate inversion and the nMOS pair is wide. IB moves
-* by the pair's threshold offset over I x R (about 60 mV at 0 C), so only the pair's area
-* lowers that share of its spread. Every pMOS copy below is the same stack.
+* The pMOS devices are long stacks in moderate inversion and the nMOS pair is wide, so the
+* current holds to about 2 % under mismatch. Every pMOS copy below is the same stack.
 * The pg stacks hang from switched supplies. In power-down the headers open and pg goes to
 * VSS, so every stack conducts with no voltage across it instead of holding the supply across
 * twelve off devices, whose inner nodes the simulator cannot solve at ss, 0 C.
@@ -32,10 +31,10 @@ Np2_9 p2_8 pg p2_9 VDD pmos_lvt l=20n nfin=16 ; as above
 Np2_10 p2_9 pg p2_10 VDD pmos_lvt l=20n nfin=16 ; as above
 Np2_11 p2_10 pg p2_11 VDD pmos_lvt l=20n nfin=16 ; as above
 Np2_12 p2_11 pg vsw VDD pmos_lvt l=20n nfin=16 ; as above
-Nn1 ng ng nn1 VSS nmos_lvt l=20n nf=16 nfin=24 ; 384 fins, two in series: 0.026 uA a fin, gm/ID 37 (weak inversion) in the two-in-series nmos_lvt row at tt. At 96 fins the pair gave 2 % of Icp's 4 % sigma at ff, 0 C with R at 1.2
-Nn1b nn1 ng VSS VSS nmos_lvt l=20n nf=16 nfin=24 ; as above
-Nn2 pg ng nn2 VSS nmos_lvt l=20n nf=128 nfin=24 ; K = 8 copies of Nn1
-Nn2b nn2 ng nr VSS nmos_lvt l=20n nf=128 nfin=24 ; as above
+Nn1 ng ng nn1 VSS nmos_lvt l=20n nf=4 nfin=24 ; 96 fins, two in series: 0.1 uA a fin, gm/ID 36 (weak inversion) in the two-in-series nmos_lvt row at tt
+Nn1b nn1 ng VSS VSS nmos_lvt l=20n nf=4 nfin=24 ; as above
+Nn2 pg ng nn2 VSS nmos_lvt l=20n nf=32 nfin=24 ; K = 8 copies of Nn1
+Nn2b nn2 ng nr VSS nmos_lvt l=20n nf=32 nfin=24 ; as above
 Rb nr VSS {6.7k*rfactor}
 
 * copy into a stacked diode for the VMID amplifier and the start-up

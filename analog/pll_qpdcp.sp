@@ -59,7 +59,7 @@ Xdn VDD VSS CKI rst dn dnb pll_qpdcp_dff
 
 * unit current and trim DAC
 * IB arrives as a current from the bias. Every copy on the way to the UP sources is a
-* 16- or 24-high stack, so each runs on a large area and matches to about 1 %. IB follows T/R and
+* 16-high stack, so each runs on a large area and matches to about 1 %. IB follows T/R and
 * spans 0.7 to 1.45 times its nominal 9 uA, so every copy is sized to hold at 14 uA on 0.665 V.
 * The DAC runs at a quarter and the UP mirror at half the density they had at first, which
 * lowers the DAC's saturation voltage and raises PG. At the first densities the DAC had 0.15 V
@@ -184,30 +184,22 @@ Nsw4 dac4 T4 PG VSS nmos_lvt l=20n nfin=4 ; 4 fins: a few mV of drop at full gat
 
 * UP reference, the UP source stack with its cascode, so the copy holds in triode
 Npgc PG VCP spg VDD pmos_lvt l=20n nfin=6 ; 6 fins: the steering device's density, an eighth of 48
-Npg1 spg PG pr1 VDD pmos_lvt l=20n nf=2 nfin=24 ; 48 fins, 24 in series: an eighth of the UP source, 9 uA at code 16 at tt, at the UP source's density and length
-Npg2 pr1 PG pr2 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg3 pr2 PG pr3 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg4 pr3 PG pr4 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg5 pr4 PG pr5 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg6 pr5 PG pr6 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg7 pr6 PG pr7 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg8 pr7 PG pr8 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg9 pr8 PG pr9 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg10 pr9 PG pr10 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg11 pr10 PG pr11 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg12 pr11 PG pr12 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg13 pr12 PG pr13 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg14 pr13 PG pr14 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg15 pr14 PG pr15 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg16 pr15 PG pr16 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg17 pr16 PG pr17 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg18 pr17 PG pr18 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg19 pr18 PG pr19 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg20 pr19 PG pr20 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg21 pr20 PG pr21 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg22 pr21 PG pr22 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg23 pr22 PG pr23 VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
-Npg24 pr23 PG VDD VDD pmos_lvt l=20n nf=2 nfin=24 ; as above
+Npg1 spg PG pr1 VDD pmos_lvt l=20n nfin=32 ; 32 fins, sixteen in series: an eighth of the UP source, 9 uA at code 16 at tt, at the UP source's density
+Npg2 pr1 PG pr2 VDD pmos_lvt l=20n nfin=32 ; as above
+Npg3 pr2 PG pr3 VDD pmos_lvt l=20n nfin=32 ; as above
+Npg4 pr3 PG pr4 VDD pmos_lvt l=20n nfin=32 ; as above
+Npg5 pr4 PG pr5 VDD pmos_lvt l=20n nfin=32 ; as above
+Npg6 pr5 PG pr6 VDD pmos_lvt l=20n nfin=32 ; as above
+Npg7 pr6 PG pr7 VDD pmos_lvt l=20n nfin=32 ; as above
+Npg8 pr7 PG pr8 VDD pmos_lvt l=20n nfin=32 ; as above
+Npg9 pr8 PG pr9 VDD pmos_lvt l=20n nfin=32 ; as above
+Npg10 pr9 PG pr10 VDD pmos_lvt l=20n nfin=32 ; as above
+Npg11 pr10 PG pr11 VDD pmos_lvt l=20n nfin=32 ; as above
+Npg12 pr11 PG pr12 VDD pmos_lvt l=20n nfin=32 ; as above
+Npg13 pr12 PG pr13 VDD pmos_lvt l=20n nfin=32 ; as above
+Npg14 pr13 PG pr14 VDD pmos_lvt l=20n nfin=32 ; as above
+Npg15 pr14 PG pr15 VDD pmos_lvt l=20n nfin=32 ; as above
+Npg16 pr15 PG VDD VDD pmos_lvt l=20n nfin=32 ; as above
 Cdpg PG VDD {0.5p*cfactor} ; 0.5 pF: the reference's gm halved with its current, and at 1 pF a code step was still 25 % short 10 ns later at tt (15 % now, PG moves 1.7 mV over a cycle at lock)
 
 * cascode levels
@@ -227,56 +219,40 @@ Cdvcn VCN VSS {1p*cfactor}
 * Replica leg at half scale, on the same gates as the output pair. The amplifier moves NB
 * until the replica's middle node X sits at VCTRL, so Idn equals Iup at the actual VCTRL
 * even with the sources in triode at the top and bottom of the window.
-Nru1 sur PG ru1 VDD pmos_lvt l=20n nf=6 nfin=32 ; 192 fins, 24 in series: half of the UP source
-Nru2 ru1 PG ru2 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru3 ru2 PG ru3 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru4 ru3 PG ru4 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru5 ru4 PG ru5 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru6 ru5 PG ru6 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru7 ru6 PG ru7 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru8 ru7 PG ru8 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru9 ru8 PG ru9 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru10 ru9 PG ru10 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru11 ru10 PG ru11 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru12 ru11 PG ru12 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru13 ru12 PG ru13 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru14 ru13 PG ru14 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru15 ru14 PG ru15 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru16 ru15 PG ru16 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru17 ru16 PG ru17 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru18 ru17 PG ru18 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru19 ru18 PG ru19 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru20 ru19 PG ru20 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru21 ru20 PG ru21 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru22 ru21 PG ru22 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru23 ru22 PG ru23 VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nru24 ru23 PG VDD VDD pmos_lvt l=20n nf=6 nfin=32 ; as above
-Nruc X VCP sur VDD pmos_lvt l=20n nfin=24 ; 24 fins: half of the UP steering device
-Nrdc X VCN sdr VSS nmos_lvt l=20n nf=2 nfin=24 ; 48 fins: half of the DN steering device
-Nrd1 sdr NB rd1 VSS nmos_lvt l=20n nf=5 nfin=15 ; 75 fins, 24 in series: half of the DN source
-Nrd2 rd1 NB rd2 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd3 rd2 NB rd3 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd4 rd3 NB rd4 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd5 rd4 NB rd5 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd6 rd5 NB rd6 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd7 rd6 NB rd7 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd8 rd7 NB rd8 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd9 rd8 NB rd9 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd10 rd9 NB rd10 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd11 rd10 NB rd11 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd12 rd11 NB rd12 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd13 rd12 NB rd13 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd14 rd13 NB rd14 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd15 rd14 NB rd15 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd16 rd15 NB rd16 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd17 rd16 NB rd17 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd18 rd17 NB rd18 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd19 rd18 NB rd19 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd20 rd19 NB rd20 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd21 rd20 NB rd21 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd22 rd21 NB rd22 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd23 rd22 NB rd23 VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
-Nrd24 rd23 NB VSS VSS nmos_lvt l=20n nf=5 nfin=15 ; as above
+Nru1 sur PG ru1 VDD pmos_lvt l=20n nf=4 nfin=32 ; 128 fins, sixteen in series: half of the UP source
+Nru2 ru1 PG ru2 VDD pmos_lvt l=20n nf=4 nfin=32 ; as above
+Nru3 ru2 PG ru3 VDD pmos_lvt l=20n nf=4 nfin=32 ; as above
+Nru4 ru3 PG ru4 VDD pmos_lvt l=20n nf=4 nfin=32 ; as above
+Nru5 ru4 PG ru5 VDD pmos_lvt l=20n nf=4 nfin=32 ; as above
+Nru6 ru5 PG ru6 VDD pmos_lvt l=20n nf=4 nfin=32 ; as above
+Nru7 ru6 PG ru7 VDD pmos_lvt l=20n nf=4 nfin=32 ; as above
+Nru8 ru7 PG ru8 VDD pmos_lvt l=20n nf=4 nfin=32 ; as above
+Nru9 ru8 PG ru9 VDD pmos_lvt l=20n nf=4 nfin=32 ; as above
+Nru10 ru9 PG ru10 VDD pmos_lvt l=20n nf=4 nfin=32 ; as above
+Nru11 ru10 PG ru11 VDD pmos_lvt l=20n nf=4 nfin=32 ; as above
+Nru12 ru11 PG ru12 VDD pmos_lvt l=20n nf=4 nfin=32 ; as above
+Nru13 ru12 PG ru13 VDD pmos_lvt l=20n nf=4 nfin=32 ; as above
+Nru14 ru13 PG ru14 VDD pmos_lvt l=20n nf=4 nfin=32 ; as above
+Nru15 ru14 PG ru15 VDD pmos_lvt l=20n nf=4 nfin=32 ; as above
+Nru16 ru15 PG VDD VDD pmos_lvt l=20n nf=4 nfin=32 ; as above
+Nruc X VCP sur VDD pmos_lvt l=20n nfin=24 ; 24 fins: half of the steering device
+Nrdc X VCN sdr VSS nmos_lvt l=20n nfin=24 ; 24 fins: half of the steering device
+Nrd1 sdr NB rd1 VSS nmos_lvt l=20n nf=5 nfin=10 ; 50 fins, sixteen in series: half of the DN source
+Nrd2 rd1 NB rd2 VSS nmos_lvt l=20n nf=5 nfin=10 ; as above
+Nrd3 rd2 NB rd3 VSS nmos_lvt l=20n nf=5 nfin=10 ; as above
+Nrd4 rd3 NB rd4 VSS nmos_lvt l=20n nf=5 nfin=10 ; as above
+Nrd5 rd4 NB rd5 VSS nmos_lvt l=20n nf=5 nfin=10 ; as above
+Nrd6 rd5 NB rd6 VSS nmos_lvt l=20n nf=5 nfin=10 ; as above
+Nrd7 rd6 NB rd7 VSS nmos_lvt l=20n nf=5 nfin=10 ; as above
+Nrd8 rd7 NB rd8 VSS nmos_lvt l=20n nf=5 nfin=10 ; as above
+Nrd9 rd8 NB rd9 VSS nmos_lvt l=20n nf=5 nfin=10 ; as above
+Nrd10 rd9 NB rd10 VSS nmos_lvt l=20n nf=5 nfin=10 ; as above
+Nrd11 rd10 NB rd11 VSS nmos_lvt l=20n nf=5 nfin=10 ; as above
+Nrd12 rd11 NB rd12 VSS nmos_lvt l=20n nf=5 nfin=10 ; as above
+Nrd13 rd12 NB rd13 VSS nmos_lvt l=20n nf=5 nfin=10 ; as above
+Nrd14 rd13 NB rd14 VSS nmos_lvt l=20n nf=5 nfin=10 ; as above
+Nrd15 rd14 NB rd15 VSS nmos_lvt l=20n nf=5 nfin=10 ; as above
+Nrd16 rd15 NB VSS VSS nmos_lvt l=20n nf=5 nfin=10 ; as above
 
 * replica amplifier
 * The pair and its loads are wide so that the offset stays near 2 mV, and the pair is slvt in
@@ -296,70 +272,50 @@ Nav2 av VCTRL tail VSS nmos_slvt l=20n nf=4 nfin=16 ; lower half of Nav
 * The capacitor goes across the replica DN stack, not from NB to VSS. The loop bandwidth is
 * then the amplifier's gm over it and no longer follows the replica's gain, which falls
 * fourfold or more at ss and at the window edges.
-Cmiller NB mz {120f*cfactor} ; 120 fF: the 24-high DN gates load NB with about 0.27 pF, and the second pole gm2 x Cmiller / (C_NB x C_X + Cmiller x (C_NB + C_X)) must sit well above gm1 / Cmiller
+Cmiller NB mz {120f*cfactor} ; 120 fF: the 16-high DN gates load NB with about 0.12 pF, and the second pole gm2 x Cmiller / (C_NB x C_X + Cmiller x (C_NB + C_X)) must sit well above gm1 / Cmiller
 Rzero mz X {5k*rfactor} ; 5 kohm: above 1/gm of the replica DN stack (3.7 kohm at tt), so the zero moves into the left half-plane
 
 * UP and DN sources
-* The sources, their replicas and the UP reference are 24 high. With R at 1.2 at ff, 0 C, IB
-* is two thirds of its value on the corner's own passives, every copy runs nearer weak
-* inversion, and 16-high stacks gave sigma(Idn/Iup) 1.09 % there. The longer stacks keep the
-* density of the 16-high ones, so VSG, NB and the headroom stay where they were.
-Nsu1 sup PG su1 VDD pmos_lvt l=20n nf=12 nfin=32 ; 384 fins, 24 in series: 72 uA at tt, 2.3 uA a fin in the two-in-series pmos_lvt row (gm/ID 12 at tt, 7.5 at ss with IB at 11.6 uA). Its VSG sets PG, and at 16 high with 128 fins it was 0.12 V larger there
-Nsu2 su1 PG su2 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu3 su2 PG su3 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu4 su3 PG su4 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu5 su4 PG su5 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu6 su5 PG su6 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu7 su6 PG su7 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu8 su7 PG su8 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu9 su8 PG su9 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu10 su9 PG su10 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu11 su10 PG su11 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu12 su11 PG su12 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu13 su12 PG su13 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu14 su13 PG su14 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu15 su14 PG su15 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu16 su15 PG su16 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu17 su16 PG su17 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu18 su17 PG su18 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu19 su18 PG su19 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu20 su19 PG su20 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu21 su20 PG su21 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu22 su21 PG su22 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu23 su22 PG su23 VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsu24 su23 PG VDD VDD pmos_lvt l=20n nf=12 nfin=32 ; as above
-Nsd1 sdn NB sd1 VSS nmos_lvt l=20n nf=5 nfin=30 ; 150 fins, 24 in series: 72 uA at tt, 5.8 uA a fin in the two-in-series nmos_lvt row (gm/ID 9.1 at tt). At 16 high with 80 fins NB ran out of range at the bottom of the window at ss, 105 C with IB at 11.6 uA
-Nsd2 sd1 NB sd2 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd3 sd2 NB sd3 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd4 sd3 NB sd4 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd5 sd4 NB sd5 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd6 sd5 NB sd6 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd7 sd6 NB sd7 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd8 sd7 NB sd8 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd9 sd8 NB sd9 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd10 sd9 NB sd10 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd11 sd10 NB sd11 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd12 sd11 NB sd12 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd13 sd12 NB sd13 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd14 sd13 NB sd14 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd15 sd14 NB sd15 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd16 sd15 NB sd16 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd17 sd16 NB sd17 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd18 sd17 NB sd18 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd19 sd18 NB sd19 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd20 sd19 NB sd20 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd21 sd20 NB sd21 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd22 sd21 NB sd22 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd23 sd22 NB sd23 VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
-Nsd24 sd23 NB VSS VSS nmos_lvt l=20n nf=5 nfin=30 ; as above
+Nsu1 sup PG su1 VDD pmos_lvt l=20n nf=8 nfin=32 ; 256 fins, sixteen in series: 72 uA at tt, 2.3 uA a fin in the two-in-series pmos_lvt row (gm/ID 12 at tt, 7.5 at ss with IB at 11.6 uA). Its VSG sets PG, and at 128 fins it was 0.12 V larger there
+Nsu2 su1 PG su2 VDD pmos_lvt l=20n nf=8 nfin=32 ; as above
+Nsu3 su2 PG su3 VDD pmos_lvt l=20n nf=8 nfin=32 ; as above
+Nsu4 su3 PG su4 VDD pmos_lvt l=20n nf=8 nfin=32 ; as above
+Nsu5 su4 PG su5 VDD pmos_lvt l=20n nf=8 nfin=32 ; as above
+Nsu6 su5 PG su6 VDD pmos_lvt l=20n nf=8 nfin=32 ; as above
+Nsu7 su6 PG su7 VDD pmos_lvt l=20n nf=8 nfin=32 ; as above
+Nsu8 su7 PG su8 VDD pmos_lvt l=20n nf=8 nfin=32 ; as above
+Nsu9 su8 PG su9 VDD pmos_lvt l=20n nf=8 nfin=32 ; as above
+Nsu10 su9 PG su10 VDD pmos_lvt l=20n nf=8 nfin=32 ; as above
+Nsu11 su10 PG su11 VDD pmos_lvt l=20n nf=8 nfin=32 ; as above
+Nsu12 su11 PG su12 VDD pmos_lvt l=20n nf=8 nfin=32 ; as above
+Nsu13 su12 PG su13 VDD pmos_lvt l=20n nf=8 nfin=32 ; as above
+Nsu14 su13 PG su14 VDD pmos_lvt l=20n nf=8 nfin=32 ; as above
+Nsu15 su14 PG su15 VDD pmos_lvt l=20n nf=8 nfin=32 ; as above
+Nsu16 su15 PG VDD VDD pmos_lvt l=20n nf=8 nfin=32 ; as above
+Nsd1 sdn NB sd1 VSS nmos_lvt l=20n nf=5 nfin=20 ; 100 fins, sixteen in series: 72 uA at tt, 5.8 uA a fin in the two-in-series nmos_lvt row (gm/ID 9.1 at tt). At 80 fins NB ran out of range at the bottom of the window at ss, 105 C with IB at 11.6 uA
+Nsd2 sd1 NB sd2 VSS nmos_lvt l=20n nf=5 nfin=20 ; as above
+Nsd3 sd2 NB sd3 VSS nmos_lvt l=20n nf=5 nfin=20 ; as above
+Nsd4 sd3 NB sd4 VSS nmos_lvt l=20n nf=5 nfin=20 ; as above
+Nsd5 sd4 NB sd5 VSS nmos_lvt l=20n nf=5 nfin=20 ; as above
+Nsd6 sd5 NB sd6 VSS nmos_lvt l=20n nf=5 nfin=20 ; as above
+Nsd7 sd6 NB sd7 VSS nmos_lvt l=20n nf=5 nfin=20 ; as above
+Nsd8 sd7 NB sd8 VSS nmos_lvt l=20n nf=5 nfin=20 ; as above
+Nsd9 sd8 NB sd9 VSS nmos_lvt l=20n nf=5 nfin=20 ; as above
+Nsd10 sd9 NB sd10 VSS nmos_lvt l=20n nf=5 nfin=20 ; as above
+Nsd11 sd10 NB sd11 VSS nmos_lvt l=20n nf=5 nfin=20 ; as above
+Nsd12 sd11 NB sd12 VSS nmos_lvt l=20n nf=5 nfin=20 ; as above
+Nsd13 sd12 NB sd13 VSS nmos_lvt l=20n nf=5 nfin=20 ; as above
+Nsd14 sd13 NB sd14 VSS nmos_lvt l=20n nf=5 nfin=20 ; as above
+Nsd15 sd14 NB sd15 VSS nmos_lvt l=20n nf=5 nfin=20 ; as above
+Nsd16 sd15 NB VSS VSS nmos_lvt l=20n nf=5 nfin=20 ; as above
 
 * We steer the current instead of switching it. The steering pair is also the cascode
 * (its on level is VCP or VCN, not the rail), so sup and sdn stay put and the stack
 * is two devices deep, which leaves headroom for the window at 0.665 V.
 Nsupon VCTRL gupon sup VDD pmos_lvt l=20n nf=2 nfin=24 ; 48 fins: 1.5 uA a fin at 70 uA, gm/ID about 20 (pmos_lvt table at tt), wide because its threshold offset against the replica's moves sup
 Nsupoff DUMP gupoff sup VDD pmos_lvt l=20n nf=2 nfin=24 ; 48 fins: the same as the output side so sup does not move
-Nsdnon VCTRL gdnon sdn VSS nmos_lvt l=20n nf=4 nfin=24 ; 96 fins: 0.75 uA a fin at 70 uA, gm/ID about 28 (nmos_lvt table at tt). Its threshold offset against Nrdc moves sdn, and the DN source is close to triode, so at 48 fins it was the largest term of Idn/Iup after the sources
-Nsdnoff DUMP gdnoff sdn VSS nmos_lvt l=20n nf=4 nfin=24 ; 96 fins: the same as the output side so sdn does not move
+Nsdnon VCTRL gdnon sdn VSS nmos_lvt l=20n nf=2 nfin=24 ; 48 fins: 1.5 uA a fin at 70 uA, gm/ID about 22 (nmos_lvt table at tt), wide for the same reason as Nsupon
+Nsdnoff DUMP gdnoff sdn VSS nmos_lvt l=20n nf=2 nfin=24 ; 48 fins: the same as the output side so sdn does not move
 
 * dump level
 * The off sides drain into DUMP, which a follower holds at VCTRL. With the rails as the dump,
@@ -388,7 +344,7 @@ Ngupn gupon up VCP VSS nmos_lvt l=20n nfin=8 ; 8 fins: its pull to VCP has less 
 Ngufp gupoff upl VDD VDD pmos_lvt l=20n nfin=4 ; 4 fins: as above
 Ngufn gupoff upl VCP VSS nmos_lvt l=20n nfin=8 ; as Ngupn
 Ngdnp gdnon dnb VCN VDD pmos_lvt l=20n nfin=16 ; 16 fins: the pull to VCN has little drive, and the two DN gates must cross near the middle
-Ngdnn gdnon dnb VSS VSS nmos_lvt l=20n nfin=4 ; 4 fins: took the 48-fin gate down in about 10 ps; the 96-fin gate is slower, but the nominal lock points at ss and ff stay within 6 ps of those on 48 fins
+Ngdnn gdnon dnb VSS VSS nmos_lvt l=20n nfin=4 ; 4 fins: 48-fin gate in about 10 ps
 Ngdfp gdnoff dn VCN VDD pmos_lvt l=20n nfin=16 ; as Ngdnp
 Ngdfn gdnoff dn VSS VSS nmos_lvt l=20n nfin=4 ; 4 fins: as above
 
@@ -541,105 +497,6 @@ Cw_d4_12 d4_12 VSS {cwire}
 Cw_d4_13 d4_13 VSS {cwire}
 Cw_d4_14 d4_14 VSS {cwire}
 Cw_d4_15 d4_15 VSS {cwire}
-Cw_vcpl vcpl VSS {cwire}
-Cw_vcnl vcnl VSS {cwire}
-Cw_ta ta VSS {cwire}
-Cw_al al VSS {cwire}
-Cw_ao ao VSS {cwire}
-Cw_ax ax VSS {cwire}
-Cw_av av VSS {cwire}
-Cw_sd1 sd1 VSS {cwire}
-Cw_sd2 sd2 VSS {cwire}
-Cw_sd3 sd3 VSS {cwire}
-Cw_sd4 sd4 VSS {cwire}
-Cw_sd5 sd5 VSS {cwire}
-Cw_sd6 sd6 VSS {cwire}
-Cw_sd7 sd7 VSS {cwire}
-Cw_sd8 sd8 VSS {cwire}
-Cw_sd9 sd9 VSS {cwire}
-Cw_sd10 sd10 VSS {cwire}
-Cw_sd11 sd11 VSS {cwire}
-Cw_sd12 sd12 VSS {cwire}
-Cw_sd13 sd13 VSS {cwire}
-Cw_sd14 sd14 VSS {cwire}
-Cw_sd15 sd15 VSS {cwire}
-Cw_sd16 sd16 VSS {cwire}
-Cw_sd17 sd17 VSS {cwire}
-Cw_sd18 sd18 VSS {cwire}
-Cw_sd19 sd19 VSS {cwire}
-Cw_sd20 sd20 VSS {cwire}
-Cw_sd21 sd21 VSS {cwire}
-Cw_sd22 sd22 VSS {cwire}
-Cw_sd23 sd23 VSS {cwire}
-Cw_rd1 rd1 VSS {cwire}
-Cw_rd2 rd2 VSS {cwire}
-Cw_rd3 rd3 VSS {cwire}
-Cw_rd4 rd4 VSS {cwire}
-Cw_rd5 rd5 VSS {cwire}
-Cw_rd6 rd6 VSS {cwire}
-Cw_rd7 rd7 VSS {cwire}
-Cw_rd8 rd8 VSS {cwire}
-Cw_rd9 rd9 VSS {cwire}
-Cw_rd10 rd10 VSS {cwire}
-Cw_rd11 rd11 VSS {cwire}
-Cw_rd12 rd12 VSS {cwire}
-Cw_rd13 rd13 VSS {cwire}
-Cw_rd14 rd14 VSS {cwire}
-Cw_rd15 rd15 VSS {cwire}
-Cw_rd16 rd16 VSS {cwire}
-Cw_rd17 rd17 VSS {cwire}
-Cw_rd18 rd18 VSS {cwire}
-Cw_rd19 rd19 VSS {cwire}
-Cw_rd20 rd20 VSS {cwire}
-Cw_rd21 rd21 VSS {cwire}
-Cw_rd22 rd22 VSS {cwire}
-Cw_rd23 rd23 VSS {cwire}
-Cw_su1 su1 VSS {cwire}
-Cw_su2 su2 VSS {cwire}
-Cw_su3 su3 VSS {cwire}
-Cw_su4 su4 VSS {cwire}
-Cw_su5 su5 VSS {cwire}
-Cw_su6 su6 VSS {cwire}
-Cw_su7 su7 VSS {cwire}
-Cw_su8 su8 VSS {cwire}
-Cw_su9 su9 VSS {cwire}
-Cw_su10 su10 VSS {cwire}
-Cw_su11 su11 VSS {cwire}
-Cw_su12 su12 VSS {cwire}
-Cw_su13 su13 VSS {cwire}
-Cw_su14 su14 VSS {cwire}
-Cw_su15 su15 VSS {cwire}
-Cw_su16 su16 VSS {cwire}
-Cw_su17 su17 VSS {cwire}
-Cw_su18 su18 VSS {cwire}
-Cw_su19 su19 VSS {cwire}
-Cw_su20 su20 VSS {cwire}
-Cw_su21 su21 VSS {cwire}
-Cw_su22 su22 VSS {cwire}
-Cw_su23 su23 VSS {cwire}
-Cw_ru1 ru1 VSS {cwire}
-Cw_ru2 ru2 VSS {cwire}
-Cw_ru3 ru3 VSS {cwire}
-Cw_ru4 ru4 VSS {cwire}
-Cw_ru5 ru5 VSS {cwire}
-Cw_ru6 ru6 VSS {cwire}
-Cw_ru7 ru7 VSS {cwire}
-Cw_ru8 ru8 VSS {cwire}
-Cw_ru9 ru9 VSS {cwire}
-Cw_ru10 ru10 VSS {cwire}
-Cw_ru11 ru11 VSS {cwire}
-Cw_ru12 ru12 VSS {cwire}
-Cw_ru13 ru13 VSS {cwire}
-Cw_ru14 ru14 VSS {cwire}
-Cw_ru15 ru15 VSS {cwire}
-Cw_ru16 ru16 VSS {cwire}
-Cw_ru17 ru17 VSS {cwire}
-Cw_ru18 ru18 VSS {cwire}
-Cw_ru19 ru19 VSS {cwire}
-Cw_ru20 ru20 VSS {cwire}
-Cw_ru21 ru21 VSS {cwire}
-Cw_ru22 ru22 VSS {cwire}
-Cw_ru23 ru23 VSS {cwire}
 Cw_pr1 pr1 VSS {cwire}
 Cw_pr2 pr2 VSS {cwire}
 Cw_pr3 pr3 VSS {cwire}
@@ -655,12 +512,71 @@ Cw_pr12 pr12 VSS {cwire}
 Cw_pr13 pr13 VSS {cwire}
 Cw_pr14 pr14 VSS {cwire}
 Cw_pr15 pr15 VSS {cwire}
-Cw_pr16 pr16 VSS {cwire}
-Cw_pr17 pr17 VSS {cwire}
-Cw_pr18 pr18 VSS {cwire}
-Cw_pr19 pr19 VSS {cwire}
-Cw_pr20 pr20 VSS {cwire}
-Cw_pr21 pr21 VSS {cwire}
-Cw_pr22 pr22 VSS {cwire}
-Cw_pr23 pr23 VSS {cwire}
+Cw_vcpl vcpl VSS {cwire}
+Cw_vcnl vcnl VSS {cwire}
+Cw_ru1 ru1 VSS {cwire}
+Cw_ru2 ru2 VSS {cwire}
+Cw_ru3 ru3 VSS {cwire}
+Cw_ru4 ru4 VSS {cwire}
+Cw_ru5 ru5 VSS {cwire}
+Cw_ru6 ru6 VSS {cwire}
+Cw_ru7 ru7 VSS {cwire}
+Cw_ru8 ru8 VSS {cwire}
+Cw_ru9 ru9 VSS {cwire}
+Cw_ru10 ru10 VSS {cwire}
+Cw_ru11 ru11 VSS {cwire}
+Cw_ru12 ru12 VSS {cwire}
+Cw_ru13 ru13 VSS {cwire}
+Cw_ru14 ru14 VSS {cwire}
+Cw_ru15 ru15 VSS {cwire}
+Cw_rd1 rd1 VSS {cwire}
+Cw_rd2 rd2 VSS {cwire}
+Cw_rd3 rd3 VSS {cwire}
+Cw_rd4 rd4 VSS {cwire}
+Cw_rd5 rd5 VSS {cwire}
+Cw_rd6 rd6 VSS {cwire}
+Cw_rd7 rd7 VSS {cwire}
+Cw_rd8 rd8 VSS {cwire}
+Cw_rd9 rd9 VSS {cwire}
+Cw_rd10 rd10 VSS {cwire}
+Cw_rd11 rd11 VSS {cwire}
+Cw_rd12 rd12 VSS {cwire}
+Cw_rd13 rd13 VSS {cwire}
+Cw_rd14 rd14 VSS {cwire}
+Cw_rd15 rd15 VSS {cwire}
+Cw_ta ta VSS {cwire}
+Cw_al al VSS {cwire}
+Cw_ao ao VSS {cwire}
+Cw_ax ax VSS {cwire}
+Cw_av av VSS {cwire}
+Cw_su1 su1 VSS {cwire}
+Cw_su2 su2 VSS {cwire}
+Cw_su3 su3 VSS {cwire}
+Cw_su4 su4 VSS {cwire}
+Cw_su5 su5 VSS {cwire}
+Cw_su6 su6 VSS {cwire}
+Cw_su7 su7 VSS {cwire}
+Cw_su8 su8 VSS {cwire}
+Cw_su9 su9 VSS {cwire}
+Cw_su10 su10 VSS {cwire}
+Cw_su11 su11 VSS {cwire}
+Cw_su12 su12 VSS {cwire}
+Cw_su13 su13 VSS {cwire}
+Cw_su14 su14 VSS {cwire}
+Cw_su15 su15 VSS {cwire}
+Cw_sd1 sd1 VSS {cwire}
+Cw_sd2 sd2 VSS {cwire}
+Cw_sd3 sd3 VSS {cwire}
+Cw_sd4 sd4 VSS {cwire}
+Cw_sd5 sd5 VSS {cwire}
+Cw_sd6 sd6 VSS {cwire}
+Cw_sd7 sd7 VSS {cwire}
+Cw_sd8 sd8 VSS {cwire}
+Cw_sd9 sd9 VSS {cwire}
+Cw_sd10 sd10 VSS {cwire}
+Cw_sd11 sd11 VSS {cwire}
+Cw_sd12 sd12 VSS {cwire}
+Cw_sd13 sd13 VSS {cwire}
+Cw_sd14 sd14 VSS {cwire}
+Cw_sd15 sd15 VSS {cwire}
 .ends pll_qpdcp

@@ -1,6 +1,6 @@
 * bias start: from a supply ramp with PDN low, then from PDN released at a steady supply
-* Both runs hold PRESET low, as in the sequencer's reset state. The start after PDN takes 1 to
-* 11 ns and needs steps under 10 ps, or the step control gives up on it. Gear
+* Both runs hold PRESET low, as in the sequencer's reset state. The start after PDN is over
+* in about a nanosecond and needs steps under 10 ps, or the step control gives up on it. Gear
 * integration, because trapezoidal steps ring by 1 % in the current through the measuring source.
 * On the ramp the start-up fires near 0.3 V within about 0.4 ns. With 0.5 ns steps the step
 * control gave up there at 0 C with the wire loads doubled, so the ramp runs at 0.1 ns steps and
@@ -23,7 +23,7 @@ tran 0.1n 150n 0 0.1n
 wrdata bias_ramp.txt i(vib_cp) v(vmid)
 destroy all
 alter @vdd[pwl] = [ 0 $&vdd_value 1e-6 $&vdd_value ]
-alter @vpdn_source[pwl] = [ 0 $&vdd_value 1e-9 $&vdd_value 1.1e-9 0 ]
+alter @vpdn_source[pwl] = [ 0 $&vdd_value 1e-9 $&vdd_value 1.02e-9 0 ]
 * The power-down operating point before the release fails at ss, 0 C without a shunt on every
 * node. 1 Tohm settled it until the FD pump got its parked enable devices, and 10 Gohm settles it
 * since, without moving the start (0.446 ns either way at tt, 105 C).
@@ -31,13 +31,6 @@ option rshunt=1e10
 * At ss, 105 C with R and C at 0.8 the step control gave up on xbias.ng 7 ps after the release
 * with 10 ps steps. 5 ps steps get through there and at ss, 0 C, and give the settling time of
 * 2 ps steps within 1 ps.
-* The wide nMOS pair loads ng with four times the gate area, so IB creeps to its final value
-* over some 10 ns at ss, 0 C, and the run lasts 30 ns. The bias wait before the band search is
-* 128 ns. At ff, 0 C the step control gave up on xbias.ng 3 ps after the release with 5 ps steps.
-* reltol 5e-4 gets through there with the settling time of 2 ps steps, and at 1e-4 the power-down
-* operating point failed at ss, 0 C. With R and C at 1.2 it still gave up 3 ps after a 20 ps
-* release, so PDN now falls over 100 ps, which moves the start by well under the 5 ps step.
-option reltol=5e-4
-tran 5p 30n 0 5p
+tran 5p 10n 0 5p
 wrdata bias_pdn.txt i(vib_cp) v(vmid)
 .endc

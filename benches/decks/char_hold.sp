@@ -9,9 +9,6 @@ Vhold_vctrl VCTRL 0 @LOW@
 set noaskquit
 set num_threads=1
 option noinit method=gear
-* The first operating point failed on xbias.pg at ss, 0 C with the 24-high pump stacks. A 1 Tohm
-* shunt on every node settles it and adds under 1 pA to the held currents.
-option rshunt=1e12
 * window bottom, then VMID as the bias gave it there, then the window top
 op
 echo hold @LOW@ $&i(vhold_vint) $&i(vhold_vctrl) $&v(vmid)

@@ -90,9 +90,7 @@ set wr_vecnames
 * without, and source stepping alone ended on a wrong one. With the shunts, gmin stepping is skipped:
 * it failed at ss, 0 C and took ten times the iterations elsewhere, and source stepping reached the
 * same point within 0.2 mV at every corner and temperature. The step is that of the free-running run.
-* With the bias's pair at 384 and 3072 fins source stepping failed at ss and ff, 0 C with 1 Tohm
-* and completed with 10 Gohm.
-option noinit klu rshunt=1e10 gminsteps=0
+option noinit klu rshunt=1e12 gminsteps=0
 tran 1p @TSTOP@ 0 @STEP@
 wrdata @OUT@ v(ref) v(div_rstn) v(en) v(cko) v(cki) v(ckq) v(xqpdcp.up) v(xqpdcp.dn) i(vvctrl)
 .endc

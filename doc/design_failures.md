@@ -1274,8 +1274,11 @@ The 30 ns start is well inside the sequencer's bias wait of 32 REF cycles (128 n
 28 s before. With these settings (`signoff sim` model runs of 942da1e) the characterisation then
 stopped at ss and ff, 0 C in a standby-exit deck, whose operating point (ring clamped, dividers in
 reset, 1 Tohm on every node, gmin stepping skipped) source stepping no longer found with the larger
-pair. By hand, a 10 Gohm shunt let source stepping complete at both conditions, but its effect on
-the exit rows was not checked. The circuit and the decks stand as on main, with the row open. The
+pair. By hand, a 10 Gohm shunt let source stepping complete at both conditions. In the model bench
+with that shunt (`signoff sim` model runs of 434e824 at ss and ff, 0 C) ff went through its
+characterisation, but at ss the deck at N = 24 then failed the same way, with source stepping stuck
+on the dividers, so the shunt alone does not mend it. The circuit and the decks stand as on main,
+with the row open. The
 attempt records on the mismatch at ff, 0 C with the passives at 1.2 (attempts 1 to 3) give every
 run.
 

@@ -98,12 +98,30 @@ figures was not checked.
 The pump bench met pump_scale at all six conditions, from 8.490 (ss, 105 C) to 8.565 (ff, 105 C),
 with IB at ff, 0 C 9.757 uA against 9.949 uA on the pair as built (32.6 s of CPU).
 
+## Trial of a 10 Gohm shunt in the standby-exit deck
+
+Commit 434e824 has the circuit and decks of 942da1e with the exit deck's shunt at 10 Gohm instead
+of 1 Tohm. The model bench ran at the two conditions that had stopped, side by side with the same
+settings as above (model, blocks on the schematic):
+
+    signoff sim signoff/pll.toml model --corner ss --at temp=0 --out build/a4/model_ss_cold -j 1
+    signoff sim signoff/pll.toml model --corner ff --at temp=0 --out build/a4/model_ff_cold -j 1
+
+At ff, 0 C every deck ran and every printed row was met: sigma(Icp) 2.77 % (worst -5.84 %),
+sigma(Idn/Iup) 0.63 % (worst 1.25 %), bandwidth_low 7.52 MHz (seed 15), bandwidth_low_nominal
+7.79 MHz, bandwidth_high 9.89 MHz, phase_margin 63.36 deg, cold_lock 2.95 us, relock 0.27 us,
+vmid_offset 0.31 mV, exit offsets -72.0, -15.8, 19.7 and 30.7 ps at N = 16, 20, 24 and 28, the
+bias start 5.45 ns, and cpu_s 1075. At ss, 0 C the exit deck at N = 20 now ran, but the one at
+N = 24 failed as before, with source stepping stuck on a node of pll_divq, so the characterisation
+stopped there (709 s of CPU for the run).
+
 ## Why it was not adopted
 
 At the crossing it meets both of the plan's figures with margin (3.09 % and 0.78 %), and the
 bias start and hold decks now run at every condition. The model bench still failed at ss and ff,
 0 C, in the standby-exit decks, so it did not pass at all six conditions. A 10 Gohm shunt in that
-deck looks like the mend, but every model condition and the crossing would then have to run again
-on it, with the detector-and-pump bench, before the circuit can land, and that was not done. The
-circuit and the decks stay as on main (d9ae8b8), and the row stays open. The next step is the
-exit deck's shunt, checked against the exit rows on the circuit as built, then the runs above again.
+deck got ff, 0 C through but lost another ratio at ss, 0 C, so it is not the mend. The circuit and
+the decks stay as on main, and the row stays open. The next step is an operating point for the exit
+deck that holds at ss, 0 C with the larger pair (a nodeset from the standby state, for example),
+checked against the exit rows on the circuit as built, then every run above again with the
+detector-and-pump bench.
