@@ -123,7 +123,10 @@ pending.
      - degrades the CI aim
      - Our own flops in every block of the loop. The whole-loop CPU time is measured at each
        corner, and the two-run form serves where it passes 30 min.
-     - The loop bench prints its CPU time as ``cpu_s``.
+     - The loop bench prints its CPU time as ``cpu_s``. The 80-cycle transistor run took over
+       30 minutes a corner, so the bench makes the two runs. No make target runs the whole
+       transistor loop through its settling any more (``loop_transistor_target`` in
+       ``signoff/pending``).
    * - R2-1
      - The Gray counter on the CK_i rising edge is sampled by REF exactly where the two edges
        meet at lock, so a few ps of jitter decide whether a cycle reads 0, 1 or 2, and a locked
@@ -363,10 +366,13 @@ pending.
      - blocks landing on a 2-core machine
      - The whole of CI within about 12,000 s of CPU by what each run simulates, with no row,
        corner, seed or fault dropped.
-     - Open. The pdcp lock deck without the stopped ring, the restart decks 6 ns instead of
-       12.5 ns, the exit decks' step and operating point, the pump decks' shared operating point
-       and the exit rows read from the model bench's own exit decks cut what they simulate, each
-       with its before-and-after table in ``doc/ci_cpu_*.md``. The whole-loop run at 40 cycles
-       missed lock_sign and model_peak, since the 300 ps step's tail lasts about the filter's
-       R x C (``doc/ci_cpu_loop.md``), so the bench still runs 80 cycles and the total stays
-       over (``ci_cpu`` and ``loop_run_40_cycles`` in ``signoff/pending``; README, CPU time).
+     - Open. The whole-loop bench makes the specification's two runs: a settling run of 80 cycles
+       with the ring and dividers as an oscillator integrated by ngspice on the corner's tuning
+       table, and ten cycles of the whole transistor loop from lock (``doc/ci_cpu_loop.md``). The
+       restart decks run 6 ns instead of 12.5 ns, the exit decks take a larger step, a
+       source-stepped operating point and a band search from the tuning staircase, the model
+       bench runs no exit decks at tt, 25 C, the pump decks share one operating point and the
+       pdcp bench's lock runs leave out the stopped ring, each with its before-and-after table in
+       ``doc/ci_cpu_*.md``. The fresh-clone ``.ci/run`` of fd147e5 passed with 14,594 s of CPU
+       (whole-loop bench 3832 s against 7325 s before), still over 12,000 s (``ci_cpu`` in
+       ``signoff/pending``; README, CPU time).

@@ -144,9 +144,10 @@ part of the bias's own spread.
 
 The model bench also relocks the loop after 100 us of standby at N = 16 and at N = 28, each from
 its own ratio's exit edge (the relock row takes the worse, judged at 105 C). In the model bench of
-the fresh-clone `.ci/run` of 6060f1e (model, blocks characterised on the schematic), on nominal
+the fresh-clone `.ci/run` of fd147e5 (model, blocks characterised on the schematic), on nominal
 devices, relock took 0.176, 0.068 and 0.212 us at N = 16 and 0.104, 0.080 and 0.100 us at N = 28
-at tt, ss and ff, 105 C, and 0.056 to 0.256 us at 0 C, against the 1 us row. The first detector
+at tt, ss and ff, 105 C, and 0.056 to 0.256 us at 0 C, against the 1 us row. At tt, 25 C, which
+gives the jitter, the bench runs no exit decks and no relock. The first detector
 window after the exit carries that ratio's exit charge.
 
 At tt and 25 C, where the specification states the jitter, the model bench estimates it at
@@ -260,46 +261,44 @@ decks failed at 0 C with them, so they did not land and the row stays in `signof
 (design failure notes).
 
 The whole-loop bench runs each corner at its own temperature, in the specification's two-run
-form: a settling run of 80 reference cycles with the ring and dividers as a behavioural oscillator
-fitted to the corner's tuning runs, and ten reference cycles of the whole transistor loop started in
-lock (CPU of the whole-loop bench, with the figures of both runs at every corner). The table below
-is from the 80-cycle transistor runs that the two runs replaced. Figures from the fresh-clone
-`.ci/run` of commit e956fb7 (the dividers that restart a reference period after the release, deck
-with KLU):
+form, because on transistors the 300 ps phase step needs 80 reference cycles to settle (its tail
+lasts as long as the filter zero, R x C = 132 ns at tt), and those took 2357 to 2511 s of CPU a
+corner. The settling run has pll_bias, pll_filter, pll_qpdcp and pll_fdcp as transistors and the
+logic in co-simulation, with the ring and the dividers as a quadrature oscillator at the CK_i rate
+that ngspice integrates itself. Its frequency against VCTRL is a table from the corner's own ring
+tuning runs (the preset points near 7 GHz) and the band's characterised curve beyond them. It runs
+80 reference cycles from the table's lock VCTRL with every REF edge from the third on 300 ps early.
+The model runs on the same table from the same start, and the two step responses are compared
+from the detector enable on (the peak is the overshoot past each run's settled point, the settling
+time the last cycle outside 10 % of the step). The transistor run is the whole pll_core for ten
+reference cycles after the detector enable, preset at the tuned VCTRL for 7 GHz with REF 100 ps
+early, and judges the sign of every cycle's pump charge against the settling run's lock point.
+Figures from the fresh-clone `.ci/run` of commit fd147e5:
 
-| row | limit | tt (0.70 V, 25 C) | ss (0.665 V, 105 C) | ff (0.735 V, 0 C) | source |
+| row | limit | tt (0.70 V, 25 C) | ss (0.665 V, 105 C) | ff (0.735 V, 0 C) | run |
 |---|---|---|---|---|---|
-| lock_typical_start, lock_start: first REF to CK_i offset | >= 100 ps | 296.8 ps | 291.6 ps | 274.4 ps | schematic, loop |
-| lock_typical, lock: largest offset, last 8 cycles | <= 50 ps | 11.14 ps | 14.75 ps | 6.01 ps | schematic, loop |
-| lock_typical_drift, lock_drift | <= 5 ps | 0.97 ps | 0.68 ps | 0.89 ps | schematic, loop |
-| lock_count, lock_sign | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, loop |
-| power at 7 GHz (held at tt) | <= 20 mW | 0.820 mW | (0.590 mW) | (1.167 mW) | schematic, loop |
-| phase-step peak past the settled point, transistors / model | | 24.2 / 22.3 ps | 18.9 / 16.7 ps | 35.8 / 37.0 ps | schematic / model |
-| model_peak | <= 20 % | 7.89 % | 11.98 % | 3.40 % | loop |
-| settling to 10 % of the step, transistors / model | | 10 / 11 cycles | 8 / 9 cycles | 35 / 37 cycles | schematic / model |
-| model_settle | <= 20 % | 10.0 % | 12.5 % | 5.7 % | loop |
-| CPU of the bench (cpu_s) | | 2457 s | 2357 s | 2511 s | |
+| lock_typical_start, lock_start: first REF to CK_i offset | >= 100 ps | 333.5 ps | 333.4 ps | 335.0 ps | settling run (schematic, behavioural ring and dividers) |
+| lock_typical, lock: largest offset, last 8 cycles | <= 50 ps | 15.52 ps | 17.96 ps | 9.76 ps | settling run |
+| lock_typical_drift, lock_drift | <= 5 ps | 1.30 ps | 1.11 ps | 1.11 ps | settling run |
+| lock_count, lock_sign | 0 | 0, 0 | 0, 0 | 0, 0 | transistor run (schematic), 10 of 10 cycles judged for sign |
+| power at 7 GHz (held at tt) | <= 20 mW | 0.823 mW | (0.592 mW) | (1.171 mW) | transistor run |
+| phase-step peak past the settled point, settling run / model | | 37.8 / 37.5 ps | 26.8 / 26.4 ps | 63.4 / 63.4 ps | settling run / model |
+| model_peak | <= 20 % | 0.63 % | 1.61 % | 0.07 % | |
+| settling to 10 % of the step, settling run / model | | 29 / 29 cycles | 8 / 8 cycles | 41 / 41 cycles | settling run / model |
+| model_settle | <= 20 % | 0 % | 0 % | 0 % | |
+| step of the settling run | | 5 ps | 5 ps | 4 ps (5 ps stopped at 56.78 ns, run again) | |
+| CPU: settling run, transistor run, characterisation, bench (cpu_s) | | 545, 394, 229, 1231 s | 554, 372, 211, 1196 s | 713 + 92 for the stopped 5 ps run, 314, 220, 1406 s | |
 
-With the dividers as they were (the fresh-clone `.ci/run` of commit 4569a19), the first offset was
-303.2, 349.3 and 263.8 ps, the lock 10.70, 14.22 and 5.86 ps and model_peak 7.82, 13.50 and
-3.29 %. The dividers now put the first CK_i edge within 100 ps of the REF edge a period after the
-release (the exit rows), so the bench moves every REF edge from that one on 300 ps early to start
-the run about that far from lock, where the first offset used to come from the dividers' own
-start. The figures above are from before the 65 ps enable delay. That
-run took 3193, 3067 and 3285 s of CPU while four model benches of `make crossings` shared the
-machine, and the run of 78794a0, with nothing beside it, 2526 to 2790 s (CPU time below).
-
-The run tunes the ring, presets band and VCTRL for 7 GHz (band 12 at 0.368 V at tt, band 14 at
-0.320 V at ss, band 9 at 0.393 V at ff), releases the dividers through the start-from-preset mode
-and lasts 80 reference cycles (320 ns) at N = 28. The specification names a 40-cycle run; with
-the loop's slow closed-loop pole near 100 ns, 40 cycles left the ss and ff runs still moving, so
-the run is 80 cycles. The model then runs from the same band, VCTRL, first offset and enable
-timing, and the two step responses are compared from the detector enable on. The peak is the
-overshoot past each run's settled point and the settling time is the last cycle outside 10 % of
-the step. Steps of 2.8 ps (50 a cycle at 7 GHz) shrank the phase-step peak from 13.6 to 5.6 ps at
-ss, where the model then differed from the transistor run by 21.5 %, so the deck keeps steps of
-2 ps. The whole loop draws well under 1 mW at ss, which signoff would take for a figure in the
-wrong unit, so the loop bench lists `power_mw` as printed.
+Because the model now shares the settling run's oscillator table, model_peak and model_settle
+check the model's detector, pump, filter and logic against the transistors, and no longer its ring
+curve against the transistor ring. Against the last 80-cycle transistor run at tt (`signoff sim`
+loop of cdff8d5, schematic: lock 13.1 ps, drift 1.22 ps, peak 32.3 ps against the model's 29.7 ps,
+model_peak 7.91 %, 10 against 10 cycles), the settling run overshoots more, 37.8 ps past its
+settled point. That difference was not traced (design failure notes, settling run against the
+model and the transistors), and no target runs the 80-cycle transistor loop any more
+(`loop_transistor_target` in `signoff/pending`). `doc/ci_cpu_loop.md` gives both runs, the
+oscillator and the steps. The whole loop draws well under 1 mW at ss, which signoff would take for
+a figure in the wrong unit, so the loop bench lists `power_mw` as printed.
 
 The logic bench (`pll_logic_bench`, the Verilated logic around the model) runs its cases on the
 parameter sets of the model bench at tt, ss and ff, each at 0 and 105 C, and on the set of the
@@ -418,21 +417,23 @@ help N = 16 came up to 99 ps early while N = 28 was 7 ps early. Four inverters w
 (65 ps at tt, 0 C) now delay both the ring's enable and the first divider's reset, which moves
 every ratio later together (design failure notes, first CK_i edge early at N = 16). The project rows
 exit_offset_N, exit_up_N and exit_halves_N read these runs. In the `signoff sim` exit runs of
-78b83a9 and 3e07073 (the same decks, then in a bench of their own; schematic), and with the same
-figures in the model bench of the fresh-clone `.ci/run` of 6060f1e:
+78b83a9 and 3e07073 (the same decks, then in a bench of their own; schematic), and in the model
+bench of the fresh-clone `.ci/run` of fd147e5, whose figures are below:
 
 | N (band at tt / ss / ff, 0 C) | row | limit | tt 0 C | tt 105 C | ss 0 C | ss 105 C | ff 0 C | ff 105 C |
 |---|---|---|---|---|---|---|---|---|
 | 16 (7 / 11 / 1) | exit_offset_16 | -100 to +100 ps | -47.2 | -33.8 | -8.6 | 3.3 | -72.0 | -48.8 |
 | 20 (10 / 12 / 5) | exit_offset_20 | -100 to +100 ps | 16.4 | 26.9 | 21.8 | 29.9 | -15.8 | -7.3 |
 | 24 (11 / 13 / 8) | exit_offset_24 | -100 to +100 ps | 29.0 | 38.6 | 39.5 | 43.2 | 19.7 | 27.4 |
-| 28 (12 / 14 / 9) | exit_offset_28 | -100 to +100 ps | 47.6 | 54.6 | 62.7 | 63.6 | 30.8 | 50.1 |
-| all | exit_up_N, longest first UP pulse | <= 1.2 ns | 1.086 | 1.113 | 1.078 | 1.084 | 1.082 | 1.044 |
+| 28 (12 / 14 / 9) | exit_offset_28 | -100 to +100 ps | 47.5 | 54.8 | 62.7 | 63.9 | 31.3 | 50.1 |
+| all | exit_up_N, longest first UP pulse | <= 1.2 ns | 1.086 | 1.113 | 1.078 | 1.084 | 1.083 | 1.044 |
 | all | exit_halves_N | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
 The worst offsets leave 28 ps on the early side (N = 16, ff, 0 C) and 36 ps on the late side
-(N = 28, ss, 105 C), with no mismatch in these rows. Each exit deck takes about 40 to 50 s of CPU; CPU time
-below.
+(N = 28, ss, 105 C), with no mismatch in these rows. At N = 28 the free-running ring run that sets
+REF now takes a step of 2.929 ps instead of 2.926 ps (its band search starts from the tuning
+staircase), which moved the offset by up to 0.5 ps, inside the step's own error
+(`doc/ci_cpu_exit.md`). Each exit deck takes about 40 to 50 s of CPU; CPU time below.
 
 Two circuit faults are planted by patches in `tests/faults/`. The copies of IB that feed the UP
 reference drawn at half their fins (`pump_mirror_half.patch`) are aimed at `pump_scale`: every
@@ -447,8 +448,9 @@ in 516 s of wall time.
 
 Still pending (`signoff/pending`): the acquisition cases above, the pump bench that signoff
 refuses at the passive crossings (the pump deck by hand stands in), the whole-loop run at the
-specification's 40 cycles, the seeds' sigma(Icp) and sigma(Idn/Iup) just over the plan at ff,
-0 C with the passives at 1.2, CI's CPU time, and the datasheet.
+specification's 40 cycles and a target for the 80-cycle transistor run, the seeds' sigma(Icp) and
+sigma(Idn/Iup) just over the plan at ff, 0 C with the passives at 1.2 (three attempts recorded
+under `doc/attempts/`), CI's CPU time, and the datasheet.
 
 ![Ring tuning curves at tt](doc/tuning_curves.png)
 
@@ -485,38 +487,52 @@ bench's layout in the fresh-clone `.ci/run` of commit e956fb7, drawn with `FLOW_
 | `make param-sets` | regenerates the logic bench's parameter sets from the latest model bench runs at 105 C |
 | `bash .ci/run` | what CI runs: build, tests, then `signoff run signoff/pll.toml` whole |
 
-`make loop` takes about 35 minutes on one core, nearly all of it the 80-cycle transistor run. The
-ring tuning and the characterisation of what the model's step uses (the preset band and its
-neighbours, band 15, the pump at the table's code and at code 16, the dividers at M = 7, the FD
-charge and the samplers) take about 170 s of it. It has not been run on a 2-core machine.
-Both commands install what they use (`tools/install.sh`, called by `make deps`, which `tools`
-needs, and by the plot targets). On this machine with libtomlplusplus-dev and gnuplot-nox removed
-by apt-get, `make test` in a fresh clone of 6060f1e with an empty HOME installed toml++, built
-everything and passed in 42 s of wall time (131 s user, 15 s system). `make loop` in the same clone
-then installed gnuplot-nox and ran the whole-loop bench at tt at the lowest priority beside a
-whole `.ci/run`, where it reached the bench's 60-minute limit (3605 s of wall time) and gave no
-figures, as an earlier try on e65ef23 beside seven other runs did. So the 35 minutes hold only
-on a free core, and `make loop` on a fresh machine has not yet been run to its plot.
+`make loop` takes about 21 minutes on this machine: the ring tuning and the characterisation of
+what the model's step uses (the preset band and its neighbours, band 15, the pump at the table's
+code and at code 16, the dividers at M = 7, the exit at M = 7, the FD charge and the samplers),
+the settling run and the ten transistor cycles. It has not been run on a 2-core machine. Both
+commands install what they use (`tools/install.sh`, called by `make deps`, which `tools` needs,
+and by the plot targets). Each was tried as on a fresh machine: libtomlplusplus-dev and
+gnuplot-nox were removed with apt-get, and the command ran in a fresh clone with an empty HOME and
+nothing else running.
 
-CI's CPU time is over the plan's 12,000 s. The fresh-clone `.ci/run` of commit e956fb7 (empty
-HOME, nothing else running) took 16,369 s, and that of 53a44d3, docs only since, 14,491 s, so the
-same tree varies by about 12 % between two runs here. The cuts made since, each with its
-before-and-after table in `doc/ci_cpu_<bench>.md`, are the restart bench's detector decks (6 ns
-instead of 12.5 ns), the exit decks' step and operating point, and the model bench's pump decks
-from one shared operating point, and the exit rows now read the model bench's own exit decks, so
-no bench runs them twice. Two cuts were withdrawn because the model bench reads the same decks
-(the shortened FD beat and the detector-and-pump lock deck; design failure notes). The
-detector-and-pump bench now leaves the stopped ring out of its own lock runs, finds its operating
-points by source stepping and ends each lock run 0.35 ns earlier, without touching the deck that
-the model bench reads. From ngspice's counts we expect about 23 % less CPU for that bench at
-tt (`doc/ci_cpu_pdcp.md`). The exit at every ratio added three exit decks to each model bench
-condition. In the fresh-clone `.ci/run` of
-6060f1e, by the benches' own `cpu_s`, the model bench took 913 to 984 s at each of its six 0 and
-105 C conditions, the detector-and-pump bench 1439 s over three corners, the ring bench 1395 s
-over six, the flow bench 532 s, the restart bench 110 s over six and the logic bench 36 s, with a
-`make loop` run beside it. The whole-loop bench still runs 80 cycles (the 40-cycle
-run missed lock_sign and model_peak, `doc/ci_cpu_loop.md`), so the total stays over the plan and
-the budget stays open in `signoff/pending` (ci_cpu). It has not been run on a 2-core machine.
+| command | commit | installed | wall time | CPU (user + system) | result |
+|---|---|---|---|---|---|
+| `make loop` | 5ae39ac | libtomlplusplus-dev, gnuplot-nox | 1251 s | 1442 + 22 s | the loop bench's rows met at tt, `doc/lock_transient_tt.png` drawn |
+| `make test` | 5ae39ac | libtomlplusplus-dev | 53 s | 166 + 18 s | every test passed |
+
+Both ran on 2026-12-25, one after the other, with the packages removed again before `make test`.
+
+CI's CPU time is still over the plan's 12,000 s. The fresh-clone `.ci/run` of commit fd147e5
+(empty HOME, ../shared beside the clone, nothing else running) passed: SIGNOFF OPEN, exit 0, spec
+48 of 49 with logic_bench unmet and recorded as out of reach, faults 4 of 4 in 425 s. It took
+2940 s of wall time on 8 cores and 14,594 s of CPU (`time`: user 14,435 s, system 158 s), about
+122 minutes on a 2-core machine. By the benches' own `cpu_s`:
+
+| bench | conditions | cpu_s |
+|---|---|---|
+| model | tt, ss, ff at 0 and 105 C, and tt at 25 C | 5948 s (825 to 948 s at 0 and 105 C, 696 s at 25 C) |
+| loop (two runs) | tt, ss, ff | 3832 s (1231, 1196, 1406 s) |
+| ring | tt, ss, ff at 0 and 105 C | 1620 s (249 to 285 s) |
+| pdcp | tt, ss, ff | 1430 s (425, 578, 427 s) |
+| flow | one run | 551 s |
+| restart | tt, ss, ff at 0 and 105 C | 100 s |
+| logic | one run | 38 s |
+
+The rest is the build, the tests, the pump decks and the faults check. signoff ran many benches at
+once, with a load average near 16 on the 8 cores, and the same unchanged decks take more CPU under
+such a load (the ring bench took 716 s in the quieter run of e956fb7), so the figure on a 2-core
+machine may be lower. It has not been run on one. Against the fresh-clone runs of e956fb7 (16,369
+s) and 53a44d3 (14,491 s, docs only since e956fb7) the whole-loop bench fell from 7325 to 3832 s,
+and the model bench rose by the exit decks of every ratio (R5-1). The cuts, each with its
+before-and-after table in `doc/ci_cpu_<bench>.md`: the whole-loop bench in two runs, the restart
+bench's detector decks (6 ns instead of 12.5 ns), the exit decks' step and operating point and
+their band search from the tuning staircase, no exit decks in the model bench at tt, 25 C (where
+no row reads them), the model bench's pump decks from one shared operating point, and the
+detector-and-pump bench's lock runs without the stopped ring, from source-stepped operating points
+and 0.35 ns shorter. Two cuts were withdrawn because the model bench reads the same decks (the
+shortened FD beat and the detector-and-pump lock deck; design failure notes). The budget stays
+open in `signoff/pending` (ci_cpu).
 
 Tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Icarus Verilog, Verilator,
 g++ and cmake, toml++ 3.4 (Debian's libtomlplusplus-dev, which `.ci/run` installs when it is

@@ -117,6 +117,15 @@ The settling run locks 0.14 mV (tt), 0.21 mV (ss) and 0.02 mV (ff) above the tab
 run's first offsets of 133 to 144 ps are its own REF 100 ps early, and its largest offset over the
 last cycles (92 to 106 ps) is not a row, since ten cycles are too few to settle.
 
+## In CI
+
+The fresh-clone `.ci/run` of fd147e5 gave the same figures at every corner as the runs above, to
+the last digit printed. Its bench CPU by `cpu_s` was 1231 s at tt, 1196 s at ss and 1406 s at ff,
+3832 s in all against 7325 s for the 80-cycle transistor runs in the fresh-clone `.ci/run` of
+e956fb7. At ff the settling run at 5 ps stopped again at 56.78 ns and ran through at 4 ps, and the
+stopped run's 92 s count in that figure. The settling runs took 545, 554 and 713 s, the
+transistor runs 394, 372 and 314 s and the characterisation 229, 211 and 220 s.
+
 ## The 40-cycle run
 
 Before the two runs, we tried a single transistor run of 40 cycles (160 ns, commit 82d387a, with
