@@ -11,7 +11,7 @@ measure="$root/build/cmake/tools/measure/pll_measure"
 [ -x "$measure" ] || fail "$measure is missing; run make first"
 cd "$SIGNOFF_DIR"
 
-slots=2
+slots=${PDCP_JOBS:-2}
 seeds=$(seq 1 20)
 cells="pll_qpdcp pll_filter pll_bias pll_fdcp pll_ring"
 vdd=$SIGNOFF_VDD
