@@ -373,6 +373,6 @@ pending.
        source-stepped operating point and a band search from the tuning staircase, the model
        bench runs no exit decks at tt, 25 C, the pump decks share one operating point and the
        pdcp bench's lock runs leave out the stopped ring, each with its before-and-after table in
-       ``doc/ci_cpu_*.md``. The fresh-clone ``.ci/run`` of fd147e5 passed with 14,594 s of CPU
-       (whole-loop bench 3832 s against 7325 s before), still over 12,000 s (``ci_cpu`` in
-       ``signoff/pending``; README, CPU time).
+       ``doc/ci_cpu_*.md``. The fresh-clone ``.ci/run`` of 73b054a, with each bench's decks one
+       at a time, passed with 13,636 s of CPU (whole-loop bench 3558 s against 7325 s before),
+       still over 12,000 s (``ci_cpu`` in ``signoff/pending``; README, CPU time).

@@ -273,7 +273,7 @@ from the detector enable on (the peak is the overshoot past each run's settled p
 time the last cycle outside 10 % of the step). The transistor run is the whole pll_core for ten
 reference cycles after the detector enable, preset at the tuned VCTRL for 7 GHz with REF 100 ps
 early, and judges the sign of every cycle's pump charge against the settling run's lock point.
-Figures from the fresh-clone `.ci/run` of commit fd147e5:
+Figures from the fresh-clone `.ci/run` of commit fd147e5 (the run of 73b054a gave the same):
 
 | row | limit | tt (0.70 V, 25 C) | ss (0.665 V, 105 C) | ff (0.735 V, 0 C) | run |
 |---|---|---|---|---|---|
@@ -503,27 +503,29 @@ nothing else running.
 
 Both ran on 2026-12-25, one after the other, with the packages removed again before `make test`.
 
-CI's CPU time is still over the plan's 12,000 s. The fresh-clone `.ci/run` of commit fd147e5
+CI's CPU time is still over the plan's 12,000 s. The fresh-clone `.ci/run` of commit 73b054a
 (empty HOME, ../shared beside the clone, nothing else running) passed: SIGNOFF OPEN, exit 0, spec
-48 of 49 with logic_bench unmet and recorded as out of reach, faults 4 of 4 in 425 s. It took
-2940 s of wall time on 8 cores and 14,594 s of CPU (`time`: user 14,435 s, system 158 s), about
-122 minutes on a 2-core machine. By the benches' own `cpu_s`:
+48 of 49 with logic_bench unmet and recorded as out of reach, faults 4 of 4 in 416 s. It took
+2811 s of wall time on 8 cores and 13,636 s of CPU (`time`: user 13,479 s, system 158 s), about
+114 minutes on a 2-core machine if nothing is lost to sharing. By the benches' own `cpu_s`:
 
 | bench | conditions | cpu_s |
 |---|---|---|
-| model | tt, ss, ff at 0 and 105 C, and tt at 25 C | 5948 s (825 to 948 s at 0 and 105 C, 696 s at 25 C) |
-| loop (two runs) | tt, ss, ff | 3832 s (1231, 1196, 1406 s) |
-| ring | tt, ss, ff at 0 and 105 C | 1620 s (249 to 285 s) |
-| pdcp | tt, ss, ff | 1430 s (425, 578, 427 s) |
-| flow | one run | 551 s |
-| restart | tt, ss, ff at 0 and 105 C | 100 s |
-| logic | one run | 38 s |
+| model | tt, ss, ff at 0 and 105 C, and tt at 25 C | 5694 s (801 to 859 s at 0 and 105 C, 715 s at 25 C) |
+| loop (two runs) | tt, ss, ff | 3558 s (1110, 1094, 1354 s) |
+| pdcp | tt, ss, ff | 1458 s (434, 587, 437 s) |
+| ring | tt, ss, ff at 0 and 105 C | 1172 s (180 to 220 s) |
+| flow | one run | 598 s |
+| restart | tt, ss, ff at 0 and 105 C | 109 s |
+| logic | one run | 32 s |
 
-The rest is the build, the tests, the pump decks and the faults check. signoff ran many benches at
-once, with a load average near 16 on the 8 cores, and the same unchanged decks take more CPU under
-such a load (the ring bench took 716 s in the quieter run of e956fb7), so the figure on a 2-core
-machine may be lower. It has not been run on one. Against the fresh-clone runs of e956fb7 (16,369
-s) and 53a44d3 (14,491 s, docs only since e956fb7) the whole-loop bench fell from 7325 to 3832 s,
+From 73b054a on, `.ci/run` has every bench run its own decks one at a time (CHAR_JOBS, RING_JOBS,
+NOISE_RING_JOBS and PDCP_JOBS at 1), since signoff already runs a bench a core. The run of fd147e5
+just before, with the benches' own parallel decks, ran at a load near 16 on the 8 cores and took
+14,594 s (user 14,435 s, system 158 s), the ring bench 1620 s of it, with the same figures.
+The rest is the build, the tests, the pump decks and the faults check. It has not been run on a
+2-core machine. Against the fresh-clone runs of e956fb7 (16,369 s) and 53a44d3 (14,491 s, docs
+only since e956fb7) the whole-loop bench fell from 7325 to 3558 s,
 and the model bench rose by the exit decks of every ratio (R5-1). The cuts, each with its
 before-and-after table in `doc/ci_cpu_<bench>.md`: the whole-loop bench in two runs, the restart
 bench's detector decks (6 ns instead of 12.5 ns), the exit decks' step and operating point and
