@@ -166,7 +166,7 @@ parameter set may leave the exit out whole, and pll_model then gives no relock r
 holds part of the exit still fails, and at 0 and 105 C the bench still fails when pll_model prints
 no relock figure.
 
-| figure, tt, 25 C | run D (cdff8d5) | run E (tt25 branch) |
+| figure, tt, 25 C | run D (cdff8d5) | run E (4b9d6eb) |
 |---|---|---|
 | band, trim code and lock VCTRL at N = 28 | 12, 16, 0.3677 V | 12, 16, 0.3677 V |
 | bw_min_mhz, pm_min_deg (nominal, model) | 8.5519 MHz, 67.074 deg | 8.5519 MHz, 67.074 deg |
@@ -177,7 +177,7 @@ no relock figure.
 | cpu_s of the bench | 1032.8 s | 770.2 s |
 
 Run D is `signoff sim signoff/pll.toml model --corner tt` on cdff8d5, run E the same command on
-the commit that leaves the exit out at 25 C, which also ran tt at 0 and 105 C beside it. Both
+4b9d6eb, which leaves the exit out at 25 C and also ran tt at 0 and 105 C beside it. Both
 machines were shared with other runs, so the CPU figures compare only roughly.
 
 ## What stays
